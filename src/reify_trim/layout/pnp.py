@@ -1,0 +1,76 @@
+"""The vertical PNP unit: emitter in an n-well with an n-tap base ring and a p-tap collector ring."""
+
+import klayout.db as db
+
+from reify_trim.layout.primitives import nm
+
+EMITTER_TO_BASE = 0.40
+NWELL_OVER_BASE = 0.25
+NWELL_TO_COLLECTOR = 0.30
+# Half the gap between the collector rings of neighbouring units. The rings stay apart so
+# that only the guard ring closes around a whole array.
+HALF_GAP = 0.15
+
+
+class PnpUnit:
+    """Geometry of one unit, centred on the origin, in database units."""
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+        rule = canvas.rule
+        self.emitter = nm(canvas.kit.PNP_EMITTER) // 2
+        self.tap_width = rule("licon_size") + 2 * rule("difftap_enclose_licon")
+        self.base_inner = self.emitter + nm(EMITTER_TO_BASE)
+        self.base_outer = self.base_inner + self.tap_width
+        self.nwell = self.base_outer + nm(NWELL_OVER_BASE)
+        self.collector_inner = self.nwell + nm(NWELL_TO_COLLECTOR)
+        self.collector_outer = self.collector_inner + self.tap_width
+        self.half = self.collector_outer + nm(HALF_GAP)
+        self.pitch = 2 * self.half
+        li_grow = rule("li_enclose_licon")
+        licon_span = self._licon_span()
+        self.emitter_metal = licon_span + li_grow
+        self.base_metal_inner = self.base_inner + rule("difftap_enclose_licon") - li_grow
+
+    def _licon_span(self):
+        rule = self.canvas.rule
+        size, space = rule("licon_size"), rule("licon_space")
+        usable = 2 * (self.emitter - rule("difftap_enclose_licon"))
+        count = (usable + space) // (size + space)
+        span = count * (size + space) - space
+        return span // 2
+
+    def square(self, half):
+        return db.Box(-half, -half, half, half)
+
+    def draw(self, cell):
+        canvas = self.canvas
+        e = self.emitter
+
+        # emitter
+        canvas.box(cell, "diff", -e, -e, e, e)
+        inset = canvas.rule("difftap_enclose_licon")
+        canvas.licons(cell, -e + inset, -e + inset, e - inset, e - inset)
+        m = self.emitter_metal
+        canvas.box(cell, "li", -m, -m, m, m)
+        grow = canvas.rule("met1_enclose_mcon")
+        canvas.mcons(cell, -m + grow, -m + grow, m - grow, m - grow)
+        canvas.box(cell, "met1", -m, -m, m, m)
+
+        # base ring, in the well
+        canvas.tap_ring(cell, self.square(self.base_inner), "n")
+        implant_edge = (e + self.base_inner) // 2
+        implant_edge -= implant_edge % 5
+        canvas.box(cell, "psdm", -implant_edge, -implant_edge, implant_edge, implant_edge)
+        boundary = (self.nwell + self.collector_inner) // 2
+        boundary -= boundary % 5
+        canvas.region(cell, "nsdm", db.Region(self.square(boundary)) - db.Region(self.square(implant_edge)))
+        canvas.box(cell, "nwell", -self.nwell, -self.nwell, self.nwell, self.nwell)
+
+        # collector ring, in the substrate
+        canvas.tap_ring(cell, self.square(self.collector_inner), "p")
+        canvas.region(cell, "psdm", db.Region(self.square(self.half)) - db.Region(self.square(boundary)))
+
+        # base and collector join on one met1 annulus; neighbours merge with it
+        canvas.region(cell, "met1", db.Region(self.square(self.half)) - db.Region(self.square(self.base_metal_inner)))
+        canvas.box(cell, "pnp_marker", -self.half, -self.half, self.half, self.half)
