@@ -10,6 +10,9 @@ NWELL_TO_COLLECTOR = 0.30
 # Half the gap between the collector rings of neighbouring units. The rings stay apart so
 # that only the guard ring closes around a whole array.
 HALF_GAP = 0.15
+# Straps join the met1 annuli of neighbouring units. A solid plate would grow met1 wider
+# than 3 um, where the wide-metal halo rule (met1.3a) marks every hole corner beside it.
+STRAP = 1.00
 
 
 class PnpUnit:
@@ -31,6 +34,9 @@ class PnpUnit:
         licon_span = self._licon_span()
         self.emitter_metal = licon_span + li_grow
         self.base_metal_inner = self.base_inner + rule("difftap_enclose_licon") - li_grow
+        self.collector_metal_outer = (self.collector_inner + (self.tap_width + rule("mcon_size")) // 2
+                                      + rule("met1_enclose_mcon"))
+        self.strap = nm(STRAP)
 
     def _licon_span(self):
         rule = self.canvas.rule
@@ -71,6 +77,18 @@ class PnpUnit:
         canvas.tap_ring(cell, self.square(self.collector_inner), "p")
         canvas.region(cell, "psdm", db.Region(self.square(self.half)) - db.Region(self.square(boundary)))
 
-        # base and collector join on one met1 annulus; neighbours merge with it
-        canvas.region(cell, "met1", db.Region(self.square(self.half)) - db.Region(self.square(self.base_metal_inner)))
+        # base and collector join on one met1 annulus, strapped to the neighbours
+        canvas.region(cell, "met1", db.Region(self.square(self.collector_metal_outer))
+                      - db.Region(self.square(self.base_metal_inner)))
+        s = self.strap // 2
+        h = self.half
+        inner = self.collector_metal_outer - nm(0.01)
+        for box in (db.Box(-h, -s, -inner, s), db.Box(inner, -s, h, s),
+                    db.Box(-s, -h, s, -inner), db.Box(-s, inner, s, h)):
+            canvas.box(cell, "met1", box.left, box.bottom, box.right, box.top)
         canvas.box(cell, "pnp_marker", -self.half, -self.half, self.half, self.half)
+
+    def tie_emitter(self, cell):
+        """Join the emitter to the base ring on met1, for a dummy."""
+        s = self.strap // 2
+        self.canvas.box(cell, "met1", -self.base_metal_inner - nm(0.01), -s, -self.emitter_metal + nm(0.01), s)

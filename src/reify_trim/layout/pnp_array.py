@@ -14,7 +14,7 @@ PORTS = ("VSS", "VPH", "VPL", "VBE", "VBD")
 TRACK_ORDER = ("VPH", "VPL", "VBE", "VBD")
 TRACK_WIDTH = 0.32
 TRACK_PITCH = 0.70
-# VSS met1 is a wide plate, so neighbouring met1 keeps the wide-metal spacing and more
+# clearance from the guard ring met1 to the emitter trunks
 PLATE_CLEARANCE = 0.40
 TRUNK_WIDTH = 0.50
 EDGE_MARGIN = 0.50
@@ -30,8 +30,7 @@ def draw(kit, side_units=12, canvas=None):
     unit.draw(unit_cell)
     dummy_cell = canvas.cell("tsense_pnp_dummy")
     dummy_cell.insert(db.CellInstArray(unit_cell.cell_index(), db.Trans()))
-    # a dummy's emitter joins its base and collector on met1
-    canvas.box(dummy_cell, "met1", -unit.half, -unit.half, unit.half, unit.half)
+    unit.tie_emitter(dummy_cell)
 
     def centre(row, column):
         return column * unit.pitch + unit.half, row * unit.pitch + unit.half
@@ -57,7 +56,18 @@ def draw(kit, side_units=12, canvas=None):
     tap_width = guard_outer.width() - guard_inner.width()
     metal_outer = guard_inner.enlarged((tap_width + mcon) // 2 + canvas.rule("met1_enclose_mcon"),
                                        (tap_width + mcon) // 2 + canvas.rule("met1_enclose_mcon"))
-    canvas.region(top, "met1", db.Region(metal_outer) - db.Region(array_box))
+    metal_inner = metal_outer.enlarged(-canvas.rule("mcon_size") - 2 * canvas.rule("met1_enclose_mcon"),
+                                       -canvas.rule("mcon_size") - 2 * canvas.rule("met1_enclose_mcon"))
+    half_strap = unit.strap // 2
+    reach = nm(0.01)
+    for column in range(plan.columns):
+        x, _ = centre(0, column)
+        canvas.box(top, "met1", x - half_strap, metal_inner.bottom - reach, x + half_strap, 0)
+        canvas.box(top, "met1", x - half_strap, height, x + half_strap, metal_inner.top + reach)
+    for row in range(plan.rows):
+        _, y = centre(row, 0)
+        canvas.box(top, "met1", metal_inner.left - reach, y - half_strap, 0, y + half_strap)
+        canvas.box(top, "met1", width, y - half_strap, metal_inner.right + reach, y + half_strap)
 
     # emitter tracks on met2, one set for each core row
     track_width = nm(TRACK_WIDTH)

@@ -1,0 +1,318 @@
+Design review
+=============
+
+Only the PNP array cell ``tsense_pnp_array`` is drawn so far. The bias loop, the
+opamp, the trim DAC, the sizing and the benches that would exercise most of the
+findings do not exist yet, so most rows below are carried by a row of the pending
+list until the part they concern lands. Each row names that pending key.
+
+Findings R1 to R11
+------------------
+
+These are the findings of the design review of the front-end plan, with the fix
+that the front-end architecture now carries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - R1
+     - A PMOS pull-down in the style of the thesis sinks nothing below 0.85 V at
+       ss and −40 °C, while the loop needs the gate line at 0.58 V. The loop stays
+       near zero current and the opamp is starved.
+     - serious
+     - An NMOS pull-down driven through an inverter, a limit on the high-current
+       state (thesis "Integrated temperature sensor bipolar core", §4.2.3), and a
+       start-up row of our own at every corner (supply ramped in 10 µs, line at
+       VDD, I_bias within 1 % by 200 µs, pull-down under 1 nA afterwards). S1
+       below adds a start from the line at 0 V.
+     - Nothing yet. The bias loop and its start-up bench come with
+       ``unbuilt:cell:tsense_bias``.
+   * - R2
+     - With the default reltol an op and a sweep point of the same sample differ
+       by 25 µV in VBE, so a 1 µV same-sample limit voids every trim run.
+     - serious
+     - ``reltol=1e-5 vntol=1e-9 abstol=1e-15``, both values from an op at the trim
+       temperature with the chosen code, at least 7 significant digits, and a
+       10 µV limit.
+     - The solver options are set for every bench. The check and its reader
+       tests (values 1 mV apart, a second seed forced into the trimmed pass) come
+       with ``unbuilt:step:two_pass_trim``.
+   * - R3
+     - The trim bench printed only the code and the two extreme errors, so most
+       predicted quantities had no ngspice figure. The predicted untrimmed spread
+       also held process spread that the Monte Carlo does not have.
+     - serious
+     - The trim bench prints the error at every sweep temperature, the untrimmed
+       VBE and the step, and our own rows with ``statistic = "sigma"`` carry them
+       into the report. Compared predictions are mismatch only.
+     - Nothing yet. The figures come with ``unbuilt:step:two_pass_trim``, the
+       tests (one figure deleted, ratios of 1.49 and 1.51 in both orders) with
+       ``unbuilt:step:prediction_factor``.
+   * - R4
+     - About a quarter of trimmed samples print a negative ``err_hi_c``, and the
+       halved-r fault breaks ``trim_error_hi`` only through that sign.
+     - serious
+     - ``as_printed = ["err_hi_c"]`` on the trim bench, and the halved-r fault
+       declares ``fails = "spec:trim_error_lo"``.
+     - Nothing yet. ``unbuilt:step:two_pass_trim`` and
+       ``unbuilt:fault:halved_r``.
+   * - R5
+     - About 720 ngspice runs at 10 s each take 60 to 72 minutes on 2 cores
+       before DRC, LVS and extraction.
+     - serious
+     - One ngspice start per run, codes and temperatures stepped by ``.dc``
+       continuation, long devices cut into no more series pieces than the model
+       bins need, and ``signoff run`` timed on 2 cores when the trim DAC lands.
+       The projection must stay under 45 minutes. S3 below adds 90 trim runs.
+     - Nothing yet. The timed run comes with ``unbuilt:cell:tsense_trim``.
+   * - R6
+     - σ(ΔVBE) of a 4+4 pair is 59 µV at −40 °C where PTAT scaling from 27 °C
+       gives 39 µV, so the PNP term is 0.61 °C against the 0.36 °C allocated.
+     - serious
+     - 12 units on each side (34, 27 and 51 µV at −40, 27 and 125 °C), and
+       σ(ΔVBE) characterised at those temperatures with IS and BF mismatch on.
+     - The 12 units a side are drawn in ``tsense_pnp_array``, and LVS matches
+       the layout to the schematic. The row ``own_pnp_dvbe`` checks the extracted
+       pair's ΔVBE at 27 °C without mismatch, so the mismatch figure is not
+       characterised yet. It comes with the kit characterisation under
+       ``unbuilt:step:thesis_budget``.
+   * - R7
+     - A 1,100 µm² r source cannot be one device, because the ``pfet_01v8`` bins
+       end at L = 20.2 µm. As 55/20 it gives σ(δr) = 0.44 % at −40 °C, 0.91 °C,
+       and a random total of 1.10 °C past the 1.0 °C gate.
+     - serious
+     - Each r unit is five 11.7/18.8 µm devices in series (0.26, 0.20 and
+       0.16 %), and every ΔVBE term is taken at −40, 27 and 125 °C.
+     - Nothing yet. ``unbuilt:step:sizing`` and ``unbuilt:cell:tsense_ptat``.
+   * - R8
+     - Kit facts at 27 °C scaled as PTAT predict 1.34 times too little at
+       −40 °C after R6 and R7. With 30 samples the measured σ passes 1.5 times
+       that prediction in about 16 % of seed sets.
+     - serious
+     - Every mismatch term is characterised at −40, 27 and 125 °C at its worst
+       corner and interpolated at each sweep temperature. A test shows a
+       PTAT-scaled model failing the comparison at −40 °C.
+     - Nothing yet. ``unbuilt:step:prediction_factor``.
+   * - R9
+     - A bare feedback inductor holds the opamp output at the input common mode,
+       0.22 V above the in-loop gate line at ss_cold, so the bench reads
+       optimistic gain.
+     - minor
+     - A DC source in series with the inductor and the in-loop bias current,
+       both from a whole-block op at the same corner and temperature. The bench
+       prints its output, and our own check holds it within 20 mV of the gate
+       line.
+     - Nothing yet. The gain bench comes with ``unbuilt:cell:tsense_opamp``, the
+       whole-block op with ``unbuilt:cell:tsense_afe``.
+   * - R10
+     - At 2.2 nA a 1/10 trim unit has σ = 4.1 %, and all 30 samples stay under
+       0.5 LSB only 2 % of the time. 8/20 units take 10,080 µm² of gate, so
+       20,000 µm² cannot hold the block.
+     - minor
+     - A DNL term in the budget sizes the unit at ss, −40 °C and its real
+       current for a 31-to-32 step σ of at most 0.13 LSB. The area target is the
+       tool's sum of the sized arrays, set before layout.
+     - Nothing yet. The DNL term comes with ``unbuilt:step:thesis_budget``, the
+       area sum with ``unbuilt:step:sizing``, the dnl bench with
+       ``unbuilt:cell:tsense_trim`` and ``unbuilt:fault:mis_sized_trim_lsb``.
+   * - R11
+     - The random total at −40 °C (0.66 °C) already exceeds the ±0.6 °C stretch
+       rows.
+     - minor
+     - A second sizing with an r term near 0.42 °C (about 1.6 times the r area),
+       reported with its area and current. The stretch rows print unmet until it
+       is chosen. S2 below shows that this sizing misses as well.
+     - Nothing yet. ``unbuilt:step:sizing`` with the rule of S2.
+
+Second review, S1 to S3
+-----------------------
+
+An issue filed against the front-end architecture raised three more cases. We
+checked them with arithmetic on the figures of the front-end architecture and of
+the design review of the front-end plan. Nothing was simulated. Every number in
+this section is printed by ``doc/review_cases.py`` (standard library only, fixed
+inputs), and the chi-square tails there come from the regularized incomplete
+gamma function.
+
+S1. Start-up from the high-current state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Case.** The planned start-up row only starts the loop with the gate line at
+VDD, which is the zero-current state. No bench starts it in the other stable
+state, so a current limiter that does nothing passes every row. At ss and
+−40 °C the line can be near 0 V while VDD ramps (the start-up's own NMOS pulls
+it there). The mirrors then see VSG = 1.8 V where the operating point needs
+1.22 V, the emitters rise, and the opamp can lose its tail current before it
+pulls the line back up.
+
+**Check.** The start-up row in the front-end architecture (Verification) and
+the fix of R1 both name only the line at VDD, so the gap is real. At the
+operating point at ss and −40 °C, the ``pfet_01v8_lvt`` pair needs 0.63 V at a
+common mode of 0.81 V, which leaves 0.36 V for the tail. A standard
+``pfet_01v8`` pair (1.09 V) would be 0.10 V short, so the case's "short of
+headroom" fits that device and not the planned lvt pair. In the high-current
+state the opamp, which is biased from the loop, carries the same excess. Every
+decade of excess current lifts the inverting input (the VBE of Q2) by
+VT·ln 10 = 46 mV and the pair's VSG by about 1.3 to 1.5 times that in weak
+inversion, so the tail loses 106 to 116 mV a decade. Keeping 0.1 V across the
+tail, it runs out after 2.2 to 2.4 decades (150 to 250 times the operating
+current), and sooner once the pair leaves weak inversion. The drop across
+R_bias (27.9 mV at the operating point) grows with the current, so the pair is
+steered towards pulling the line up well before that, and the opamp acts in the
+right direction as long as the tail still conducts. How far the current runs at VSG = 1.8 V
+depends on the mirror and limiter devices, which are not sized, so arithmetic
+cannot say whether this circuit recovers.
+
+**Result.** Holds. The plan as written never exercises the limiter.
+
+**Rule for the bias loop.** The start-up bench of ``tsense_bias`` and of the
+whole block runs at every corner twice, with the gate line starting at VDD and
+at 0 V, and from 0 V also at −40 °C for tt and ff (ss_cold is already at
+−40 °C). A run passes when I_bias is within 1 % of the intended operating point
+by 200 µs and the pull-down carries under 1 nA afterwards. The intended point
+comes from an op with the gate line set near its intended voltage and must agree
+with ΔVBE(m)·(β+1)/(β·R_bias). A free op is not used as the reference, because
+it can itself settle in the high-current state. A planted fault that
+disconnects the limiter must break this row.
+
+**Covered by.** Nothing yet. The bench comes with ``unbuilt:cell:tsense_bias``,
+and the row is carried as ``tsense:spec:own_startup_high``.
+
+S2. Stretch sizing against ±0.6 °C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Case.** The planned stretch sizing only cuts the r term, from 0.53 to 0.42 °C
+at −40 °C. By the budget's own rule (random terms in quadrature, curvature
+added) that misses the ±0.6 °C stretch rows.
+
+**Check.** With the budget's terms at −40 °C (PNP 0.35, r 0.53, VBE residual
+0.15, bias loop 0.10 and leakage 0.05 °C) the random total is 0.662 °C, as the
+front-end architecture gives it (the design review of the front-end plan gives
+0.65 °C). With the r term at 0.42 °C the random total is 0.578 °C, and with the
+systematic curvature of 0.15 °C it is 0.728 °C. Even with only the 0.04 °C of
+the nominal fit it is 0.618 °C. To meet 0.6 °C the random total must be at most
+0.45 °C, which leaves 0.212 °C for the r term. Since σ scales as one over the
+square root of the area, that is (0.53/0.212)² = 6.24 times the r area, about
+61,800 µm² of r gate against 9,900 µm² now, and 71,900 µm² with the trim units.
+The gate area alone then exceeds the specification's area row of 50,000 µm².
+Recomputed as 3·VT·σ(δr)·S_ΔVBE with 0.26 % and 3,437 K/V, the r term is
+0.539 °C. We used the budget's 0.53 °C, which favours the plan.
+
+More PNP units are cheaper than r area. Taking the PNP term as falling with the
+square root of the units on each side (from 4 to 12 units it fell from 59 to
+34 µV at −40 °C, a ratio of 1.74 against √3 = 1.73), and a PNP site of
+7.24 × 7.24 µm as drawn, the least added area is near 46 units a side. With 48
+units a side the PNP term is 0.175 °C, the r term can be 0.370 °C
+(20,300 µm² of r gate, 2.05 times), and about 14,200 µm² is added. On the plan's
+estimate of 30,000 to 40,000 µm² that gives 44,000 to 54,000 µm², so the
+stretch version may or may not fit the area row. This extrapolates far past the
+characterised unit counts, to about 2 nA a unit on the low side of the pair at
+27 °C, and the leakage term at 125 °C grows with the PNP count.
+
+**Result.** Holds. The planned stretch sizing reaches 0.73 °C at −40 °C.
+
+**Rule for the sizing.** The stretch sizing is sized so that the random total
+plus the curvature is at most 0.6 °C at −40, 27 and 125 °C, varying the PNP
+units on each side and the r area together. The tool reports that total beside
+the area sum and the supply current, and says so when the area sum exceeds the
+area row. σ(ΔVBE) and the leakage are characterised at the chosen PNP count
+before that sizing is used.
+
+**Covered by.** Nothing yet. The rule is carried in the reason of the pending
+row ``unbuilt:step:sizing`` until the stretch sizing exists.
+
+S3. Samples for the factor 1.5
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Case.** The front-end architecture (Prediction against ngspice) says that a
+correct prediction falls outside the factor 1.5 in about 1 of 20,000 seed sets
+at 30 samples. That holds for neither tail of one figure, and the comparison
+checks many figures.
+
+**Check.** With a perfect prediction and n normal samples, (n−1)·s²/σ² follows
+χ²(n−1). The sample σ falls below σ/1.5 when χ²(n−1) < (n−1)/2.25 and rises
+above 1.5·σ when χ²(n−1) > 2.25·(n−1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - samples
+     - below σ/1.5
+     - above 1.5·σ
+     - one figure
+     - any of 3
+     - any of 45
+   * - 30
+     - χ²(29) < 12.89, 1 in 233
+     - χ²(29) > 65.25, 1 in 7,600
+     - 1 in 226
+     - 1.3 %
+     - 18 %
+   * - 60
+     - χ²(59) < 26.22, 1 in 14,800
+     - χ²(59) > 132.75, 1 in 7.5 million
+     - 1 in 14,800
+     - 0.02 %
+     - 0.30 %
+
+The sweep from −40 to 125 °C in 15 °C steps has 12 temperatures, and the trim
+temperature of 85 °C makes 13. With the untrimmed VBE and the step that is 15
+figures a corner and 45 over the three corners. The "any of" columns treat the
+figures as independent. In practice they are strongly correlated, since errors
+at neighbouring temperatures come from the same samples, so the rate lies
+between the three-figure and the 45-figure column and the 18 % is a rough upper
+bound. The χ² model also assumes normal samples, which the error at the trim
+temperature (mostly the half-LSB residual) and the step are not.
+
+At 60 samples a model that is 1.34 times low fails in 9 % of seed sets instead
+of 16 %, so the test that shows a PTAT-scaled model failing uses fixed figures,
+not that rate. The extra 30 samples at each corner are 90 trim runs, about
+900 s of ngspice or 7.5 minutes on 2 cores at 10 s a run, and 15 minutes if the
+halved-r fault repeats the sigma rows.
+
+**Result.** Holds. At 30 samples a correct design fails the comparison in
+roughly 1 to 18 % of seed sets.
+
+**Rule for the comparison.** The factor stays 1.5. The rows with
+``statistic = "sigma"`` take at least 60 samples at each corner, while the
+specification's rows keep their 30. The added trim runs are counted in the CI
+time projection when the trim DAC lands, and the projection must still stay
+under 45 minutes.
+
+**Covered by.** Nothing yet. The rule is carried in the reason of the pending
+row ``unbuilt:step:prediction_factor`` until the comparison exists.
+
+Summary
+-------
+
+A status of holds means that the case applies to the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 46 40
+
+   * - case
+     - status
+     - what stands for it
+     - pending row
+   * - S1
+     - holds
+     - the start-up rule for the bias loop (line at VDD and at 0 V, every corner
+       and −40 °C for each process, 1 % of the intended point by 200 µs)
+     - ``tsense:spec:own_startup_high``
+   * - S2
+     - holds
+     - the stretch sizing rule (random total plus curvature at most 0.6 °C, PNP
+       units and r area varied together, total reported beside area and current)
+     - ``unbuilt:step:sizing``
+   * - S3
+     - holds
+     - the sigma rows at 60 samples a corner, with the added runs in the CI time
+       projection
+     - ``unbuilt:step:prediction_factor``

@@ -1,0 +1,65 @@
+# reify_trim
+
+`tsense_afe` is the analog front-end of a PNP temperature sensor on sky130A. A
+beta-compensated PTAT bias loop feeds a diode-connected `pnp_05v5` through a 6-bit
+binary current trim, which gives VBE, and a PNP pair biased at the current ratio r,
+which gives ΔVBE. `reify_trim` is the Python tool that sizes the block from the error
+budget of the thesis "Integrated temperature sensor bipolar core", writes its xschem
+schematics and draws its layout with our own klayout.db primitives.
+
+The specification is `signoff/tsense.limits.toml`. Rows not yet met, and every cell,
+fault and step not yet built, are listed in `signoff/pending`.
+
+## Cells
+
+| cell | state | what it holds |
+|---|---|---|
+| `tsense_pnp_array` | drawn, DRC, LVS and extraction pass | the PTAT pair (12 units a side), the sensing PNP and its steering dummy in one common-centroid array, a ring of dummies, a p-tap guard ring on VSS |
+| `tsense_opamp`, `tsense_bias`, `tsense_ptat`, `tsense_trim`, `tsense_afe` | not built yet | see `signoff/pending` |
+
+Ports of `tsense_pnp_array`:
+
+| pin | description |
+|---|---|
+| VSS | bases, collectors, dummies and the guard ring |
+| VPH | emitters of the PTAT side that carries r·I_P |
+| VPL | emitters of the PTAT side that carries I_P |
+| VBE | emitter of the sensing PNP |
+| VBD | emitter of the steering dummy PNP |
+
+The array is described in `doc/pnp_array.rst`.
+
+## Set-up
+
+The machine needs ngspice, xschem, Magic, Netgen, KLayout with its Python module,
+sky130A under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Install the
+package with `python3 -m pip install -e '.[test]'`, then:
+
+    make
+    make test
+
+`make` writes every schematic, netlist and layout from source into `build/`.
+`make test` runs the tests, our guard-ring check on the built array, and then
+`signoff run signoff/tsense.toml` on what was just built. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
+listed in `signoff/pending`.
+
+The schematics in `xschem/` are written by `reify-trim schematic` and committed.
+`make schematics` refreshes them, and sign-off's rebuilt check holds the committed
+copies equal to the ones `make` writes.
+
+## Tool
+
+| command | what it does |
+|---|---|
+| `reify-trim layout` | draws every cell into `build/gds` |
+| `reify-trim schematic` | writes the xschem schematics and symbols |
+| `reify-trim check-guard-ring GDS CELL` | fails unless a closed p-tap ring with contacts and met1, on VSS, encloses every PNP of the cell |
+
+Process data lives in `src/reify_trim/kit/sky130.py`. No other module names a layer
+or a device model.
+
+## CI time
+
+`.ci/run` prints the time of `make` and `make test` together. The first run of the
+PNP array took under a minute on this machine, most of it sign-off's DRC.
