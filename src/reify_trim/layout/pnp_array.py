@@ -49,13 +49,9 @@ def draw(kit, side_units=12, canvas=None):
     # guard ring
     gap = 2 * nm(0.15)
     guard_inner = array_box.enlarged(gap, gap)
-    _, guard_outer = canvas.tap_ring(top, guard_inner, "p")
-    implant = canvas.rule("implant_enclose_difftap")
-    canvas.region(top, "psdm", db.Region(guard_outer.enlarged(implant, implant)) - db.Region(array_box))
-    mcon = canvas.rule("mcon_size")
-    tap_width = guard_outer.width() - guard_inner.width()
-    metal_outer = guard_inner.enlarged((tap_width + mcon) // 2 + canvas.rule("met1_enclose_mcon"),
-                                       (tap_width + mcon) // 2 + canvas.rule("met1_enclose_mcon"))
+    metal_outer = canvas.guard_ring(top, guard_inner, "p")
+    # the units' psdm reaches the array's edge, so it is carried on up to the ring
+    canvas.region(top, "psdm", db.Region(guard_inner) - db.Region(array_box))
     metal_inner = metal_outer.enlarged(-canvas.rule("mcon_size") - 2 * canvas.rule("met1_enclose_mcon"),
                                        -canvas.rule("mcon_size") - 2 * canvas.rule("met1_enclose_mcon"))
     half_strap = unit.strap // 2

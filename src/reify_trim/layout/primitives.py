@@ -118,6 +118,22 @@ class Canvas:
             self.region(cell, "met1", self.ring_region(met1_inner, mcon + 2 * grow))
         return inner, outer
 
+    def guard_ring(self, cell, inner, kind):
+        """A whole guard ring around `inner`: tap, contacts, li and met1, its implant,
+        and for an n-tap ring the well under it. Returns the outer box of the metal."""
+        _, outer = self.tap_ring(cell, inner, kind)
+        implant = self.rule("implant_enclose_difftap")
+        name = "psdm" if kind == "p" else "nsdm"
+        self.region(cell, name, db.Region(outer.enlarged(implant, implant))
+                    - db.Region(inner.enlarged(-implant, -implant)))
+        if kind == "n":
+            tap = (outer.width() - inner.width()) // 2
+            well = max(self.rule("nwell_enclose_ntap"), (self.rule("nwell_width") - tap + 9) // 10 * 5)
+            self.region(cell, "nwell", db.Region(outer.enlarged(well, well)) - db.Region(inner.enlarged(-well, -well)))
+        mcon = self.rule("mcon_size")
+        grow = (outer.width() - inner.width()) // 4 + mcon // 2 + self.rule("met1_enclose_mcon")
+        return inner.enlarged(grow, grow)
+
     def _ring_cuts(self, cell, layer, size, inner, pitch):
         """Cuts along the four sides of a ring whose cut line starts at `inner`'s edge
         and runs outward by `size`. Corners get one cut each."""
