@@ -10,29 +10,39 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find src -name '*.py')
 
-.PHONY: all schematics test pytest signoff clean
+TOOL := $(PYTHON) -m reify_trim.cli
+INSTALLED := build/.installed
+
+.PHONY: all install schematics test pytest signoff clean
 
 all: $(BUILT_SCHEMATICS) $(NETLISTS) $(LAYOUTS)
 
+# the package and its test extras, once for each change of pyproject.toml
+install: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	mkdir -p build && touch $@
+
 # The tool writes the schematics into build/. The committed copies in xschem/ are netlisted,
 # and sign-off's rebuilt check holds them equal to the fresh ones.
-$(BUILT_SCHEMATICS) &: $(SOURCES)
-	reify-trim schematic --out build/xschem --ptat-units $(PTAT_UNITS)
+$(BUILT_SCHEMATICS) &: $(SOURCES) $(INSTALLED)
+	$(TOOL) schematic --out build/xschem --ptat-units $(PTAT_UNITS)
 
 schematics: $(BUILT_SCHEMATICS)
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
 
-build/netlist/%.spice: xschem/%.sch xschem/%.sym
+build/netlist/%.spice: xschem/%.sch xschem/%.sym $(INSTALLED)
 	$(PYTHON) -m reify_trim.schematic $< build/netlist
 
-$(LAYOUTS) &: $(SOURCES)
-	reify-trim layout --out build/gds --ptat-units $(PTAT_UNITS)
+$(LAYOUTS) &: $(SOURCES) $(INSTALLED)
+	$(TOOL) layout --out build/gds --ptat-units $(PTAT_UNITS)
 
 test: pytest signoff
 
 pytest: all
 	$(PYTHON) -m pytest -q
-	reify-trim check-guard-ring build/gds/tsense_pnp_array.gds tsense_pnp_array
+	$(TOOL) check-guard-ring build/gds/tsense_pnp_array.gds tsense_pnp_array
 
 signoff: all
 	signoff run signoff/tsense.toml

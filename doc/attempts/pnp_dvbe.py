@@ -19,11 +19,11 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 
 ATTEMPTS = [
     ("own_pnp_dvbe_1.txt", "12 + 12 units of pnp_05v5_W3p40L3p40, as drawn in tsense_pnp_array",
-     "sky130_fd_pr__pnp_05v5_W3p40L3p40", 12),
+     sky130.PNP_MODEL, 12),
     ("own_pnp_dvbe_2.txt", "1 + 1 unit of pnp_05v5_W3p40L3p40, near the unit current of least error",
-     "sky130_fd_pr__pnp_05v5_W3p40L3p40", 1),
+     sky130.PNP_MODEL, 1),
     ("own_pnp_dvbe_3.txt", "12 + 12 units of pnp_05v5_W0p68L0p68, 25 times the current density",
-     "sky130_fd_pr__pnp_05v5_W0p68L0p68", 12),
+     sky130.PNP_SMALL_MODEL, 12),
 ]
 
 

@@ -69,6 +69,8 @@ PNP_MODEL = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 PNP_XSCHEM_SYMBOL = "sky130_fd_pr/pnp_05v5.sym"
 PNP_XSCHEM_MODEL = "pnp_05v5_W3p40L3p40"
 PNP_EMITTER = 3.40
+# the kit's other fixed-size vertical PNP, with an emitter of 0.68 x 0.68 um
+PNP_SMALL_MODEL = "sky130_fd_pr__pnp_05v5_W0p68L0p68"
 
 PFET_MODEL = "sky130_fd_pr__pfet_01v8"
 PFET_LVT_MODEL = "sky130_fd_pr__pfet_01v8_lvt"

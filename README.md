@@ -32,13 +32,13 @@ The array is described in `doc/pnp_array.rst`.
 ## Set-up
 
 The machine needs ngspice, xschem, Magic, Netgen, KLayout with its Python module,
-sky130A under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Install the
-package with `python3 -m pip install -e '.[test]'`, then:
+sky130A under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Then:
 
     make
     make test
 
-`make` writes every schematic, netlist and layout from source into `build/`.
+`make` installs the package with its test extras (pytest), then writes every
+schematic, netlist and layout from source into `build/`.
 `make test` runs the tests, our guard-ring check on the built array, and then
 `signoff run signoff/tsense.toml` on what was just built. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
@@ -61,5 +61,16 @@ or a device model.
 
 ## CI time
 
-`.ci/run` prints the time of `make` and `make test` together. The first run of the
-PNP array took under a minute on this machine, most of it sign-off's DRC.
+`.ci/run` prints the time of `make` and `make test` together. A clean clone with an
+empty HOME, held to 2 cores with taskset, took 30 s for the whole of `.ci/run` on
+2026-12-23 (PNP array only), of which 20 s were `make` and `make test`.
+
+| step | time on 2 cores |
+|---|---|
+| pytest | 5 s |
+| sign-off DRC (KLayout deck and Magic) | 12 s |
+| sign-off LVS | 3 s |
+| sign-off extraction | 3 s |
+| sign-off spec rows (3 corners) | 8 s |
+
+Sign-off runs its checks in parallel, so the steps add up to more than the total.
