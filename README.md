@@ -61,16 +61,16 @@ or a device model.
 
 ## CI time
 
-`.ci/run` prints the time of `make` and `make test` together. A clean clone with an
-empty HOME, held to 2 cores with taskset, took 30 s for the whole of `.ci/run` on
-2026-12-23 (PNP array only), of which 20 s were `make` and `make test`.
+`.ci/run` prints the time of `make install`, `make` and `make test` together. A clean
+clone with an empty HOME, held to 2 cores with taskset, took 20 s for the whole of
+`.ci/run` on 2026-12-23, with the PNP array as the only cell.
 
 | step | time on 2 cores |
 |---|---|
-| pytest | 5 s |
-| sign-off DRC (KLayout deck and Magic) | 12 s |
-| sign-off LVS | 3 s |
-| sign-off extraction | 3 s |
-| sign-off spec rows (3 corners) | 8 s |
+| pytest | 3 s |
+| sign-off DRC (KLayout deck and Magic) | 7 s |
+| sign-off LVS | 2 s |
+| sign-off extraction | 2 s |
+| sign-off spec rows (3 corners) | 6 s |
 
 Sign-off runs its checks in parallel, so the steps add up to more than the total.
