@@ -64,7 +64,7 @@ class PnpUnit:
         canvas.box(cell, "met1", -m, -m, m, m)
 
         # base ring, in the well
-        canvas.tap_ring(cell, self.square(self.base_inner), "n")
+        canvas.tap_ring(cell, self.square(self.base_inner))
         implant_edge = (e + self.base_inner) // 2
         implant_edge -= implant_edge % 5
         canvas.box(cell, "psdm", -implant_edge, -implant_edge, implant_edge, implant_edge)
@@ -74,7 +74,7 @@ class PnpUnit:
         canvas.box(cell, "nwell", -self.nwell, -self.nwell, self.nwell, self.nwell)
 
         # collector ring, in the substrate
-        canvas.tap_ring(cell, self.square(self.collector_inner), "p")
+        canvas.tap_ring(cell, self.square(self.collector_inner))
         canvas.region(cell, "psdm", db.Region(self.square(self.half)) - db.Region(self.square(boundary)))
 
         # base and collector join on one met1 annulus, strapped to the neighbours

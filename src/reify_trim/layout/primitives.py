@@ -7,6 +7,8 @@ so nothing here names a layer number.
 import klayout.db as db
 
 DBU = 0.001
+# contacts along a tap ring, centre to centre at the least
+RING_CONTACT_PITCH = 0.51
 
 
 def nm(value_um):
@@ -89,12 +91,11 @@ class Canvas:
         outer = inner.enlarged(width, width)
         return db.Region(outer) - db.Region(inner)
 
-    def tap_ring(self, cell, inner, kind, metal=True, contact_pitch=None):
-        """A tap ring of one contact's width around the box `inner`.
+    def tap_ring(self, cell, inner):
+        """Tap, contacts, li and met1 of a ring one contact wide around the box `inner`.
 
-        kind "p" is a substrate tap (psdm), kind "n" a well tap (nsdm). The implant is
-        drawn by the caller, since neighbouring implants must be merged across gaps.
-        Returns the ring's tap box edges (inner, outer).
+        The implant and well are left to the caller, because neighbouring implants must
+        be merged across gaps. Returns the tap's outer box.
         """
         licon = self.rule("licon_size")
         enclose = self.rule("difftap_enclose_licon")
@@ -104,24 +105,21 @@ class Canvas:
 
         li_enclose = self.rule("li_enclose_licon")
         li_inner = inner.enlarged(enclose - li_enclose, enclose - li_enclose)
-        li_width = licon + 2 * li_enclose
-        self.region(cell, "li", self.ring_region(li_inner, li_width))
+        self.region(cell, "li", self.ring_region(li_inner, licon + 2 * li_enclose))
 
-        pitch = contact_pitch or nm(0.51)
+        pitch = nm(RING_CONTACT_PITCH)
         self._ring_cuts(cell, "licon", licon, inner.enlarged(enclose, enclose), pitch)
-        if metal:
-            mcon = self.rule("mcon_size")
-            mcon_inner = inner.enlarged((width - mcon) // 2, (width - mcon) // 2)
-            self._ring_cuts(cell, "mcon", mcon, mcon_inner, max(pitch, nm(0.51)))
-            grow = self.rule("met1_enclose_mcon")
-            met1_inner = mcon_inner.enlarged(-grow, -grow)
-            self.region(cell, "met1", self.ring_region(met1_inner, mcon + 2 * grow))
-        return inner, outer
+        mcon = self.rule("mcon_size")
+        mcon_inner = inner.enlarged((width - mcon) // 2, (width - mcon) // 2)
+        self._ring_cuts(cell, "mcon", mcon, mcon_inner, pitch)
+        grow = self.rule("met1_enclose_mcon")
+        self.region(cell, "met1", self.ring_region(mcon_inner.enlarged(-grow, -grow), mcon + 2 * grow))
+        return outer
 
     def guard_ring(self, cell, inner, kind):
         """A whole guard ring around `inner`: tap, contacts, li and met1, its implant,
         and for an n-tap ring the well under it. Returns the outer box of the metal."""
-        _, outer = self.tap_ring(cell, inner, kind)
+        outer = self.tap_ring(cell, inner)
         implant = self.rule("implant_enclose_difftap")
         name = "psdm" if kind == "p" else "nsdm"
         self.region(cell, name, db.Region(outer.enlarged(implant, implant))
