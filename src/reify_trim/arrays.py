@@ -2,6 +2,9 @@
 
 from dataclasses import dataclass
 
+PNP_ARRAY_CELL = "tsense_pnp_array"
+PNP_ARRAY_PORTS = ("VSS", "VPH", "VPL", "VBE", "VBD")
+
 # roles in the PNP array and the nets their emitters drive
 PTAT_HIGH = "H"
 PTAT_LOW = "L"

@@ -10,8 +10,8 @@ import sys
 from reify_trim import arrays
 from reify_trim import kit as kits
 
-CELL = "tsense_pnp_array"
-PORTS = ("VSS", "VPH", "VPL", "VBE", "VBD")
+CELL = arrays.PNP_ARRAY_CELL
+PORTS = arrays.PNP_ARRAY_PORTS
 
 FILE_VERSION = "xschem version=3.4.7 file_version=1.2"
 PORT_SYMBOL = "devices/iopin.sym"

@@ -7,8 +7,8 @@ from reify_trim import arrays
 from reify_trim.layout.pnp import PnpUnit
 from reify_trim.layout.primitives import Canvas, nm
 
-CELL = "tsense_pnp_array"
-PORTS = ("VSS", "VPH", "VPL", "VBE", "VBD")
+CELL = arrays.PNP_ARRAY_CELL
+PORTS = arrays.PNP_ARRAY_PORTS
 
 # emitter nets in the order their met2 tracks stack within a row, bottom first
 TRACK_ORDER = ("VPH", "VPL", "VBE", "VBD")
