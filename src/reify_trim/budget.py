@@ -1,0 +1,578 @@
+"""Error budget of the front-end: the thesis equations and the SKY130 allocation.
+
+The equations follow "Integrated temperature sensor bipolar core" (Brno University of
+Technology, 2018), sections 2.3.1, 3.2.4 to 3.2.6 and 4.2.5. Temperatures are in kelvin,
+voltages in volts, currents in amperes and reading errors in kelvin (equal to degrees C).
+"""
+
+import math
+from dataclasses import dataclass
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+ZERO_CELSIUS = 273.15
+
+
+def thermal_voltage(kelvin):
+    return BOLTZMANN * kelvin / CHARGE
+
+
+def decibels(gain):
+    return 20 * math.log10(gain)
+
+
+def reading(vbe, dvbe, alpha, a, b):
+    """Temperature reading A*mu + B with mu = alpha*dVBE / (VBE + alpha*dVBE)."""
+    return a * alpha * dvbe / (vbe + alpha * dvbe) + b
+
+
+# sensitivities, section 2.3.1
+
+def s_vbe(kelvin, vref):
+    """eq. 2.15, d(reading)/d(VBE)"""
+    return -kelvin / vref
+
+
+def s_dvbe(kelvin, vref, alpha, a):
+    """eq. 2.16, d(reading)/d(dVBE)"""
+    return alpha * (a - kelvin) / vref
+
+
+def s_alpha(kelvin, alpha, a):
+    """eq. 2.17, d(reading)/d(alpha)"""
+    return kelvin / alpha * (1 - kelvin / a)
+
+
+# opamp offset and gain, section 3.2.4
+
+def vbe_error_bound(error, kelvin, vref):
+    """eq. 3.18, largest VBE error for a reading error"""
+    return error / abs(s_vbe(kelvin, vref))
+
+
+def dvbe_error_bound(error, kelvin, vref, alpha, a):
+    """eq. 3.19, largest dVBE error for a reading error"""
+    return error / s_dvbe(kelvin, vref, alpha, a)
+
+
+def gain_bound(output_voltage, input_error):
+    """eqs. 3.20 and 3.21, least open-loop gain that keeps output/gain under the input error"""
+    return output_voltage / input_error
+
+
+# current ratio, section 3.2.5
+
+def dvbe_ratio_error(kelvin, ratio_error, ratio):
+    """eq. 3.23, dVBE error of a ratio error ratio_error on the ratio r"""
+    return thermal_voltage(kelvin) * ratio_error / ratio
+
+
+def ratio_reading_error(kelvin, vref, alpha, a, relative_ratio_error):
+    """eq. 3.24, reading error of a relative ratio error delta(r)"""
+    return s_dvbe(kelvin, vref, alpha, a) * thermal_voltage(kelvin) * relative_ratio_error
+
+
+def ratio_bound(error, kelvin, vref, alpha, a):
+    """eq. 3.25, largest relative ratio error delta(r) for a reading error"""
+    return error * vref / (thermal_voltage(kelvin) * alpha * (a - kelvin))
+
+
+# gain factor alpha, section 3.2.6
+
+def alpha_error_bound(error, kelvin, alpha, a):
+    """eq. 3.27, largest absolute error of alpha"""
+    return error / s_alpha(kelvin, alpha, a)
+
+
+def alpha_relative_bound(error, kelvin, a):
+    """eq. 3.28, largest relative error of alpha"""
+    return error / (kelvin * (1 - kelvin / a))
+
+
+# trim steps, section 4.2.5
+
+def vbe_step_bound(error, kelvin, vref):
+    """eq. 4.3, the VBE step may be twice the VBE error, since trimming lands within half a step"""
+    return 2 * error * vref / kelvin
+
+
+def current_step_bound(bias_current, vbe_step, kelvin):
+    """eq. 4.4, the I_sense step that moves VBE by vbe_step"""
+    return bias_current * math.expm1(vbe_step / thermal_voltage(kelvin))
+
+
+def step_count(current_range, current_step):
+    """eq. 4.5"""
+    return current_range / current_step
+
+
+# the thesis's own examples, from its own inputs
+
+THESIS_VREF = 1.2
+THESIS_ALPHA = 10
+THESIS_A = 600
+THESIS_ERROR = 0.1
+
+
+def thesis_results():
+    """Each printed result of the thesis recomputed from the thesis's inputs, keyed by equation."""
+    vbe_error = vbe_error_bound(THESIS_ERROR, 400, THESIS_VREF)
+    dvbe_error = dvbe_error_bound(THESIS_ERROR, 220, THESIS_VREF, THESIS_ALPHA, THESIS_A)
+    ctat_gain = gain_bound(0.8 + 0.8, vbe_error)
+    ptat_gain = gain_bound(0.08 + 0.8, dvbe_error)
+
+    results = {
+        "3.18": {"vbe_error_uv": vbe_error * 1e6},
+        "3.19": {"dvbe_error_uv": dvbe_error * 1e6},
+        "3.20": {"gain": ctat_gain, "gain_db": decibels(ctat_gain)},
+        "3.21": {"gain": ptat_gain, "gain_db": decibels(ptat_gain)},
+        "3.25": {"ratio_error_pct": 100 * ratio_bound(THESIS_ERROR, 300, THESIS_VREF, THESIS_ALPHA, THESIS_A)},
+        "3.28": {"alpha_error_pct": 100 * alpha_relative_bound(THESIS_ERROR, 300, THESIS_A)},
+    }
+
+    # section 4.2.5: room-temperature trim, 300 nA bias, 216 nA to divide
+    steps = {}
+    for error, key in ((0.01, "steps_10mk"), (0.1, "steps_100mk")):
+        vbe_step = vbe_step_bound(error, 300, THESIS_VREF)
+        steps[key] = step_count(216e-9, current_step_bound(300e-9, vbe_step, 300))
+    results["4.5"] = steps
+    return results
+
+
+# Recomputed values that differ from the printed ones at the printed precision. They are
+# reported as they are and never adjusted.
+THESIS_DIFFERENCES = {
+    ("3.21", "gain"): "0.88 V over the 31.58 uV of eq. 3.19 gives 27,867, and over the rounded "
+                      "32 uV 27,500; the printed 29,333 is 0.88 V over 30 uV",
+    ("3.28", "alpha_error_pct"): "1/1500 is 0.0667 %, which the thesis prints cut to 0.066 %",
+}
+
+
+# SKY130 allocation
+
+TEMPERATURES_C = (-40, 27, 125)
+
+TERMS = ("pnp", "ratio", "residual", "loop", "leakage")
+TERM_NAMES = {
+    "pnp": "dVBE from PNP mismatch",
+    "ratio": "dVBE from r mismatch",
+    "residual": "VBE residual at the trim temperature",
+    "loop": "bias-loop offset",
+    "leakage": "leakage (allowance)",
+    "random": "random total",
+    "curvature": "curvature after a PTAT trim",
+    "total": "total",
+}
+
+# 3-sigma reading errors in C; each term's figure is its largest over temperature
+ALLOCATIONS = {
+    "binding": {"limit": 1.5, "pnp": 0.35, "ratio": 0.53, "residual": 0.15, "loop": 0.1,
+                "leakage": 0.05, "random": 0.66, "curvature": 0.15, "total": 1.0},
+    # Our own split for +-0.6 C: random at most 0.45 C beside 0.15 C of curvature, with
+    # the PNP and r terms taking what the three fixed terms leave.
+    "stretch": {"limit": 0.6, "pnp": 0.25, "ratio": 0.32, "residual": 0.15, "loop": 0.1,
+                "leakage": 0.05, "random": 0.45, "curvature": 0.15, "total": 0.6},
+}
+
+DNL_STEP_SIGMA_MAX = 0.13  # LSB, for the 31-to-32 step
+OPAMP_GAIN_ROW_DB = 80
+
+
+class BudgetError(ValueError):
+    pass
+
+
+@dataclass
+class Design:
+    """The sizes the budget is evaluated at. These defaults are the plan's starting values,
+    which the sizing step replaces."""
+
+    ibias_300k: float = 200e-9
+    m: int = 4
+    r: int = 8
+    ip_300k: float = 100e-9
+    ptat_units: int = 12
+    ratio_source: str = "r_unit"
+    trim_unit: str = "trim_8_20"
+    trim_bits: int = 6
+    spare_codes: int = 2
+    trim_temp_c: float | None = None  # None lets the budget choose
+    offset_sigma_v: float | None = None  # None takes the characterised input pair
+    vdd: float = 1.8
+
+
+def _per_temperature(facts, table, key):
+    """A per-temperature list of the kit facts, checked against the run's temperatures."""
+    try:
+        values = facts
+        for part in table.split("."):
+            values = values[part]
+        values = values[key]
+        temps = facts["run"]["temperatures_c"]
+    except (KeyError, TypeError) as missing:
+        raise BudgetError(f"kit facts have no {table}.{key} ({missing})") from None
+    if not isinstance(values, list) or len(values) != len(temps):
+        raise BudgetError(f"kit facts {table}.{key} has {len(values)} values for {len(temps)} temperatures")
+    for value in values:
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise BudgetError(f"kit facts {table}.{key} holds {value!r}, not a number")
+    return dict(zip(temps, values))
+
+
+def _value(facts, table, key):
+    try:
+        value = facts
+        for part in table.split("."):
+            value = value[part]
+        value = value[key]
+    except (KeyError, TypeError):
+        raise BudgetError(f"kit facts have no {table}.{key}") from None
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        raise BudgetError(f"kit facts {table}.{key} holds {value!r}, not a number")
+    return value
+
+
+def worst(values):
+    """The key of the largest value, the first on a tie."""
+    if not values:
+        raise BudgetError("nothing to pick the worst of")
+    return max(values, key=lambda key: values[key])
+
+
+def nominal(facts):
+    """The nominal VBE and dVBE against temperature, and the reading fitted to them."""
+    from reify_trim import reading
+
+    table = facts.get("nominal") if isinstance(facts, dict) else None
+    if not table:
+        raise BudgetError("kit facts have no nominal table")
+    try:
+        temps, vbe, dvbe = table["temp_c"], table["vbe_v"], table["dvbe_v"]
+    except KeyError as missing:
+        raise BudgetError(f"kit facts nominal table has no {missing}") from None
+    if not len(temps) == len(vbe) == len(dvbe):
+        raise BudgetError("kit facts nominal table has lists of unequal length")
+    if list(temps) != sorted(temps) or min(temps) > min(TEMPERATURES_C) or max(temps) < max(TEMPERATURES_C):
+        raise BudgetError(f"kit facts nominal table must rise from {min(TEMPERATURES_C)} to "
+                          f"{max(TEMPERATURES_C)} C or beyond")
+    try:
+        fitted = reading.fit(temps, vbe, dvbe)
+    except reading.FitError as error:
+        raise BudgetError(f"kit facts nominal table: {error}") from None
+    fitted.update(temp_c=list(temps), vbe_v=list(vbe), dvbe_v=list(dvbe))
+    return fitted
+
+
+def _at(series, temps, temp_c):
+    """series at temp_c, linear between the nominal table's points."""
+    temps = list(temps)
+    if temp_c in temps:
+        return series[temps.index(temp_c)]
+    for index in range(1, len(temps)):
+        if temps[index - 1] < temp_c < temps[index]:
+            share = (temp_c - temps[index - 1]) / (temps[index] - temps[index - 1])
+            return series[index - 1] + share * (series[index] - series[index - 1])
+    raise BudgetError(f"{temp_c} C lies outside the nominal table")
+
+
+def pnp_pair_sigma(facts, units, temp_c):
+    """sigma of dVBE for units + units PNPs, from the one-unit pair's Monte Carlo figure."""
+    pair = facts.get("pnp_pair", {})
+    try:
+        one = pair["units"].index(1)
+        sigma = pair["sigma_v"][one]
+    except (KeyError, ValueError, IndexError, AttributeError):
+        raise BudgetError("kit facts pnp_pair has no one-unit figure") from None
+    temps = facts["run"]["temperatures_c"]
+    if len(sigma) != len(temps):
+        raise BudgetError("kit facts pnp_pair.sigma_v has the wrong number of temperatures")
+    if units < 1:
+        raise BudgetError(f"a PNP pair needs at least one unit a side, got {units}")
+    return sigma[temps.index(temp_c)] / math.sqrt(units)
+
+
+def ratio_sigma(unit_sigma, ratio):
+    """sigma of delta(r) where r unit sources feed one side and one feeds the other."""
+    return unit_sigma * math.sqrt(1 + 1 / ratio)
+
+
+def _source(facts, name):
+    try:
+        return facts["pfet_source"][name]
+    except (KeyError, TypeError):
+        raise BudgetError(f"kit facts have no pfet_source.{name}") from None
+
+
+def _mirror_sigma(facts):
+    """sigma(dI/I) of one 2/8 copy of I_bias at 27 C, measured at 27 C alone or at every temperature."""
+    sigma = _source(facts, "mirror_2_8").get("sigma_pct")
+    temps = facts["run"]["temperatures_c"]
+    if not isinstance(sigma, list) or len(sigma) not in (1, len(temps)):
+        raise BudgetError("kit facts pfet_source.mirror_2_8.sigma_pct is missing or has the wrong length")
+    value = sigma[temps.index(27)] if len(sigma) == len(temps) else sigma[0]
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise BudgetError(f"kit facts pfet_source.mirror_2_8.sigma_pct holds {value!r}")
+    return value / 100
+
+
+def trim_plan(facts, design, trim_temp_c, offset_sigma):
+    """Trim range, LSB and step count from independent worst cases of R_bias and IS, 3-sigma
+    mismatch and spare codes, with eqs. 4.3 to 4.5 for the steps needed."""
+    vt27 = thermal_voltage(27 + ZERO_CELSIUS)
+    spread_high = _value(facts, "res", "spread_high_pct") / 100
+    spread_low = _value(facts, "res", "spread_low_pct") / 100
+    vbe_high = _value(facts, "pnp_res_corner", "high_v")
+    vbe_low = _value(facts, "pnp_res_corner", "low_v")
+    if spread_high <= 0 or spread_low >= 0:
+        raise BudgetError(f"res spread must be positive at res high and negative at res low, got "
+                          f"{spread_high:+.1%} and {spread_low:+.1%}")
+
+    # untrimmed VBE mismatch at 27 C: the sensing PNP, the copy of I_bias and the loop offset
+    temps = facts["run"]["temperatures_c"]
+    unit_vbe = pnp_pair_sigma(facts, 1, 27) / math.sqrt(2)
+    mirror = _mirror_sigma(facts)
+    current = math.hypot(offset_sigma / (vt27 * math.log(design.m)), mirror)
+    mismatch = math.hypot(unit_vbe, vt27 * current)
+
+    # I_sense over I_bias needed at the two worst cases
+    high = math.exp(-vbe_low / vt27) * (1 + spread_high) * math.exp(3 * mismatch / vt27)
+    low = math.exp(-vbe_high / vt27) * (1 + spread_low) * math.exp(-3 * mismatch / vt27)
+    codes = 2 ** design.trim_bits - 1
+    usable = codes - 2 * design.spare_codes
+    if usable <= 0:
+        raise BudgetError(f"{design.trim_bits} trim bits leave no codes beside {design.spare_codes} spare at each end")
+    lsb = (high - low) / usable
+    floor = low - design.spare_codes * lsb
+    if floor <= 0:
+        raise BudgetError(f"the trim range needs I_0 of {floor:.2f} I_bias, which is not positive")
+    return {"need_low": low, "need_high": high, "lsb": lsb, "i0": floor, "top": floor + codes * lsb,
+            "codes": codes, "usable": usable, "nominal_code": round((1 - floor) / lsb),
+            "mismatch_v": mismatch, "vbe_high_v": vbe_high, "vbe_low_v": vbe_low,
+            "spread_high": spread_high, "spread_low": spread_low}
+
+
+def _terms(facts, design, fit, trim_temp_c, offset_sigma, plan, row):
+    """Every 3-sigma term, in C, at each temperature, for one trim temperature."""
+    allocation = ALLOCATIONS[row]
+    alpha, a = fit["alpha"], fit["a"]
+    trim_kelvin = trim_temp_c + ZERO_CELSIUS
+    trim_vt = thermal_voltage(trim_kelvin)
+    ratio_unit = _per_temperature(facts, f"pfet_source.{design.ratio_source}", "sigma_pct")
+
+    # half the local step, widened by the 3-sigma DNL of the 31-to-32 step, where the step is
+    # largest: at the least I_sense that a trimmed part uses
+    step_v = trim_vt * math.log1p(plan["lsb"] / plan["need_low"])
+    dnl3 = 3 * dnl_step_sigma(facts, design)
+    trim_error = 0.5 * (1 + dnl3) * step_v
+
+    table = {}
+    for temp_c in TEMPERATURES_C:
+        kelvin = temp_c + ZERO_CELSIUS
+        vbe = _at(fit["vbe_v"], fit["temp_c"], temp_c)
+        dvbe = _at(fit["dvbe_v"], fit["temp_c"], temp_c)
+        vref = vbe + alpha * dvbe
+        sense_vbe = abs(s_vbe(kelvin, vref))
+        sense_dvbe = s_dvbe(kelvin, vref, alpha, a)
+        vt = thermal_voltage(kelvin)
+        terms = {
+            "pnp": 3 * sense_dvbe * pnp_pair_sigma(facts, design.ptat_units, temp_c),
+            "ratio": 3 * sense_dvbe * vt * ratio_sigma(ratio_unit[temp_c] / 100, design.r),
+            "residual": sense_vbe * trim_error * kelvin / trim_kelvin,
+            "loop": 3 * sense_vbe * offset_sigma[temp_c] * abs(1 - kelvin / trim_kelvin) / math.log(design.m),
+            "leakage": allocation["leakage"] if temp_c == max(TEMPERATURES_C) else 0.0,
+        }
+        terms["random"] = math.sqrt(sum(terms[name] ** 2 for name in TERMS))
+        terms["curvature"] = abs(_at(fit["errors_c"], fit["temp_c"], temp_c))
+        terms["total"] = terms["random"] + terms["curvature"]
+        terms.update(vref=vref, s_vbe=sense_vbe, s_dvbe=sense_dvbe)
+        table[temp_c] = terms
+    return table
+
+
+def dnl_step_sigma(facts, design):
+    """sigma of the 31-to-32 step in LSB, from the unit's sigma at ss and -40 C."""
+    unit = _value(facts, f"pfet_source.{design.trim_unit}", "sigma_pct_ss_m40") / 100
+    return math.sqrt(2 ** design.trim_bits - 1) * unit
+
+
+def offset_sigmas(facts, design):
+    """Loop offset sigma at each temperature: the design's figure, or the characterised input
+    pair with as much again from the sinks and loads referred to the input."""
+    if design.offset_sigma_v is not None:
+        return {temp_c: design.offset_sigma_v for temp_c in TEMPERATURES_C}
+    pair = _per_temperature(facts, "lvt_pair", "sigma_vos_v")
+    return {temp_c: math.sqrt(2) * pair[temp_c] for temp_c in TEMPERATURES_C}
+
+
+def evaluate(facts, design=None, row="binding"):
+    """The budget of one design against one row's allocation."""
+    design = design or Design()
+    if row not in ALLOCATIONS:
+        raise BudgetError(f"no allocation for row '{row}': the rows are {', '.join(ALLOCATIONS)}")
+    allocation = ALLOCATIONS[row]
+    fit = nominal(facts)
+    offset = offset_sigmas(facts, design)
+
+    # A trim temperature of our choice minimises the worst of the two terms it moves, the
+    # loop offset and the VBE residual. The mismatch terms peak at -40 C whatever the trim
+    # temperature, so a least worst total would simply trim at -40 C.
+    if design.trim_temp_c is None:
+        candidates = range(-40, 126, 5)
+    else:
+        candidates = [design.trim_temp_c]
+    best = None
+    for trim_temp_c in candidates:
+        plan = trim_plan(facts, design, trim_temp_c, offset[27])
+        table = _terms(facts, design, fit, trim_temp_c, offset, plan, row)
+        score = max(math.hypot(table[t]["loop"], table[t]["residual"]) for t in TEMPERATURES_C)
+        if best is None or score < best[0]:
+            best = (score, trim_temp_c, plan, table)
+    _, trim_temp_c, plan, table = best
+
+    result = {"row": row, "design": design, "fit": fit, "trim_temp_c": trim_temp_c, "plan": plan,
+              "table": table, "allocation": allocation, "offset_sigma_v": offset}
+    result["steps"] = step_need(facts, design, fit, trim_temp_c, plan, allocation, table)
+    result["gain"] = gain_need(facts, design, trim_temp_c, allocation, table)
+    result["dnl_step_sigma"] = dnl_step_sigma(facts, design)
+    result["flags"] = flags(result)
+    return result
+
+
+def step_need(facts, design, fit, trim_temp_c, plan, allocation, table):
+    """Eqs. 4.3 to 4.5 with our values: the residual allocation met at every temperature."""
+    trim_kelvin = trim_temp_c + ZERO_CELSIUS
+    vbe = _at(fit["vbe_v"], fit["temp_c"], trim_temp_c)
+    vref = vbe + fit["alpha"] * _at(fit["dvbe_v"], fit["temp_c"], trim_temp_c)
+
+    # reading error at the trim temperature that grows to the allocation where it is largest
+    growth = max(table[t]["s_vbe"] * (t + ZERO_CELSIUS) / trim_kelvin for t in TEMPERATURES_C)
+    error_at_trim = allocation["residual"] * abs(s_vbe(trim_kelvin, vref)) / growth
+    vbe_step = vbe_step_bound(error_at_trim, trim_kelvin, vref)
+    # eq. 4.4 at the least I_sense of the range, where a current step moves VBE most
+    bias = design.ibias_300k * trim_kelvin / 300
+    current_step = current_step_bound(plan["need_low"] * bias, vbe_step, trim_kelvin)
+    needed = step_count((plan["need_high"] - plan["need_low"]) * bias, current_step)
+    widened = needed * (1 + 3 * dnl_step_sigma(facts, design))
+    return {"vbe_step_v": vbe_step, "current_step_a": current_step, "steps": needed,
+            "steps_with_dnl": widened, "usable": plan["usable"]}
+
+
+def gain_need(facts, design, trim_temp_c, allocation, table):
+    """Eq. 3.21's method on our loop: output voltage over the loop input error that moves the
+    trimmed reading by the loop's allocation at its worst temperature."""
+    trim_kelvin = trim_temp_c + ZERO_CELSIUS
+    allowed = {}
+    for temp_c in TEMPERATURES_C:
+        kelvin = temp_c + ZERO_CELSIUS
+        spread = abs(1 - kelvin / trim_kelvin)
+        if spread > 0:
+            allowed[temp_c] = allocation["loop"] / (table[temp_c]["s_vbe"] * spread) * math.log(design.m)
+    if not allowed:
+        raise BudgetError("no temperature away from the trim temperature to set the loop gain by")
+    worst_temp = min(allowed, key=lambda t: allowed[t])
+    output = design.vdd - _value(facts, "pfet_vsg", "ff_125_v")
+    gain = gain_bound(output, allowed[worst_temp])
+    return {"input_error_v": allowed[worst_temp], "temp_c": worst_temp, "output_v": output,
+            "gain": gain, "gain_db": decibels(gain), "row_db": OPAMP_GAIN_ROW_DB}
+
+
+def flags(result):
+    """Every figure over its allocation or limit, as sentences."""
+    allocation = result["allocation"]
+    found = []
+    for name in TERMS + ("random", "curvature", "total"):
+        values = {t: result["table"][t][name] for t in TEMPERATURES_C}
+        temp_c = worst(values)
+        if values[temp_c] > allocation[name]:
+            found.append(f"{TERM_NAMES[name]} is {values[temp_c]:.3f} C at {temp_c} C, over its "
+                         f"{allocation[name]:.2f} C")
+    if result["dnl_step_sigma"] > DNL_STEP_SIGMA_MAX:
+        found.append(f"31-to-32 step sigma is {result['dnl_step_sigma']:.3f} LSB, over {DNL_STEP_SIGMA_MAX} LSB")
+    steps = result["steps"]
+    if steps["steps_with_dnl"] > steps["usable"]:
+        found.append(f"{steps['steps_with_dnl']:.1f} trim steps are needed with DNL, and "
+                     f"{steps['usable']} codes are usable")
+    gain = result["gain"]
+    if gain["gain_db"] > gain["row_db"]:
+        found.append(f"the loop needs {gain['gain_db']:.1f} dB of opamp gain, more than the "
+                     f"{gain['row_db']} dB row")
+    return found
+
+
+def stretch_need(result):
+    """The r term that would bring the total to the row's limit with every other term kept,
+    and the r-array area that takes, as a multiple of today's."""
+    allocation = result["allocation"]
+    needs = {}
+    for temp_c in TEMPERATURES_C:
+        terms = result["table"][temp_c]
+        room = allocation["total"] - terms["curvature"]
+        others = sum(terms[name] ** 2 for name in TERMS if name != "ratio")
+        needs[temp_c] = math.sqrt(room ** 2 - others) if room > 0 and room ** 2 > others else 0.0
+    temp_c = worst({t: result["table"][t]["ratio"] / needs[t] if needs[t] else math.inf for t in TEMPERATURES_C})
+    need = needs[temp_c]
+    factor = (result["table"][temp_c]["ratio"] / need) ** 2 if need else math.inf
+    return {"temp_c": temp_c, "ratio_term": need, "area_factor": factor}
+
+
+def report(result):
+    """The budget as text: a table of terms at -40, 27 and 125 C and the trim, DNL and gain lines."""
+    design, fit, allocation = result["design"], result["fit"], result["allocation"]
+    lines = [f"Budget for the {result['row']} row (+-{allocation['limit']} C at 3 sigma): 3-sigma reading "
+             f"errors in C, total at most {allocation['total']} C",
+             f"design: I_bias {design.ibias_300k * 1e9:.0f} nA at 300 K, m {design.m}, r {design.r}, "
+             f"I_P {design.ip_300k * 1e9:.0f} nA, {design.ptat_units} + {design.ptat_units} PNPs, "
+             f"r source {design.ratio_source}, trim unit {design.trim_unit}",
+             f"reading: alpha {fit['alpha']:.3f}, A {fit['a']:.1f} K, B {fit['b']:.2f} C, nominal residual "
+             f"{fit['residual_c']:.3f} C; trimmed at {result['trim_temp_c']} C"
+             + (" (chosen for the least worst loop-offset and residual error)" if design.trim_temp_c is None else ""),
+             ""]
+    header = f"{'term':<40}" + "".join(f"{t:>8} C" for t in TEMPERATURES_C) + f"{'allocation':>12}"
+    lines.append(header)
+    for name in TERMS + ("random", "curvature", "total"):
+        values = [result["table"][t][name] for t in TEMPERATURES_C]
+        mark = "  over" if max(values) > allocation[name] else ""
+        lines.append(f"{TERM_NAMES[name]:<40}" + "".join(f"{v:10.3f}" for v in values)
+                     + f"{allocation[name]:12.2f}{mark}")
+    for key, label, scale, unit in (("s_vbe", "|S_VBE| (eq. 2.15)", 1, "K/V"),
+                                    ("s_dvbe", "S_dVBE (eq. 2.16)", 1, "K/V"),
+                                    ("vref", "VREF", 1e3, "mV")):
+        lines.append(f"{label + ', ' + unit:<40}" + "".join(f"{result['table'][t][key] * scale:10.0f}"
+                                                           for t in TEMPERATURES_C))
+    lines.append(f"{'loop offset sigma, mV':<40}" + "".join(f"{result['offset_sigma_v'][t] * 1e3:10.3f}"
+                                                             for t in TEMPERATURES_C))
+    plan, steps, gain = result["plan"], result["steps"], result["gain"]
+    lines += ["",
+              f"DNL: 31-to-32 step sigma {result['dnl_step_sigma']:.3f} LSB (at most {DNL_STEP_SIGMA_MAX} LSB)",
+              f"trim range: I_sense {plan['need_low']:.3f} to {plan['need_high']:.3f} I_bias needed "
+              f"(res {plan['spread_high']:+.1%} and {plan['spread_low']:+.1%}, IS as VBE "
+              f"{plan['vbe_high_v'] * 1e3:+.1f} and {plan['vbe_low_v'] * 1e3:+.1f} mV, "
+              f"3 sigma mismatch {3 * plan['mismatch_v'] * 1e3:.2f} mV), taken independently",
+              f"trim codes: I_0 {plan['i0']:.3f} I_bias, LSB {plan['lsb'] * 100:.3f} % of I_bias, "
+              f"{plan['i0']:.3f} to {plan['top']:.3f} over {plan['codes']} codes, nominal code {plan['nominal_code']}",
+              f"trim steps (eqs. 4.3 to 4.5): VBE step {steps['vbe_step_v'] * 1e3:.3f} mV, I_sense step "
+              f"{steps['current_step_a'] * 1e9:.2f} nA, {steps['steps']:.1f} steps needed, "
+              f"{steps['steps_with_dnl']:.1f} with 3-sigma DNL, {steps['usable']} codes usable",
+              f"loop opamp gain (eq. 3.21's method): {gain['gain_db']:.1f} dB needed, input error "
+              f"{gain['input_error_v'] * 1e3:.2f} mV at {gain['temp_c']} C and output {gain['output_v']:.2f} V; "
+              f"the row asks {gain['row_db']} dB"]
+    if result["row"] != "binding":
+        need = stretch_need(result)
+        lines.append(f"r term for this row's total: {need['ratio_term']:.3f} C at {need['temp_c']} C, "
+                     f"{need['area_factor']:.2f} times today's r-array area")
+    lines.append("")
+    if result["flags"]:
+        lines.append("flagged:")
+        lines += [f"  {flag}" for flag in result["flags"]]
+    else:
+        lines.append("flagged: none")
+    return "\n".join(lines)
+
+
+def thesis_report():
+    lines = ["Thesis results recomputed from the thesis's inputs", ""]
+    for equation, values in thesis_results().items():
+        for key, value in values.items():
+            note = THESIS_DIFFERENCES.get((equation, key))
+            lines.append(f"eq. {equation:<5} {key:<18} {value:14.6g}" + (f"   differs: {note}" if note else ""))
+    return "\n".join(lines)
