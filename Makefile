@@ -13,7 +13,7 @@ SOURCES := $(shell find src -name '*.py')
 TOOL := $(PYTHON) -m reify_trim.cli
 INSTALLED := build/.installed
 
-.PHONY: all install schematics test pytest signoff clean
+.PHONY: all install schematics characterise budget test pytest signoff clean
 
 all: $(BUILT_SCHEMATICS) $(NETLISTS) $(LAYOUTS)
 
@@ -38,11 +38,19 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym $(INSTALLED)
 $(LAYOUTS) &: $(SOURCES) $(INSTALLED)
 	$(TOOL) layout --out build/gds --ptat-units $(PTAT_UNITS)
 
+# Kit facts for the budget. This takes about 4 minutes on 6 cores, so CI reads the committed file.
+characterise: $(INSTALLED)
+	$(TOOL) characterise --out design/kit_sky130.toml
+
+budget: $(INSTALLED)
+	$(TOOL) budget --thesis
+
 test: pytest signoff
 
 pytest: all
 	$(PYTHON) -m pytest -q
 	$(TOOL) check-guard-ring build/gds/tsense_pnp_array.gds tsense_pnp_array
+	$(TOOL) budget --thesis
 
 signoff: all
 	signoff run signoff/tsense.toml

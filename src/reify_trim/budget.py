@@ -43,6 +43,16 @@ def s_alpha(kelvin, alpha, a):
     return kelvin / alpha * (1 - kelvin / a)
 
 
+def s_vbe_exact(vbe, dvbe, alpha, a):
+    """eq. 2.15 before mu = T/A is put in, -A*alpha*dVBE / VREF^2"""
+    return -a * alpha * dvbe / (vbe + alpha * dvbe) ** 2
+
+
+def s_dvbe_exact(vbe, dvbe, alpha, a):
+    """eq. 2.16 before mu = T/A is put in, A*alpha*VBE / VREF^2"""
+    return a * alpha * vbe / (vbe + alpha * dvbe) ** 2
+
+
 # opamp offset and gain, section 3.2.4
 
 def vbe_error_bound(error, kelvin, vref):
@@ -184,8 +194,8 @@ class BudgetError(ValueError):
 
 @dataclass
 class Design:
-    """The sizes the budget is evaluated at. These defaults are the plan's starting values,
-    which the sizing step replaces."""
+    """The sizes the budget is evaluated at. The defaults are the starting values of the
+    front-end architecture, which the sizing step replaces."""
 
     ibias_300k: float = 200e-9
     m: int = 4
@@ -315,7 +325,7 @@ def _mirror_sigma(facts):
     return value / 100
 
 
-def trim_plan(facts, design, trim_temp_c, offset_sigma):
+def trim_plan(facts, design, offset_sigma):
     """Trim range, LSB and step count from independent worst cases of R_bias and IS, 3-sigma
     mismatch and spare codes, with eqs. 4.3 to 4.5 for the steps needed."""
     vt27 = thermal_voltage(27 + ZERO_CELSIUS)
@@ -371,8 +381,10 @@ def _terms(facts, design, fit, trim_temp_c, offset_sigma, plan, row):
         vbe = _at(fit["vbe_v"], fit["temp_c"], temp_c)
         dvbe = _at(fit["dvbe_v"], fit["temp_c"], temp_c)
         vref = vbe + alpha * dvbe
-        sense_vbe = abs(s_vbe(kelvin, vref))
-        sense_dvbe = s_dvbe(kelvin, vref, alpha, a)
+        # The fitted B is not -273.15 C, so mu = T/A is a few per cent off; the exact forms
+        # of eqs. 2.15 and 2.16 are used.
+        sense_vbe = abs(s_vbe_exact(vbe, dvbe, alpha, a))
+        sense_dvbe = s_dvbe_exact(vbe, dvbe, alpha, a)
         vt = thermal_voltage(kelvin)
         terms = {
             "pnp": 3 * sense_dvbe * pnp_pair_sigma(facts, design.ptat_units, temp_c),
@@ -420,34 +432,32 @@ def evaluate(facts, design=None, row="binding"):
         candidates = range(-40, 126, 5)
     else:
         candidates = [design.trim_temp_c]
+    plan = trim_plan(facts, design, offset[27])
     best = None
     for trim_temp_c in candidates:
-        plan = trim_plan(facts, design, trim_temp_c, offset[27])
         table = _terms(facts, design, fit, trim_temp_c, offset, plan, row)
         score = max(math.hypot(table[t]["loop"], table[t]["residual"]) for t in TEMPERATURES_C)
         if best is None or score < best[0]:
-            best = (score, trim_temp_c, plan, table)
-    _, trim_temp_c, plan, table = best
+            best = (score, trim_temp_c, table)
+    _, trim_temp_c, table = best
 
     result = {"row": row, "design": design, "fit": fit, "trim_temp_c": trim_temp_c, "plan": plan,
               "table": table, "allocation": allocation, "offset_sigma_v": offset}
-    result["steps"] = step_need(facts, design, fit, trim_temp_c, plan, allocation, table)
+    result["steps"] = step_need(facts, design, trim_temp_c, plan, allocation, table)
     result["gain"] = gain_need(facts, design, trim_temp_c, allocation, table)
     result["dnl_step_sigma"] = dnl_step_sigma(facts, design)
     result["flags"] = flags(result)
     return result
 
 
-def step_need(facts, design, fit, trim_temp_c, plan, allocation, table):
+def step_need(facts, design, trim_temp_c, plan, allocation, table):
     """Eqs. 4.3 to 4.5 with our values: the residual allocation met at every temperature."""
     trim_kelvin = trim_temp_c + ZERO_CELSIUS
-    vbe = _at(fit["vbe_v"], fit["temp_c"], trim_temp_c)
-    vref = vbe + fit["alpha"] * _at(fit["dvbe_v"], fit["temp_c"], trim_temp_c)
 
-    # reading error at the trim temperature that grows to the allocation where it is largest
+    # eq. 4.3: twice the VBE error at the trim temperature that, grown as T/T_trim, meets
+    # the allocation where the reading is most sensitive
     growth = max(table[t]["s_vbe"] * (t + ZERO_CELSIUS) / trim_kelvin for t in TEMPERATURES_C)
-    error_at_trim = allocation["residual"] * abs(s_vbe(trim_kelvin, vref)) / growth
-    vbe_step = vbe_step_bound(error_at_trim, trim_kelvin, vref)
+    vbe_step = 2 * allocation["residual"] / growth
     # eq. 4.4 at the least I_sense of the range, where a current step moves VBE most
     bias = design.ibias_300k * trim_kelvin / 300
     current_step = current_step_bound(plan["need_low"] * bias, vbe_step, trim_kelvin)
@@ -541,6 +551,13 @@ def report(result):
                                                            for t in TEMPERATURES_C))
     lines.append(f"{'loop offset sigma, mV':<40}" + "".join(f"{result['offset_sigma_v'][t] * 1e3:10.3f}"
                                                              for t in TEMPERATURES_C))
+    loop = {t: result["table"][t]["loop"] for t in TEMPERATURES_C}
+    temp_c = worst(loop)
+    if loop[temp_c] > 0:
+        scale = allocation["loop"] / loop[temp_c]
+        lines.append(f"{'loop offset sigma for the allocation, mV':<40}"
+                     + "".join(f"{result['offset_sigma_v'][t] * scale * 1e3:10.3f}" for t in TEMPERATURES_C)
+                     + f"   (input-referred area x{1 / scale ** 2:.2f})")
     plan, steps, gain = result["plan"], result["steps"], result["gain"]
     lines += ["",
               f"DNL: 31-to-32 step sigma {result['dnl_step_sigma']:.3f} LSB (at most {DNL_STEP_SIGMA_MAX} LSB)",

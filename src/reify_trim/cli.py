@@ -27,6 +27,22 @@ def _schematic(args):
     return 0
 
 
+def _budget(args):
+    from reify_trim import budget, characterise
+
+    kits.load(args.kit)
+    facts = characterise.load(args.facts)
+    if args.thesis:
+        print(budget.thesis_report())
+        print()
+    rows = ["binding", "stretch"] if args.row == "both" else [args.row]
+    for index, row in enumerate(rows):
+        if index:
+            print()
+        print(budget.report(budget.evaluate(facts, row=row)))
+    return 0
+
+
 def _check_guard_ring(args):
     from reify_trim import guard_ring
 
@@ -38,6 +54,21 @@ def _check_guard_ring(args):
         print(f"FAIL guard ring of {args.cell}")
         return 1
     print(f"PASS guard ring of {args.cell}")
+    return 0
+
+
+def _characterise(args):
+    from reify_trim import characterise
+
+    kit = kits.load(args.kit)
+    out = args.out or f"design/kit_{kit.NAME}.toml"
+    command = characterise.command_line(out, args.seed, kit.NAME)
+    try:
+        characterise.write(kit, out, folder=args.build, seed=args.seed, jobs=args.jobs, command=command)
+    except characterise.SpiceFailed as error:
+        print(f"reify-trim characterise: {error}", file=sys.stderr)
+        return 1
+    print(out)
     return 0
 
 
@@ -56,15 +87,29 @@ def main(argv=None):
     schematic.add_argument("--ptat-units", type=int, default=12, help="PNP units on each side of the PTAT pair")
     schematic.set_defaults(run=_schematic)
 
+    budget = commands.add_parser("budget", help="print the error budget at -40, 27 and 125 C")
+    budget.add_argument("--facts", default="design/kit_sky130.toml", help="characterised kit facts")
+    budget.add_argument("--row", choices=("binding", "stretch", "both"), default="both")
+    budget.add_argument("--thesis", action="store_true", help="also print the thesis results recomputed")
+    budget.set_defaults(run=_budget)
+
     ring = commands.add_parser("check-guard-ring", help="check the p-tap guard ring around every PNP")
     ring.add_argument("gds")
     ring.add_argument("cell")
     ring.set_defaults(run=_check_guard_ring)
 
+    characterise = commands.add_parser("characterise", help="measure the kit facts of the error budget with ngspice")
+    characterise.add_argument("--out", help="output file (default design/kit_<kit>.toml)")
+    characterise.add_argument("--seed", type=int, default=1, help="base seed of the mismatch draws (default 1)")
+    characterise.add_argument("--build", default="build/characterise", help="folder of the ngspice runs")
+    characterise.add_argument("--jobs", type=int, default=6, help="ngspice processes at once (default 6)")
+    characterise.add_argument("--kit", default=argparse.SUPPRESS, help="process kit, as before the command")
+    characterise.set_defaults(run=_characterise)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (kits.UnknownKit, ValueError, OSError) as error:
+    except (kits.UnknownKit, ValueError, OSError, KeyError) as error:
         print(f"reify-trim: {error}", file=sys.stderr)
         return 2
 

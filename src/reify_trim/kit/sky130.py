@@ -93,3 +93,72 @@ def model_library():
 
 def xschemrc():
     return os.path.join(pdk_root(), PDK, "libs.tech", "xschem", "xschemrc")
+
+
+# Model library parts under libs.tech/combined. The rescap files pair res and cap
+# corners, and hold no file for a nominal one beside a low or high other.
+RES_CORNERS = ("nom", "low", "high")
+CAP_CORNERS = ("nom", "low", "high")
+SPICE_OPTIONS = "reltol=1e-5 vntol=1e-9 abstol=1e-15"
+SPICE_INIT = ("set ngbehavior=hsa", "set ng_nomodcheck")
+MODEL_FILES = (
+    "models_global",
+    "models_fet",
+    "models_bjt",
+    "models_diodes",
+    "models_resistors",
+    "models_capacitors",
+)
+
+
+def spice_header(process="tt", res="nom", cap="nom", mismatch=False, seed=1, options=SPICE_OPTIONS):
+    """Model lines of one corner from the continuous files, so the fet, res and cap corners
+    are chosen apart and mismatch can be switched on."""
+    if process not in CORNERS:
+        raise ValueError(f"process corner '{process}' is not one of {', '.join(CORNERS)}")
+    if res not in RES_CORNERS or cap not in CAP_CORNERS:
+        raise ValueError(f"res and cap corners are each one of {', '.join(RES_CORNERS)}, not '{res}' and '{cap}'")
+    if (res == "nom") != (cap == "nom"):
+        raise ValueError(f"the kit moves res and cap together, so res '{res}' cannot go with cap '{cap}'")
+    if not isinstance(seed, int) or seed < 1:
+        raise ValueError(f"seed {seed!r} must be a whole number of 1 or more")
+
+    folder = os.path.join(pdk_root(), PDK, "libs.tech", "combined")
+    rescap = "res_typical__cap_typical" if res == "nom" else f"res_{res}__cap_{cap}"
+    files = [
+        f"continuous/parameters_fet_{process}.spice",
+        f"continuous/parameters_res_{res}.spice",
+        f"continuous/parameters_cap_{cap}.spice",
+        *(f"continuous/{name}.spice" for name in MODEL_FILES),
+        f"corners/{process}.spice",
+        f"corners/{process}/specialized_cells.spice",
+        f"rescap/{rescap}.spice",
+        f"rescap/{rescap}__lin.spice",
+    ]
+    lines = [
+        f".param MC_MM_SWITCH={int(bool(mismatch))}",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+    ]
+    for name in files:
+        path = os.path.join(folder, name)
+        if not os.path.isfile(path):
+            raise FileNotFoundError(f"model file {path} is missing from the {PDK} kit")
+        lines.append(f".include {path}")
+    lines.append(f".option seed={seed} {options}")
+    return "\n".join(lines) + "\n"
+
+
+# Instance lines of the kit's subcircuits, pins in the kit's order. Sizes are in um.
+def pnp_instance(name, collector, base, emitter):
+    return f"x{name} {collector} {base} {emitter} {PNP_MODEL}"
+
+
+def mos_instance(name, model, drain, gate, source, bulk, w, l):
+    return f"x{name} {drain} {gate} {source} {bulk} {model} w={w:g} l={l:g}"
+
+
+def res_instance(name, model, end, other_end, substrate, w, l):
+    return f"x{name} {end} {other_end} {substrate} {model} w={w:g} l={l:g}"

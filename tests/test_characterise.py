@@ -1,0 +1,174 @@
+import dataclasses
+import re
+
+import pytest
+
+from reify_trim import characterise, cli
+from reify_trim.kit import sky130
+
+PROBES = ["v(a)", "i(vb)"]
+
+
+def small_run():
+    run = characterise.Run("small", [], characterise.temperature_points(PROBES, temperatures=(-40, 27)))
+    run.sweeps = [characterise.Sweep("sweep", 27, "dc vx 0 1 1", ["v(a)"], 2)]
+    return run
+
+
+def printout(*blocks):
+    lines = ["Circuit: * small", "No. of Data Rows : 1"]
+    for tag, values in blocks:
+        lines += [f"@@begin {tag}", *(f"{name} = {value}" for name, value in values), f"@@end {tag}"]
+    return "\n".join(lines) + "\n"
+
+
+GOOD = printout(("t-40", [("v(a)", "7.7142596087e-01"), ("i(vb)", "1.4e-08")]),
+                ("t27", [("v(a)", "6.3745328751e-01"), ("i(vb)", "1.3e-08")]))
+SWEEP = " v-sweep v(a)\n 0.0 7.1e-01\n 1.0 7.2e-01\n"
+
+
+def read(stdout, sweep=SWEEP, stderr="", code=0, tmp_path=None):
+    (tmp_path / "sweep.txt").write_text(sweep)
+    return characterise.read_results(small_run(), stdout, stderr, code, str(tmp_path))
+
+
+def test_printout_is_read(tmp_path):
+    results = read(GOOD, tmp_path=tmp_path)
+    assert results["t-40"] == {"v(a)": 0.77142596087, "i(vb)": 1.4e-08}
+    assert results["sweep"] == {"scale": [0.0, 1.0], "v(a)": [0.71, 0.72]}
+
+
+@pytest.mark.parametrize("stdout, stderr, code, message", [
+    (GOOD.replace("i(vb) = 1.3e-08\n", ""), "", 0, "no value of i(vb) at t27"),
+    (GOOD.replace("i(vb) = 1.3e-08", "i(vb) = 1.3e-08 A"), "", 0, "cannot read line"),
+    (GOOD.replace("1.3e-08", "nan"), "", 0, "printed nan"),
+    (GOOD.replace("1.3e-08", "1.3e-0.8"), "", 0, "is not a number"),
+    (GOOD.replace("@@end t27\n", ""), "", 0, "ends inside block t27"),
+    (printout(("t-40", [("v(a)", "0.7"), ("i(vb)", "1e-8")])), "", 0, "nothing was printed at t27"),
+    (GOOD, "Error on line 40 or its substitute:", 0, "ngspice reported"),
+    (GOOD, "", 1, "exited with code 1"),
+    (GOOD + "op simulation(s) aborted\n", "", 0, "ngspice reported"),
+])
+def test_bad_printout_fails(tmp_path, stdout, stderr, code, message):
+    with pytest.raises(characterise.SpiceFailed, match=re.escape(message)) as error:
+        read(stdout, stderr=stderr, code=code, tmp_path=tmp_path)
+    assert "run small" in str(error.value)
+
+
+@pytest.mark.parametrize("sweep, message", [
+    (" v-sweep v(a)\n 0.0 7.1e-01\n", "has 1 points, expected 2"),
+    (" v-sweep v(b)\n 0.0 7.1e-01\n 1.0 7.2e-01\n", "has header"),
+    (" v-sweep v(a)\n 0.0 7.1e-01\n 1.0\n", "cannot read line 3"),
+])
+def test_bad_sweep_fails(tmp_path, sweep, message):
+    with pytest.raises(characterise.SpiceFailed, match=re.escape(message)):
+        read(GOOD, sweep=sweep, tmp_path=tmp_path)
+
+
+@pytest.mark.parametrize("sigmas, expected", [
+    ({"tt": 1.0, "ss": 2.0, "ff": 1.5}, ("ss", 2.0)),
+    ({"ff": 1.5, "ss": 2.0, "tt": 1.0}, ("ss", 2.0)),
+    ({"tt": 3.0, "high": 2.0}, ("tt", 3.0)),
+    ({"high": 2.0, "tt": 3.0}, ("tt", 3.0)),
+])
+def test_worst_corner(sigmas, expected):
+    assert characterise.worst(sigmas) == expected
+
+
+def test_worst_corner_refuses_nan():
+    with pytest.raises(ValueError, match="corner ss"):
+        characterise.worst({"tt": 1.0, "ss": float("nan")})
+
+
+@pytest.fixture(scope="module")
+def document():
+    """A whole file of made-up figures in the written layout."""
+    temps = characterise.TEMPERATURES
+    three = [1.0, 2.0, 3.0]
+    source = {"model": "pfet_01v8", "w_um": 2.0, "l_um": 8.0, "stack": 1, "current_a": three, "samples": 9, "seed": 2,
+              "sigma_pct": three, "worst_corner": ["tt", "ss", "ff"], "sigma_pct_tt": three,
+              "sigma_ratio_pct": three, "ratio_groups": 1}
+    sources = {name: dict(source, **({"sigma_pct_ss_m40": 1.0} if name.startswith("trim_") else {}))
+               for name in characterise.SOURCES}
+    tables = {
+        "run": {"command": "reify-trim characterise", "kit": "sky130", "temperatures_c": list(temps), "seed": 1,
+                "wall_s": 1.0},
+        "pnp": {"current_a": 2e-7, "corner": "tt", "vbe_v": three, "beta": three},
+        "pnp_sweep": {"current_a": [1e-8, 2e-8], "vbe_v": [[0.5, 0.6]] * 3, "beta": [[9.0, 10.0]] * 3},
+        "pnp_res_corner": {"temp_c": 27, "current_a": 2e-7, "high_v": 3.8e-3, "low_v": -4.4e-3},
+        "nominal": {"temp_c": [-40, 125], "vbe_v": [0.7, 0.4], "dvbe_v": [0.04, 0.07], "r": 8, "units": 12,
+                    "ibias_300k_a": 2e-7, "ip_300k_a": 1e-7},
+        "pnp_pair": {"r": 8, "ip_300k_a": 1e-7, "units": [1, 4], "samples": 9, "seed": 1, "corners": ["tt"],
+                     "sigma_v": [three, three], "worst_corner": [["tt"] * 3] * 2, "sigma_v_tt": [three, three]},
+        "pfet_source": characterise.Tables(sources),
+        "pfet_vsg": {"w_um": 2, "l_um": 8, "current_a": 2e-7, "ss_m40_v": 1.25, "ff_125_v": 0.99},
+        "pfet_bins": {"l_max_um": 20.19, "l_past_bins_um": 25, "message": "could not find a valid modelname"},
+        "res": {"w_um": 1.41, "l_um": 100, "r_ohm": three, "r_high_ohm": three, "r_low_ohm": three,
+                "spread_high_pct": 15.0, "spread_low_pct": -15.0, "sigma_pair_pct": 0.6, "samples": 9},
+        "lvt_pair": {"w_um": 20, "l_um": 8, "current_a": 1.5e-7, "sigma_vos_v": three, "samples": 9},
+        "cost": {"start_s": 0.5, "op_s": 0.05, "dc_point_s": 0.02},
+        "plan": {"pnp_vbe_27_v": {"plan": 0.637, "ours": 0.6375, "diff_pct": 0.07, "past_10_pct": False}},
+    }
+    return characterise.dumps(tables, ["Written by `reify-trim characterise`; do not edit."])
+
+
+def test_file_reads_back(tmp_path, document):
+    path = tmp_path / "kit.toml"
+    path.write_text(document)
+    data = characterise.load(path)
+    assert data["pfet_source"]["trim_8_20"]["sigma_pct_ss_m40"] == 1.0
+    assert data["pnp_sweep"]["vbe_v"][2] == [0.5, 0.6]
+    assert document.startswith("# Written by")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("sigma_vos_v = [1.0, 2.0, 3.0]\n", ""), "[lvt_pair] has no key sigma_vos_v"),
+    (lambda text: text.replace("r_high_ohm = [1.0, 2.0, 3.0]", "r_high_ohm = [1.0, 2.0]"),
+     "[res] r_high_ohm has 2 entries where 3 belong"),
+    (lambda text: text.replace("dvbe_v = [0.04, 0.07]", "dvbe_v = [0.04]"), "[nominal] dvbe_v has 1 entries"),
+    (lambda text: text.replace("vbe_v = [[0.5, 0.6], ", "vbe_v = [[0.5], "), "[pnp_sweep] vbe_v has 1 entries"),
+    (lambda text: text.replace("\n[pfet_vsg]", "\n[pfet_vsg_old]"), "table [pfet_vsg] is missing"),
+    (lambda text: text.replace("[pfet_source.trim_2_20]\n", "[pfet_source.trim_2_20]\nx = 1\n[other]\n"),
+     "[pfet_source.trim_2_20] has no key model"),
+    (lambda text: text.replace("sigma_pct_ss_m40 = 1.0", "sigma_pct_ss_m40 = \"1.0\"", 1),
+     "sigma_pct_ss_m40 holds '1.0', which is not a number"),
+    (lambda text: text.replace("seed = 1\n", "seed = 1\nseed = 2\n", 1), "not readable as TOML"),
+])
+def test_garbled_file_fails(tmp_path, document, change, message):
+    path = tmp_path / "kit.toml"
+    path.write_text(change(document))
+    with pytest.raises(ValueError, match=re.escape(message)) as error:
+        characterise.load(path)
+    assert str(path) in str(error.value)
+
+
+def test_unknown_kit_fails(tmp_path, capsys):
+    out = tmp_path / "kit.toml"
+    assert cli.main(["--kit", "nokit", "characterise", "--out", str(out)]) != 0
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+    assert cli.main(["characterise", "--kit", "nokit", "--out", str(out)]) != 0
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_header_keeps_res_and_cap_together():
+    with pytest.raises(ValueError, match="moves res and cap together"):
+        sky130.spice_header("tt", "high", "nom")
+    with pytest.raises(ValueError, match="process corner"):
+        sky130.spice_header("xx")
+    header = sky130.spice_header("ss", "low", "low", mismatch=True, seed=7)
+    assert ".param MC_MM_SWITCH=1" in header and "rescap/res_low__cap_low__lin.spice" in header
+    assert header.rstrip().endswith("abstol=1e-15") and ".option seed=7 " in header
+
+
+def test_ngspice_copies_differ_and_seed_repeats(tmp_path):
+    def currents(name, seed):
+        run = characterise.source_run(sky130, "mirror_2_8", "tt", seed, copies=20)
+        run = dataclasses.replace(run, name=name, points=run.points[1:2])
+        return characterise.simulate(sky130, [run], str(tmp_path))[name]["t27"]
+
+    first, again, other = currents("first", 3), currents("again", 3), currents("other", 4)
+    assert len(first) == 20 and all(value > 1.5e-7 for value in first.values())
+    assert first == again
+    assert len(set(first.values())) == 20
+    assert all(first[probe] != other[probe] for probe in first)
