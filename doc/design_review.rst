@@ -1,10 +1,12 @@
 Design review
 =============
 
-Only the PNP array cell ``tsense_pnp_array`` is drawn so far. The bias loop, the
-opamp, the trim DAC, the sizing and the benches that would exercise most of the
-findings do not exist yet, so most rows below are carried by a row of the pending
-list until the part they concern lands. Each row names that pending key.
+Only the PNP array cell ``tsense_pnp_array`` is drawn so far, and the error budget
+and the kit characterisation at −40, 27 and 125 °C exist (see the budget
+document, ``doc/budget.rst``). The bias loop, the opamp, the trim DAC, the sizing
+and the benches that would exercise most of the findings do not exist yet, so
+most rows below are carried by a row of the pending list until the part they
+concern lands. Each row names that pending key.
 
 Findings R1 to R11
 ------------------
@@ -78,10 +80,14 @@ that the front-end architecture now carries.
      - 12 units on each side (34, 27 and 51 µV at −40, 27 and 125 °C), and
        σ(ΔVBE) characterised at those temperatures with IS and BF mismatch on.
      - The 12 units a side are drawn in ``tsense_pnp_array``, and LVS matches
-       the layout to the schematic. The row ``own_pnp_dvbe`` checks the extracted
-       pair's ΔVBE at 27 °C without mismatch, so the mismatch figure is not
-       characterised yet. It comes with the kit characterisation under
-       ``unbuilt:step:thesis_budget``.
+       the layout to the schematic. ``reify-trim characterise`` measures
+       σ(ΔVBE) of 1 + 1, 4 + 4 and 12 + 12 pairs at −40, 27 and 125 °C with the
+       kit's IS, XTI and BF draws, 1,000 pairs each at tt and both res corners
+       (34.5, 27.6 and 53.6 µV for 12 + 12 at tt). ``tests/test_budget.py`` holds the
+       budget's 12 + 12 figure, taken from the one-unit pair, within a factor of
+       1.33 of the 12 + 12 Monte Carlo at −40 °C. At the characterised S_ΔVBE
+       the PNP term is 0.371 °C at −40 °C, over its 0.35 °C, which
+       ``reify-trim budget`` flags for the sizing (``unbuilt:step:sizing``).
    * - R7
      - A 1,100 µm² r source cannot be one device, because the ``pfet_01v8`` bins
        end at L = 20.2 µm. As 55/20 it gives σ(δr) = 0.44 % at −40 °C, 0.91 °C,
@@ -89,7 +95,14 @@ that the front-end architecture now carries.
      - serious
      - Each r unit is five 11.7/18.8 µm devices in series (0.26, 0.20 and
        0.16 %), and every ΔVBE term is taken at −40, 27 and 125 °C.
-     - Nothing yet. ``unbuilt:step:sizing`` and ``unbuilt:cell:tsense_ptat``.
+     - ``reify-trim characterise`` measures the five-device unit (0.257, 0.202
+       and 0.157 % a source, 0.292, 0.230 and 0.179 % for δr in groups of nine)
+       and the 55/20 device, at −40, 27 and 125 °C, and ``pfet_bins`` records
+       that L = 20.2 µm already finds no model (20.19 µm does). The budget takes
+       the r term at each temperature, 0.582 °C at −40 °C, over its 0.53 °C.
+       ``tests/test_budget.py`` holds σ(δr) from one source within a factor of
+       1.33 of the grouped figure. The sized source and its layout remain with
+       ``unbuilt:step:sizing`` and ``unbuilt:cell:tsense_ptat``.
    * - R8
      - Kit facts at 27 °C scaled as PTAT predict 1.34 times too little at
        −40 °C after R6 and R7. With 30 samples the measured σ passes 1.5 times
@@ -98,7 +111,11 @@ that the front-end architecture now carries.
      - Every mismatch term is characterised at −40, 27 and 125 °C at its worst
        corner and interpolated at each sweep temperature. A test shows a
        PTAT-scaled model failing the comparison at −40 °C.
-     - Nothing yet. ``unbuilt:step:prediction_factor``.
+     - The characterisation half is done: every mismatch term is measured at
+       −40, 27 and 125 °C at tt and its corners, with the largest kept, and the
+       budget evaluates each term at each of them. The prediction, its
+       interpolation at each sweep temperature and the test of a PTAT-scaled
+       model come with ``unbuilt:step:prediction_factor``.
    * - R9
      - A bare feedback inductor holds the opamp output at the input common mode,
        0.22 V above the in-loop gate line at ss_cold, so the bench reads
@@ -118,9 +135,12 @@ that the front-end architecture now carries.
      - A DNL term in the budget sizes the unit at ss, −40 °C and its real
        current for a 31-to-32 step σ of at most 0.13 LSB. The area target is the
        tool's sum of the sized arrays, set before layout.
-     - Nothing yet. The DNL term comes with ``unbuilt:step:thesis_budget``, the
-       area sum with ``unbuilt:step:sizing``, the dnl bench with
-       ``unbuilt:cell:tsense_trim`` and ``unbuilt:fault:mis_sized_trim_lsb``.
+     - The budget's DNL term takes the unit characterised at ss, −40 °C and
+       2.2 nA (4.06, 2.02 and 1.00 % for 1/10, 2/20 and 8/20), and gives a
+       31-to-32 step σ of 0.080 LSB for 8/20 units. ``tests/test_budget.py``
+       tries 0.1299 and 0.1301 LSB. The area sum comes with
+       ``unbuilt:step:sizing``, the dnl bench with ``unbuilt:cell:tsense_trim``
+       and ``unbuilt:fault:mis_sized_trim_lsb``.
    * - R11
      - The random total at −40 °C (0.66 °C) already exceeds the ±0.6 °C stretch
        rows.
@@ -128,7 +148,10 @@ that the front-end architecture now carries.
      - A second sizing with an r term near 0.42 °C (about 1.6 times the r area),
        reported with its area and current. The stretch rows print unmet until it
        is chosen. S2 below shows that this sizing misses as well.
-     - Nothing yet. ``unbuilt:step:sizing`` with the rule of S2.
+     - ``reify-trim budget`` prints the stretch row beside the binding one. At
+       the starting values it reaches 0.765 °C at −40 °C and would need the r term
+       at 0.354 °C, 2.69 times the r area, with every other term kept. The second
+       sizing comes with ``unbuilt:step:sizing`` and the rule of S2.
 
 Second review, S1 to S3
 -----------------------

@@ -1,0 +1,261 @@
+Error budget and kit characterisation
+=====================================
+
+The sizing of ``tsense_afe`` stands on two things. The first is the error budget of
+the thesis "Integrated temperature sensor bipolar core" (Brno University of
+Technology, 2018), recoded as equations in ``src/reify_trim/budget.py``. The second
+is sky130A's own behaviour at −40, 27 and 125 °C, measured by
+``reify-trim characterise`` and kept in ``design/kit_sky130.toml``. The command
+``reify-trim budget`` joins the two and prints, for the binding row (±1.5 °C at
+3σ) and the stretch row (±0.6 °C), every term at the three temperatures, the DNL
+term, the trim range and step count and the loop gain the bias loop needs.
+
+Every figure below was printed by ``reify-trim budget --thesis`` on the committed
+``design/kit_sky130.toml``, which ``reify-trim characterise --out
+design/kit_sky130.toml`` wrote on 2026-12-23 (base seed 1, 53 ngspice runs, 308 s on
+6 cores). ``make budget`` prints it again, and ``make test`` prints it in CI.
+
+The thesis recomputed
+---------------------
+
+The thesis's printed results are recomputed from its own inputs and compared with
+the printed values at the printed precision (``tests/test_thesis.py``). Two differ,
+and they are reported as they are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - equation
+     - printed
+     - recomputed
+     - why
+   * - §3.2.4, eq. 3.21
+     - 29,333 (89 dB)
+     - 27,867 (88.9 dB)
+     - 0.88 V over the 31.58 µV of eq. 3.19. Over the rounded 32 µV it is 27,500.
+       The printed value is 0.88 V over 30 µV.
+   * - §3.2.6, eq. 3.28
+     - 0.066 %
+     - 0.0667 %
+     - 1/1500, printed cut rather than rounded.
+
+Eqs. 3.18, 3.19, 3.20, 3.25 and the step counts of §4.2.5 (232 steps for ±0.01 °C
+and 23 for ±0.1 °C) agree. The sensitivities of eqs. 2.15 to 2.17 are checked
+against a numerical derivative of the reading.
+
+How the budget is computed
+--------------------------
+
+The reading is T = A·μ + B with μ = α·ΔVBE/(VBE + α·ΔVBE). α is chosen for the
+most linear μ over the nominal table (tt, no mismatch, −40 to 125 °C every 5 °C,
+the sensing PNP at 200 nA·T/300 K and a 12 + 12 pair at 100 nA·T/300 K and r = 8),
+and A and B are fitted by least squares. This gives α = 12.350, A = 626.2 K and
+B = −295.08 °C with a largest residual of 0.038 °C.
+
+Because B is not −273.15 °C, the thesis's step μ = T/A is 6 % off at −40 °C. The
+budget therefore uses eqs. 2.15 and 2.16 in the form before that step,
+S_VBE = −A·α·ΔVBE/VREF² and S_ΔVBE = A·α·VBE/VREF². At −40 °C, S_ΔVBE is
+3,545 K/V.
+
+The terms, each 3σ and in °C:
+
+- **ΔVBE from PNP mismatch** is S_ΔVBE times 3σ(ΔVBE). σ(ΔVBE) of an n + n pair is
+  taken as the one-unit pair's Monte Carlo figure over √n.
+- **ΔVBE from r mismatch** is S_ΔVBE·VT·3σ(δr), with σ(δr) = σ_unit·√(1 + 1/r)
+  for r unit sources on one side and one on the other (eq. 3.24).
+- **VBE residual at the trim temperature** is half the local VBE step, widened by
+  the 3σ DNL of the 31-to-32 step. It is taken at the least I_sense that a trimmed
+  part uses, where the step is largest, and it grows as T/T_trim, since a current
+  error gives a PTAT VBE error.
+- **Bias-loop offset** is (1 − T/T_trim)·3σ(V_os)/ln m times S_VBE. The offset
+  adds to ΔVBE(m) in the loop, so VBE moves by V_os/ln m, and a trim that scales
+  the current removes only the PTAT part. σ(V_os) is the characterised
+  ``pfet_01v8_lvt`` 20/8 pair at 150 nA with as much again from the sinks and loads
+  referred to the input, since the opamp is not sized yet.
+- **Leakage** is an allowance of 0.05 °C at 125 °C, not a computed figure.
+
+Random terms add in quadrature and the curvature, the nominal fit's residual at
+each temperature, adds linearly. The trim temperature is chosen to minimise the
+worse of the loop-offset and residual terms. A least worst total would always
+trim at −40 °C, because the mismatch terms peak there whatever the trim
+temperature.
+
+The trim range comes from independent worst cases. R_bias is taken ±15 % (res
+corners), IS as its VBE shift at the res corners (+3.8 and −4.4 mV at 27 °C and
+fixed current), and 3σ of the untrimmed VBE mismatch (sensing PNP, the 2/8 copy of
+I_bias and the loop offset) is added at each end. Two spare codes sit at each end
+of the 63 steps. The steps needed follow eqs. 4.3 to 4.5, with eq. 4.4 at the
+least I_sense of the range.
+
+The budget at the starting values
+---------------------------------
+
+The design point is the starting values of the front-end architecture (I_bias
+200 nA, m = 4, r = 8, I_P 100 nA, 12 + 12 PNPs, r units of five 11.7/18.8 µm
+devices in series, 8/20 µm trim units). The sizing step replaces them.
+
+.. list-table:: Binding row, 3σ in °C, trimmed at 75 °C
+   :header-rows: 1
+
+   * - term
+     - −40 °C
+     - 27 °C
+     - 125 °C
+     - allocation
+   * - ΔVBE from PNP mismatch
+     - 0.371
+     - 0.241
+     - 0.308
+     - 0.35
+   * - ΔVBE from r mismatch
+     - 0.582
+     - 0.476
+     - 0.327
+     - 0.53
+   * - VBE residual at the trim temperature
+     - 0.060
+     - 0.096
+     - 0.164
+     - 0.15
+   * - bias-loop offset
+     - 0.222
+     - 0.115
+     - 0.154
+     - 0.10
+   * - leakage (allowance)
+     - 0
+     - 0
+     - 0.050
+     - 0.05
+   * - random total
+     - 0.727
+     - 0.554
+     - 0.505
+     - 0.66
+   * - curvature after a PTAT trim
+     - 0.038
+     - 0.011
+     - 0.038
+     - 0.15
+   * - total
+     - 0.765
+     - 0.565
+     - 0.543
+     - 1.00
+
+The total stays under 1.0 °C at every temperature, but five figures are flagged
+over their allocation:
+
+- The PNP term (0.371 °C) and the r term (0.582 °C) are over at −40 °C, because
+  S_ΔVBE at −40 °C is 3,545 K/V rather than the 3,440 K/V the allocation was set
+  with, and σ(δr) of the r unit is 0.272 % (one source's 0.257 % times √(9/8))
+  rather than 0.26 %.
+- The loop offset term is 0.222 °C against 0.10 °C. The characterised 20/8 pair
+  alone gives σ(V_os) = 1.11 mV, and the allocation needs 0.71 mV in all, about
+  4.9 times the input-referred area.
+- With that offset, 3σ of the untrimmed VBE is 3.66 mV, so the range is I_sense
+  0.638 to 1.572 I_bias and the LSB 1.585 % of I_bias. At the low end the VBE step
+  is then too coarse for the residual allocation at 125 °C (0.164 °C), and eqs. 4.3
+  to 4.5 ask 52.1 steps, 64.6 with the 3σ DNL, where 59 codes are usable.
+
+The DNL term is met: the 31-to-32 step of 63 units of 8/20 µm, each with σ =
+1.00 % at ss and −40 °C and 2.2 nA, has σ = 0.080 LSB against 0.13 LSB. The loop
+needs 51.6 dB of opamp gain by eq. 3.21's method, so the 80 dB row leaves 28 dB.
+
+For the stretch row the same design reaches 0.765 °C. Keeping every other term,
+the r term would have to fall to 0.354 °C at −40 °C, 2.69 times the r-array area,
+so the stretch sizing must shrink the PNP and loop terms as well (second review,
+S2, in the design review).
+
+Kit characterisation
+--------------------
+
+Each fact is measured with many independent copies of a device in one netlist,
+because every instance draws its own mismatch. The runs use one thread each, a
+folder each under ``build/characterise`` and fixed seeds listed in the file's
+header. Every mismatch figure is measured at tt and at the corners that can move
+it (res high and low for the PNPs, ss and ff for the PMOS) and the largest is
+kept. The corners barely matter for mismatch: under 0.5 % for the PNP pairs and
+about 2 % for the PMOS sources.
+
+.. list-table:: Against the kit facts of the front-end architecture
+   :header-rows: 1
+
+   * - fact
+     - architecture
+     - measured
+   * - VBE at 200 nA, −40, 27 and 125 °C
+     - 771, 637, 429 mV
+     - 771.4, 637.5, 428.7 mV
+   * - β at 200 nA
+     - 8.5, 13.5, 22.9
+     - 8.47, 13.47, 22.94
+   * - VBE shift at res high and low, 27 °C
+     - +3.8, −4.4 mV
+     - +3.78, −4.44 mV
+   * - σ(ΔVBE), 1 + 1 at 27 °C
+     - 85 µV
+     - 97.0 µV (+14 %)
+   * - σ(ΔVBE), 4 + 4
+     - 59, 50, 94 µV
+     - 60.0, 48.5, 90.7 µV
+   * - σ(ΔVBE), 12 + 12
+     - 34, 27, 51 µV
+     - 34.5, 27.6, 53.6 µV
+   * - σ(δr), five 11.7/18.8 in series
+     - 0.26, 0.20, 0.16 %
+     - 0.292, 0.230, 0.179 % (+12 to +15 %)
+   * - σ(δr), 55/20
+     - 0.44, 0.35, 0.29 %
+     - 0.404, 0.320, 0.263 %
+   * - trim unit at ss, −40 °C (1/10, 2/20, 8/20)
+     - 4.1, 2.0, 1.0 %
+     - 4.06, 2.02, 1.00 %
+   * - 1:1 mirror, 2/8 at 200 nA and 1/10 at 20 nA
+     - 2.3, 3.8 %
+     - 2.36, 3.97 %
+   * - VSG of 2/8 at 200 nA, ss −40 °C and ff 125 °C
+     - 1.25, 0.99 V
+     - 1.249, 0.990 V
+   * - ``res_xhigh_po`` at the res corners
+     - ±15 %
+     - ±15.0 %
+   * - 1:1 ``res_xhigh_po`` pair, 1.41 × 100 µm
+     - 0.64 %
+     - 0.550 % (−14 %)
+   * - longest ``pfet_01v8``
+     - 20.2 µm
+     - 20.19 µm (20.2 µm finds no model)
+   * - ngspice start, op, ``.dc`` point
+     - 3.2, 0.36, 0.02 to 0.03 s
+     - 0.66, 0.064, 0.021 s
+
+The differences past 10 % have these causes, as far as we can tell:
+
+- The 1 + 1 pair follows 1/√n from our own 4 + 4 and 12 + 12 figures (97.0 µV is
+  twice 48.5 µV). The architecture's 85 µV does not fit its own 50 µV for 4 + 4.
+- σ(δr) of the r unit, measured from 200 groups of nine copies, is 0.292 % at
+  −40 °C, and the same groups with each copy in turn as the single one give
+  0.274 %. The 1,800 single copies predict 0.272 %. We take the difference from
+  0.26 % as real and the rest as sampling noise. The budget uses the single-copy
+  figure and a test holds the grouped figure to it within a factor of 1.33.
+- The res pair matches the model's own mismatch coefficient (0.553 %).
+- The architecture's run costs were taken through ``.lib sky130.lib.spice tt``,
+  which takes 5.1 s to load here, while the characterisation includes the model
+  files directly.
+
+Two findings matter beyond the budget:
+
+- ngspice makes the voltage-dependent body of ``res_xhigh_po`` a behavioural
+  resistor and drops the model's tc1 and tc2 (about −2.5e-3/K), so the resistor is
+  flat over temperature in every simulation here. With the model's coefficients
+  R_bias would be 1.17 times its 27 °C value at −40 °C and 0.78 times at 125 °C,
+  and I_bias would be far from PTAT. Sign-off simulates with the same ngspice, so
+  no row can see it.
+- The ``pfet_01v8`` bins end just below L = 20.2 µm. Devices of 18.8 and 20 µm
+  are used.
+
+The default sparse solver took 29 s to order a matrix of 4,500 MOS where KLU
+takes 0.01 s, so the characterisation runs with KLU. Large PMOS decks are split
+in two parts of their own seeds, and the copies are pooled relative to each
+part's mean, because each part's reference device draws its own offset.

@@ -27,7 +27,10 @@ Ports of `tsense_pnp_array`:
 | VBE | emitter of the sensing PNP |
 | VBD | emitter of the steering dummy PNP |
 
-The array is described in `doc/pnp_array.rst`.
+The array is described in `doc/pnp_array.rst`. The error budget and the kit
+characterisation that the sizing will stand on are described in `doc/budget.rst`,
+and the findings of the design review with what covers each in
+`doc/design_review.rst`.
 
 ## Set-up
 
@@ -39,8 +42,8 @@ sky130A under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Then:
 
 `make` installs the package with its test extras (pytest), then writes every
 schematic, netlist and layout from source into `build/`.
-`make test` runs the tests, our guard-ring check on the built array, and then
-`signoff run signoff/tsense.toml` on what was just built. Only a last line of
+`make test` runs the tests, our guard-ring check on the built array, prints the
+error budget, and then runs `signoff run signoff/tsense.toml` on what was just built. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
 listed in `signoff/pending`.
 
@@ -55,6 +58,11 @@ copies equal to the ones `make` writes.
 | `reify-trim layout` | draws every cell into `build/gds` |
 | `reify-trim schematic` | writes the xschem schematics and symbols |
 | `reify-trim check-guard-ring GDS CELL` | fails unless a closed p-tap ring with contacts and met1, on VSS, encloses every PNP of the cell |
+| `reify-trim characterise` | measures the kit facts of the budget with ngspice at −40, 27 and 125 °C into `design/kit_sky130.toml` (`make characterise`, about 5 minutes on 6 cores) |
+| `reify-trim budget` | prints the error budget of the binding and stretch rows at −40, 27 and 125 °C from those facts, and with `--thesis` the thesis's results recomputed (`make budget`) |
+
+`design/kit_sky130.toml` is generated and committed. CI reads it and does not
+characterise again.
 
 Process data lives in `src/reify_trim/kit/sky130.py`. No other module names a layer
 or a device model.
