@@ -38,7 +38,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym $(INSTALLED)
 $(LAYOUTS) &: $(SOURCES) $(INSTALLED)
 	$(TOOL) layout --out build/gds --ptat-units $(PTAT_UNITS)
 
-# Kit facts for the budget. This takes about 4 minutes on 6 cores, so CI reads the committed file.
+# Kit facts for the budget. This takes about 5 minutes on 6 cores, so CI reads the committed file.
 characterise: $(INSTALLED)
 	$(TOOL) characterise --out design/kit_sky130.toml
 
@@ -50,7 +50,7 @@ test: pytest signoff
 pytest: all
 	$(PYTHON) -m pytest -q
 	$(TOOL) check-guard-ring build/gds/tsense_pnp_array.gds tsense_pnp_array
-	$(TOOL) budget --thesis
+	$(TOOL) budget --thesis --check
 
 signoff: all
 	signoff run signoff/tsense.toml

@@ -10,10 +10,12 @@ is sky130A's own behaviour at −40, 27 and 125 °C, measured by
 3σ) and the stretch row (±0.6 °C), every term at the three temperatures, the DNL
 term, the trim range and step count and the loop gain the bias loop needs.
 
-Every figure below was printed by ``reify-trim budget --thesis`` on the committed
+Every figure below was printed by ``reify-trim budget --thesis`` (and, where a trim
+at 85 °C is named, ``reify-trim budget --trim-temp 85``) on the committed
 ``design/kit_sky130.toml``, which ``reify-trim characterise --out
-design/kit_sky130.toml`` wrote on 2026-12-23 (base seed 1, 53 ngspice runs, 308 s on
-6 cores). ``make budget`` prints it again, and ``make test`` prints it in CI.
+design/kit_sky130.toml`` wrote on 2026-12-23 (base seed 1, 55 ngspice runs, 317 s on
+6 cores). ``make budget`` prints it again, and ``make test`` prints it in CI with
+``--check``, which fails when the binding row's predicted total passes 1.0 °C.
 
 The thesis recomputed
 ---------------------
@@ -70,31 +72,45 @@ The terms, each 3σ and in °C:
 - **Bias-loop offset** is (1 − T/T_trim)·3σ(V_os)/ln m times S_VBE. The offset
   adds to ΔVBE(m) in the loop, so VBE moves by V_os/ln m, and a trim that scales
   the current removes only the PTAT part. σ(V_os) is the characterised
-  ``pfet_01v8_lvt`` 20/8 pair at 150 nA with as much again from the sinks and loads
-  referred to the input, since the opamp is not sized yet.
-- **Leakage** is an allowance of 0.05 °C at 125 °C, not a computed figure.
+  ``pfet_01v8_lvt`` 20/8 pair at 150 nA (1.12 mV at ss, its worst corner) times
+  √2, which stands for the sinks and loads referred to the input until the opamp
+  is sized. That factor is an assumption, not a measurement.
+- **Leakage** is an allowance of 0.05 °C at 125 °C, not a computed figure, so it
+  can never be flagged.
 
-Random terms add in quadrature and the curvature, the nominal fit's residual at
-each temperature, adds linearly. The trim temperature is chosen to minimise the
-worse of the loop-offset and residual terms. A least worst total would always
-trim at −40 °C, because the mismatch terms peak there whatever the trim
-temperature.
+Random terms add in quadrature and the curvature adds linearly. The curvature is
+the nominal fit's residual at each temperature only. The shift of the curvature
+at the process corners, which its 0.15 °C allocation also holds, is not computed,
+and neither is the β-spread half of the bias-loop row, which the base resistor
+cancels to first order (thesis §3.2.7). The trim temperature is the one of the
+least worst total, in steps of 5 °C, unless it is given.
 
 The trim range comes from independent worst cases. R_bias is taken ±15 % (res
 corners), IS as its VBE shift at the res corners (+3.8 and −4.4 mV at 27 °C and
-fixed current), and 3σ of the untrimmed VBE mismatch (sensing PNP, the 2/8 copy of
-I_bias and the loop offset) is added at each end. Two spare codes sit at each end
-of the 63 steps. The steps needed follow eqs. 4.3 to 4.5, with eq. 4.4 at the
-least I_sense of the range.
+fixed current), and 3σ of the untrimmed VBE mismatch (sensing PNP, a 2/8 copy of
+I_bias against the bias core and the loop offset) is added at each end. Two spare
+codes sit at each end of the 63 steps. The steps needed follow eqs. 4.3 to 4.5,
+with eq. 4.4 at the least I_sense of the range. The DNL term warns when the
+design's LSB at ss, −40 °C and R_bias high leaves 0.8 to 1.25 times the current
+the trim unit was characterised at.
+
+The loop gain follows eq. 3.21's method. The output voltage is the highest gate
+line, VDD less the least VSG of a 2/8 device at 200 nA (0.99 V at ff, 125 °C), and
+the input error is what is left of the loop allocation beside the offset, in
+quadrature, at its worst temperature. The budget also gives the gain for an even
+split of the allocation between offset and gain.
 
 The budget at the starting values
 ---------------------------------
 
 The design point is the starting values of the front-end architecture (I_bias
 200 nA, m = 4, r = 8, I_P 100 nA, 12 + 12 PNPs, r units of five 11.7/18.8 µm
-devices in series, 8/20 µm trim units). The sizing step replaces them.
+devices in series, 8/20 µm trim units). The sizing step replaces them. With the
+opamp not yet sized, the loop offset is large, and the least worst total trims at
+0 °C. The table also gives the totals for a trim at 85 °C, the trim temperature
+of the starting values.
 
-.. list-table:: Binding row, 3σ in °C, trimmed at 75 °C
+.. list-table:: Binding row, 3σ in °C, trimmed at 0 °C
    :header-rows: 1
 
    * - term
@@ -113,14 +129,14 @@ devices in series, 8/20 µm trim units). The sizing step replaces them.
      - 0.327
      - 0.53
    * - VBE residual at the trim temperature
-     - 0.060
-     - 0.096
-     - 0.164
+     - 0.062
+     - 0.099
+     - 0.170
      - 0.15
    * - bias-loop offset
-     - 0.222
-     - 0.115
-     - 0.154
+     - 0.099
+     - 0.083
+     - 0.494
      - 0.10
    * - leakage (allowance)
      - 0
@@ -128,44 +144,54 @@ devices in series, 8/20 µm trim units). The sizing step replaces them.
      - 0.050
      - 0.05
    * - random total
-     - 0.727
-     - 0.554
-     - 0.505
+     - 0.700
+     - 0.549
+     - 0.691
      - 0.66
-   * - curvature after a PTAT trim
+   * - curvature (nominal fit only)
      - 0.038
      - 0.011
      - 0.038
      - 0.15
    * - total
-     - 0.765
-     - 0.565
-     - 0.543
+     - 0.737
+     - 0.560
+     - 0.728
+     - 1.00
+   * - total, trimmed at 85 °C
+     - 0.769
+     - 0.570
+     - 0.535
      - 1.00
 
-The total stays under 1.0 °C at every temperature, but five figures are flagged
-over their allocation:
+The total stays under 1.0 °C at every temperature, but several figures are
+flagged over their allocation:
 
 - The PNP term (0.371 °C) and the r term (0.582 °C) are over at −40 °C, because
   S_ΔVBE at −40 °C is 3,545 K/V rather than the 3,440 K/V the allocation was set
   with, and σ(δr) of the r unit is 0.272 % (one source's 0.257 % times √(9/8))
   rather than 0.26 %.
-- The loop offset term is 0.222 °C against 0.10 °C. The characterised 20/8 pair
-  alone gives σ(V_os) = 1.11 mV, and the allocation needs 0.71 mV in all, about
-  4.9 times the input-referred area.
-- With that offset, 3σ of the untrimmed VBE is 3.66 mV, so the range is I_sense
-  0.638 to 1.572 I_bias and the LSB 1.585 % of I_bias. At the low end the VBE step
-  is then too coarse for the residual allocation at 125 °C (0.164 °C), and eqs. 4.3
-  to 4.5 ask 52.1 steps, 64.6 with the 3σ DNL, where 59 codes are usable.
+- The loop offset term is 0.494 °C at 125 °C for a trim at 0 °C and 0.236 °C at
+  −40 °C for a trim at 85 °C, against 0.10 °C. The offset is σ(V_os) = 1.58 mV,
+  and a trim at 85 °C needs 0.67 mV, about 5.6 times the input-referred area.
+  Beside this offset no opamp gain keeps the loop within its allocation. With
+  offset and gain sharing it evenly, the loop needs 55.1 dB (trim at 85 °C) or
+  61.5 dB (trim at 0 °C), so the 80 dB row leaves at least 18 dB.
+- With this offset, 3σ of the untrimmed VBE is 3.90 mV, so the range is I_sense
+  0.632 to 1.587 I_bias and the LSB 1.619 % of I_bias. At the low end the VBE step
+  is then too coarse for the residual allocation at 125 °C (0.170 °C), and eqs. 4.3
+  to 4.5 ask 53.8 steps, 66.6 with the 3σ DNL, where 59 codes are usable.
 
 The DNL term is met: the 31-to-32 step of 63 units of 8/20 µm, each with σ =
-1.00 % at ss and −40 °C and 2.2 nA, has σ = 0.080 LSB against 0.13 LSB. The loop
-needs 51.6 dB of opamp gain by eq. 3.21's method, so the 80 dB row leaves 28 dB.
+1.00 % at ss and −40 °C and 2.2 nA, has σ = 0.080 LSB against 0.13 LSB. The
+design's LSB at ss and −40 °C is 2.19 nA, so the unit was characterised at its
+real current.
 
-For the stretch row the same design reaches 0.765 °C. Keeping every other term,
-the r term would have to fall to 0.354 °C at −40 °C, 2.69 times the r-array area,
-so the stretch sizing must shrink the PNP and loop terms as well (second review,
-S2, in the design review).
+For the stretch row the same design reaches 0.737 °C. Trimmed at 0 °C no r area
+reaches 0.6 °C, because the other terms alone exceed it at 125 °C. Trimmed at
+85 °C, the r term would have to fall to 0.345 °C at −40 °C, 2.84 times the r-array
+area, with every other term kept, so the stretch sizing must shrink the PNP and
+loop terms as well (second review, S2, in the design review).
 
 Kit characterisation
 --------------------
@@ -229,6 +255,10 @@ about 2 % for the PMOS sources.
    * - ngspice start, op, ``.dc`` point
      - 3.2, 0.36, 0.02 to 0.03 s
      - 0.66, 0.064, 0.021 s
+
+The ``pfet_01v8_lvt`` 20/8 pair at 150 nA a side has σ(V_os) of 1.114, 1.114 and
+1.114 mV at tt and 1.120, 1.119 and 1.119 mV at ss, its worst corner, at −40, 27
+and 125 °C. The architecture gives no figure for it.
 
 The differences past 10 % have these causes, as far as we can tell:
 

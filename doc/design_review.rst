@@ -149,8 +149,9 @@ that the front-end architecture now carries.
        reported with its area and current. The stretch rows print unmet until it
        is chosen. S2 below shows that this sizing misses as well.
      - ``reify-trim budget`` prints the stretch row beside the binding one. At
-       the starting values it reaches 0.765 °C at −40 °C and would need the r term
-       at 0.354 °C, 2.69 times the r area, with every other term kept. The second
+       the starting values, trimmed at 85 °C, it reaches 0.769 °C at −40 °C and
+       would need the r term at 0.345 °C, 2.84 times the r area, with every other
+       term kept. The second
        sizing comes with ``unbuilt:step:sizing`` and the rule of S2.
 
 Second review, S1 to S3

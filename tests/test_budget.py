@@ -9,24 +9,27 @@ TEMPS = budget.TEMPERATURES_C
 
 
 def synthetic_facts():
-    """Kit facts shaped like design/kit_sky130.toml, with the plan's figures and a VBE that
-    falls linearly, so the reading has no curvature and alpha is known."""
+    """Kit facts shaped like design/kit_sky130.toml, with figures near the characterised ones
+    and a VBE that falls linearly, so the reading has no curvature and alpha is known."""
     temps = list(range(-40, 126, 5))
     vt = [budget.thermal_voltage(t + budget.ZERO_CELSIUS) for t in temps]
+    ptat = [1e-7 * (t + budget.ZERO_CELSIUS) / 300 for t in TEMPS]
     return {
         "run": {"temperatures_c": list(TEMPS)},
         "nominal": {"temp_c": temps,
                     "vbe_v": [1.2 - 0.563 * (t + budget.ZERO_CELSIUS) / 300.15 for t in temps],
-                    "dvbe_v": [v * math.log(8) for v in vt]},
-        "pnp_pair": {"units": [1, 4, 12],
+                    "dvbe_v": [v * math.log(8) for v in vt],
+                    "r": 8, "units": 12, "ibias_300k_a": 2e-7, "ip_300k_a": 1e-7},
+        "pnp_pair": {"r": 8, "ip_300k_a": 1e-7, "units": [1, 4, 12],
                      "sigma_v": [[118e-6, 94e-6, 177e-6], [59e-6, 50e-6, 94e-6], [34e-6, 27e-6, 51e-6]]},
-        "pfet_source": {"r_unit": {"sigma_pct": [0.245, 0.19, 0.15]},
-                        "trim_8_20": {"sigma_pct": [1.0, 0.8, 0.7], "sigma_pct_ss_m40": 1.0},
-                        "mirror_2_8": {"sigma_pct": [1.6]}},
+        "pfet_source": {"r_unit": {"sigma_pct": [0.245, 0.19, 0.15], "current_a": ptat},
+                        "trim_8_20": {"sigma_pct": [1.0, 0.8, 0.7], "sigma_pct_ss_m40": 1.0,
+                                      "current_a": [2.2e-9, 2.83e-9, 3.76e-9]},
+                        "mirror_2_8": {"sigma_pct": [2.0, 1.6, 1.4]}},
         "lvt_pair": {"sigma_vos_v": [0.45e-3, 0.4e-3, 0.38e-3]},
         "res": {"spread_high_pct": 15.0, "spread_low_pct": -15.0},
         "pnp_res_corner": {"high_v": 3.8e-3, "low_v": -4.4e-3},
-        "pfet_vsg": {"ss_m40_v": 1.25, "ff_125_v": 0.99},
+        "pfet_vsg": {"vsg_v": [[1.24, 1.14, 1.0], [1.25, 1.16, 1.02], [1.22, 1.13, 0.99]]},
     }
 
 
@@ -46,8 +49,8 @@ def test_exact_sensitivities_match_the_reading_where_b_is_not_absolute_zero(name
     exact = {"vbe": budget.s_vbe_exact, "dvbe": budget.s_dvbe_exact}[name](
         point["vbe"], point["dvbe"], point["alpha"], point["a"])
     step = 1e-6 * point[name]
-    up = budget.reading(**{**point, name: point[name] + step})
-    down = budget.reading(**{**point, name: point[name] - step})
+    up = reading.reading(**{**point, name: point[name] + step})
+    down = reading.reading(**{**point, name: point[name] - step})
     assert (up - down) / (2 * step) == pytest.approx(exact, rel=1e-6)
 
     # the thesis's mu = T/A form is several per cent off here
@@ -63,8 +66,8 @@ def test_pnp_term_against_a_perturbed_reading():
     index = fit["temp_c"].index(-40)
     vbe, dvbe = fit["vbe_v"][index], fit["dvbe_v"][index]
     sigma = 118e-6 / math.sqrt(12)
-    moved = budget.reading(vbe, dvbe + 3 * sigma, fit["alpha"], fit["a"], fit["b"])
-    still = budget.reading(vbe, dvbe, fit["alpha"], fit["a"], fit["b"])
+    moved = reading.reading(vbe, dvbe + 3 * sigma, fit["alpha"], fit["a"], fit["b"])
+    still = reading.reading(vbe, dvbe, fit["alpha"], fit["a"], fit["b"])
     assert result["table"][-40]["pnp"] == pytest.approx(moved - still, rel=0.03)
 
 
@@ -84,13 +87,24 @@ def test_trim_range_by_hand():
     facts = synthetic_facts()
     design = budget.Design(trim_temp_c=85, offset_sigma_v=0.0)
     facts["pnp_pair"]["sigma_v"][0] = [0.0, 0.0, 0.0]
-    facts["pfet_source"]["mirror_2_8"]["sigma_pct"] = [0.0]
+    facts["pfet_source"]["mirror_2_8"]["sigma_pct"] = [0.0, 0.0, 0.0]
     plan = budget.trim_plan(facts, design, 0.0)
     vt = 0.0258527
     assert plan["need_high"] == pytest.approx(math.exp(4.4e-3 / vt) * 1.15, rel=1e-4)
     assert plan["need_low"] == pytest.approx(math.exp(-3.8e-3 / vt) * 0.85, rel=1e-4)
     assert plan["lsb"] == pytest.approx((plan["need_high"] - plan["need_low"]) / 59)
     assert plan["i0"] == pytest.approx(plan["need_low"] - 2 * plan["lsb"])
+
+
+@pytest.mark.parametrize("high, low", [(3.8e-3, -4.4e-3), (-4.4e-3, 3.8e-3)])
+def test_trim_range_takes_each_extreme_in_both_orders(high, low):
+    facts = synthetic_facts()
+    facts["pnp_res_corner"].update(high_v=high, low_v=low)
+    facts["res"].update(spread_high_pct=-15.0 if high < 0 else 15.0, spread_low_pct=15.0 if high < 0 else -15.0)
+    plan = budget.trim_plan(facts, budget.Design(), 0.0)
+    reference = budget.trim_plan(synthetic_facts(), budget.Design(), 0.0)
+    assert plan["need_low"] == pytest.approx(reference["need_low"])
+    assert plan["need_high"] == pytest.approx(reference["need_high"])
 
 
 def test_ratio_sigma_by_hand():
@@ -110,7 +124,8 @@ def flagged_result(**overrides):
              for t in TEMPS}
     result = {"allocation": allocation, "table": table, "dnl_step_sigma": 0.1299,
               "steps": {"steps_with_dnl": 58.99, "usable": 59},
-              "gain": {"gain_db": 79.99, "row_db": 80}}
+              "gain": {"gain_db": 79.99, "row_db": 80, "temp_c": -40},
+              "unit_current": {"design_a": 2.2e-9, "measured_a": 2.2e-9}}
     for key, value in overrides.items():
         result[key] = value
     return result
@@ -141,7 +156,14 @@ def test_dnl_steps_and_gain_just_past_their_limits():
     assert budget.flags(flagged_result()) == []
     assert "step sigma" in budget.flags(flagged_result(dnl_step_sigma=0.1301))[0]
     assert "trim steps" in budget.flags(flagged_result(steps={"steps_with_dnl": 59.01, "usable": 59}))[0]
-    assert "opamp gain" in budget.flags(flagged_result(gain={"gain_db": 80.01, "row_db": 80}))[0]
+    assert "opamp gain" in budget.flags(flagged_result(gain={"gain_db": 80.01, "row_db": 80, "temp_c": -40}))[0]
+    assert "no opamp gain" in budget.flags(flagged_result(gain={"gain_db": math.inf, "row_db": 80, "temp_c": -40}))[0]
+
+
+@pytest.mark.parametrize("ratio, flagged", [(0.799, True), (0.801, False), (1.249, False), (1.251, True)])
+def test_trim_unit_current_just_past_its_ratios(ratio, flagged):
+    result = flagged_result(unit_current={"design_a": ratio * 2.2e-9, "measured_a": 2.2e-9})
+    assert bool(budget.flags(result)) == flagged
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -149,9 +171,15 @@ def test_dnl_steps_and_gain_just_past_their_limits():
     (lambda facts: facts.pop("nominal"), "nominal"),
     (lambda facts: facts["pfet_source"].pop("r_unit"), "r_unit"),
     (lambda facts: facts["pfet_source"]["r_unit"].update(sigma_pct=[0.2, 0.2]), "r_unit.sigma_pct"),
-    (lambda facts: facts["lvt_pair"].update(sigma_vos_v=[1e-3, "garbled", 1e-3]), "not a number"),
+    (lambda facts: facts["pfet_source"]["r_unit"].update(sigma_pct=0.2), "r_unit.sigma_pct"),
+    (lambda facts: facts["lvt_pair"].update(sigma_vos_v=[1e-3, "garbled", 1e-3]), "not a finite number"),
+    (lambda facts: facts["pnp_pair"]["sigma_v"][0].__setitem__(0, float("nan")), "not a finite number"),
     (lambda facts: facts["res"].update(spread_high_pct=float("nan")), "spread_high_pct"),
-    (lambda facts: facts["res"].update(spread_high_pct=-15.0), "res spread"),
+    (lambda facts: facts["res"].update(spread_high_pct=-100.0), "leaves no resistor"),
+    (lambda facts: facts["run"].update(temperatures_c=[-40, 27, 100]), "run.temperatures_c"),
+    (lambda facts: facts["pfet_vsg"].update(vsg_v=[]), "pfet_vsg.vsg_v"),
+    (lambda facts: facts["nominal"].update(r=16), "nominal.r"),
+    (lambda facts: facts["pfet_source"]["r_unit"].update(current_a=[7e-8, 9e-8, 1.2e-7]), "characterise again"),
     (lambda facts: facts["nominal"].update(temp_c=list(range(-30, 126, 5))), "nominal"),
     (lambda facts: facts["nominal"]["vbe_v"].pop(), "unequal length"),
 ])
@@ -192,14 +220,38 @@ def test_dnl_step_sigma_by_hand():
 
 def test_gain_need_by_hand():
     facts = synthetic_facts()
-    result = budget.evaluate(facts, budget.Design(trim_temp_c=85))
+    result = budget.evaluate(facts, budget.Design(trim_temp_c=85, offset_sigma_v=0.0))
     gain = result["gain"]
     assert gain["temp_c"] == -40
-    # 0.1 C at -40 C: loop error = 0.1 VREF ln 4 / (T (1 - T/T_trim)), output 1.8 - 0.99 V
+    # no offset, so 0.1 C at -40 C: loop error = 0.1 VREF ln 4 / (T (1 - T/T_trim)), and the
+    # gate line reaches 1.8 - 0.99 V
     vref = result["table"][-40]["vref"]
     error = 0.1 * vref * math.log(4) / (233.15 * (1 - 233.15 / 358.15))
     assert gain["input_error_v"] == pytest.approx(error, rel=2e-3)
     assert gain["gain_db"] == pytest.approx(20 * math.log10(0.81 / error), rel=2e-4)
+    assert gain["even_gain_db"] == pytest.approx(gain["gain_db"] + 20 * math.log10(math.sqrt(2)), rel=1e-6)
+
+
+@pytest.mark.parametrize("trim_temp_c, binding", [(85, -40), (0, 125)])
+def test_gain_need_picks_the_binding_temperature_in_both_orders(trim_temp_c, binding):
+    result = budget.evaluate(synthetic_facts(), budget.Design(trim_temp_c=trim_temp_c, offset_sigma_v=0.0))
+    assert result["gain"]["temp_c"] == binding
+
+
+def test_offset_over_its_allocation_leaves_no_gain():
+    result = budget.evaluate(synthetic_facts(), budget.Design(trim_temp_c=85, offset_sigma_v=2e-3))
+    assert math.isinf(result["gain"]["gain_db"])
+    assert any("no opamp gain" in flag for flag in result["flags"])
+
+
+def test_trim_temperature_has_the_least_worst_total():
+    facts = synthetic_facts()
+    chosen = budget.evaluate(facts)
+    for trim_temp_c in (-40, 0, 50, 125):
+        fixed = budget.evaluate(facts, budget.Design(trim_temp_c=trim_temp_c))
+        worst_total = max(fixed["table"][t]["total"] for t in TEMPS)
+        assert chosen["worst_totals"][trim_temp_c] == pytest.approx(worst_total)
+        assert max(chosen["table"][t]["total"] for t in TEMPS) <= worst_total
 
 
 def test_step_count_by_hand():
@@ -239,6 +291,9 @@ def test_ratio_sigma_from_one_source_against_the_grouped_monte_carlo():
     source = facts["pfet_source"]["r_unit"]
     predicted = budget.ratio_sigma(source["sigma_pct"][0], 8)
     assert 0.75 < predicted / source["sigma_ratio_pct"][0] < 1.33
+    # each copy of a group in turn as the single one: the same draws, far less noise, so
+    # a missing sqrt(1 + 1/r) (6 %) shows
+    assert predicted / source["sigma_ratio_rotated_pct"][0] == pytest.approx(1, abs=0.03)
 
 
 def test_budget_prints_both_rows_from_the_committed_facts(capsys):
@@ -246,3 +301,39 @@ def test_budget_prints_both_rows_from_the_committed_facts(capsys):
     text = capsys.readouterr().out
     assert "binding row (+-1.5 C" in text and "stretch row (+-0.6 C" in text
     assert "eq. 3.21" in text and text.count("-40 C") >= 2
+
+
+@pytest.mark.parametrize("cold, hot, where", [(0.5, 0.3, -40), (0.3, 0.5, 125)])
+def test_stretch_need_picks_the_largest_area_in_both_orders(cold, hot, where):
+    table = {t: {"pnp": 0.2, "residual": 0.1, "loop": 0.1, "leakage": 0.0, "curvature": 0.0, "ratio": 0.1}
+             for t in TEMPS}
+    table[-40]["ratio"], table[125]["ratio"] = cold, hot
+    need = budget.stretch_need({"allocation": budget.ALLOCATIONS["stretch"], "table": table})
+    room = math.sqrt(0.6 ** 2 - 0.2 ** 2 - 0.1 ** 2 - 0.1 ** 2)
+    assert need["temp_c"] == where
+    assert need["ratio_term"] == pytest.approx(room)
+    assert need["area_factor"] == pytest.approx((0.5 / room) ** 2)
+
+
+@pytest.mark.parametrize("offset, code", [(0.0, 0), (4e-3, 1)])
+def test_budget_check_fails_past_the_binding_total(monkeypatch, capsys, offset, code):
+    from reify_trim import characterise
+
+    facts = synthetic_facts()
+    facts["lvt_pair"]["sigma_vos_v"] = [offset] * 3
+    monkeypatch.setattr(characterise, "load", lambda path: facts)
+    assert cli.main(["budget", "--row", "binding", "--check"]) == code
+    assert ("over its limit" in capsys.readouterr().err) == bool(code)
+
+
+def test_stretch_need_says_when_no_r_area_is_enough():
+    table = {t: {"pnp": 0.5, "residual": 0.1, "loop": 0.4, "leakage": 0.0, "curvature": 0.0, "ratio": 0.3}
+             for t in TEMPS}
+    need = budget.stretch_need({"allocation": budget.ALLOCATIONS["stretch"], "table": table})
+    assert math.isinf(need["area_factor"])
+
+
+def test_budget_at_a_fixed_trim_temperature(capsys):
+    assert cli.main(["budget", "--facts", KIT_FACTS, "--row", "binding", "--trim-temp", "85"]) == 0
+    text = capsys.readouterr().out
+    assert "trimmed at 85.0 C\n" in text

@@ -105,7 +105,9 @@ def document():
         "pfet_bins": {"l_max_um": 20.19, "l_past_bins_um": 25, "message": "could not find a valid modelname"},
         "res": {"w_um": 1.41, "l_um": 100, "r_ohm": three, "r_high_ohm": three, "r_low_ohm": three,
                 "spread_high_pct": 15.0, "spread_low_pct": -15.0, "sigma_pair_pct": 0.6, "samples": 9},
-        "lvt_pair": {"w_um": 20, "l_um": 8, "current_a": 1.5e-7, "sigma_vos_v": three, "samples": 9},
+        "lvt_pair": {"w_um": 20, "l_um": 8, "current_a": 1.5e-7, "corners": ["tt", "ss", "ff"], "sigma_vos_v": three,
+                     "worst_corner": ["ss", "ss", "ff"], "sigma_vos_v_tt": three,
+                     "sigma_vos_v_by_corner": [three] * 3, "samples": 9},
         "cost": {"start_s": 0.5, "op_s": 0.05, "dc_point_s": 0.02},
         "plan": {"pnp_vbe_27_v": {"plan": 0.637, "ours": 0.6375, "diff_pct": 0.07, "past_10_pct": False}},
     }
@@ -118,6 +120,7 @@ def test_file_reads_back(tmp_path, document):
     data = characterise.load(path)
     assert data["pfet_source"]["trim_8_20"]["sigma_pct_ss_m40"] == 1.0
     assert data["pnp_sweep"]["vbe_v"][2] == [0.5, 0.6]
+    assert data["lvt_pair"]["worst_corner"] == ["ss", "ss", "ff"]
     assert document.startswith("# Written by")
 
 
@@ -132,6 +135,15 @@ def test_file_reads_back(tmp_path, document):
      "[pfet_source.trim_2_20] has no key model"),
     (lambda text: text.replace("sigma_pct_ss_m40 = 1.0", "sigma_pct_ss_m40 = \"1.0\"", 1),
      "sigma_pct_ss_m40 holds '1.0', which is not a number"),
+    (lambda text: text.replace("worst_corner = [\"ss\", \"ss\", \"ff\"]", "worst_corner = [\"ss\", \"ss\"]"),
+     "[lvt_pair] worst_corner has 2 entries"),
+    (lambda text: text.replace("sigma_v = [[1.0, 2.0", "sigma_v = [[1.0, nan"), "[pnp_pair] sigma_v holds nan"),
+    (lambda text: text.replace("sigma_vos_v = [1.0, 2.0", "sigma_vos_v = [1.0, inf"),
+     "[lvt_pair] sigma_vos_v holds inf"),
+    (lambda text: text.replace("vbe_v = [[0.5, 0.6], ", "vbe_v = [[0.5, -inf], "), "[pnp_sweep] vbe_v holds -inf"),
+    (lambda text: text.replace("sigma_vos_v_by_corner = [[1.0, 2.0", "sigma_vos_v_by_corner = [[1.0, nan"),
+     "[lvt_pair] sigma_vos_v_by_corner holds nan"),
+    (lambda text: text.replace("ours = 0.6375", "ours = nan"), "[plan] pnp_vbe_27_v.ours holds nan"),
     (lambda text: text.replace("seed = 1\n", "seed = 1\nseed = 2\n", 1), "not readable as TOML"),
 ])
 def test_garbled_file_fails(tmp_path, document, change, message):
@@ -140,6 +152,22 @@ def test_garbled_file_fails(tmp_path, document, change, message):
     with pytest.raises(ValueError, match=re.escape(message)) as error:
         characterise.load(path)
     assert str(path) in str(error.value)
+
+
+def test_lvt_pair_takes_the_worst_corner():
+    offsets = {"tt": (0.2, 0.1, 0.3), "ss": (0.4, 0.1, 0.1), "ff": (0.2, 0.3, 0.2)}
+    results = {}
+    for corner, spread in offsets.items():
+        results[f"lvt_pair_{corner}"] = {
+            f"t{temp}": {name: value for pair in range(3)
+                         for name, value in ((f"v(a{pair})", 1.0 + spread[index] * (pair - 1)), (f"v(b{pair})", 1.0))}
+            for index, temp in enumerate(characterise.TEMPERATURES)}
+    table, lags = characterise.lvt_table(results, 11, pairs=3)
+    assert table["worst_corner"] == ["ss", "ff", "tt"]
+    assert table["sigma_vos_v"] == pytest.approx([0.4, 0.3, 0.3])
+    assert table["sigma_vos_v_tt"] == pytest.approx([0.2, 0.1, 0.3])
+    assert table["sigma_vos_v_by_corner"][1] == pytest.approx([0.4, 0.1, 0.1])
+    assert len(lags) == 9 and table["seed"] == 11
 
 
 def test_unknown_kit_fails(tmp_path, capsys):

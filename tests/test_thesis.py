@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from fixtures.thesis_printed import load
-from reify_trim import budget
+from reify_trim import budget, reading
 
 FIXTURE = Path(__file__).parent / "fixtures" / "thesis_printed.toml"
 RECOMPUTED = {(equation, key): value
@@ -30,11 +30,11 @@ def test_printed_results_differ_only_where_listed():
 ])
 def test_sensitivity_matches_derivative_of_reading(name, sensitivity):
     point = {"vbe": 0.4, "dvbe": 0.08, "alpha": 10, "a": 600, "b": -budget.ZERO_CELSIUS}
-    assert budget.reading(**point) == pytest.approx(400 - budget.ZERO_CELSIUS)
+    assert reading.reading(**point) == pytest.approx(400 - budget.ZERO_CELSIUS)
 
     step = 1e-6 * point[name]
-    up = budget.reading(**{**point, name: point[name] + step})
-    down = budget.reading(**{**point, name: point[name] - step})
+    up = reading.reading(**{**point, name: point[name] + step})
+    down = reading.reading(**{**point, name: point[name] - step})
     assert (up - down) / (2 * step) == pytest.approx(sensitivity, rel=1e-6)
 
 
@@ -66,3 +66,16 @@ def test_loader_refuses_garbled_value(tmp_path):
     path.write_text(FIXTURE.read_text().replace('printed = "29333"', 'printed = "2x9"'))
     with pytest.raises(ValueError, match=r"'2x9' of \('3.21', 'gain'\)"):
         load(path, RECOMPUTED)
+
+
+def test_ratio_equations_agree_with_each_other():
+    # eq. 3.24 at the bound of eq. 3.25 gives the reading error back; eq. 3.23 is VT delta(r)
+    bound = budget.ratio_bound(0.1, 300, 1.2, 10, 600)
+    assert budget.ratio_reading_error(300, 1.2, 10, 600, bound) == pytest.approx(0.1)
+    assert budget.dvbe_ratio_error(300, 9 * bound, 9) == pytest.approx(budget.thermal_voltage(300) * bound)
+
+
+def test_alpha_equations_agree_with_each_other():
+    # eq. 3.27 over alpha is eq. 3.28
+    absolute = budget.alpha_error_bound(0.1, 300, 10, 600)
+    assert absolute / 10 == pytest.approx(budget.alpha_relative_bound(0.1, 300, 600))

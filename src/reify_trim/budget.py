@@ -1,16 +1,14 @@
-"""Error budget of the front-end: the thesis equations and the SKY130 allocation.
-
-The equations follow "Integrated temperature sensor bipolar core" (Brno University of
-Technology, 2018), sections 2.3.1, 3.2.4 to 3.2.6 and 4.2.5. Temperatures are in kelvin,
-voltages in volts, currents in amperes and reading errors in kelvin (equal to degrees C).
-"""
+"""Error budget: the equations of "Integrated temperature sensor bipolar core" and the SKY130 allocation."""
 
 import math
 from dataclasses import dataclass
 
+from reify_trim import characterise
+from reify_trim.reading import FitError, fit
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
-ZERO_CELSIUS = 273.15
+ZERO_CELSIUS = characterise.ZERO_CELSIUS
 
 
 def thermal_voltage(kelvin):
@@ -19,11 +17,6 @@ def thermal_voltage(kelvin):
 
 def decibels(gain):
     return 20 * math.log10(gain)
-
-
-def reading(vbe, dvbe, alpha, a, b):
-    """Temperature reading A*mu + B with mu = alpha*dVBE / (VBE + alpha*dVBE)."""
-    return a * alpha * dvbe / (vbe + alpha * dvbe) + b
 
 
 # sensitivities, section 2.3.1
@@ -160,7 +153,7 @@ THESIS_DIFFERENCES = {
 
 # SKY130 allocation
 
-TEMPERATURES_C = (-40, 27, 125)
+TEMPERATURES_C = characterise.TEMPERATURES
 
 TERMS = ("pnp", "ratio", "residual", "loop", "leakage")
 TERM_NAMES = {
@@ -170,7 +163,7 @@ TERM_NAMES = {
     "loop": "bias-loop offset",
     "leakage": "leakage (allowance)",
     "random": "random total",
-    "curvature": "curvature after a PTAT trim",
+    "curvature": "curvature (nominal fit only)",
     "total": "total",
 }
 
@@ -186,6 +179,10 @@ ALLOCATIONS = {
 
 DNL_STEP_SIGMA_MAX = 0.13  # LSB, for the 31-to-32 step
 OPAMP_GAIN_ROW_DB = 80
+# a unit's sigma is taken as characterised while the design's LSB stays within these
+# ratios of the characterised current
+UNIT_CURRENT_RATIOS = (0.8, 1.25)
+TRIM_CANDIDATES_C = range(-40, 126, 5)
 
 
 class BudgetError(ValueError):
@@ -208,66 +205,87 @@ class Design:
     spare_codes: int = 2
     trim_temp_c: float | None = None  # None lets the budget choose
     offset_sigma_v: float | None = None  # None takes the characterised input pair
+    # The sinks and loads are not sized yet, so their offset referred to the input is
+    # taken as equal to the pair's.
+    offset_load_factor: float = math.sqrt(2)
     vdd: float = 1.8
 
 
-def _per_temperature(facts, table, key):
-    """A per-temperature list of the kit facts, checked against the run's temperatures."""
+def _lookup(facts, path):
+    value = facts
     try:
-        values = facts
-        for part in table.split("."):
-            values = values[part]
-        values = values[key]
-        temps = facts["run"]["temperatures_c"]
-    except (KeyError, TypeError) as missing:
-        raise BudgetError(f"kit facts have no {table}.{key} ({missing})") from None
-    if not isinstance(values, list) or len(values) != len(temps):
-        raise BudgetError(f"kit facts {table}.{key} has {len(values)} values for {len(temps)} temperatures")
-    for value in values:
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
-            raise BudgetError(f"kit facts {table}.{key} holds {value!r}, not a number")
-    return dict(zip(temps, values))
-
-
-def _value(facts, table, key):
-    try:
-        value = facts
-        for part in table.split("."):
+        for part in path.split("."):
             value = value[part]
-        value = value[key]
-    except (KeyError, TypeError):
-        raise BudgetError(f"kit facts have no {table}.{key}") from None
-    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
-        raise BudgetError(f"kit facts {table}.{key} holds {value!r}, not a number")
+    except (KeyError, TypeError, IndexError):
+        raise BudgetError(f"kit facts have no {path}") from None
     return value
 
 
+def _number(value, path):
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        raise BudgetError(f"kit facts {path} holds {value!r}, not a finite number")
+    return value
+
+
+def _value(facts, path):
+    return _number(_lookup(facts, path), path)
+
+
+def _per_temperature(facts, path):
+    """{temperature: value} of a per-temperature list of the kit facts."""
+    temps = _lookup(facts, "run.temperatures_c")
+    if not isinstance(temps, list) or any(t not in temps for t in TEMPERATURES_C):
+        raise BudgetError(f"kit facts run.temperatures_c is {temps!r}, not {list(TEMPERATURES_C)}")
+    values = _lookup(facts, path)
+    if not isinstance(values, list) or len(values) != len(temps):
+        raise BudgetError(f"kit facts {path} is {values!r}, not one value for each of {len(temps)} temperatures")
+    return {t: _number(value, f"{path} at {t} C") for t, value in zip(temps, values)}
+
+
 def worst(values):
-    """The key of the largest value, the first on a tie."""
-    if not values:
-        raise BudgetError("nothing to pick the worst of")
-    return max(values, key=lambda key: values[key])
+    """The key of the largest value, the first on a tie; a value that is not finite fails."""
+    try:
+        key, _ = characterise.worst(values)
+    except ValueError as error:
+        raise BudgetError(str(error)) from None
+    return key
+
+
+def _check_design(facts, design):
+    """The design must sit at the conditions the facts were measured at."""
+    for path, wanted in (("nominal.r", design.r), ("pnp_pair.r", design.r),
+                         ("nominal.ibias_300k_a", design.ibias_300k),
+                         ("nominal.ip_300k_a", design.ip_300k), ("pnp_pair.ip_300k_a", design.ip_300k)):
+        measured = _value(facts, path)
+        if not math.isclose(measured, wanted, rel_tol=1e-6):
+            raise BudgetError(f"the design has {wanted:g} where the kit facts {path} were measured at "
+                              f"{measured:g}: characterise again")
+    current = _per_temperature(facts, f"pfet_source.{design.ratio_source}.current_a")[27]
+    wanted = design.ip_300k * (27 + ZERO_CELSIUS) / 300
+    if not math.isclose(current, wanted, rel_tol=0.01):
+        raise BudgetError(f"pfet_source.{design.ratio_source} was measured at {current:.4g} A at 27 C, and "
+                          f"the design runs it at {wanted:.4g} A: characterise again")
+    if design.ptat_units < 1 or design.m < 2 or design.r < 1:
+        raise BudgetError(f"a design needs at least one PNP a side, m of 2 or more and r of 1 or more, "
+                          f"not {design.ptat_units}, {design.m} and {design.r}")
 
 
 def nominal(facts):
     """The nominal VBE and dVBE against temperature, and the reading fitted to them."""
-    from reify_trim import reading
-
-    table = facts.get("nominal") if isinstance(facts, dict) else None
-    if not table:
-        raise BudgetError("kit facts have no nominal table")
-    try:
-        temps, vbe, dvbe = table["temp_c"], table["vbe_v"], table["dvbe_v"]
-    except KeyError as missing:
-        raise BudgetError(f"kit facts nominal table has no {missing}") from None
-    if not len(temps) == len(vbe) == len(dvbe):
+    temps = _lookup(facts, "nominal.temp_c")
+    vbe = _lookup(facts, "nominal.vbe_v")
+    dvbe = _lookup(facts, "nominal.dvbe_v")
+    if not all(isinstance(series, list) for series in (temps, vbe, dvbe)) or not len(temps) == len(vbe) == len(dvbe):
         raise BudgetError("kit facts nominal table has lists of unequal length")
-    if list(temps) != sorted(temps) or min(temps) > min(TEMPERATURES_C) or max(temps) < max(TEMPERATURES_C):
+    for name, series in (("temp_c", temps), ("vbe_v", vbe), ("dvbe_v", dvbe)):
+        for value in series:
+            _number(value, f"nominal.{name}")
+    if temps != sorted(temps) or min(temps) > min(TEMPERATURES_C) or max(temps) < max(TEMPERATURES_C):
         raise BudgetError(f"kit facts nominal table must rise from {min(TEMPERATURES_C)} to "
                           f"{max(TEMPERATURES_C)} C or beyond")
     try:
-        fitted = reading.fit(temps, vbe, dvbe)
-    except reading.FitError as error:
+        fitted = fit(temps, vbe, dvbe)
+    except FitError as error:
         raise BudgetError(f"kit facts nominal table: {error}") from None
     fitted.update(temp_c=list(temps), vbe_v=list(vbe), dvbe_v=list(dvbe))
     return fitted
@@ -275,7 +293,6 @@ def nominal(facts):
 
 def _at(series, temps, temp_c):
     """series at temp_c, linear between the nominal table's points."""
-    temps = list(temps)
     if temp_c in temps:
         return series[temps.index(temp_c)]
     for index in range(1, len(temps)):
@@ -287,18 +304,16 @@ def _at(series, temps, temp_c):
 
 def pnp_pair_sigma(facts, units, temp_c):
     """sigma of dVBE for units + units PNPs, from the one-unit pair's Monte Carlo figure."""
-    pair = facts.get("pnp_pair", {})
-    try:
-        one = pair["units"].index(1)
-        sigma = pair["sigma_v"][one]
-    except (KeyError, ValueError, IndexError, AttributeError):
-        raise BudgetError("kit facts pnp_pair has no one-unit figure") from None
-    temps = facts["run"]["temperatures_c"]
-    if len(sigma) != len(temps):
-        raise BudgetError("kit facts pnp_pair.sigma_v has the wrong number of temperatures")
     if units < 1:
         raise BudgetError(f"a PNP pair needs at least one unit a side, got {units}")
-    return sigma[temps.index(temp_c)] / math.sqrt(units)
+    counts = _lookup(facts, "pnp_pair.units")
+    if not isinstance(counts, list) or 1 not in counts:
+        raise BudgetError("kit facts pnp_pair has no one-unit figure")
+    sigma = _lookup(facts, "pnp_pair.sigma_v")
+    if not isinstance(sigma, list) or len(sigma) != len(counts):
+        raise BudgetError("kit facts pnp_pair.sigma_v needs one list for each unit count")
+    one = {"pnp_pair": {"one": sigma[counts.index(1)]}, "run": facts.get("run")}
+    return _per_temperature(one, "pnp_pair.one")[temp_c] / math.sqrt(units)
 
 
 def ratio_sigma(unit_sigma, ratio):
@@ -306,47 +321,42 @@ def ratio_sigma(unit_sigma, ratio):
     return unit_sigma * math.sqrt(1 + 1 / ratio)
 
 
-def _source(facts, name):
-    try:
-        return facts["pfet_source"][name]
-    except (KeyError, TypeError):
-        raise BudgetError(f"kit facts have no pfet_source.{name}") from None
+def dnl_step_sigma(facts, design):
+    """sigma of the 31-to-32 step in LSB, from the unit's sigma at ss and -40 C."""
+    unit = _value(facts, f"pfet_source.{design.trim_unit}.sigma_pct_ss_m40") / 100
+    return math.sqrt(2 ** design.trim_bits - 1) * unit
 
 
-def _mirror_sigma(facts):
-    """sigma(dI/I) of one 2/8 copy of I_bias at 27 C, measured at 27 C alone or at every temperature."""
-    sigma = _source(facts, "mirror_2_8").get("sigma_pct")
-    temps = facts["run"]["temperatures_c"]
-    if not isinstance(sigma, list) or len(sigma) not in (1, len(temps)):
-        raise BudgetError("kit facts pfet_source.mirror_2_8.sigma_pct is missing or has the wrong length")
-    value = sigma[temps.index(27)] if len(sigma) == len(temps) else sigma[0]
-    if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
-        raise BudgetError(f"kit facts pfet_source.mirror_2_8.sigma_pct holds {value!r}")
-    return value / 100
+def offset_sigmas(facts, design):
+    """Loop offset sigma at each temperature: the design's figure, or the characterised input
+    pair times the design's factor for the sinks and loads."""
+    if design.offset_sigma_v is not None:
+        return {temp_c: design.offset_sigma_v for temp_c in TEMPERATURES_C}
+    pair = _per_temperature(facts, "lvt_pair.sigma_vos_v")
+    return {temp_c: design.offset_load_factor * pair[temp_c] for temp_c in TEMPERATURES_C}
 
 
 def trim_plan(facts, design, offset_sigma):
-    """Trim range, LSB and step count from independent worst cases of R_bias and IS, 3-sigma
-    mismatch and spare codes, with eqs. 4.3 to 4.5 for the steps needed."""
+    """Trim range, LSB and codes from independent worst cases of R_bias and IS, 3-sigma
+    mismatch and spare codes."""
     vt27 = thermal_voltage(27 + ZERO_CELSIUS)
-    spread_high = _value(facts, "res", "spread_high_pct") / 100
-    spread_low = _value(facts, "res", "spread_low_pct") / 100
-    vbe_high = _value(facts, "pnp_res_corner", "high_v")
-    vbe_low = _value(facts, "pnp_res_corner", "low_v")
-    if spread_high <= 0 or spread_low >= 0:
-        raise BudgetError(f"res spread must be positive at res high and negative at res low, got "
-                          f"{spread_high:+.1%} and {spread_low:+.1%}")
 
-    # untrimmed VBE mismatch at 27 C: the sensing PNP, the copy of I_bias and the loop offset
-    temps = facts["run"]["temperatures_c"]
+    # either corner may be the high one; the worst case takes each extreme
+    spreads = (_value(facts, "res.spread_high_pct") / 100, _value(facts, "res.spread_low_pct") / 100)
+    shifts = (_value(facts, "pnp_res_corner.high_v"), _value(facts, "pnp_res_corner.low_v"))
+    if min(spreads) <= -1:
+        raise BudgetError(f"a res spread of {min(spreads):+.0%} leaves no resistor")
+
+    # untrimmed VBE mismatch at 27 C: the sensing PNP, the copy of I_bias against the bias
+    # core, and the loop offset
     unit_vbe = pnp_pair_sigma(facts, 1, 27) / math.sqrt(2)
-    mirror = _mirror_sigma(facts)
-    current = math.hypot(offset_sigma / (vt27 * math.log(design.m)), mirror)
+    copy = math.sqrt(2) * _per_temperature(facts, "pfet_source.mirror_2_8.sigma_pct")[27] / 100
+    current = math.hypot(offset_sigma / (vt27 * math.log(design.m)), copy)
     mismatch = math.hypot(unit_vbe, vt27 * current)
 
-    # I_sense over I_bias needed at the two worst cases
-    high = math.exp(-vbe_low / vt27) * (1 + spread_high) * math.exp(3 * mismatch / vt27)
-    low = math.exp(-vbe_high / vt27) * (1 + spread_low) * math.exp(-3 * mismatch / vt27)
+    # I_sense over I_bias at the two worst cases
+    high = math.exp(-min(shifts) / vt27) * (1 + max(spreads)) * math.exp(3 * mismatch / vt27)
+    low = math.exp(-max(shifts) / vt27) * (1 + min(spreads)) * math.exp(-3 * mismatch / vt27)
     codes = 2 ** design.trim_bits - 1
     usable = codes - 2 * design.spare_codes
     if usable <= 0:
@@ -357,30 +367,25 @@ def trim_plan(facts, design, offset_sigma):
         raise BudgetError(f"the trim range needs I_0 of {floor:.2f} I_bias, which is not positive")
     return {"need_low": low, "need_high": high, "lsb": lsb, "i0": floor, "top": floor + codes * lsb,
             "codes": codes, "usable": usable, "nominal_code": round((1 - floor) / lsb),
-            "mismatch_v": mismatch, "vbe_high_v": vbe_high, "vbe_low_v": vbe_low,
-            "spread_high": spread_high, "spread_low": spread_low}
+            "mismatch_v": mismatch, "shifts_v": shifts, "spreads": spreads}
 
 
-def _terms(facts, design, fit, trim_temp_c, offset_sigma, plan, row):
+def _terms(facts, design, fit_, trim_temp_c, offset_sigma, plan, allocation, dnl_sigma):
     """Every 3-sigma term, in C, at each temperature, for one trim temperature."""
-    allocation = ALLOCATIONS[row]
-    alpha, a = fit["alpha"], fit["a"]
+    alpha, a = fit_["alpha"], fit_["a"]
     trim_kelvin = trim_temp_c + ZERO_CELSIUS
-    trim_vt = thermal_voltage(trim_kelvin)
-    ratio_unit = _per_temperature(facts, f"pfet_source.{design.ratio_source}", "sigma_pct")
+    ratio_unit = _per_temperature(facts, f"pfet_source.{design.ratio_source}.sigma_pct")
 
     # half the local step, widened by the 3-sigma DNL of the 31-to-32 step, where the step is
     # largest: at the least I_sense that a trimmed part uses
-    step_v = trim_vt * math.log1p(plan["lsb"] / plan["need_low"])
-    dnl3 = 3 * dnl_step_sigma(facts, design)
-    trim_error = 0.5 * (1 + dnl3) * step_v
+    step_v = thermal_voltage(trim_kelvin) * math.log1p(plan["lsb"] / plan["need_low"])
+    trim_error = 0.5 * (1 + 3 * dnl_sigma) * step_v
 
     table = {}
     for temp_c in TEMPERATURES_C:
         kelvin = temp_c + ZERO_CELSIUS
-        vbe = _at(fit["vbe_v"], fit["temp_c"], temp_c)
-        dvbe = _at(fit["dvbe_v"], fit["temp_c"], temp_c)
-        vref = vbe + alpha * dvbe
+        vbe = _at(fit_["vbe_v"], fit_["temp_c"], temp_c)
+        dvbe = _at(fit_["dvbe_v"], fit_["temp_c"], temp_c)
         # The fitted B is not -273.15 C, so mu = T/A is a few per cent off; the exact forms
         # of eqs. 2.15 and 2.16 are used.
         sense_vbe = abs(s_vbe_exact(vbe, dvbe, alpha, a))
@@ -394,26 +399,11 @@ def _terms(facts, design, fit, trim_temp_c, offset_sigma, plan, row):
             "leakage": allocation["leakage"] if temp_c == max(TEMPERATURES_C) else 0.0,
         }
         terms["random"] = math.sqrt(sum(terms[name] ** 2 for name in TERMS))
-        terms["curvature"] = abs(_at(fit["errors_c"], fit["temp_c"], temp_c))
+        terms["curvature"] = abs(_at(fit_["errors_c"], fit_["temp_c"], temp_c))
         terms["total"] = terms["random"] + terms["curvature"]
-        terms.update(vref=vref, s_vbe=sense_vbe, s_dvbe=sense_dvbe)
+        terms.update(vref=vbe + alpha * dvbe, s_vbe=sense_vbe, s_dvbe=sense_dvbe)
         table[temp_c] = terms
     return table
-
-
-def dnl_step_sigma(facts, design):
-    """sigma of the 31-to-32 step in LSB, from the unit's sigma at ss and -40 C."""
-    unit = _value(facts, f"pfet_source.{design.trim_unit}", "sigma_pct_ss_m40") / 100
-    return math.sqrt(2 ** design.trim_bits - 1) * unit
-
-
-def offset_sigmas(facts, design):
-    """Loop offset sigma at each temperature: the design's figure, or the characterised input
-    pair with as much again from the sinks and loads referred to the input."""
-    if design.offset_sigma_v is not None:
-        return {temp_c: design.offset_sigma_v for temp_c in TEMPERATURES_C}
-    pair = _per_temperature(facts, "lvt_pair", "sigma_vos_v")
-    return {temp_c: math.sqrt(2) * pair[temp_c] for temp_c in TEMPERATURES_C}
 
 
 def evaluate(facts, design=None, row="binding"):
@@ -422,35 +412,34 @@ def evaluate(facts, design=None, row="binding"):
     if row not in ALLOCATIONS:
         raise BudgetError(f"no allocation for row '{row}': the rows are {', '.join(ALLOCATIONS)}")
     allocation = ALLOCATIONS[row]
-    fit = nominal(facts)
+    _check_design(facts, design)
+    fit_ = nominal(facts)
     offset = offset_sigmas(facts, design)
-
-    # A trim temperature of our choice minimises the worst of the two terms it moves, the
-    # loop offset and the VBE residual. The mismatch terms peak at -40 C whatever the trim
-    # temperature, so a least worst total would simply trim at -40 C.
-    if design.trim_temp_c is None:
-        candidates = range(-40, 126, 5)
-    else:
-        candidates = [design.trim_temp_c]
     plan = trim_plan(facts, design, offset[27])
-    best = None
-    for trim_temp_c in candidates:
-        table = _terms(facts, design, fit, trim_temp_c, offset, plan, row)
-        score = max(math.hypot(table[t]["loop"], table[t]["residual"]) for t in TEMPERATURES_C)
-        if best is None or score < best[0]:
-            best = (score, trim_temp_c, table)
-    _, trim_temp_c, table = best
+    dnl_sigma = dnl_step_sigma(facts, design)
 
-    result = {"row": row, "design": design, "fit": fit, "trim_temp_c": trim_temp_c, "plan": plan,
-              "table": table, "allocation": allocation, "offset_sigma_v": offset}
-    result["steps"] = step_need(facts, design, trim_temp_c, plan, allocation, table)
+    # the trim temperature of the least worst total, unless the design fixes it
+    candidates = TRIM_CANDIDATES_C if design.trim_temp_c is None else [design.trim_temp_c]
+    totals = {}
+    tables = {}
+    for trim_temp_c in candidates:
+        tables[trim_temp_c] = _terms(facts, design, fit_, trim_temp_c, offset, plan, allocation, dnl_sigma)
+        totals[trim_temp_c] = -max(tables[trim_temp_c][t]["total"] for t in TEMPERATURES_C)
+    trim_temp_c = worst(totals)
+    table = tables[trim_temp_c]
+
+    result = {"row": row, "design": design, "fit": fit_, "trim_temp_c": trim_temp_c, "plan": plan,
+              "table": table, "allocation": allocation, "offset_sigma_v": offset, "dnl_step_sigma": dnl_sigma,
+              "worst_totals": {t: -total for t, total in totals.items()}}
+    result["steps"] = step_need(design, trim_temp_c, plan, allocation, table, dnl_sigma)
     result["gain"] = gain_need(facts, design, trim_temp_c, allocation, table)
-    result["dnl_step_sigma"] = dnl_step_sigma(facts, design)
+    result["unit_current"] = unit_current(facts, design, plan)
     result["flags"] = flags(result)
+    result["total_over"] = max(table[t]["total"] for t in TEMPERATURES_C) > allocation["total"]
     return result
 
 
-def step_need(facts, design, trim_temp_c, plan, allocation, table):
+def step_need(design, trim_temp_c, plan, allocation, table, dnl_sigma):
     """Eqs. 4.3 to 4.5 with our values: the residual allocation met at every temperature."""
     trim_kelvin = trim_temp_c + ZERO_CELSIUS
 
@@ -458,32 +447,51 @@ def step_need(facts, design, trim_temp_c, plan, allocation, table):
     # the allocation where the reading is most sensitive
     growth = max(table[t]["s_vbe"] * (t + ZERO_CELSIUS) / trim_kelvin for t in TEMPERATURES_C)
     vbe_step = 2 * allocation["residual"] / growth
+
     # eq. 4.4 at the least I_sense of the range, where a current step moves VBE most
     bias = design.ibias_300k * trim_kelvin / 300
     current_step = current_step_bound(plan["need_low"] * bias, vbe_step, trim_kelvin)
     needed = step_count((plan["need_high"] - plan["need_low"]) * bias, current_step)
-    widened = needed * (1 + 3 * dnl_step_sigma(facts, design))
     return {"vbe_step_v": vbe_step, "current_step_a": current_step, "steps": needed,
-            "steps_with_dnl": widened, "usable": plan["usable"]}
+            "steps_with_dnl": needed * (1 + 3 * dnl_sigma), "usable": plan["usable"]}
 
 
 def gain_need(facts, design, trim_temp_c, allocation, table):
-    """Eq. 3.21's method on our loop: output voltage over the loop input error that moves the
-    trimmed reading by the loop's allocation at its worst temperature."""
+    """Eq. 3.21's method on our loop: the largest gate-line voltage over the loop input error
+    that, beside the offset in quadrature, fills the loop's allocation at its worst temperature.
+    Also the gain for an even split of that allocation between offset and gain."""
     trim_kelvin = trim_temp_c + ZERO_CELSIUS
-    allowed = {}
+    vsg = _lookup(facts, "pfet_vsg.vsg_v")
+    if not isinstance(vsg, list) or not vsg or not all(isinstance(row, list) and row for row in vsg):
+        raise BudgetError("kit facts pfet_vsg.vsg_v must be one list of VSG for each corner")
+    output = design.vdd - min(_number(value, "pfet_vsg.vsg_v") for row in vsg for value in row)
+
+    room, even = {}, {}
     for temp_c in TEMPERATURES_C:
-        kelvin = temp_c + ZERO_CELSIUS
-        spread = abs(1 - kelvin / trim_kelvin)
-        if spread > 0:
-            allowed[temp_c] = allocation["loop"] / (table[temp_c]["s_vbe"] * spread) * math.log(design.m)
-    if not allowed:
+        spread = abs(1 - (temp_c + ZERO_CELSIUS) / trim_kelvin)
+        if spread == 0:
+            continue
+        scale = math.log(design.m) / (table[temp_c]["s_vbe"] * spread)
+        left = allocation["loop"] ** 2 - table[temp_c]["loop"] ** 2
+        room[temp_c] = math.sqrt(left) * scale if left > 0 else 0.0
+        even[temp_c] = allocation["loop"] / math.sqrt(2) * scale
+    if not room:
         raise BudgetError("no temperature away from the trim temperature to set the loop gain by")
-    worst_temp = min(allowed, key=lambda t: allowed[t])
-    output = design.vdd - _value(facts, "pfet_vsg", "ff_125_v")
-    gain = gain_bound(output, allowed[worst_temp])
-    return {"input_error_v": allowed[worst_temp], "temp_c": worst_temp, "output_v": output,
-            "gain": gain, "gain_db": decibels(gain), "row_db": OPAMP_GAIN_ROW_DB}
+    temp_c = worst({t: -value for t, value in room.items()})
+    even_temp_c = worst({t: -value for t, value in even.items()})
+    gain_db = decibels(gain_bound(output, room[temp_c])) if room[temp_c] > 0 else math.inf
+    return {"input_error_v": room[temp_c], "temp_c": temp_c, "output_v": output, "gain_db": gain_db,
+            "even_gain_db": decibels(gain_bound(output, even[even_temp_c])), "even_temp_c": even_temp_c,
+            "row_db": OPAMP_GAIN_ROW_DB}
+
+
+def unit_current(facts, design, plan):
+    """The design's LSB current at ss and -40 C with R_bias high, against the current the
+    trim unit was characterised at."""
+    spread = max(_value(facts, "res.spread_high_pct"), _value(facts, "res.spread_low_pct")) / 100
+    bias = design.ibias_300k * (min(TEMPERATURES_C) + ZERO_CELSIUS) / 300 / (1 + spread)
+    measured = _per_temperature(facts, f"pfet_source.{design.trim_unit}.current_a")[min(TEMPERATURES_C)]
+    return {"design_a": plan["lsb"] * bias, "measured_a": measured}
 
 
 def flags(result):
@@ -503,9 +511,18 @@ def flags(result):
         found.append(f"{steps['steps_with_dnl']:.1f} trim steps are needed with DNL, and "
                      f"{steps['usable']} codes are usable")
     gain = result["gain"]
-    if gain["gain_db"] > gain["row_db"]:
+    if math.isinf(gain["gain_db"]):
+        found.append(f"the loop offset alone fills the loop allocation at {gain['temp_c']} C, so no "
+                     f"opamp gain is enough")
+    elif gain["gain_db"] > gain["row_db"]:
         found.append(f"the loop needs {gain['gain_db']:.1f} dB of opamp gain, more than the "
                      f"{gain['row_db']} dB row")
+    unit = result["unit_current"]
+    ratio = unit["design_a"] / unit["measured_a"]
+    low, high = UNIT_CURRENT_RATIOS
+    if not low <= ratio <= high:
+        found.append(f"the trim unit was characterised at {unit['measured_a'] * 1e9:.2f} nA, and the "
+                     f"design's LSB at ss and -40 C is {unit['design_a'] * 1e9:.2f} nA")
     return found
 
 
@@ -513,44 +530,43 @@ def stretch_need(result):
     """The r term that would bring the total to the row's limit with every other term kept,
     and the r-array area that takes, as a multiple of today's."""
     allocation = result["allocation"]
-    needs = {}
+    factors, needs = {}, {}
     for temp_c in TEMPERATURES_C:
         terms = result["table"][temp_c]
         room = allocation["total"] - terms["curvature"]
         others = sum(terms[name] ** 2 for name in TERMS if name != "ratio")
         needs[temp_c] = math.sqrt(room ** 2 - others) if room > 0 and room ** 2 > others else 0.0
-    temp_c = worst({t: result["table"][t]["ratio"] / needs[t] if needs[t] else math.inf for t in TEMPERATURES_C})
-    need = needs[temp_c]
-    factor = (result["table"][temp_c]["ratio"] / need) ** 2 if need else math.inf
-    return {"temp_c": temp_c, "ratio_term": need, "area_factor": factor}
+        factors[temp_c] = (terms["ratio"] / needs[temp_c]) ** 2 if needs[temp_c] else math.inf
+    if any(math.isinf(factor) for factor in factors.values()):
+        temp_c = next(t for t, factor in factors.items() if math.isinf(factor))
+    else:
+        temp_c = worst(factors)
+    return {"temp_c": temp_c, "ratio_term": needs[temp_c], "area_factor": factors[temp_c]}
 
 
 def report(result):
     """The budget as text: a table of terms at -40, 27 and 125 C and the trim, DNL and gain lines."""
-    design, fit, allocation = result["design"], result["fit"], result["allocation"]
+    design, fit_, allocation = result["design"], result["fit"], result["allocation"]
     lines = [f"Budget for the {result['row']} row (+-{allocation['limit']} C at 3 sigma): 3-sigma reading "
              f"errors in C, total at most {allocation['total']} C",
              f"design: I_bias {design.ibias_300k * 1e9:.0f} nA at 300 K, m {design.m}, r {design.r}, "
              f"I_P {design.ip_300k * 1e9:.0f} nA, {design.ptat_units} + {design.ptat_units} PNPs, "
              f"r source {design.ratio_source}, trim unit {design.trim_unit}",
-             f"reading: alpha {fit['alpha']:.3f}, A {fit['a']:.1f} K, B {fit['b']:.2f} C, nominal residual "
-             f"{fit['residual_c']:.3f} C; trimmed at {result['trim_temp_c']} C"
-             + (" (chosen for the least worst loop-offset and residual error)" if design.trim_temp_c is None else ""),
+             f"reading: alpha {fit_['alpha']:.3f}, A {fit_['a']:.1f} K, B {fit_['b']:.2f} C, nominal residual "
+             f"{fit_['residual_c']:.3f} C; trimmed at {result['trim_temp_c']} C"
+             + (" (the least worst total)" if design.trim_temp_c is None else ""),
              ""]
-    header = f"{'term':<40}" + "".join(f"{t:>8} C" for t in TEMPERATURES_C) + f"{'allocation':>12}"
-    lines.append(header)
+    lines.append(f"{'term':<40}" + "".join(f"{t:>8} C" for t in TEMPERATURES_C) + f"{'allocation':>12}")
     for name in TERMS + ("random", "curvature", "total"):
         values = [result["table"][t][name] for t in TEMPERATURES_C]
         mark = "  over" if max(values) > allocation[name] else ""
         lines.append(f"{TERM_NAMES[name]:<40}" + "".join(f"{v:10.3f}" for v in values)
                      + f"{allocation[name]:12.2f}{mark}")
-    for key, label, scale, unit in (("s_vbe", "|S_VBE| (eq. 2.15)", 1, "K/V"),
-                                    ("s_dvbe", "S_dVBE (eq. 2.16)", 1, "K/V"),
-                                    ("vref", "VREF", 1e3, "mV")):
-        lines.append(f"{label + ', ' + unit:<40}" + "".join(f"{result['table'][t][key] * scale:10.0f}"
-                                                           for t in TEMPERATURES_C))
-    lines.append(f"{'loop offset sigma, mV':<40}" + "".join(f"{result['offset_sigma_v'][t] * 1e3:10.3f}"
-                                                             for t in TEMPERATURES_C))
+    for key, label, scale in (("s_vbe", "|S_VBE| (eq. 2.15), K/V", 1), ("s_dvbe", "S_dVBE (eq. 2.16), K/V", 1),
+                              ("vref", "VREF, mV", 1e3)):
+        lines.append(f"{label:<40}" + "".join(f"{result['table'][t][key] * scale:10.0f}" for t in TEMPERATURES_C))
+    lines.append(f"{'loop offset sigma, mV':<40}"
+                 + "".join(f"{result['offset_sigma_v'][t] * 1e3:10.3f}" for t in TEMPERATURES_C))
     loop = {t: result["table"][t]["loop"] for t in TEMPERATURES_C}
     temp_c = worst(loop)
     if loop[temp_c] > 0:
@@ -558,25 +574,34 @@ def report(result):
         lines.append(f"{'loop offset sigma for the allocation, mV':<40}"
                      + "".join(f"{result['offset_sigma_v'][t] * scale * 1e3:10.3f}" for t in TEMPERATURES_C)
                      + f"   (input-referred area x{1 / scale ** 2:.2f})")
-    plan, steps, gain = result["plan"], result["steps"], result["gain"]
+
+    plan, steps, gain, unit = result["plan"], result["steps"], result["gain"], result["unit_current"]
+    spreads, shifts = plan["spreads"], plan["shifts_v"]
+    needed = "none is enough" if math.isinf(gain["gain_db"]) else f"{gain['gain_db']:.1f} dB needed"
     lines += ["",
-              f"DNL: 31-to-32 step sigma {result['dnl_step_sigma']:.3f} LSB (at most {DNL_STEP_SIGMA_MAX} LSB)",
+              f"DNL: 31-to-32 step sigma {result['dnl_step_sigma']:.3f} LSB (at most {DNL_STEP_SIGMA_MAX} LSB), "
+              f"unit at {unit['measured_a'] * 1e9:.2f} nA where the design's LSB at ss and -40 C is "
+              f"{unit['design_a'] * 1e9:.2f} nA",
               f"trim range: I_sense {plan['need_low']:.3f} to {plan['need_high']:.3f} I_bias needed "
-              f"(res {plan['spread_high']:+.1%} and {plan['spread_low']:+.1%}, IS as VBE "
-              f"{plan['vbe_high_v'] * 1e3:+.1f} and {plan['vbe_low_v'] * 1e3:+.1f} mV, "
-              f"3 sigma mismatch {3 * plan['mismatch_v'] * 1e3:.2f} mV), taken independently",
+              f"(res {max(spreads):+.1%} and {min(spreads):+.1%}, IS as VBE {max(shifts) * 1e3:+.1f} and "
+              f"{min(shifts) * 1e3:+.1f} mV, 3 sigma mismatch {3 * plan['mismatch_v'] * 1e3:.2f} mV), "
+              f"taken independently",
               f"trim codes: I_0 {plan['i0']:.3f} I_bias, LSB {plan['lsb'] * 100:.3f} % of I_bias, "
               f"{plan['i0']:.3f} to {plan['top']:.3f} over {plan['codes']} codes, nominal code {plan['nominal_code']}",
               f"trim steps (eqs. 4.3 to 4.5): VBE step {steps['vbe_step_v'] * 1e3:.3f} mV, I_sense step "
               f"{steps['current_step_a'] * 1e9:.2f} nA, {steps['steps']:.1f} steps needed, "
               f"{steps['steps_with_dnl']:.1f} with 3-sigma DNL, {steps['usable']} codes usable",
-              f"loop opamp gain (eq. 3.21's method): {gain['gain_db']:.1f} dB needed, input error "
-              f"{gain['input_error_v'] * 1e3:.2f} mV at {gain['temp_c']} C and output {gain['output_v']:.2f} V; "
-              f"the row asks {gain['row_db']} dB"]
+              f"loop opamp gain (eq. 3.21's method, gate line up to {gain['output_v']:.2f} V): {needed} beside "
+              f"this offset at {gain['temp_c']} C; {gain['even_gain_db']:.1f} dB with offset and gain sharing "
+              f"the allocation evenly; the row asks {gain['row_db']} dB"]
     if result["row"] != "binding":
         need = stretch_need(result)
-        lines.append(f"r term for this row's total: {need['ratio_term']:.3f} C at {need['temp_c']} C, "
-                     f"{need['area_factor']:.2f} times today's r-array area")
+        if math.isinf(need["area_factor"]):
+            lines.append(f"r term for this row's total: none, since the other terms exceed the total at "
+                         f"{need['temp_c']} C")
+        else:
+            lines.append(f"r term for this row's total: {need['ratio_term']:.3f} C at {need['temp_c']} C, "
+                         f"{need['area_factor']:.2f} times today's r-array area")
     lines.append("")
     if result["flags"]:
         lines.append("flagged:")

@@ -304,7 +304,7 @@ def res_pair_run(kit, seed, pairs=PAIRS):
     return Run("res_pair", netlist, temperature_points(probes), mismatch=True, seed=seed)
 
 
-def lvt_pair_run(kit, seed, pairs=PAIRS):
+def lvt_pair_run(kit, corner, seed, pairs=PAIRS):
     """Both sides diode-connected from one source node, bulk at the source, each fed the same current."""
     w, l = LVT_SIZE
     netlist = [f"vdd s 0 {VDD:g}"]
@@ -314,7 +314,8 @@ def lvt_pair_run(kit, seed, pairs=PAIRS):
             netlist += [f"g{node} {node} 0 k 0 {LVT_CURRENT:g}",
                         kit.mos_instance(f"m{node}", kit.PFET_LVT_MODEL, node, node, "s", "s", w, l)]
     probes = [f"v({side}{pair})" for pair in range(pairs) for side in "ab"]
-    return Run("lvt_pair_tt", netlist, temperature_points(probes), mismatch=True, seed=seed, mos=2 * pairs)
+    return Run(f"lvt_pair_{corner}", netlist, temperature_points(probes), process=corner, mismatch=True, seed=seed,
+               mos=2 * pairs)
 
 
 def check_runs(kit, seeds):
@@ -706,15 +707,21 @@ def res_table(results, seed, pairs=PAIRS):
 
 def lvt_table(results, seed, pairs=PAIRS):
     w, l = LVT_SIZE
-    sigmas, vsg, lags = [], [], []
-    for temp in TEMPERATURES:
-        point = results["lvt_pair_tt"][f"t{temp}"]
-        offsets = [point[f"v(a{pair})"] - point[f"v(b{pair})"] for pair in range(pairs)]
-        sigmas.append(statistics.stdev(offsets))
-        vsg.append(VDD - statistics.fmean(point[f"v(a{pair})"] for pair in range(pairs)))
-        lags.append(lag_one(offsets))
-    table = {"w_um": w, "l_um": l, "current_a": LVT_CURRENT, "corner": "tt", "sigma_vos_v": sigmas,
-             "vsg_v": vsg, "samples": pairs, "seed": seed}
+    sigmas, vsg, lags = {}, {}, []
+    for corner in MOS_CORNERS:
+        sigmas[corner], vsg[corner] = [], []
+        for temp in TEMPERATURES:
+            point = results[f"lvt_pair_{corner}"][f"t{temp}"]
+            offsets = [point[f"v(a{pair})"] - point[f"v(b{pair})"] for pair in range(pairs)]
+            sigmas[corner].append(statistics.stdev(offsets))
+            vsg[corner].append(VDD - statistics.fmean(point[f"v(a{pair})"] for pair in range(pairs)))
+            lags.append(lag_one(offsets))
+    picks = [worst({corner: sigmas[corner][index] for corner in MOS_CORNERS}) for index in range(len(TEMPERATURES))]
+    table = {"w_um": w, "l_um": l, "current_a": LVT_CURRENT, "corners": list(MOS_CORNERS),
+             "sigma_vos_v": [sigma for _, sigma in picks], "worst_corner": [corner for corner, _ in picks],
+             "sigma_vos_v_tt": sigmas["tt"], "sigma_vos_v_by_corner": [sigmas[corner] for corner in MOS_CORNERS],
+             "vsg_v": vsg["tt"], "vsg_v_by_corner": [vsg[corner] for corner in MOS_CORNERS],
+             "samples": pairs, "seed": seed}
     return table, lags
 
 
@@ -871,7 +878,7 @@ def all_runs(kit, seed):
     runs += [bins_run(kit, length) for length in BINS_LENGTHS]
     runs += [res_run(kit, corner) for corner in ("nom", "high", "low")]
     runs.append(res_pair_run(kit, table_seeds["res"][0]))
-    runs.append(lvt_pair_run(kit, table_seeds["lvt_pair"][0]))
+    runs += [lvt_pair_run(kit, corner, table_seeds["lvt_pair"][0]) for corner in MOS_CORNERS]
     runs += check_runs(kit, table_seeds["checks"])
     return runs
 
@@ -993,7 +1000,8 @@ SCHEMA = {
     "pfet_bins": {"l_max_um": "num", "l_past_bins_um": "num", "message": "str"},
     "res": {"w_um": "num", "l_um": "num", "r_ohm": "T", "r_high_ohm": "T", "r_low_ohm": "T", "spread_high_pct": "num",
             "spread_low_pct": "num", "sigma_pair_pct": "num", "samples": "int"},
-    "lvt_pair": {"w_um": "num", "l_um": "num", "current_a": "num", "sigma_vos_v": "T", "samples": "int"},
+    "lvt_pair": {"w_um": "num", "l_um": "num", "current_a": "num", "corners": "list:str", "sigma_vos_v": "T",
+                 "worst_corner": "T:str", "sigma_vos_v_tt": "T", "samples": "int"},
     "cost": {"start_s": "num", "op_s": "num", "dc_point_s": "num"},
     "plan": {},
 }
@@ -1038,6 +1046,17 @@ def _check_items(value, dimensions, kind, where):
         raise ValueError(f"{where} holds {value!r}, which is not a {KINDS[kind]}")
 
 
+def _check_finite(value, where):
+    if isinstance(value, dict):
+        for key, item in value.items():
+            _check_finite(item, f"{where}.{key}")
+    elif isinstance(value, list):
+        for item in value:
+            _check_finite(item, where)
+    elif isinstance(value, float) and not math.isfinite(value):
+        raise ValueError(f"{where} holds {value}, which is not a finite number")
+
+
 def load_text(text, path="<text>"):
     try:
         data = tomllib.loads(text)
@@ -1061,6 +1080,12 @@ def load_text(text, path="<text>"):
     temperatures = tables["run"].get("temperatures_c")
     if not isinstance(temperatures, list) or not temperatures:
         raise ValueError(f"{path}: [run] temperatures_c is missing or empty")
+
+    # TOML can spell nan and inf, which would pass every shape check below
+    for name, table in tables.items():
+        for key, value in table.items():
+            _check_finite(value, f"{path}: [{name}] {key}")
+
     for name, keys in required.items():
         for key, shape in keys.items():
             if key not in tables[name]:
@@ -1070,7 +1095,8 @@ def load_text(text, path="<text>"):
 
 
 def load(path):
-    """The characterisation file, with every key the budget reads checked for presence and length."""
+    """The characterisation file, with every key the budget reads checked for presence and length,
+    and every number in those tables checked to be finite."""
     try:
         with open(path, encoding="utf-8") as stream:
             text = stream.read()

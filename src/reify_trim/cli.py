@@ -36,10 +36,16 @@ def _budget(args):
         print(budget.thesis_report())
         print()
     rows = ["binding", "stretch"] if args.row == "both" else [args.row]
+    over = False
     for index, row in enumerate(rows):
         if index:
             print()
-        print(budget.report(budget.evaluate(facts, row=row)))
+        result = budget.evaluate(facts, budget.Design(trim_temp_c=args.trim_temp), row=row)
+        print(budget.report(result))
+        over = over or (row == "binding" and result["total_over"])
+    if args.check and over:
+        print("reify-trim budget: the binding row's predicted total is over its limit", file=sys.stderr)
+        return 1
     return 0
 
 
@@ -91,6 +97,8 @@ def main(argv=None):
     budget.add_argument("--facts", default="design/kit_sky130.toml", help="characterised kit facts")
     budget.add_argument("--row", choices=("binding", "stretch", "both"), default="both")
     budget.add_argument("--thesis", action="store_true", help="also print the thesis results recomputed")
+    budget.add_argument("--trim-temp", type=float, help="trim temperature in C (default: the least worst total)")
+    budget.add_argument("--check", action="store_true", help="exit 1 when the binding row's total is over its limit")
     budget.set_defaults(run=_budget)
 
     ring = commands.add_parser("check-guard-ring", help="check the p-tap guard ring around every PNP")

@@ -2,8 +2,6 @@
 
 import math
 
-from reify_trim.budget import ZERO_CELSIUS
-
 
 class FitError(ValueError):
     pass
@@ -11,6 +9,10 @@ class FitError(ValueError):
 
 def mu(vbe, dvbe, alpha):
     return alpha * dvbe / (vbe + alpha * dvbe)
+
+
+def reading(vbe, dvbe, alpha, a, b):
+    return a * mu(vbe, dvbe, alpha) + b
 
 
 def line_fit(xs, ys):
@@ -34,7 +36,7 @@ def fit_ab(temps_c, vbe, dvbe, alpha):
 
 
 def errors(temps_c, vbe, dvbe, alpha, a, b):
-    return [a * mu(v, d, alpha) + b - t for t, v, d in zip(temps_c, vbe, dvbe)]
+    return [reading(v, d, alpha, a, b) - t for t, v, d in zip(temps_c, vbe, dvbe)]
 
 
 def fit(temps_c, vbe, dvbe, low=5.0, high=20.0, tolerance=1e-4):
@@ -69,7 +71,3 @@ def fit(temps_c, vbe, dvbe, low=5.0, high=20.0, tolerance=1e-4):
     a, b = fit_ab(temps_c, vbe, dvbe, alpha)
     return {"alpha": alpha, "a": a, "b": b, "residual_c": worst(alpha),
             "errors_c": errors(temps_c, vbe, dvbe, alpha, a, b)}
-
-
-def kelvin(temp_c):
-    return temp_c + ZERO_CELSIUS
