@@ -70,15 +70,19 @@ or a device model.
 ## CI time
 
 `.ci/run` prints the time of `make install`, `make` and `make test` together. A clean
-clone with an empty HOME, held to 2 cores with taskset, took 20 s for the whole of
-`.ci/run` on 2026-12-23, with the PNP array as the only cell.
+clone with an empty HOME, held to 2 cores with taskset, took 18 s for the whole of
+`.ci/run` on 2026-12-23, with the PNP array as the only cell and the budget printed
+from the committed kit facts.
 
 | step | time on 2 cores |
 |---|---|
-| pytest | 3 s |
-| sign-off DRC (KLayout deck and Magic) | 7 s |
+| pytest (164 tests, one small ngspice run) | 4 s |
+| budget | under 1 s |
+| sign-off DRC (KLayout deck and Magic) | 6 s |
 | sign-off LVS | 2 s |
-| sign-off extraction | 2 s |
-| sign-off spec rows (3 corners) | 6 s |
+| sign-off extraction | 1 s |
+| sign-off spec rows (3 corners) | 3 s |
 
-Sign-off runs its checks in parallel, so the steps add up to more than the total.
+The step times are those that run printed. Sign-off runs its checks in parallel,
+so the steps add up to more than the total. The characterisation is not part of
+CI. It took 317 s on 6 cores when it wrote the committed `design/kit_sky130.toml`.
