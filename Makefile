@@ -38,7 +38,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym $(INSTALLED)
 $(LAYOUTS) &: $(SOURCES) $(INSTALLED)
 	$(TOOL) layout --out build/gds --ptat-units $(PTAT_UNITS)
 
-# Kit facts for the budget. This takes about 5 minutes on 6 cores, so CI reads the committed file.
+# Kit facts for the budget. This takes about 6 minutes on 6 cores, so CI reads the committed file.
 characterise: $(INSTALLED)
 	$(TOOL) characterise --out design/kit_sky130.toml
 

@@ -13,7 +13,7 @@ term, the trim range and step count and the loop gain the bias loop needs.
 Every figure below was printed by ``reify-trim budget --thesis`` (and, where a trim
 at 85 °C is named, ``reify-trim budget --trim-temp 85``) on the committed
 ``design/kit_sky130.toml``, which ``reify-trim characterise --out
-design/kit_sky130.toml`` wrote on 2026-12-23 (base seed 1, 55 ngspice runs, 317 s on
+design/kit_sky130.toml`` wrote on 2026-12-23 (base seed 1, 64 ngspice runs, 372 s on
 6 cores). ``make budget`` prints it again, and ``make test`` prints it in CI with
 ``--check``, which fails when the binding row's predicted total passes 1.0 °C.
 
@@ -255,6 +255,43 @@ about 2 % for the PMOS sources.
    * - ngspice start, op, ``.dc`` point
      - 3.2, 0.36, 0.02 to 0.03 s
      - 0.66, 0.064, 0.021 s
+
+Three more entries vary one thing at a time. σ(ΔI/I) in % at −40, 27 and
+125 °C, at the worst corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - −40 °C
+     - 27 °C
+     - 125 °C
+   * - five 11.7/18.8 in series, 100 nA·T/300 K (the r unit)
+     - 0.257
+     - 0.202
+     - 0.157
+   * - one 11.7/18.8, the same current
+     - 0.831
+     - 0.652
+     - 0.509
+   * - 8/20 at 2.2 nA·T/233 K (the trim unit)
+     - 1.002
+     - 0.827
+     - 0.753
+   * - 8/20 at ten times that
+     - 1.018
+     - 0.803
+     - 0.641
+   * - 8/20 at a hundred times that
+     - 0.712
+     - 0.557
+     - 0.429
+
+The stack spreads 3.2 times less than one device, where five times the gate area
+alone would give √5 = 2.24. At the same current it has a fifth of the W/L, so it
+runs deeper in inversion with about 1.55 times less gm/I, and 2.24 × 1.55 covers
+most of the difference. The 8/20 unit's spread hardly moves from 2.2 to 22 nA,
+where it stays in weak inversion.
 
 The ``pfet_01v8_lvt`` 20/8 pair at 150 nA a side has σ(V_os) of 1.114, 1.114 and
 1.114 mV at tt and 1.120, 1.119 and 1.119 mV at ss, its worst corner, at −40, 27

@@ -124,6 +124,46 @@ def test_file_reads_back(tmp_path, document):
     assert document.startswith("# Written by")
 
 
+def test_added_sources_load(tmp_path, document):
+    path = tmp_path / "kit.toml"
+    path.write_text(document)
+    sources = characterise.load(path)["pfet_source"]
+    assert {"r_single", "trim_8_20_x10", "trim_8_20_x100"} <= set(sources)
+    assert sources["trim_8_20_x100"]["sigma_pct_ss_m40"] == 1.0
+
+    path.write_text(document.replace("[pfet_source.r_single]", "[pfet_source.r_single_old]"))
+    with pytest.raises(ValueError, match=re.escape("table [pfet_source.r_single] is missing")):
+        characterise.load(path)
+
+
+def test_added_sources_vary_one_thing():
+    unit, single = characterise.SOURCES["r_unit"], characterise.SOURCES["r_single"]
+    assert (single.w, single.l, single.stack) == (unit.w, unit.l, 1)
+    assert [single.current_at(temp) for temp in characterise.TEMPERATURES] == \
+        [unit.current_at(temp) for temp in characterise.TEMPERATURES]
+    trim = characterise.SOURCES["trim_8_20"]
+    for name, scale in (("trim_8_20_x10", 10), ("trim_8_20_x100", 100)):
+        source = characterise.SOURCES[name]
+        assert (source.w, source.l, source.stack) == (trim.w, trim.l, trim.stack)
+        for temp in characterise.TEMPERATURES:
+            assert source.current_at(temp) == pytest.approx(scale * trim.current_at(temp), rel=1e-12)
+    assert characterise.SOURCES["trim_8_20_x100"].current_at(-40) == pytest.approx(220e-9, rel=1e-12)
+
+
+def test_added_sources_keep_earlier_seeds():
+    seeds = characterise.seeds(1)
+    earlier = {"pnp_pair": [1], "pfet_source.r_unit": [2, 3], "pfet_source.r_55_20": [4],
+               "pfet_source.trim_1_10": [5], "pfet_source.trim_2_20": [6], "pfet_source.trim_8_20": [7],
+               "pfet_source.mirror_2_8": [8], "pfet_source.mirror_1_10": [9], "res": [10], "lvt_pair": [11],
+               "checks": [12, 13]}
+    assert list(seeds.items())[:len(earlier)] == list(earlier.items())
+    assert list(seeds.items())[len(earlier):] == [("pfet_source.r_single", [14]),
+                                                  ("pfet_source.trim_8_20_x10", [15]),
+                                                  ("pfet_source.trim_8_20_x100", [16])]
+    assert characterise.seed_line(1).endswith("checks 12 and 13, pfet_source.r_single 14, "
+                                              "pfet_source.trim_8_20_x10 15, pfet_source.trim_8_20_x100 16")
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace("sigma_vos_v = [1.0, 2.0, 3.0]\n", ""), "[lvt_pair] has no key sigma_vos_v"),
     (lambda text: text.replace("r_high_ohm = [1.0, 2.0, 3.0]", "r_high_ohm = [1.0, 2.0]"),

@@ -231,12 +231,13 @@ def _value(facts, path):
     return _number(_lookup(facts, path), path)
 
 
-def _per_temperature(facts, path):
-    """{temperature: value} of a per-temperature list of the kit facts."""
+def _per_temperature(facts, path, values=None):
+    """{temperature: value} of a per-temperature list of the kit facts, found at path unless given."""
     temps = _lookup(facts, "run.temperatures_c")
     if not isinstance(temps, list) or any(t not in temps for t in TEMPERATURES_C):
         raise BudgetError(f"kit facts run.temperatures_c is {temps!r}, not {list(TEMPERATURES_C)}")
-    values = _lookup(facts, path)
+    if values is None:
+        values = _lookup(facts, path)
     if not isinstance(values, list) or len(values) != len(temps):
         raise BudgetError(f"kit facts {path} is {values!r}, not one value for each of {len(temps)} temperatures")
     return {t: _number(value, f"{path} at {t} C") for t, value in zip(temps, values)}
@@ -312,8 +313,8 @@ def pnp_pair_sigma(facts, units, temp_c):
     sigma = _lookup(facts, "pnp_pair.sigma_v")
     if not isinstance(sigma, list) or len(sigma) != len(counts):
         raise BudgetError("kit facts pnp_pair.sigma_v needs one list for each unit count")
-    one = {"pnp_pair": {"one": sigma[counts.index(1)]}, "run": facts.get("run")}
-    return _per_temperature(one, "pnp_pair.one")[temp_c] / math.sqrt(units)
+    one = _per_temperature(facts, "pnp_pair.sigma_v of one unit", sigma[counts.index(1)])
+    return one[temp_c] / math.sqrt(units)
 
 
 def ratio_sigma(unit_sigma, ratio):

@@ -75,13 +75,20 @@ class Source:
 SOURCES = {
     # ngspice's set-up time grows faster than the device count, so the stacks run in two parts
     "r_unit": Source(11.7, 18.8, 5, 100e-9, 300.0, groups=100, parts=2),
+    "r_single": Source(11.7, 18.8, 1, 100e-9, 300.0),
     "r_55_20": Source(55, 20, 1, 100e-9, 300.0),
     "trim_1_10": Source(1, 10, 1, 2.2e-9, 233.15),
     "trim_2_20": Source(2, 20, 1, 2.2e-9, 233.15),
     "trim_8_20": Source(8, 20, 1, 2.2e-9, 233.15),
+    "trim_8_20_x10": Source(8, 20, 1, 22e-9, 233.15),
+    "trim_8_20_x100": Source(8, 20, 1, 220e-9, 233.15),
     "mirror_2_8": Source(2, 8, 1, 200e-9, None),
     "mirror_1_10": Source(1, 10, 1, 20e-9, None),
 }
+
+# Sources added after the first characterisation take their seeds after the checks, so the
+# earlier tables keep the draws they were measured with.
+LATER_SOURCES = ("r_single", "trim_8_20_x10", "trim_8_20_x100")
 
 # Plan figures of the architecture's kit facts
 PLAN = {
@@ -855,8 +862,9 @@ def command_line(out, seed=SEED, kit_name="sky130"):
 def seeds(seed):
     """Seeds of each table with mismatch, counted up from the base seed in a fixed order. Every
     corner of a table draws with the same seeds, so corners are compared on the same devices."""
-    counts = {"pnp_pair": 1, **{f"pfet_source.{name}": source.parts for name, source in SOURCES.items()},
-              "res": 1, "lvt_pair": 1, "checks": 2}
+    sources = {f"pfet_source.{name}": source.parts for name, source in SOURCES.items()}
+    later = {f"pfet_source.{name}": sources.pop(f"pfet_source.{name}") for name in LATER_SOURCES}
+    counts = {"pnp_pair": 1, **sources, "res": 1, "lvt_pair": 1, "checks": 2, **later}
     found = {}
     for name, count in counts.items():
         found[name] = list(range(seed, seed + count))

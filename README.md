@@ -58,7 +58,7 @@ copies equal to the ones `make` writes.
 | `reify-trim layout` | draws every cell into `build/gds` |
 | `reify-trim schematic` | writes the xschem schematics and symbols |
 | `reify-trim check-guard-ring GDS CELL` | fails unless a closed p-tap ring with contacts and met1, on VSS, encloses every PNP of the cell |
-| `reify-trim characterise` | measures the kit facts of the budget with ngspice at −40, 27 and 125 °C into `design/kit_sky130.toml` (`make characterise`, about 5 minutes on 6 cores) |
+| `reify-trim characterise` | measures the kit facts of the budget with ngspice at −40, 27 and 125 °C into `design/kit_sky130.toml` (`make characterise`, about 6 minutes on 6 cores) |
 | `reify-trim budget` | prints the error budget of the binding and stretch rows at −40, 27 and 125 °C from those facts, and with `--thesis` the thesis's results recomputed (`make budget`) |
 
 `design/kit_sky130.toml` is generated and committed. CI reads it and does not
@@ -85,4 +85,4 @@ from the committed kit facts.
 
 The step times are those that run printed. Sign-off runs its checks in parallel,
 so the steps add up to more than the total. The characterisation is not part of
-CI. It took 317 s on 6 cores when it wrote the committed `design/kit_sky130.toml`.
+CI. It took 372 s on 6 cores when it wrote the committed `design/kit_sky130.toml`.
