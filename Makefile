@@ -1,19 +1,20 @@
 # Every schematic, netlist and layout from source, then the tests and sign-off.
 
 PYTHON ?= python3
-PTAT_UNITS ?= 12
-CELLS := tsense_pnp_array
+DESIGN := design/tsense.toml
+CELLS := tsense_pnp_array tsense_opamp tsense_bias tsense_ptat tsense_trim tsense_afe
+DRAWN := tsense_pnp_array
 
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 BUILT_SCHEMATICS := $(CELLS:%=build/xschem/%.sch)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 SOURCES := $(shell find src -name '*.py')
 
 TOOL := $(PYTHON) -m reify_trim.cli
 INSTALLED := build/.installed
 
-.PHONY: all install schematics characterise budget test pytest signoff clean
+.PHONY: all install schematics characterise budget size reading test pytest signoff clean
 
 all: $(BUILT_SCHEMATICS) $(NETLISTS) $(LAYOUTS)
 
@@ -24,19 +25,19 @@ $(INSTALLED): pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	mkdir -p build && touch $@
 
-# The tool writes the schematics into build/. The committed copies in xschem/ are netlisted,
-# and sign-off's rebuilt check holds them equal to the fresh ones.
-$(BUILT_SCHEMATICS) &: $(SOURCES) $(INSTALLED)
-	$(TOOL) schematic --out build/xschem --ptat-units $(PTAT_UNITS)
+# The tool writes the schematics into build/ from the design file. The committed copies in
+# xschem/ are netlisted, and sign-off's rebuilt check holds them equal to the fresh ones.
+$(BUILT_SCHEMATICS) &: $(SOURCES) $(DESIGN) $(INSTALLED)
+	$(TOOL) schematic --design $(DESIGN) --out build/xschem
 
 schematics: $(BUILT_SCHEMATICS)
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
 
-build/netlist/%.spice: xschem/%.sch xschem/%.sym $(INSTALLED)
+build/netlist/%.spice: xschem/%.sch xschem/%.sym $(SCHEMATICS) $(INSTALLED)
 	$(PYTHON) -m reify_trim.schematic $< build/netlist
 
-$(LAYOUTS) &: $(SOURCES) $(INSTALLED)
-	$(TOOL) layout --out build/gds --ptat-units $(PTAT_UNITS)
+$(LAYOUTS) &: $(SOURCES) $(DESIGN) $(INSTALLED)
+	$(TOOL) layout --design $(DESIGN) --out build/gds
 
 # Kit facts for the budget. This takes about 6 minutes on 6 cores, so CI reads the committed file.
 characterise: $(INSTALLED)
@@ -44,6 +45,15 @@ characterise: $(INSTALLED)
 
 budget: $(INSTALLED)
 	$(TOOL) budget --thesis
+
+# The design files are generated and committed. The sizing takes seconds; the reading
+# constants need the netlists, so a new sizing is followed by make, make schematics and
+# make reading.
+size: $(INSTALLED)
+	$(TOOL) size
+
+reading: $(NETLISTS)
+	$(TOOL) reading --design $(DESIGN)
 
 test: pytest signoff
 

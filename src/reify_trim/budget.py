@@ -200,7 +200,11 @@ class Design:
     ip_300k: float = 100e-9
     ptat_units: int = 12
     ratio_source: str = "r_unit"
+    # gate area of each r unit source over the characterised one, at the same current density
+    ratio_area_factor: float = 1.0
     trim_unit: str = "trim_8_20"
+    # gate area of the trim unit over the characterised one, at the same length and current
+    trim_area_factor: float = 1.0
     trim_bits: int = 6
     spare_codes: int = 2
     trim_temp_c: float | None = None  # None lets the budget choose
@@ -266,6 +270,9 @@ def _check_design(facts, design):
     if not math.isclose(current, wanted, rel_tol=0.01):
         raise BudgetError(f"pfet_source.{design.ratio_source} was measured at {current:.4g} A at 27 C, and "
                           f"the design runs it at {wanted:.4g} A: characterise again")
+    for name in ("ratio_area_factor", "trim_area_factor"):
+        if not getattr(design, name) > 0:
+            raise BudgetError(f"{name.replace('_', ' ')} {getattr(design, name)!r} is not positive")
     if design.ptat_units < 1 or design.m < 2 or design.r < 1:
         raise BudgetError(f"a design needs at least one PNP a side, m of 2 or more and r of 1 or more, "
                           f"not {design.ptat_units}, {design.m} and {design.r}")
@@ -325,7 +332,7 @@ def ratio_sigma(unit_sigma, ratio):
 def dnl_step_sigma(facts, design):
     """sigma of the 31-to-32 step in LSB, from the unit's sigma at ss and -40 C."""
     unit = _value(facts, f"pfet_source.{design.trim_unit}.sigma_pct_ss_m40") / 100
-    return math.sqrt(2 ** design.trim_bits - 1) * unit
+    return math.sqrt(2 ** design.trim_bits - 1) * unit / math.sqrt(design.trim_area_factor)
 
 
 def offset_sigmas(facts, design):
@@ -394,7 +401,8 @@ def _terms(facts, design, fit_, trim_temp_c, offset_sigma, plan, allocation, dnl
         vt = thermal_voltage(kelvin)
         terms = {
             "pnp": 3 * sense_dvbe * pnp_pair_sigma(facts, design.ptat_units, temp_c),
-            "ratio": 3 * sense_dvbe * vt * ratio_sigma(ratio_unit[temp_c] / 100, design.r),
+            "ratio": 3 * sense_dvbe * vt * ratio_sigma(ratio_unit[temp_c] / 100 / math.sqrt(design.ratio_area_factor),
+                                                       design.r),
             "residual": sense_vbe * trim_error * kelvin / trim_kelvin,
             "loop": 3 * sense_vbe * offset_sigma[temp_c] * abs(1 - kelvin / trim_kelvin) / math.log(design.m),
             "leakage": allocation["leakage"] if temp_c == max(TEMPERATURES_C) else 0.0,
@@ -407,12 +415,12 @@ def _terms(facts, design, fit_, trim_temp_c, offset_sigma, plan, allocation, dnl
     return table
 
 
-def evaluate(facts, design=None, row="binding"):
-    """The budget of one design against one row's allocation."""
+def evaluate(facts, design=None, row="binding", allocation=None):
+    """The budget of one design against one row's allocation, or against the given one."""
     design = design or Design()
     if row not in ALLOCATIONS:
         raise BudgetError(f"no allocation for row '{row}': the rows are {', '.join(ALLOCATIONS)}")
-    allocation = ALLOCATIONS[row]
+    allocation = allocation or ALLOCATIONS[row]
     _check_design(facts, design)
     fit_ = nominal(facts)
     offset = offset_sigmas(facts, design)

@@ -13,17 +13,67 @@ def _layout(args):
     kit = kits.load(args.kit)
     os.makedirs(args.out, exist_ok=True)
     path = os.path.join(args.out, f"{pnp_array.CELL}.gds")
-    pnp_array.write(kit, path, side_units=args.ptat_units)
+    pnp_array.write(kit, path, side_units=_ptat_units(args))
     print(path)
     return 0
 
 
+def _ptat_units(args):
+    from reify_trim import sizing
+
+    if args.ptat_units is not None:
+        return args.ptat_units
+    return int(sizing.load(args.design)["ptat"]["pnp_units"])
+
+
 def _schematic(args):
-    from reify_trim import schematic
+    from reify_trim import cells, schematic, sizing
 
     kit = kits.load(args.kit)
-    for path in schematic.write_all(kit, args.out, side_units=args.ptat_units):
+    units = _ptat_units(args)
+    paths = schematic.write_all(kit, args.out, side_units=units)
+    if args.ptat_units is None:
+        design = sizing.load(args.design)
+        command = f"reify-trim --kit {kit.NAME} schematic --design {args.design}"
+        paths += schematic.write_cells(kit, cells.build(design), args.out, command)
+    for path in paths:
         print(path)
+    return 0
+
+
+def _size(args):
+    from reify_trim import characterise, sizing
+
+    kit = kits.load(args.kit)
+    facts = characterise.load(args.facts)
+    spec = sizing.load_spec(args.spec)
+    rows = ["binding", "stretch"] if args.row == "both" else [args.row]
+    for row in rows:
+        out = args.out if row == "binding" else args.stretch_out
+        try:
+            tables = sizing.size(facts, spec, kit, row)
+        except sizing.SizingError as error:
+            print(f"reify-trim size: {row} row: {error}", file=sys.stderr)
+            return 1
+        sizing.write(tables, out, sizing.command_line(out, row, args.facts, args.spec))
+        print(out)
+        print(sizing.summary(tables))
+    return 0
+
+
+def _reading(args):
+    from reify_trim import reading_sim, sizing
+
+    kit = kits.load(args.kit)
+    design = sizing.load(args.design)
+    try:
+        constants = reading_sim.constants(kit, design, args.netlists, args.build)
+    except reading_sim.SimulationFailed as error:
+        print(f"reify-trim reading: {error}", file=sys.stderr)
+        return 1
+    sizing.update_reading(args.design, constants)
+    print(args.design)
+    print(reading_sim.summary(constants))
     return 0
 
 
@@ -85,13 +135,31 @@ def main(argv=None):
 
     layout = commands.add_parser("layout", help="draw every cell into GDS")
     layout.add_argument("--out", default="build/gds", help="output folder")
-    layout.add_argument("--ptat-units", type=int, default=12, help="PNP units on each side of the PTAT pair")
+    layout.add_argument("--design", default="design/tsense.toml", help="design file of the sizing")
+    layout.add_argument("--ptat-units", type=int, help="PNP units on each side, in place of the design file's")
     layout.set_defaults(run=_layout)
 
-    schematic = commands.add_parser("schematic", help="write the xschem schematics and symbols")
+    schematic = commands.add_parser("schematic", help="write the xschem schematics and symbols of every cell")
     schematic.add_argument("--out", default="xschem", help="output folder")
-    schematic.add_argument("--ptat-units", type=int, default=12, help="PNP units on each side of the PTAT pair")
+    schematic.add_argument("--design", default="design/tsense.toml", help="design file of the sizing")
+    schematic.add_argument("--ptat-units", type=int,
+                           help="write the PNP array alone, with this many units a side")
     schematic.set_defaults(run=_schematic)
+
+    size = commands.add_parser("size", help="size the block from the budget into the design files")
+    size.add_argument("--facts", default="design/kit_sky130.toml", help="characterised kit facts")
+    size.add_argument("--spec", default="signoff/tsense.limits.toml", help="the specification")
+    size.add_argument("--row", choices=("binding", "stretch", "both"), default="both")
+    size.add_argument("--out", default="design/tsense.toml", help="design file of the binding sizing")
+    size.add_argument("--stretch-out", default="design/tsense_stretch.toml",
+                      help="design file of the stretch sizing")
+    size.set_defaults(run=_size)
+
+    reading = commands.add_parser("reading", help="fit the reading constants on the nominal schematic")
+    reading.add_argument("--design", default="design/tsense.toml", help="design file to update")
+    reading.add_argument("--netlists", default="build/netlist", help="folder of the xschem netlists")
+    reading.add_argument("--build", default="build/reading", help="folder of the ngspice run")
+    reading.set_defaults(run=_reading)
 
     budget = commands.add_parser("budget", help="print the error budget at -40, 27 and 125 C")
     budget.add_argument("--facts", default="design/kit_sky130.toml", help="characterised kit facts")

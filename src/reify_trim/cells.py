@@ -1,0 +1,215 @@
+"""The cells of tsense_afe built from the design file's sizes."""
+
+from reify_trim import arrays
+from reify_trim.circuit import Cell, CircuitError, Device, stack
+
+OPAMP = "tsense_opamp"
+BIAS = "tsense_bias"
+PTAT = "tsense_ptat"
+TRIM = "tsense_trim"
+AFE = "tsense_afe"
+PNP_ARRAY = arrays.PNP_ARRAY_CELL
+
+TRIM_PORTS = [f"TRIM{bit}" for bit in range(6)]
+
+
+def _size(table, key):
+    try:
+        size = table[key]
+        return float(size["w"]), float(size["l"]), int(size.get("stack", 1)), int(size.get("nf", 1))
+    except (KeyError, TypeError, ValueError) as error:
+        raise CircuitError(f"the design file has no usable size {key}: {error}") from None
+
+
+def _mos(cell, name, kind, table, key, top, bottom, gate, bulk):
+    """One sized device, or its stack; for a PMOS top is the source end."""
+    w, l, devices, fingers = _size(table, key)
+    if fingers > 1:
+        if devices > 1:
+            raise CircuitError(f"{name} has both fingers and a stack")
+        pins = {"D": bottom, "G": gate, "S": top, "B": bulk} if kind != "nfet" else \
+            {"D": top, "G": gate, "S": bottom, "B": bulk}
+        cell.add(Device(name, kind, pins, w=w, l=l, nf=fingers))
+        return
+    stack(cell, name, kind, top, bottom, gate, bulk, w, l, devices)
+
+
+def _resistor(cell, name, table, key, end, other_end):
+    try:
+        size = table[key]
+        w, l, segments = float(size["w"]), float(size["l"]), int(size["segments"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise CircuitError(f"the design file has no usable resistor {key}: {error}") from None
+    nodes = [end] + [f"{name}_{index}" for index in range(1, segments)] + [other_end]
+    for index in range(segments):
+        cell.add(Device(f"{name}_{index}", "res", {"P": nodes[index], "M": nodes[index + 1], "B": "VSS"}, w=w, l=l))
+
+
+def _dummies(cell, prefix, kind, table, key):
+    """One end device of the array's size at both ends of every row, off and tied to VDD."""
+    w, l, _, _ = _size(table, key)
+    for row in range(int(table.get("rows", 1))):
+        for end in ("L", "R"):
+            cell.add(Device(f"{prefix}{end}{row}", kind, {"D": "VDD", "G": "VDD", "S": "VDD", "B": "VDD"},
+                            w=w, l=l))
+
+
+def opamp(design):
+    sizes = design["opamp"]
+    cell = Cell(OPAMP, ["VDD", "VSS", "INP", "INN", "OUT", "VB", "VC"],
+                directions={"INP": "in", "INN": "in", "OUT": "out", "VB": "in", "VC": "in"})
+
+    # tail and lvt input pair, the pair's well on its sources
+    _mos(cell, "MT", "pfet", sizes, "tail", "VDD", "TAIL", "VB", "VDD")
+    _mos(cell, "MP1", "pfet_lvt", sizes, "pair", "TAIL", "F1", "INP", "TAIL")
+    _mos(cell, "MP2", "pfet_lvt", sizes, "pair", "TAIL", "F2", "INN", "TAIL")
+    w, l, _, fingers = _size(sizes, "pair")
+    for side in "LR":
+        cell.add(Device(f"MPD{side}", "pfet_lvt", {"D": "TAIL", "G": "TAIL", "S": "TAIL", "B": "TAIL"},
+                        w=round(w / fingers, 4), l=l))
+
+    # folding sinks, two units each, and their diode
+    for side, node in (("1", "F1"), ("2", "F2")):
+        for unit in "ab":
+            _mos(cell, f"MN{side}{unit}", "nfet", sizes, "sink", node, "VSS", "BN", "VSS")
+    _mos(cell, "MN5", "nfet", sizes, "sink", "BN", "VSS", "BN", "VSS")
+
+    # cascodes and the PMOS load, the output on the INN side
+    _mos(cell, "MN3", "nfet", sizes, "ncascode", "D1", "F1", "CN", "VSS")
+    _mos(cell, "MN4", "nfet", sizes, "ncascode", "OUT", "F2", "CN", "VSS")
+    _mos(cell, "MP3", "pfet", sizes, "load", "VDD", "E1", "D1", "VDD")
+    _mos(cell, "MP4", "pfet", sizes, "load", "VDD", "E2", "D1", "VDD")
+    _mos(cell, "MP5", "pfet", sizes, "pcascode", "E1", "D1", "VC", "VDD")
+    _mos(cell, "MP6", "pfet", sizes, "pcascode", "E2", "OUT", "VC", "VDD")
+
+    # NMOS gate lines: the sink diode, and the cascode diode lifted by I*R
+    _mos(cell, "MB1", "pfet", sizes, "bias_copy", "VDD", "BC1", "VB", "VDD")
+    _mos(cell, "MB1C", "pfet", sizes, "bias_cascode", "BC1", "BN", "VC", "VDD")
+    _mos(cell, "MB2", "pfet", sizes, "bias_copy", "VDD", "BC2", "VB", "VDD")
+    _mos(cell, "MB2C", "pfet", sizes, "bias_cascode", "BC2", "CN", "VC", "VDD")
+    _mos(cell, "MN6", "nfet", sizes, "ncascode", "CN", "RF", "CN", "VSS")
+    _resistor(cell, "RF", sizes, "r_fold", "RF", "VSS")
+    return cell
+
+
+def bias(design):
+    sizes = design["bias"]
+    m = int(sizes["m"])
+    cell = Cell(BIAS, ["VDD", "VSS", "VGP", "VCP"], directions={"VGP": "out", "VCP": "out"})
+
+    # 1:m sources, each unit with its own cascode
+    _mos(cell, "M1", "pfet", sizes, "unit", "VDD", "P1", "VGP", "VDD")
+    _mos(cell, "M1C", "pfet", sizes, "cascode", "P1", "A", "VCP", "VDD")
+    for unit in range(m):
+        _mos(cell, f"M2_{unit}", "pfet", sizes, "unit", "VDD", f"P2_{unit}", "VGP", "VDD")
+        _mos(cell, f"M2C_{unit}", "pfet", sizes, "cascode", f"P2_{unit}", "B", "VCP", "VDD")
+    _dummies(cell, "MD", "pfet", sizes, "unit")
+
+    # Q1 through R_bias, Q2 with R_bias/m in its base
+    _resistor(cell, "RB", sizes, "r_bias", "A", "E1")
+    cell.add(Device("Q1", "pnp", {"collector": "VSS", "base": "VSS", "emitter": "E1"}))
+    cell.add(Device("Q2", "pnp", {"collector": "VSS", "base": "QB", "emitter": "B"}))
+    _resistor(cell, "RQ", sizes, "r_base", "QB", "VSS")
+    cell.add(Device("XOP", "cell", {"VDD": "VDD", "VSS": "VSS", "INP": "A", "INN": "B", "OUT": "VGP",
+                                    "VB": "VGP", "VC": "VCP"}, cell=OPAMP))
+
+    # cascode gate line: a PMOS diode below I*R from VDD
+    _mos(cell, "MC1", "pfet", sizes, "bias_copy", "VDD", "CB1", "VGP", "VDD")
+    _mos(cell, "MC1C", "pfet", sizes, "bias_cascode", "CB1", "NB", "VCP", "VDD")
+    _mos(cell, "MCN1", "nfet", sizes, "nmos", "NB", "VSS", "NB", "VSS")
+    _mos(cell, "MCN2", "nfet", sizes, "nmos", "VCP", "VSS", "NB", "VSS")
+    _resistor(cell, "RH", sizes, "r_headroom", "VDD", "HR")
+    _mos(cell, "MCD", "pfet", sizes, "headroom_diode", "HR", "VCP", "VCP", "VDD")
+
+    # Start-up: a fixed current from an always-on PMOS stack pulls node X up, and a copy of
+    # the loop current on NB pulls it down. With no loop current X is high, and the inverter
+    # pair turns on the gate-line pull-down.
+    start = design["startup"]
+    _mos(cell, "MSF", "pfet", start, "fixed", "VDD", "X", "VSS", "VDD")
+    for unit in range(int(start["sink_units"])):
+        _mos(cell, f"MSK{unit}", "nfet", sizes, "nmos", "X", "VSS", "NB", "VSS")
+    for stage, (into, out) in enumerate((("X", "XB"), ("XB", "SUO"))):
+        _mos(cell, f"MSIP{stage}", "pfet", start, "inverter_p", "VDD", out, into, "VDD")
+        _mos(cell, f"MSIN{stage}", "nfet", start, "inverter_n", out, "VSS", into, "VSS")
+    _mos(cell, "MSPD", "nfet", start, "pulldown", "VGP", "VSS", "SUO", "VSS")
+    return cell
+
+
+def ptat(design):
+    sizes = design["ptat"]
+    r = int(sizes["r"])
+    cell = Cell(PTAT, ["VDD", "VSS", "VGP", "VCP", "VPH", "VPL"],
+                directions={"VGP": "in", "VCP": "in", "VPH": "out", "VPL": "out"}, ring_ports=("VSS",))
+    for unit in range(r + 1):
+        out = "VPL" if unit == 0 else "VPH"
+        _mos(cell, f"MU{unit}", "pfet", sizes, "unit", "VDD", f"PU{unit}", "VGP", "VDD")
+        _mos(cell, f"MU{unit}C", "pfet", sizes, "cascode", f"PU{unit}", out, "VCP", "VDD")
+    _dummies(cell, "MD", "pfet", sizes, "unit")
+    return cell
+
+
+def trim(design):
+    sizes = design["trim"]
+    bits = int(sizes["bits"])
+    ports = ["VDD", "VSS", "VGP", "VCP"] + TRIM_PORTS[:bits] + ["VBE", "VBD"]
+    directions = {"VGP": "in", "VCP": "in", "VBE": "out", "VBD": "out"}
+    directions.update({port: "in" for port in TRIM_PORTS[:bits]})
+    cell = Cell(TRIM, ports, directions=directions)
+
+    # I_0 from the gate line, always into the sensing PNP
+    _mos(cell, "MI0", "pfet", sizes, "i0", "VDD", "I0S", "VGP", "VDD")
+    _mos(cell, "MI0C", "pfet", sizes, "i0_cascode", "I0S", "VBE", "VCP", "VDD")
+
+    # unit gate line VGT: a copy into an NMOS mirror that draws it from diode-connected units
+    _mos(cell, "MRC", "pfet", sizes, "reference_copy", "VDD", "RC1", "VGP", "VDD")
+    _mos(cell, "MRCC", "pfet", sizes, "reference_cascode", "RC1", "TBN", "VCP", "VDD")
+    _mos(cell, "MRN1", "nfet", sizes, "reference_nmos", "TBN", "VSS", "TBN", "VSS")
+    _mos(cell, "MRN2", "nfet", sizes, "reference_nmos", "VGT", "VSS", "TBN", "VSS")
+    for unit in range(int(sizes["reference_units"])):
+        _mos(cell, f"MR{unit}", "pfet", sizes, "unit", "VDD", "RU", "VGT", "VDD")
+    _mos(cell, "MRUC", "pfet", sizes, "reference_unit_cascode", "RU", "VGT", "VCP", "VDD")
+
+    # binary groups of units, one cascode for each group, steered by a switch pair
+    for bit in range(bits):
+        for unit in range(2 ** bit):
+            _mos(cell, f"MU{bit}_{unit}", "pfet", sizes, "unit", "VDD", f"US{bit}", "VGT", "VDD")
+        _mos(cell, f"MUC{bit}", "pfet", sizes, f"cascode_{bit}", f"US{bit}", f"K{bit}", "VCP", "VDD")
+        _mos(cell, f"MSA{bit}", "pfet", sizes, "switch", f"K{bit}", "VBE", f"TB{bit}", "VDD")
+        _mos(cell, f"MSB{bit}", "pfet", sizes, "switch", f"K{bit}", "VBD", f"TBB{bit}", "VDD")
+        for stage, (into, out) in enumerate(((f"TRIM{bit}", f"TB{bit}"), (f"TB{bit}", f"TBB{bit}"))):
+            _mos(cell, f"MIP{bit}_{stage}", "pfet", sizes, "inverter_p", "VDD", out, into, "VDD")
+            _mos(cell, f"MIN{bit}_{stage}", "nfet", sizes, "inverter_n", out, "VSS", into, "VSS")
+    _dummies(cell, "MD", "pfet", sizes, "unit")
+    return cell
+
+
+def pnp_array_ports():
+    """The PNP array's ports, for instances; its schematic comes from its own writer."""
+    return Cell(PNP_ARRAY, list(arrays.PNP_ARRAY_PORTS))
+
+
+def afe(design):
+    bits = int(design["trim"]["bits"])
+    trims = TRIM_PORTS[:bits]
+    cell = Cell(AFE, ["VDD", "VSS", "VBE", "VPH", "VPL"] + trims,
+                directions={"VBE": "out", "VPH": "out", "VPL": "out", **{port: "in" for port in trims}})
+    common = {"VDD": "VDD", "VSS": "VSS", "VGP": "VGP", "VCP": "VCP"}
+    cell.add(Device("XBIAS", "cell", dict(common), cell=BIAS))
+    cell.add(Device("XPTAT", "cell", {**common, "VPH": "VPH", "VPL": "VPL"}, cell=PTAT))
+    cell.add(Device("XTRIM", "cell", {**common, **{port: port for port in trims}, "VBE": "VBE", "VBD": "VBD"},
+                    cell=TRIM))
+    cell.add(Device("XPNP", "cell", {"VSS": "VSS", "VPH": "VPH", "VPL": "VPL", "VBE": "VBE", "VBD": "VBD"},
+                    cell=PNP_ARRAY))
+    return cell
+
+
+def build(design):
+    """Every cell, leaves first; the PNP array holds its ports only."""
+    cells = {PNP_ARRAY: pnp_array_ports()}
+    for builder in (opamp, bias, ptat, trim, afe):
+        cell = builder(design)
+        cells[cell.name] = cell
+    for name, cell in cells.items():
+        if name != PNP_ARRAY:
+            cell.check(cells)
+    return cells

@@ -1,0 +1,757 @@
+"""Sizes of tsense_afe from the error budget and the kit facts, written to design/tsense.toml."""
+
+import functools
+import math
+import os
+import tomllib
+from dataclasses import asdict, dataclass, replace
+
+from reify_trim import budget, characterise
+from reify_trim.budget import TEMPERATURES_C, ZERO_CELSIUS
+
+FORMAT = 1
+ROWS = ("binding", "stretch")
+
+# The ngspice models end at this fraction of the last length that still loads, so a stack
+# piece never sits on the bin edge.
+BIN_MARGIN = 0.99
+# gain the loop may need beside its offset, below the 80 dB row
+GAIN_MARGIN_DB = 6
+TRIM_WIDTH_STEP = 0.5
+# widest trim unit tried, over the characterised one
+TRIM_WIDTH_LIMIT = 2.0
+# share of the DNL term's step sigma the trim unit may use
+DNL_MARGIN = 0.9
+# rows of the trim and PTAT unit arrays, each with a dummy at both ends
+TRIM_ROWS = 4
+PTAT_ROWS = 3
+# least r unit area the split may choose, over the characterised one
+RATIO_AREA_FLOOR = 0.25
+# PNP units a side the split tries
+SPLIT_UNITS = (8, 40)
+# share of the area row the block's target may use, for what the sum leaves out
+AREA_USE = 1.0
+# step of the random allocation when area forces it up, C
+RANDOM_STEP = 0.02
+# the sinks and loads of the opamp may add this share of the pair's offset variance each
+LOAD_VARIANCE_SHARE = 0.25
+# slope factor of the weak-inversion input pair
+SLOPE_FACTOR = 1.3
+# least trim temperature step the sizing tries, C
+TRIM_STEP_C = 5
+
+# drain voltage of every PMOS source below VDD at 300 K, set by I*R in the cascode bias
+SOURCE_HEADROOM_V = 0.2
+# folding-node voltage of the opamp at 300 K, set by I*R in its cascode bias
+FOLD_NODE_V = 0.25
+# devices in series in every copy of the gate line but the r units
+BIAS_STACK = 2
+# NMOS sink W/L per current over the PMOS mirror's
+NMOS_DENSITY = 0.4
+# current of the start-up comparator's fixed source at 300 K
+STARTUP_FIXED_A = 50e-9
+
+# fixed devices, W and L in um
+CASCODE_L = 8.0
+NMOS_CASCODE = (1.0, 4.0)
+TRIM_CASCODE_L = 2.5
+SWITCH = (1.0, 0.5)
+INVERTER_N = (0.42, 0.15)
+INVERTER_P = (0.84, 0.15)
+# An always-on stack of 12 draws 45 to 58 nA over tt, ss and ff from -40 to 125 C. Two
+# NMOS units of the cascode-bias diode pull against it with twice that diode's current.
+STARTUP_FIXED = (0.5, 20.0)
+STARTUP_FIXED_STACK = 12
+STARTUP_SINK_UNITS = 2
+REFERENCE_NMOS = (0.5, 4.0)
+STARTUP_PULLDOWN = (2.0, 0.5)
+TRIM_REFERENCE_UNITS = 4
+
+# resistor widths, um
+RES_MATCHED_W = 1.41
+RES_PLAIN_W = 0.35
+RES_SEGMENT_L = 25.0
+
+# layout allowances for the area sum, um
+MOS_SD = 0.5  # source or drain strip beside each gate, along L
+MOS_END = 0.45  # poly end cap and spacing, along W
+RES_HEAD = 2.0
+RES_SPACE = 1.2
+RING = 2.0  # width of a tap ring with its spacing
+ROUTING = 0.2  # share added for routing inside a cell
+TOP_ROUTING = 0.1  # and between the cells of the block
+PNP_ARRAY_UNIT = 8.0  # pitch of one PNP site, um; the drawn array replaces it when it exists
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass
+class Mos:
+    w: float
+    l: float
+    stack: int = 1
+    nf: int = 1
+
+    @property
+    def gate_area(self):
+        return self.w * self.l * self.stack
+
+    @property
+    def footprint(self):
+        return (self.w + 2 * MOS_END) * self.stack * (self.l + 2 * MOS_SD)
+
+
+@dataclass
+class Res:
+    ohm: float
+    w: float
+    segments: int
+    l: float
+
+    @property
+    def footprint(self):
+        return self.segments * (self.w + RES_SPACE) * (self.l + 2 * RES_HEAD)
+
+
+def _round(value, step=0.01):
+    return round(math.ceil(value / step - 1e-9) * step, 6)
+
+
+def res_ohm(w, l, sheet=2000.0, head=188.2):
+    """res_xhigh_po body and heads as the kit model writes them, with the poly bias at zero."""
+    weff = w - 0.056 - 0.0672 * max(0.69 - w, 0)
+    return sheet * (l - 0.0592) / weff + 2 * head / (weff + 1.41)
+
+
+def resistor(ohm, w, segment_l=RES_SEGMENT_L):
+    """Equal series segments of at most segment_l that make ohm."""
+    if ohm <= 0:
+        raise SizingError(f"a resistor of {ohm:g} ohm cannot be drawn")
+    segments = 1
+    while True:
+        low, high = 0.5, segment_l
+        if res_ohm(w, high) * segments >= ohm:
+            for _ in range(60):
+                middle = (low + high) / 2
+                if res_ohm(w, middle) * segments < ohm:
+                    low = middle
+                else:
+                    high = middle
+            return Res(ohm=ohm, w=w, segments=segments, l=_round(high, 0.005))
+        segments += 1
+
+
+def source(width_over_length, l_max, min_w=0.42, preferred_l=8.0):
+    """A PMOS copy of W/L width_over_length, one device where the bins allow, else a stack."""
+    l_total = max(preferred_l, min_w / width_over_length)
+    stack = math.ceil(l_total / l_max - 1e-9)
+    l = _round(l_total / stack)
+    w = _round(width_over_length * l * stack)
+    if w < min_w:
+        raise SizingError(f"a copy of W/L {width_over_length:.4g} needs W {w} um, under the kit's {min_w} um")
+    return Mos(w=w, l=l, stack=stack)
+
+
+def on_line(width_over_length, l_device, min_area=0.0, min_w=0.42):
+    """A PMOS on the shared gate lines: devices of one length in series, so that every copy sits
+    in the same model bin as the r units, with at least min_area of gate."""
+    devices = max(1, math.ceil(min_w / (width_over_length * l_device) - 1e-3),
+                  math.ceil(math.sqrt(min_area / width_over_length) / l_device - 1e-3) if min_area else 1)
+    return Mos(w=_round(width_over_length * l_device * devices), l=l_device, stack=devices)
+
+
+def matched_stack(width_over_length, area, l_max):
+    """A stack of equal devices with total W/L and gate area given, each within the bins."""
+    l_total = math.sqrt(area / width_over_length)
+    stack = math.ceil(l_total / l_max - 1e-9)
+    l = _round(l_total / stack)
+    return Mos(w=_round(width_over_length * l * stack), l=l, stack=stack)
+
+
+def _lookup(facts, path):
+    return budget._lookup(facts, path)
+
+
+def _value(facts, path):
+    return budget._value(facts, path)
+
+
+@dataclass
+class Knobs:
+    ptat_units: int
+    ratio_area_factor: float
+    offset_sigma_v: float
+    trim_temp_c: float
+    m: int = 4
+    trim_area_factor: float = 1.0
+
+
+def _design(knobs, trim_temp_c=None):
+    return budget.Design(ptat_units=knobs.ptat_units, ratio_area_factor=knobs.ratio_area_factor, m=knobs.m,
+                         trim_area_factor=knobs.trim_area_factor,
+                         offset_sigma_v=knobs.offset_sigma_v,
+                         trim_temp_c=knobs.trim_temp_c if trim_temp_c is None else trim_temp_c)
+
+
+def _largest(values):
+    return max(values.values())
+
+
+def trim_width(facts, base, step=0.5):
+    """Scale the characterised trim unit's width by Pelgrom's law until sqrt(63) unit sigmas,
+    with DNL_MARGIN, fit the DNL term."""
+    w = _value(facts, f"pfet_source.{base.trim_unit}.w_um")
+    l = _value(facts, f"pfet_source.{base.trim_unit}.l_um")
+    sigma = budget.dnl_step_sigma(facts, base)
+    wanted = budget.DNL_STEP_SIGMA_MAX * DNL_MARGIN
+    width = max(step, math.ceil(w * (sigma / wanted) ** 2 / step - 1e-9) * step)
+    return {"w_um": width, "l_um": l, "area_factor": width / w}
+
+
+def pnp_term(facts, units):
+    """The PNP term's largest value over temperature for units a side."""
+    return max(3 * budget.pnp_pair_sigma(facts, units, t) * _sensitivity(facts, t) for t in TEMPERATURES_C)
+
+
+def ratio_term(facts, factor):
+    """The r term's largest value over temperature at factor times the characterised area."""
+    unit = budget._per_temperature(facts, "pfet_source.r_unit.sigma_pct")
+    r = _value(facts, "nominal.r")
+    return max(3 * _sensitivity(facts, t) * budget.thermal_voltage(t + ZERO_CELSIUS)
+               * budget.ratio_sigma(unit[t] / 100 / math.sqrt(factor), r) for t in TEMPERATURES_C)
+
+
+def _sensitivity(facts, temp_c):
+    fit_ = budget.nominal(facts)
+    vbe = budget._at(fit_["vbe_v"], fit_["temp_c"], temp_c)
+    dvbe = budget._at(fit_["dvbe_v"], fit_["temp_c"], temp_c)
+    return budget.s_dvbe_exact(vbe, dvbe, fit_["alpha"], fit_["a"])
+
+
+@functools.lru_cache(maxsize=None)
+def pnp_array_area(kit, units):
+    from reify_trim.layout import pnp_array
+    from reify_trim.layout.primitives import Canvas
+
+    layout, array, _ = pnp_array.draw(kit, side_units=units, canvas=Canvas(kit))
+    box = array.dbbox()
+    area = box.width() * box.height()
+    del layout
+    return area
+
+
+def ptat_area(facts, kit, factor):
+    from reify_trim import cells as cell_builder
+
+    unit, _ = ptat_stack(facts, factor)
+    r = int(_value(facts, "nominal.r"))
+    design = {"ptat": {"r": r, "unit": asdict(unit), "cascode": asdict(unit), "rows": PTAT_ROWS}}
+    pitch = _pnp_pitch(kit)
+    return cell_area(cell_builder.ptat(design), pitch)["target_um2"]
+
+
+def _pnp_pitch(kit):
+    from reify_trim.layout.pnp import PnpUnit
+    from reify_trim.layout.primitives import Canvas
+
+    canvas = Canvas(kit)
+    return PnpUnit(canvas).pitch * canvas.layout.dbu
+
+
+def split(facts, kit, allocation):
+    """PNP units a side and the r area factor that share the random allocation with the least
+    area, after the residual, loop and leakage allocations take theirs."""
+    fixed = sum(allocation[name] ** 2 for name in ("residual", "loop", "leakage"))
+    room = allocation["random"] ** 2 - fixed
+    if room <= 0:
+        raise SizingError(f"the residual, loop and leakage allocations alone fill the random "
+                          f"allocation of {allocation['random']} C")
+    best = None
+    for units in range(SPLIT_UNITS[0], SPLIT_UNITS[1] + 1, 2):
+        pnp = pnp_term(facts, units)
+        if pnp ** 2 >= room:
+            continue
+        ratio_room = math.sqrt(room - pnp ** 2)
+        factor = max(RATIO_AREA_FLOOR, (ratio_term(facts, 1.0) / ratio_room) ** 2)
+        area = pnp_array_area(kit, units) + ptat_area(facts, kit, factor)
+        if best is None or area < best[0]:
+            best = (area, units, factor, pnp, ratio_room)
+    if best is None:
+        raise SizingError(f"no PTAT pair of up to {SPLIT_UNITS[1]} units a side fits the random allocation "
+                          f"of {allocation['random']} C")
+    _, units, factor, pnp, ratio_room = best
+    return units, factor, pnp, ratio_room
+
+
+def offset_room(facts, knobs, allocation, row_db, row="binding"):
+    """The largest loop offset sigma that leaves the loop gain at most row_db - GAIN_MARGIN_DB.
+
+    The loop term grows in proportion to the offset, and the gain's input error may take what
+    the offset leaves of the allocation in quadrature (the method of budget.gain_need)."""
+    trial = 1e-3
+    result = budget.evaluate(facts, _design(replace(knobs, offset_sigma_v=trial)), row=row, allocation=allocation)
+    error = result["gain"]["output_v"] / 10 ** ((row_db - GAIN_MARGIN_DB) / 20)
+    trim_kelvin = result["trim_temp_c"] + ZERO_CELSIUS
+    room = math.inf
+    for temp_c in TEMPERATURES_C:
+        spread = abs(1 - (temp_c + ZERO_CELSIUS) / trim_kelvin)
+        if spread == 0:
+            continue
+        scale = math.log(knobs.m) / (result["table"][temp_c]["s_vbe"] * spread)
+        per_volt = result["table"][temp_c]["loop"] / trial
+        left = allocation["loop"] ** 2 - (error / scale) ** 2
+        if left <= 0:
+            return 0.0
+        room = min(room, math.sqrt(left) / per_volt)
+    return room
+
+
+def choose_trim(facts, knobs, allocation, row="binding"):
+    """The trim temperature that gives the loop offset most room, and that room."""
+    rooms = {}
+    for trim_temp_c in range(min(TEMPERATURES_C), max(TEMPERATURES_C) + 1, TRIM_STEP_C):
+        if trim_temp_c in TEMPERATURES_C:
+            continue
+        rooms[trim_temp_c] = offset_room(facts, replace(knobs, trim_temp_c=trim_temp_c), allocation,
+                                         budget.OPAMP_GAIN_ROW_DB, row)
+    trim_temp_c = budget.worst(rooms)
+    return trim_temp_c, rooms[trim_temp_c]
+
+
+def offset_parts(facts, design_sigma, knobs, bias_area_ratio):
+    """Split the loop offset: the bias PNP pair and the 1:m mirror take their own share, the
+    input pair the rest after the sinks and loads take LOAD_VARIANCE_SHARE of it each."""
+    temps = budget._per_temperature
+    pnp = max(budget.pnp_pair_sigma(facts, 1, t) for t in TEMPERATURES_C)
+    unit = {t: v / 100 for t, v in temps(facts, "pfet_source.r_unit.sigma_pct").items()}
+    # a bias unit's sigma from the r unit's by the ratio of their areas
+    mirror = max(budget.thermal_voltage(t + ZERO_CELSIUS) * unit[t] / math.sqrt(bias_area_ratio)
+                 * math.sqrt(1 + 1 / knobs.m)
+                 for t in TEMPERATURES_C)
+    left = design_sigma ** 2 - pnp ** 2 - mirror ** 2
+    if left <= 0:
+        raise SizingError(f"the bias PNP pair ({pnp * 1e6:.0f} uV) and mirror ({mirror * 1e6:.0f} uV) alone "
+                          f"fill the loop offset of {design_sigma * 1e3:.3f} mV")
+    pair = math.sqrt(left / (1 + 2 * LOAD_VARIANCE_SHARE))
+    return {"pnp_v": pnp, "mirror_v": mirror, "pair_v": pair,
+            "sink_v": pair * math.sqrt(LOAD_VARIANCE_SHARE), "load_v": pair * math.sqrt(LOAD_VARIANCE_SHARE)}
+
+
+def _l_max(facts):
+    return math.floor(_value(facts, "pfet_bins.l_max_um") * BIN_MARGIN * 100) / 100
+
+
+def _r_unit(facts):
+    r_unit = {key: _value(facts, f"pfet_source.r_unit.{key}") for key in ("w_um", "l_um", "stack")}
+    r_unit["ratio"] = r_unit["w_um"] / (r_unit["l_um"] * r_unit["stack"])
+    r_unit["area"] = r_unit["w_um"] * r_unit["l_um"] * r_unit["stack"]
+    return r_unit
+
+
+def ptat_stack(facts, factor):
+    """The r unit source at factor times the characterised gate area and the same W/L."""
+    r_unit = _r_unit(facts)
+    unit = matched_stack(r_unit["ratio"], r_unit["area"] * factor, _l_max(facts))
+    return unit, unit.gate_area / r_unit["area"]
+
+
+def _size_with(facts, row, units, factor, allocation):
+    """Every size of the block for one PTAT split, checked against the working allocation."""
+    base = budget.Design()
+    l_max = _l_max(facts)
+    r_unit = _r_unit(facts)
+    r_ratio = r_unit["ratio"]
+    ptat_unit, factor = ptat_stack(facts, factor)
+
+    # Trim unit: from the narrowest whose 31-to-32 step holds the DNL term, widened in steps
+    # until the trim steps and the residual fit too. Each width sets its own offset room.
+    least = trim_width(facts, base)
+    widest = _value(facts, f"pfet_source.{base.trim_unit}.w_um")
+    failures = []
+    width = least["w_um"]
+    while True:
+        trim_unit = {"w_um": width, "l_um": least["l_um"], "area_factor": width / widest}
+        knobs = Knobs(ptat_units=units, ratio_area_factor=factor, offset_sigma_v=1e-3, trim_temp_c=60, m=base.m,
+                      trim_area_factor=trim_unit["area_factor"])
+        trim_temp_c, room = choose_trim(facts, knobs, allocation, row)
+        if room > 0:
+            knobs = replace(knobs, trim_temp_c=trim_temp_c, offset_sigma_v=room)
+            result = budget.evaluate(facts, _design(knobs), row=row, allocation=allocation)
+            if not (result["total_over"] or result["flags"]):
+                break
+            failures.append(f"trim unit {width:g} um wide: " + "; ".join(result["flags"]))
+        else:
+            failures.append(f"trim unit {width:g} um wide: the loop offset has no room at any trim temperature")
+        width += TRIM_WIDTH_STEP
+        if width > widest * TRIM_WIDTH_LIMIT:
+            raise SizingError(f"the {row} row cannot be met by sizing: " + " | ".join(failures[-2:]))
+
+    # currents at 300 K
+    ip = base.ip_300k
+    ibias = base.ibias_300k
+    tail = ibias
+    branch = ibias / 2
+    sink = tail / 2 + branch
+    # Copies on the gate line share the bias unit's length and stack, so that their ratios to
+    # I_bias hold although the lower devices of a stack see their well above their source.
+    density = r_ratio / ip
+    l_unit = ptat_unit.l
+    bias_stack = BIAS_STACK
+    r_unit_area = r_unit["area"]
+
+    def copy(current, stack=bias_stack):
+        return Mos(w=_round(density * current * l_unit * stack), l=l_unit, stack=stack)
+
+    def cascode(current):
+        return on_line(density * current, l_unit)
+
+    bias_unit = copy(ibias)
+    parts = offset_parts(facts, room, knobs, bias_unit.gate_area / r_unit_area)
+
+    # input pair, from the characterised lvt pair by area
+    lvt = {key: _value(facts, f"lvt_pair.{key}") for key in ("w_um", "l_um")}
+    lvt_sigma = max(budget._per_temperature(facts, "lvt_pair.sigma_vos_v").values())
+    pair_area = lvt["w_um"] * lvt["l_um"] * (lvt_sigma / parts["pair_v"]) ** 2
+    pair_w = _round(max(lvt["w_um"], pair_area / lvt["l_um"]), 0.5)
+    fingers = max(1, math.ceil(pair_w / 10))
+    pair = Mos(w=_round(pair_w / fingers * fingers, 0.01), l=lvt["l_um"], nf=fingers)
+
+    # sinks and loads: current mismatch referred through gm of the pair in weak inversion
+    vt_cold = budget.thermal_voltage(min(TEMPERATURES_C) + ZERO_CELSIUS)
+    gm_pair = (tail / 2) * (min(TEMPERATURES_C) + ZERO_CELSIUS) / 300 / (SLOPE_FACTOR * vt_cold)
+    mirror = {key: _value(facts, f"pfet_source.mirror_2_8.{key}") for key in ("w_um", "l_um")}
+    mirror_sigma = max(budget._per_temperature(facts, "pfet_source.mirror_2_8.sigma_pct").values()) / 100
+    mirror_area = mirror["w_um"] * mirror["l_um"]
+
+    def area_for(current, referred):
+        cold = current * (min(TEMPERATURES_C) + ZERO_CELSIUS) / 300
+        wanted = referred * gm_pair / cold
+        return mirror_area * (mirror_sigma / wanted) ** 2
+
+    sink_area = area_for(sink, parts["sink_v"])
+    load_area = area_for(branch, parts["load_v"])
+    # Each sink is two units of the opamp's NMOS diode, at 0.4 of the PMOS mirror's W/L per
+    # current so they sit nearer strong inversion
+    sink_dev = matched_stack(NMOS_DENSITY * mirror["w_um"] / mirror["l_um"] * branch / 200e-9, sink_area / 2, l_max)
+    load_dev = on_line(density * branch, l_unit, load_area)
+
+    # bias loop
+    vt27 = budget.thermal_voltage(27 + ZERO_CELSIUS)
+    beta27 = budget._per_temperature(facts, "pnp.beta")[27]
+    current27 = ibias * (27 + ZERO_CELSIUS) / 300
+    r_bias_ohm = vt27 * math.log(base.m) / current27 * (beta27 + 1) / beta27
+    r_bias = resistor(r_bias_ohm, RES_MATCHED_W)
+    r_base = resistor(r_bias_ohm / base.m, RES_MATCHED_W)
+    r_headroom = resistor(SOURCE_HEADROOM_V / branch, RES_PLAIN_W)
+    r_fold = resistor(FOLD_NODE_V / branch, RES_PLAIN_W)
+
+    # trim
+    plan = result["plan"]
+    lsb = plan["lsb"] * ibias
+    reference = TRIM_REFERENCE_UNITS * lsb
+
+    tables = {
+        "design": {"format": FORMAT, "row": row, "kit": "sky130"},
+        "allocation": dict(allocation),
+        "budget": {
+            "ptat_units": units, "ratio_area_factor": factor, "offset_sigma_v": room, "trim_temp_c": trim_temp_c,
+            "m": base.m, "r": base.r, "ibias_300k_a": ibias, "ip_300k_a": ip, "trim_unit": base.trim_unit,
+            "trim_bits": base.trim_bits, "spare_codes": base.spare_codes,
+        },
+        "bias": {
+            "m": base.m, "ibias_300k_a": ibias, "beta_27c": beta27, "r_bias_ohm": r_bias_ohm,
+            "r_base_ohm": r_bias_ohm / base.m, "unit": asdict(bias_unit), "cascode": asdict(cascode(ibias)),
+            "r_bias": asdict(r_bias), "r_base": asdict(r_base), "pnp_units": 1,
+            "headroom_v": SOURCE_HEADROOM_V, "r_headroom": asdict(r_headroom),
+            "bias_copy": asdict(copy(branch)), "bias_cascode": asdict(cascode(branch)),
+            "headroom_diode": asdict(cascode(branch)), "nmos": asdict(Mos(*NMOS_CASCODE)),
+            "dummies": 2,
+        },
+        "startup": {
+            "fixed": asdict(Mos(*STARTUP_FIXED, stack=STARTUP_FIXED_STACK)), "sink_units": STARTUP_SINK_UNITS,
+            "inverter_n": asdict(Mos(*INVERTER_N)), "inverter_p": asdict(Mos(*INVERTER_P)),
+            "pulldown": asdict(Mos(*STARTUP_PULLDOWN)),
+        },
+        "opamp": {
+            "tail_a": tail, "branch_a": branch, "sink_a": sink, "tail": asdict(copy(tail)),
+            "pair": asdict(pair), "pair_sigma_v": parts["pair_v"], "sink": asdict(sink_dev), "sinks_each": 2,
+            "sink_area_um2": sink_area, "load": asdict(load_dev), "load_area_um2": load_area,
+            "ncascode": asdict(Mos(*NMOS_CASCODE)), "pcascode": asdict(cascode(branch)),
+            "bias_copy": asdict(copy(branch)), "bias_cascode": asdict(cascode(branch)),
+            "fold_v": FOLD_NODE_V, "r_fold": asdict(r_fold),
+        },
+        "ptat": {
+            "r": base.r, "ip_300k_a": ip, "unit": asdict(ptat_unit), "cascode": asdict(cascode(ip)),
+            "area_factor": factor, "pnp_units": units, "rows": PTAT_ROWS,
+        },
+        "trim": {
+            "bits": base.trim_bits, "lsb_300k_a": lsb, "i0_300k_a": plan["i0"] * ibias,
+            "lsb_of_ibias": plan["lsb"], "i0_of_ibias": plan["i0"], "nominal_code": plan["nominal_code"],
+            "unit": asdict(Mos(w=trim_unit["w_um"], l=trim_unit["l_um"])), "unit_area_factor": trim_unit["area_factor"],
+            "rows": TRIM_ROWS,
+            **{f"cascode_{bit}": asdict(cascode(2 ** bit * lsb)) for bit in range(base.trim_bits)},
+            "reference_unit_cascode": asdict(cascode(TRIM_REFERENCE_UNITS * lsb)),
+            "reference_units": TRIM_REFERENCE_UNITS, "reference_a": reference,
+            "reference_copy": asdict(copy(reference)), "reference_cascode": asdict(cascode(reference)),
+            "reference_nmos": asdict(Mos(*REFERENCE_NMOS)),
+            "i0": asdict(copy(plan["i0"] * ibias)), "i0_cascode": asdict(cascode(plan["i0"] * ibias)),
+            "switch": asdict(Mos(*SWITCH)), "inverter_n": asdict(Mos(*INVERTER_N)),
+            "inverter_p": asdict(Mos(*INVERTER_P)),
+        },
+        "predicted": predicted(result, parts),
+    }
+    tables["predicted"]["supply_300k_a"] = supply_current(tables)
+    return tables
+
+
+def predicted(result, parts):
+    table = result["table"]
+    out = {"trim_temp_c": result["trim_temp_c"], "temperatures_c": list(TEMPERATURES_C)}
+    for name in budget.TERMS + ("random", "curvature", "total"):
+        out[f"{name}_c"] = [table[t][name] for t in TEMPERATURES_C]
+    out["gain_need_db"] = result["gain"]["gain_db"]
+    out["steps_with_dnl"] = result["steps"]["steps_with_dnl"]
+    out["dnl_step_sigma_lsb"] = result["dnl_step_sigma"]
+    out.update({f"offset_{key}": value for key, value in parts.items()})
+    return out
+
+
+def supply_current(tables):
+    """Current from VDD at 300 K with the top code: every branch on the gate line."""
+    bias, opamp, ptat, trim = tables["bias"], tables["opamp"], tables["ptat"], tables["trim"]
+    ibias = bias["ibias_300k_a"]
+    branch = opamp["branch_a"]
+    total = (1 + bias["m"]) * ibias  # loop
+    total += 2 * branch  # cascode bias copy and its sink
+    total += opamp["tail_a"] + 2 * branch + 2 * branch  # tail, two folded branches, two bias copies
+    total += (1 + ptat["r"]) * ptat["ip_300k_a"]
+    total += trim["i0_300k_a"] + (2 ** trim["bits"] - 1) * trim["lsb_300k_a"] + 2 * trim["reference_a"]
+    total += STARTUP_FIXED_A
+    return total
+
+
+# area sum
+
+def device_area(device, pnp_pitch):
+    if device.kind in ("pfet", "pfet_lvt", "nfet"):
+        return (device.w / device.nf + 2 * MOS_END) * device.nf * (device.l + 2 * MOS_SD)
+    if device.kind == "res":
+        return (device.w + RES_SPACE) * (device.l + 2 * RES_HEAD)
+    if device.kind == "pnp":
+        return pnp_pitch ** 2
+    return 0.0
+
+
+def cell_area(cell, pnp_pitch):
+    """Devices with dummies, a routing share, a p-tap ring, and an n-tap ring where PMOS sit."""
+    devices = sum(device_area(device, pnp_pitch) for device in cell.devices)
+    side = math.sqrt(devices * (1 + ROUTING))
+    rings = 1 + (1 if cell.count("pfet") + cell.count("pfet_lvt") else 0)
+    return {"devices_um2": devices, "target_um2": (side + 2 * rings * RING) ** 2}
+
+
+def area_sum(design, kit):
+    """Target area of every cell and of the block, before layout."""
+    from reify_trim import cells as cell_builder
+    from reify_trim.layout import pnp_array
+    from reify_trim.layout.pnp import PnpUnit
+    from reify_trim.layout.primitives import Canvas
+
+    canvas = Canvas(kit)
+    pitch = PnpUnit(canvas).pitch * canvas.layout.dbu
+    built = cell_builder.build(design)
+    areas = {}
+    for name, cell in built.items():
+        if name in (cell_builder.AFE, cell_builder.PNP_ARRAY):
+            continue
+        areas[name] = cell_area(cell, pitch)
+
+    # the PNP array is drawn already, so its own bounding box stands
+    layout, array, _ = pnp_array.draw(kit, side_units=int(design["ptat"]["pnp_units"]), canvas=Canvas(kit))
+    box = array.dbbox()
+    del layout
+    areas[cell_builder.PNP_ARRAY] = {"devices_um2": 0.0, "target_um2": box.width() * box.height()}
+
+    children = sum(area["target_um2"] for area in areas.values())
+    areas[cell_builder.AFE] = {"devices_um2": children, "target_um2": children * (1 + TOP_ROUTING)}
+    return areas
+
+
+# the design file
+
+GENERATOR = "src/reify_trim/sizing.py"
+AFE_CELL = "tsense_afe"
+
+
+def command_line(out, row, facts, spec):
+    option = "--out" if row == "binding" else "--stretch-out"
+    return f"reify-trim size --row {row} --facts {facts} --spec {spec} {option} {out}"
+
+
+def update_reading(path, constants):
+    """Put the reading constants into an existing design file, keeping its sizes."""
+    with open(path, encoding="utf-8") as stream:
+        text = stream.read()
+    data = load_text(text, path)
+    command = next((line[len("# Command: "):] for line in text.splitlines() if line.startswith("# Command: ")), "")
+    data.pop("reading", None)
+    return write(data, path, command, reading=constants)
+
+
+def summary(tables):
+    budget_ = tables["budget"]
+    predicted_ = tables["predicted"]
+    allocation = tables["allocation"]
+    lines = [f"{tables['design']['row']} row: {budget_['ptat_units']} PNP units a side, r units at "
+             f"{budget_['ratio_area_factor']:.2f} of the characterised area, trim unit "
+             f"{tables['trim']['unit']['w']:g}/{tables['trim']['unit']['l']:g} um, loop offset sigma "
+             f"{budget_['offset_sigma_v'] * 1e3:.3f} mV, trim at {budget_['trim_temp_c']} C",
+             "predicted 3-sigma total " + ", ".join(f"{v:.3f}" for v in predicted_["total_c"])
+             + f" C at {', '.join(str(t) for t in predicted_['temperatures_c'])} C (at most {allocation['total']:.2f} C)",
+             f"supply {predicted_['supply_300k_a'] * 1e6:.2f} uA at 300 K, {predicted_['supply_worst_a'] * 1e6:.2f} uA "
+             f"at 125 C with low resistors; area target {predicted_['area_um2']:.0f} um2 "
+             f"(row {predicted_['area_row_um2']:.0f} um2)"]
+    lines += [f"  {name}: {area['target_um2']:.0f} um2" for name, area in tables["area"].items()]
+    lines += [f"  traded: {step}" for step in tables["traded"]["steps"]]
+    return "\n".join(lines)
+
+
+def write(tables, out, command, reading=None):
+    from reify_trim.characterise import dumps
+
+    content = dict(tables)
+    if reading is not None:
+        content["reading"] = reading
+    header = [f"Written by `reify-trim size` and `reify-trim reading` ({GENERATOR}); do not edit.",
+              f"Command: {command}"]
+    text = dumps(content, header)
+    load_text(text, out)
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    with open(out, "w") as stream:
+        stream.write(text)
+    return text
+
+
+REQUIRED = ("design", "budget", "bias", "startup", "opamp", "ptat", "trim", "predicted")
+
+
+def load_text(text, path="<text>"):
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not readable as TOML ({error})") from None
+    for name in REQUIRED:
+        if not isinstance(data.get(name), dict):
+            raise SizingError(f"{path}: table [{name}] is missing")
+    if data["design"].get("format") != FORMAT:
+        raise SizingError(f"{path}: design format {data['design'].get('format')!r}, this tool writes {FORMAT}")
+
+    def walk(node, where):
+        if isinstance(node, dict):
+            for key, value in node.items():
+                walk(value, f"{where}.{key}")
+        elif isinstance(node, list):
+            for index, value in enumerate(node):
+                walk(value, f"{where}[{index}]")
+        elif isinstance(node, float) and not math.isfinite(node):
+            raise SizingError(f"{path}: {where} is {node}")
+
+    walk(data, "design file")
+    return data
+
+
+def load(path):
+    try:
+        with open(path, encoding="utf-8") as stream:
+            text = stream.read()
+    except OSError as error:
+        raise SizingError(f"{path}: cannot be read ({error.strerror})") from None
+    return load_text(text, path)
+
+
+# the specification
+
+def spec_limits(spec, row="binding"):
+    """The rows the sizing answers to, from the specification's [[spec]] tables."""
+    rows = {item.get("name"): item for item in spec.get("spec", []) if isinstance(item, dict)}
+    suffix = "" if row == "binding" else "_stretch"
+
+    def bound(name, key):
+        item = rows.get(name)
+        if item is None or not isinstance(item.get(key), (int, float)) or isinstance(item.get(key), bool):
+            raise SizingError(f"the specification has no {key} for row {name}")
+        return float(item[key])
+
+    high = bound(f"trim_error_hi{suffix}", "max")
+    low = bound(f"trim_error_lo{suffix}", "min")
+    if not math.isclose(high, -low):
+        raise SizingError(f"the trim error rows are not symmetric ({low:g} to {high:g} C), which the budget assumes")
+    return {"error_c": high, "area_um2": bound("area", "max"), "gain_db": bound("opamp_gain", "min"),
+            "supply_a": bound("supply_current", "max") * 1e-6, "code_min": bound("trim_range", "min"),
+            "code_max": bound("trim_range", "max"), "dnl_lsb": bound("trim_dnl", "max")}
+
+
+def load_spec(path):
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except OSError as error:
+        raise SizingError(f"{path}: cannot be read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not readable as TOML ({error})") from None
+
+
+def _working_allocation(row, limits):
+    allocation = dict(budget.ALLOCATIONS[row])
+    scale = limits["error_c"] / allocation["limit"]
+    return {key: value * scale for key, value in allocation.items()}
+
+
+def size(facts, spec, kit, row="binding"):
+    """Every size of the block for one row of the specification, with its area target.
+
+    The PNP units and the r area share the random allocation with the least area. Where the
+    binding sizing's area target passes the area row, the random allocation grows in steps
+    while random plus curvature stays within the total."""
+    if row not in ROWS:
+        raise SizingError(f"no sizing for row '{row}': the rows are {', '.join(ROWS)}")
+    limits = spec_limits(spec, row)
+    codes = 2 ** budget.Design().trim_bits - 1
+    spare = max(limits["code_min"], codes - limits["code_max"])
+    if spare > budget.Design().spare_codes:
+        raise SizingError(f"the trim range row keeps {spare:g} spare codes at an end, more than the "
+                          f"{budget.Design().spare_codes} the budget plans")
+
+    allocation = _working_allocation(row, limits)
+    traded = []
+    while True:
+        units, factor, pnp, ratio_room = split(facts, kit, allocation)
+        working = dict(allocation, pnp=pnp * (1 + 1e-9), ratio=ratio_room)
+        tables = _size_with(facts, row, units, factor, working)
+        areas = area_sum(tables, kit)
+        block = areas[AFE_CELL]["target_um2"]
+        if block <= AREA_USE * limits["area_um2"]:
+            break
+        if row != "binding":
+            traded.append(f"area target {block:.0f} um2 is over {AREA_USE:g} of the {limits['area_um2']:g} um2 row")
+            break
+        wider = allocation["random"] + RANDOM_STEP
+        if wider + allocation["curvature"] > allocation["total"]:
+            raise SizingError(f"the area target stays at {block:.0f} um2, over {AREA_USE:g} of the "
+                              f"{limits['area_um2']:g} um2 row, with the random allocation at "
+                              f"{allocation['random']:.2f} C of the {allocation['total']:.2f} C total")
+        traded.append(f"random allocation {allocation['random']:.2f} C gave an area target of {block:.0f} um2")
+        allocation = dict(allocation, random=wider)
+
+    # supply at its worst: 125 C with the resistors low
+    worst = tables["predicted"]["supply_300k_a"] * (max(TEMPERATURES_C) + ZERO_CELSIUS) / 300 \
+        / (1 + _value(facts, "res.spread_low_pct") / 100)
+    if worst > limits["supply_a"]:
+        raise SizingError(f"the predicted supply current of {worst * 1e6:.2f} uA at 125 C with low resistors "
+                          f"is over the {limits['supply_a'] * 1e6:g} uA row")
+    tables["area"] = {name: {key: round(value, 1) for key, value in area.items()} for name, area in areas.items()}
+    tables["predicted"].update(area_um2=block, supply_worst_a=worst, area_row_um2=limits["area_um2"])
+    tables["traded"] = {"steps": traded}
+    return tables
