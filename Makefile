@@ -44,7 +44,7 @@ characterise: $(INSTALLED)
 	$(TOOL) characterise --out design/kit_sky130.toml
 
 budget: $(INSTALLED)
-	$(TOOL) budget --thesis
+	$(TOOL) budget --thesis --design $(DESIGN)
 
 # The design files are generated and committed. The sizing takes seconds; the reading
 # constants need the netlists, so a new sizing is followed by make, make schematics and
@@ -60,7 +60,7 @@ test: pytest signoff
 pytest: all
 	$(PYTHON) -m pytest -q
 	$(TOOL) check-guard-ring build/gds/tsense_pnp_array.gds tsense_pnp_array
-	$(TOOL) budget --thesis --check
+	$(TOOL) budget --thesis --check --design $(DESIGN)
 
 signoff: all
 	signoff run signoff/tsense.toml

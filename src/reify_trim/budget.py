@@ -205,6 +205,9 @@ class Design:
     trim_unit: str = "trim_8_20"
     # gate area of the trim unit over the characterised one, at the same length and current
     trim_area_factor: float = 1.0
+    # I_0 and LSB of a built DAC over I_bias; None takes the plan's
+    i0_of_ibias: float | None = None
+    lsb_of_ibias: float | None = None
     trim_bits: int = 6
     spare_codes: int = 2
     trim_temp_c: float | None = None  # None lets the budget choose
@@ -373,8 +376,18 @@ def trim_plan(facts, design, offset_sigma):
     floor = low - design.spare_codes * lsb
     if floor <= 0:
         raise BudgetError(f"the trim range needs I_0 of {floor:.2f} I_bias, which is not positive")
+
+    # a built DAC has its own I_0 and LSB, which must still leave the spare codes at both ends
+    if design.lsb_of_ibias is not None:
+        if design.i0_of_ibias is None or not design.lsb_of_ibias > 0 or not design.i0_of_ibias > 0:
+            raise BudgetError(f"a built trim needs a positive I_0 and LSB, not {design.i0_of_ibias!r} and "
+                              f"{design.lsb_of_ibias!r}")
+        lsb, floor = design.lsb_of_ibias, design.i0_of_ibias
+    spare_low = (low - floor) / lsb
+    spare_high = codes - (high - floor) / lsb
     return {"need_low": low, "need_high": high, "lsb": lsb, "i0": floor, "top": floor + codes * lsb,
             "codes": codes, "usable": usable, "nominal_code": round((1 - floor) / lsb),
+            "spare_low": spare_low, "spare_high": spare_high,
             "mismatch_v": mismatch, "shifts_v": shifts, "spreads": spreads}
 
 
@@ -515,6 +528,12 @@ def flags(result):
                          f"{allocation[name]:.2f} C")
     if result["dnl_step_sigma"] > DNL_STEP_SIGMA_MAX:
         found.append(f"31-to-32 step sigma is {result['dnl_step_sigma']:.3f} LSB, over {DNL_STEP_SIGMA_MAX} LSB")
+    # results built by hand in tests may carry no plan
+    plan = result.get("plan", {})
+    for end in ("low", "high") if "spare_low" in plan else ():
+        if plan[f"spare_{end}"] < result["design"].spare_codes - 1e-9:
+            found.append(f"the trim leaves {plan[f'spare_{end}']:.2f} spare codes at its {end} end, "
+                         f"fewer than {result['design'].spare_codes}")
     steps = result["steps"]
     if steps["steps_with_dnl"] > steps["usable"]:
         found.append(f"{steps['steps_with_dnl']:.1f} trim steps are needed with DNL, and "
@@ -560,7 +579,8 @@ def report(result):
              f"errors in C, total at most {allocation['total']} C",
              f"design: I_bias {design.ibias_300k * 1e9:.0f} nA at 300 K, m {design.m}, r {design.r}, "
              f"I_P {design.ip_300k * 1e9:.0f} nA, {design.ptat_units} + {design.ptat_units} PNPs, "
-             f"r source {design.ratio_source}, trim unit {design.trim_unit}",
+             f"r source {design.ratio_source} at {design.ratio_area_factor:.3f} of its area, trim unit "
+             f"{design.trim_unit} at {design.trim_area_factor:.3f} of its area",
              f"reading: alpha {fit_['alpha']:.3f}, A {fit_['a']:.1f} K, B {fit_['b']:.2f} C, nominal residual "
              f"{fit_['residual_c']:.3f} C; trimmed at {result['trim_temp_c']} C"
              + (" (the least worst total)" if design.trim_temp_c is None else ""),

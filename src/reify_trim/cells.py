@@ -45,6 +45,13 @@ def _resistor(cell, name, table, key, end, other_end):
         cell.add(Device(f"{name}_{index}", "res", {"P": nodes[index], "M": nodes[index + 1], "B": "VSS"}, w=w, l=l))
 
 
+def _subs(cell, name, design, count, bottom, gate="VGP"):
+    """count bias sub-units in parallel from VDD, each its own stack."""
+    sizes = design["bias"]
+    for index in range(count):
+        _mos(cell, f"{name}_{index}", "pfet", sizes, "sub", "VDD", bottom, gate, "VDD")
+
+
 def _dummies(cell, prefix, kind, table, key):
     """One end device of the array's size at both ends of every row, off and tied to VDD."""
     w, l, _, _ = _size(table, key)
@@ -60,7 +67,7 @@ def opamp(design):
                 directions={"INP": "in", "INN": "in", "OUT": "out", "VB": "in", "VC": "in"})
 
     # tail and lvt input pair, the pair's well on its sources
-    _mos(cell, "MT", "pfet", sizes, "tail", "VDD", "TAIL", "VB", "VDD")
+    _subs(cell, "MT", design, int(sizes["tail_subs"]), "TAIL", gate="VB")
     _mos(cell, "MP1", "pfet_lvt", sizes, "pair", "TAIL", "F1", "INP", "TAIL")
     _mos(cell, "MP2", "pfet_lvt", sizes, "pair", "TAIL", "F2", "INN", "TAIL")
     w, l, _, fingers = _size(sizes, "pair")
@@ -83,9 +90,9 @@ def opamp(design):
     _mos(cell, "MP6", "pfet", sizes, "pcascode", "E2", "OUT", "VC", "VDD")
 
     # NMOS gate lines: the sink diode, and the cascode diode lifted by I*R
-    _mos(cell, "MB1", "pfet", sizes, "bias_copy", "VDD", "BC1", "VB", "VDD")
+    _subs(cell, "MB1", design, int(sizes["bias_subs"]), "BC1", gate="VB")
     _mos(cell, "MB1C", "pfet", sizes, "bias_cascode", "BC1", "BN", "VC", "VDD")
-    _mos(cell, "MB2", "pfet", sizes, "bias_copy", "VDD", "BC2", "VB", "VDD")
+    _subs(cell, "MB2", design, int(sizes["bias_subs"]), "BC2", gate="VB")
     _mos(cell, "MB2C", "pfet", sizes, "bias_cascode", "BC2", "CN", "VC", "VDD")
     _mos(cell, "MN6", "nfet", sizes, "ncascode", "CN", "RF", "CN", "VSS")
     _resistor(cell, "RF", sizes, "r_fold", "RF", "VSS")
@@ -97,13 +104,14 @@ def bias(design):
     m = int(sizes["m"])
     cell = Cell(BIAS, ["VDD", "VSS", "VGP", "VCP"], directions={"VGP": "out", "VCP": "out"})
 
-    # 1:m sources, each unit with its own cascode
-    _mos(cell, "M1", "pfet", sizes, "unit", "VDD", "P1", "VGP", "VDD")
+    # 1:m sources, each unit of equal sub-units and its own cascode
+    units = int(sizes["subunits"])
+    _subs(cell, "M1", design, units, "P1")
     _mos(cell, "M1C", "pfet", sizes, "cascode", "P1", "A", "VCP", "VDD")
     for unit in range(m):
-        _mos(cell, f"M2_{unit}", "pfet", sizes, "unit", "VDD", f"P2_{unit}", "VGP", "VDD")
+        _subs(cell, f"M2_{unit}", design, units, f"P2_{unit}")
         _mos(cell, f"M2C_{unit}", "pfet", sizes, "cascode", f"P2_{unit}", "B", "VCP", "VDD")
-    _dummies(cell, "MD", "pfet", sizes, "unit")
+    _dummies(cell, "MD", "pfet", sizes, "sub")
 
     # Q1 through R_bias, Q2 with R_bias/m in its base
     _resistor(cell, "RB", sizes, "r_bias", "A", "E1")
@@ -113,9 +121,10 @@ def bias(design):
     cell.add(Device("XOP", "cell", {"VDD": "VDD", "VSS": "VSS", "INP": "A", "INN": "B", "OUT": "VGP",
                                     "VB": "VGP", "VC": "VCP"}, cell=OPAMP))
 
-    # cascode gate line: a PMOS diode below I*R from VDD
-    _mos(cell, "MC1", "pfet", sizes, "bias_copy", "VDD", "CB1", "VGP", "VDD")
-    _mos(cell, "MC1C", "pfet", sizes, "bias_cascode", "CB1", "NB", "VCP", "VDD")
+    # Cascode gate line: a PMOS diode below I*R from VDD. The copy that feeds it is made of
+    # sub-units, so I*R holds, and has no cascode of its own, because with VCP high and every
+    # cascode off it must still conduct once the start-up pulls VGP down.
+    _subs(cell, "MC1", design, int(sizes["copy_subs"]), "NB")
     _mos(cell, "MCN1", "nfet", sizes, "nmos", "NB", "VSS", "NB", "VSS")
     _mos(cell, "MCN2", "nfet", sizes, "nmos", "VCP", "VSS", "NB", "VSS")
     _resistor(cell, "RH", sizes, "r_headroom", "VDD", "HR")
@@ -157,14 +166,17 @@ def trim(design):
     cell = Cell(TRIM, ports, directions=directions)
 
     # I_0 from the gate line, always into the sensing PNP
-    _mos(cell, "MI0", "pfet", sizes, "i0", "VDD", "I0S", "VGP", "VDD")
+    _subs(cell, "MI0", design, int(sizes["i0_subs"]), "I0S")
     _mos(cell, "MI0C", "pfet", sizes, "i0_cascode", "I0S", "VBE", "VCP", "VDD")
 
-    # unit gate line VGT: a copy into an NMOS mirror that draws it from diode-connected units
-    _mos(cell, "MRC", "pfet", sizes, "reference_copy", "VDD", "RC1", "VGP", "VDD")
+    # Unit gate line VGT: a copy through an NMOS mirror of equal fingers, which draws its
+    # share from the diode-connected reference units
+    _subs(cell, "MRC", design, int(sizes["reference_subs"]), "RC1")
     _mos(cell, "MRCC", "pfet", sizes, "reference_cascode", "RC1", "TBN", "VCP", "VDD")
-    _mos(cell, "MRN1", "nfet", sizes, "reference_nmos", "TBN", "VSS", "TBN", "VSS")
-    _mos(cell, "MRN2", "nfet", sizes, "reference_nmos", "VGT", "VSS", "TBN", "VSS")
+    for finger in range(int(sizes["nmos_diode"])):
+        _mos(cell, f"MRN1_{finger}", "nfet", sizes, "reference_nmos", "TBN", "VSS", "TBN", "VSS")
+    for finger in range(int(sizes["nmos_sink"])):
+        _mos(cell, f"MRN2_{finger}", "nfet", sizes, "reference_nmos", "VGT", "VSS", "TBN", "VSS")
     for unit in range(int(sizes["reference_units"])):
         _mos(cell, f"MR{unit}", "pfet", sizes, "unit", "VDD", "RU", "VGT", "VDD")
     _mos(cell, "MRUC", "pfet", sizes, "reference_unit_cascode", "RU", "VGT", "VCP", "VDD")

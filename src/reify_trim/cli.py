@@ -90,7 +90,15 @@ def _budget(args):
     for index, row in enumerate(rows):
         if index:
             print()
-        result = budget.evaluate(facts, budget.Design(trim_temp_c=args.trim_temp), row=row)
+        design, allocation = budget.Design(trim_temp_c=args.trim_temp), None
+        if args.design:
+            from reify_trim import sizing
+
+            path = args.design if row == "binding" else args.stretch_design
+            design, allocation = sizing.budget_design(sizing.load(path))
+            if args.trim_temp is not None:
+                design.trim_temp_c = args.trim_temp
+        result = budget.evaluate(facts, design, row=row, allocation=allocation)
         print(budget.report(result))
         over = over or (row == "binding" and result["total_over"])
     if args.check and over:
@@ -167,6 +175,9 @@ def main(argv=None):
     budget.add_argument("--thesis", action="store_true", help="also print the thesis results recomputed")
     budget.add_argument("--trim-temp", type=float, help="trim temperature in C (default: the least worst total)")
     budget.add_argument("--check", action="store_true", help="exit 1 when the binding row's total is over its limit")
+    budget.add_argument("--design", help="evaluate this design file (binding row) instead of the starting values")
+    budget.add_argument("--stretch-design", default="design/tsense_stretch.toml",
+                        help="design file of the stretch row, with --design")
     budget.set_defaults(run=_budget)
 
     ring = commands.add_parser("check-guard-ring", help="check the p-tap guard ring around every PNP")

@@ -18,6 +18,8 @@ BIN_MARGIN = 0.99
 # gain the loop may need beside its offset, below the 80 dB row
 GAIN_MARGIN_DB = 6
 TRIM_WIDTH_STEP = 0.5
+# most the residual share may grow past its allocation to keep the trim unit narrow
+RESIDUAL_GIVE = 1.1
 # widest trim unit tried, over the characterised one
 TRIM_WIDTH_LIMIT = 2.0
 # share of the DNL term's step sigma the trim unit may use
@@ -25,6 +27,12 @@ DNL_MARGIN = 0.9
 # rows of the trim and PTAT unit arrays, each with a dummy at both ends
 TRIM_ROWS = 4
 PTAT_ROWS = 3
+# compensation estimate: weak-inversion share of the oxide capacitance, drain junction
+# capacitance per um of width, the PNP emitter's capacitance, and the margin wanted
+WEAK_INVERSION_CAP = 0.25
+DRAIN_CAP_F_PER_UM = 1.0e-15
+PNP_EMITTER_CAP_F = 50e-15
+PHASE_MARGIN_DEG = 60
 # least r unit area the split may choose, over the characterised one
 RATIO_AREA_FLOOR = 0.25
 # PNP units a side the split tries
@@ -44,8 +52,16 @@ TRIM_STEP_C = 5
 SOURCE_HEADROOM_V = 0.2
 # folding-node voltage of the opamp at 300 K, set by I*R in its cascode bias
 FOLD_NODE_V = 0.25
-# devices in series in every copy of the gate line but the r units
+# Every copy on the gate line but the r units is a whole number of one sub-unit, a stack of
+# BIAS_STACK devices carrying I_bias/SUBUNITS, because the current per um of a pfet_01v8
+# changes with its width (1.12 times from W 8.57 to 5.48 um at -40 C, 1.04 at 125 C).
 BIAS_STACK = 2
+SUBUNITS = 8
+BIAS_ROWS = 2
+MIN_W = 0.42
+# the trim reference copy in sub-units, and the most NMOS fingers of its ratio
+REFERENCE_SUBS = 2
+NMOS_FINGERS_MAX = 24
 # NMOS sink W/L per current over the PMOS mirror's
 NMOS_DENSITY = 0.4
 # current of the start-up comparator's fixed source at 300 K
@@ -54,7 +70,11 @@ STARTUP_FIXED_A = 50e-9
 # fixed devices, W and L in um
 CASCODE_L = 8.0
 NMOS_CASCODE = (1.0, 4.0)
-TRIM_CASCODE_L = 2.5
+# Trim cascodes carry the units' low current density, so they sit about 140 mV nearer weak
+# inversion than the VCP diode and leave the units more drain voltage. One per group, as
+# wide as its units together.
+TRIM_CASCODE_W = 1.0
+TRIM_CASCODE_L = 4.0
 SWITCH = (1.0, 0.5)
 INVERTER_N = (0.42, 0.15)
 INVERTER_P = (0.84, 0.15)
@@ -63,7 +83,8 @@ INVERTER_P = (0.84, 0.15)
 STARTUP_FIXED = (0.5, 20.0)
 STARTUP_FIXED_STACK = 12
 STARTUP_SINK_UNITS = 2
-REFERENCE_NMOS = (0.5, 4.0)
+# long, so the diode and the sink, whose drains sit 0.4 V apart, copy within about 1 %
+REFERENCE_NMOS = (1.0, 16.0)
 STARTUP_PULLDOWN = (2.0, 0.5)
 TRIM_REFERENCE_UNITS = 4
 
@@ -186,17 +207,45 @@ class Knobs:
     trim_temp_c: float
     m: int = 4
     trim_area_factor: float = 1.0
+    i0_of_ibias: float | None = None
+    lsb_of_ibias: float | None = None
 
 
 def _design(knobs, trim_temp_c=None):
     return budget.Design(ptat_units=knobs.ptat_units, ratio_area_factor=knobs.ratio_area_factor, m=knobs.m,
-                         trim_area_factor=knobs.trim_area_factor,
+                         trim_area_factor=knobs.trim_area_factor, i0_of_ibias=knobs.i0_of_ibias,
+                         lsb_of_ibias=knobs.lsb_of_ibias,
                          offset_sigma_v=knobs.offset_sigma_v,
                          trim_temp_c=knobs.trim_temp_c if trim_temp_c is None else trim_temp_c)
 
 
 def _largest(values):
     return max(values.values())
+
+
+def realise_trim(plan, spare):
+    """I_0 and the LSB as the DAC builds them from equal devices.
+
+    I_0 is a whole number of bias sub-units, rounded down so the low end keeps its spare codes.
+    The LSB is the reference copy through an NMOS mirror of equal fingers into the diode of
+    the reference units, the least such ratio that still reaches the top of the range."""
+    n_i0 = math.floor(plan["i0"] * SUBUNITS + 1e-9)
+    if n_i0 < 1:
+        raise SizingError(f"I_0 of {plan['i0']:.3f} I_bias is under one sub-unit of 1/{SUBUNITS}")
+    i0 = n_i0 / SUBUNITS
+    least = (plan["need_high"] - i0) / (plan["codes"] - spare)
+    most = (plan["need_low"] - i0) / spare if spare else math.inf
+    best = None
+    for diode in range(1, NMOS_FINGERS_MAX + 1):
+        for sink in range(1, diode + 1):
+            lsb = REFERENCE_SUBS / SUBUNITS * sink / diode / TRIM_REFERENCE_UNITS
+            if least <= lsb <= most and (best is None or lsb < best[0]):
+                best = (lsb, sink, diode)
+    if best is None:
+        raise SizingError(f"no NMOS ratio of up to {NMOS_FINGERS_MAX} fingers gives an LSB between "
+                          f"{least:.4%} and {most:.4%} of I_bias")
+    lsb, sink, diode = best
+    return {"i0_subs": n_i0, "i0_of_ibias": i0, "lsb_of_ibias": lsb, "nmos_sink": sink, "nmos_diode": diode}
 
 
 def trim_width(facts, base, step=0.5):
@@ -378,9 +427,21 @@ def _size_with(facts, row, units, factor, allocation):
         trim_temp_c, room = choose_trim(facts, knobs, allocation, row)
         if room > 0:
             knobs = replace(knobs, trim_temp_c=trim_temp_c, offset_sigma_v=room)
+            plan = budget.evaluate(facts, _design(knobs), row=row, allocation=allocation)["plan"]
+            dac = realise_trim(plan, base.spare_codes)
+            knobs = replace(knobs, i0_of_ibias=dac["i0_of_ibias"], lsb_of_ibias=dac["lsb_of_ibias"])
             result = budget.evaluate(facts, _design(knobs), row=row, allocation=allocation)
             if not (result["total_over"] or result["flags"]):
                 break
+            # A residual a little over its share is taken into the allocation when the random
+            # total still holds, because a wider unit costs area in 75 places.
+            residual = max(result["table"][t]["residual"] for t in TEMPERATURES_C)
+            if residual <= allocation["residual"] * RESIDUAL_GIVE:
+                wider = dict(allocation, residual=math.ceil(residual * 1e4) / 1e4)
+                trial = budget.evaluate(facts, _design(knobs), row=row, allocation=wider)
+                if not (trial["total_over"] or trial["flags"]):
+                    allocation, result = wider, trial
+                    break
             failures.append(f"trim unit {width:g} um wide: " + "; ".join(result["flags"]))
         else:
             failures.append(f"trim unit {width:g} um wide: the loop offset has no room at any trim temperature")
@@ -388,27 +449,43 @@ def _size_with(facts, row, units, factor, allocation):
         if width > widest * TRIM_WIDTH_LIMIT:
             raise SizingError(f"the {row} row cannot be met by sizing: " + " | ".join(failures[-2:]))
 
+    # With the offset sized, the trim temperature is the one of the least predicted 3-sigma
+    # total among those where every term keeps its allocation.
+    totals = {}
+    for candidate in budget.TRIM_CANDIDATES_C:
+        trial = budget.evaluate(facts, _design(replace(knobs, trim_temp_c=candidate)), row=row, allocation=allocation)
+        if not (trial["total_over"] or trial["flags"]):
+            totals[candidate] = -max(trial["table"][t]["total"] for t in TEMPERATURES_C)
+    trim_temp_c = budget.worst(totals)
+    knobs = replace(knobs, trim_temp_c=trim_temp_c)
+    result = budget.evaluate(facts, _design(knobs), row=row, allocation=allocation)
+
     # currents at 300 K
     ip = base.ip_300k
     ibias = base.ibias_300k
     tail = ibias
     branch = ibias / 2
     sink = tail / 2 + branch
-    # Copies on the gate line share the bias unit's length and stack, so that their ratios to
-    # I_bias hold although the lower devices of a stack see their well above their source.
     density = r_ratio / ip
     l_unit = ptat_unit.l
-    bias_stack = BIAS_STACK
     r_unit_area = r_unit["area"]
+    sub = Mos(w=_round(density * ibias / SUBUNITS * l_unit * BIAS_STACK), l=l_unit, stack=BIAS_STACK)
+    if sub.w < MIN_W:
+        raise SizingError(f"a sub-unit of I_bias/{SUBUNITS} would be {sub.w} um wide, under {MIN_W} um")
 
-    def copy(current, stack=bias_stack):
-        return Mos(w=_round(density * current * l_unit * stack), l=l_unit, stack=stack)
+    def subs(current):
+        count = current / ibias * SUBUNITS
+        if abs(count - round(count)) > 1e-9 or round(count) < 1:
+            raise SizingError(f"a copy of {current * 1e9:.1f} nA is not a whole number of sub-units")
+        return round(count)
 
     def cascode(current):
         return on_line(density * current, l_unit)
 
-    bias_unit = copy(ibias)
-    parts = offset_parts(facts, room, knobs, bias_unit.gate_area / r_unit_area)
+    def trim_cascode(units):
+        return Mos(w=_round(TRIM_CASCODE_W * units), l=TRIM_CASCODE_L)
+
+    parts = offset_parts(facts, room, knobs, SUBUNITS * sub.gate_area / r_unit_area)
 
     # input pair, from the characterised lvt pair by area
     lvt = {key: _value(facts, f"lvt_pair.{key}") for key in ("w_um", "l_um")}
@@ -447,9 +524,10 @@ def _size_with(facts, row, units, factor, allocation):
     r_headroom = resistor(SOURCE_HEADROOM_V / branch, RES_PLAIN_W)
     r_fold = resistor(FOLD_NODE_V / branch, RES_PLAIN_W)
 
-    # trim
+    # trim, as built
     plan = result["plan"]
-    lsb = plan["lsb"] * ibias
+    lsb = dac["lsb_of_ibias"] * ibias
+    i0 = dac["i0_of_ibias"] * ibias
     reference = TRIM_REFERENCE_UNITS * lsb
 
     tables = {
@@ -462,10 +540,11 @@ def _size_with(facts, row, units, factor, allocation):
         },
         "bias": {
             "m": base.m, "ibias_300k_a": ibias, "beta_27c": beta27, "r_bias_ohm": r_bias_ohm,
-            "r_base_ohm": r_bias_ohm / base.m, "unit": asdict(bias_unit), "cascode": asdict(cascode(ibias)),
+            "r_base_ohm": r_bias_ohm / base.m, "sub": asdict(sub), "subunits": SUBUNITS, "rows": BIAS_ROWS,
+            "cascode": asdict(cascode(ibias)),
             "r_bias": asdict(r_bias), "r_base": asdict(r_base), "pnp_units": 1,
             "headroom_v": SOURCE_HEADROOM_V, "r_headroom": asdict(r_headroom),
-            "bias_copy": asdict(copy(branch)), "bias_cascode": asdict(cascode(branch)),
+            "copy_subs": subs(branch),
             "headroom_diode": asdict(cascode(branch)), "nmos": asdict(Mos(*NMOS_CASCODE)),
             "dummies": 2,
         },
@@ -475,11 +554,11 @@ def _size_with(facts, row, units, factor, allocation):
             "pulldown": asdict(Mos(*STARTUP_PULLDOWN)),
         },
         "opamp": {
-            "tail_a": tail, "branch_a": branch, "sink_a": sink, "tail": asdict(copy(tail)),
+            "tail_a": tail, "branch_a": branch, "sink_a": sink, "tail_subs": subs(tail),
             "pair": asdict(pair), "pair_sigma_v": parts["pair_v"], "sink": asdict(sink_dev), "sinks_each": 2,
             "sink_area_um2": sink_area, "load": asdict(load_dev), "load_area_um2": load_area,
             "ncascode": asdict(Mos(*NMOS_CASCODE)), "pcascode": asdict(cascode(branch)),
-            "bias_copy": asdict(copy(branch)), "bias_cascode": asdict(cascode(branch)),
+            "bias_subs": subs(branch), "bias_cascode": asdict(cascode(branch)),
             "fold_v": FOLD_NODE_V, "r_fold": asdict(r_fold),
         },
         "ptat": {
@@ -487,16 +566,19 @@ def _size_with(facts, row, units, factor, allocation):
             "area_factor": factor, "pnp_units": units, "rows": PTAT_ROWS,
         },
         "trim": {
-            "bits": base.trim_bits, "lsb_300k_a": lsb, "i0_300k_a": plan["i0"] * ibias,
-            "lsb_of_ibias": plan["lsb"], "i0_of_ibias": plan["i0"], "nominal_code": plan["nominal_code"],
+            "bits": base.trim_bits, "lsb_300k_a": lsb, "i0_300k_a": i0,
+            "lsb_of_ibias": dac["lsb_of_ibias"], "i0_of_ibias": dac["i0_of_ibias"],
+            "nominal_code": round((1 - dac["i0_of_ibias"]) / dac["lsb_of_ibias"]),
+            "need_low_of_ibias": plan["need_low"], "need_high_of_ibias": plan["need_high"],
+            "spare_low": plan["spare_low"], "spare_high": plan["spare_high"],
             "unit": asdict(Mos(w=trim_unit["w_um"], l=trim_unit["l_um"])), "unit_area_factor": trim_unit["area_factor"],
             "rows": TRIM_ROWS,
-            **{f"cascode_{bit}": asdict(cascode(2 ** bit * lsb)) for bit in range(base.trim_bits)},
-            "reference_unit_cascode": asdict(cascode(TRIM_REFERENCE_UNITS * lsb)),
+            **{f"cascode_{bit}": asdict(trim_cascode(2 ** bit)) for bit in range(base.trim_bits)},
+            "reference_unit_cascode": asdict(trim_cascode(TRIM_REFERENCE_UNITS)),
             "reference_units": TRIM_REFERENCE_UNITS, "reference_a": reference,
-            "reference_copy": asdict(copy(reference)), "reference_cascode": asdict(cascode(reference)),
-            "reference_nmos": asdict(Mos(*REFERENCE_NMOS)),
-            "i0": asdict(copy(plan["i0"] * ibias)), "i0_cascode": asdict(cascode(plan["i0"] * ibias)),
+            "reference_subs": REFERENCE_SUBS, "reference_cascode": asdict(cascode(REFERENCE_SUBS / SUBUNITS * ibias)),
+            "nmos_diode": dac["nmos_diode"], "nmos_sink": dac["nmos_sink"], "reference_nmos": asdict(Mos(*REFERENCE_NMOS)),
+            "i0_subs": dac["i0_subs"], "i0_cascode": asdict(cascode(i0)),
             "switch": asdict(Mos(*SWITCH)), "inverter_n": asdict(Mos(*INVERTER_N)),
             "inverter_p": asdict(Mos(*INVERTER_P)),
         },
@@ -527,7 +609,8 @@ def supply_current(tables):
     total += 2 * branch  # cascode bias copy and its sink
     total += opamp["tail_a"] + 2 * branch + 2 * branch  # tail, two folded branches, two bias copies
     total += (1 + ptat["r"]) * ptat["ip_300k_a"]
-    total += trim["i0_300k_a"] + (2 ** trim["bits"] - 1) * trim["lsb_300k_a"] + 2 * trim["reference_a"]
+    total += trim["i0_300k_a"] + (2 ** trim["bits"] - 1) * trim["lsb_300k_a"]
+    total += trim["reference_subs"] / bias["subunits"] * ibias + trim["reference_a"]
     total += STARTUP_FIXED_A
     return total
 
@@ -728,7 +811,8 @@ def size(facts, spec, kit, row="binding"):
     traded = []
     while True:
         units, factor, pnp, ratio_room = split(facts, kit, allocation)
-        working = dict(allocation, pnp=pnp * (1 + 1e-9), ratio=ratio_room)
+        # the file keeps 7 digits, so the shares are rounded up where they are written
+        working = dict(allocation, pnp=math.ceil(pnp * 1e4) / 1e4, ratio=math.ceil(ratio_room * 1e4) / 1e4)
         tables = _size_with(facts, row, units, factor, working)
         areas = area_sum(tables, kit)
         block = areas[AFE_CELL]["target_um2"]
@@ -751,7 +835,73 @@ def size(facts, spec, kit, row="binding"):
     if worst > limits["supply_a"]:
         raise SizingError(f"the predicted supply current of {worst * 1e6:.2f} uA at 125 C with low resistors "
                           f"is over the {limits['supply_a'] * 1e6:g} uA row")
+    tables["compensation"] = compensation(tables, kit)
     tables["area"] = {name: {key: round(value, 1) for key, value in area.items()} for name, area in areas.items()}
     tables["predicted"].update(area_um2=block, supply_worst_a=worst, area_row_um2=limits["area_um2"])
     tables["traded"] = {"steps": traded}
     return tables
+
+
+# compensation
+
+def gate_line_area(design):
+    """PMOS gate area on the gate line VGP, over every cell that hangs on it."""
+    from reify_trim import cells as cell_builder
+
+    built = cell_builder.build(design)
+    lines = {cell_builder.BIAS: "VGP", cell_builder.PTAT: "VGP", cell_builder.TRIM: "VGP", cell_builder.OPAMP: "VB"}
+    total = 0.0
+    for name, net in lines.items():
+        total += sum(device.w * device.l for device in built[name].devices
+                     if device.kind in ("pfet", "pfet_lvt") and device.pins.get("G") == net)
+    return total
+
+
+def compensation(design, kit):
+    """The gate line's own capacitance as the dominant pole, and the phase margin it leaves.
+
+    The loop gain crosses unity near gm of the input pair over the gate-line capacitance, because
+    gm of a mirror unit times R_bias is ln(m)/n, close to one. The next poles are the opamp's
+    mirror node and folding node and the R_bias node. Gate capacitance is taken at a quarter of
+    the oxide's in weak inversion, and the margin at full oxide capacitance is given beside it."""
+    area = gate_line_area(design)
+    cap = area * kit.GATE_CAP_F_PER_UM2
+    opamp = design["opamp"]
+    vt = budget.thermal_voltage(300)
+    gm_pair = opamp["tail_a"] / 2 / (SLOPE_FACTOR * vt)
+    gm_branch = opamp["branch_a"] / (SLOPE_FACTOR * vt)
+    load = opamp["load"]
+    mirror_cap = 2 * load["w"] * load["l"] * load["stack"] * kit.GATE_CAP_F_PER_UM2 * WEAK_INVERSION_CAP
+    sink = opamp["sink"]
+    fold_cap = opamp["sinks_each"] * sink["w"] * DRAIN_CAP_F_PER_UM + opamp["pair"]["w"] * DRAIN_CAP_F_PER_UM
+    bias_node_cap = design["bias"]["cascode"]["w"] * DRAIN_CAP_F_PER_UM + PNP_EMITTER_CAP_F
+    poles = {"mirror_hz": gm_branch / (2 * math.pi * mirror_cap),
+             "fold_hz": gm_branch / (2 * math.pi * fold_cap),
+             "r_bias_hz": 1 / (2 * math.pi * design["bias"]["r_bias_ohm"] * bias_node_cap)}
+
+    def margin(line_cap):
+        unity = gm_pair * math.log(design["bias"]["m"]) / SLOPE_FACTOR / (2 * math.pi * line_cap)
+        return unity, 90 - sum(math.degrees(math.atan(unity / pole)) for pole in poles.values())
+
+    unity, phase = margin(cap * WEAK_INVERSION_CAP)
+    unity_full, phase_full = margin(cap)
+    added = 0.0
+    if phase < PHASE_MARGIN_DEG:
+        raise SizingError(f"the gate line alone leaves {phase:.0f} degrees of phase margin; a capacitor is needed")
+    return {"gate_line_um2": area, "gate_line_pf": cap * 1e12, "unity_hz": unity, "phase_margin_deg": phase,
+            "unity_full_cox_hz": unity_full, "phase_margin_full_cox_deg": phase_full, "added_pf": added, **poles}
+
+
+def budget_design(design):
+    """The budget's view of a design file: its sizes and its working allocation."""
+    values = design["budget"]
+    try:
+        sized = budget.Design(ibias_300k=values["ibias_300k_a"], m=values["m"], r=values["r"],
+                              ip_300k=values["ip_300k_a"], ptat_units=values["ptat_units"],
+                              ratio_area_factor=values["ratio_area_factor"], trim_unit=values["trim_unit"],
+                              trim_area_factor=design["trim"]["unit_area_factor"], trim_bits=values["trim_bits"],
+                              spare_codes=values["spare_codes"], trim_temp_c=values["trim_temp_c"],
+                              offset_sigma_v=values["offset_sigma_v"])
+    except KeyError as error:
+        raise SizingError(f"the design file has no {error.args[0]}") from None
+    return sized, dict(design["allocation"])

@@ -79,6 +79,9 @@ RES_MODEL = "sky130_fd_pr__res_xhigh_po"
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
+# gate capacitance of the 1.8 V devices, from toxe of 4.15 to 4.23 nm in the models
+GATE_CAP_F_PER_UM2 = 8.2e-15
+
 
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
