@@ -34,6 +34,9 @@ def deck(kit, netlist, code, bits, trim_temp_c):
              f"vdd VDD 0 {SUPPLY_V:g}",
              *code_sources(code, bits),
              f"xdut {' '.join(ports)} {CELL}",
+             # a hint near the operating point, which keeps the first solution clear of a
+             # singular step in gmin stepping
+             ".nodeset v(xdut.vgp)=0.68 v(xdut.vcp)=0.4",
              ".control",
              f"dc temp {start} {stop} {step}",
              "let count = length(v(vbe))",
