@@ -546,7 +546,6 @@ def _size_with(facts, row, units, factor, allocation):
             "headroom_v": SOURCE_HEADROOM_V, "r_headroom": asdict(r_headroom),
             "copy_subs": subs(branch),
             "headroom_diode": asdict(cascode(branch)), "nmos": asdict(Mos(*NMOS_CASCODE)),
-            "dummies": 2,
         },
         "startup": {
             "fixed": asdict(Mos(*STARTUP_FIXED, stack=STARTUP_FIXED_STACK)), "sink_units": STARTUP_SINK_UNITS,
