@@ -13,12 +13,43 @@ PNP_ARRAY = arrays.PNP_ARRAY_CELL
 TRIM_PORTS = [f"TRIM{bit}" for bit in range(6)]
 
 
+class Sizes(dict):
+    """A table of the design file that knows its own name, for messages."""
+
+    def __init__(self, name, table):
+        super().__init__(table)
+        self.name = name
+
+
+def _tables(design, *names):
+    try:
+        return [Sizes(name, design[name]) for name in names]
+    except (KeyError, TypeError):
+        missing = [name for name in names if not isinstance(design, dict) or name not in design]
+        raise CircuitError(f"the design file has no table {', '.join(missing)}") from None
+
+
+def _whole(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value != int(value) or value < 1:
+        raise CircuitError(f"{what} must be a whole number of at least 1, not {value!r}")
+    return int(value)
+
+
+def _count(table, key):
+    where = f"{getattr(table, 'name', 'design')}.{key}"
+    if key not in table:
+        raise CircuitError(f"the design file has no {where}")
+    return _whole(table[key], where)
+
+
 def _size(table, key):
+    where = f"{getattr(table, 'name', 'design')}.{key}"
     try:
         size = table[key]
-        return float(size["w"]), float(size["l"]), int(size.get("stack", 1)), int(size.get("nf", 1))
+        w, l = float(size["w"]), float(size["l"])
     except (KeyError, TypeError, ValueError) as error:
-        raise CircuitError(f"the design file has no usable size {key}: {error}") from None
+        raise CircuitError(f"the design file has no usable size {where}: {error}") from None
+    return w, l, _whole(size.get("stack", 1), f"{where} stack"), _whole(size.get("nf", 1), f"{where} nf")
 
 
 def _mos(cell, name, kind, table, key, top, bottom, gate, bulk):
@@ -47,27 +78,27 @@ def _resistor(cell, name, table, key, end, other_end):
 
 def _subs(cell, name, design, count, bottom, gate="VGP"):
     """count bias sub-units in parallel from VDD, each its own stack."""
-    sizes = design["bias"]
-    for index in range(count):
+    sizes, = _tables(design, "bias")
+    for index in range(_whole(count, f"{name} sub-units")):
         _mos(cell, f"{name}_{index}", "pfet", sizes, "sub", "VDD", bottom, gate, "VDD")
 
 
 def _dummies(cell, prefix, kind, table, key):
     """One end device of the array's size at both ends of every row, off and tied to VDD."""
     w, l, _, _ = _size(table, key)
-    for row in range(int(table.get("rows", 1))):
+    for row in range(_whole(table.get("rows", 1), f"{getattr(table, 'name', 'design')}.rows")):
         for end in ("L", "R"):
             cell.add(Device(f"{prefix}{end}{row}", kind, {"D": "VDD", "G": "VDD", "S": "VDD", "B": "VDD"},
                             w=w, l=l))
 
 
 def opamp(design):
-    sizes = design["opamp"]
+    sizes, = _tables(design, "opamp")
     cell = Cell(OPAMP, ["VDD", "VSS", "INP", "INN", "OUT", "VB", "VC"],
                 directions={"INP": "in", "INN": "in", "OUT": "out", "VB": "in", "VC": "in"})
 
     # tail and lvt input pair, the pair's well on its sources
-    _subs(cell, "MT", design, int(sizes["tail_subs"]), "TAIL", gate="VB")
+    _subs(cell, "MT", design, _count(sizes, "tail_subs"), "TAIL", gate="VB")
     _mos(cell, "MP1", "pfet_lvt", sizes, "pair", "TAIL", "F1", "INP", "TAIL")
     _mos(cell, "MP2", "pfet_lvt", sizes, "pair", "TAIL", "F2", "INN", "TAIL")
     w, l, _, fingers = _size(sizes, "pair")
@@ -90,9 +121,9 @@ def opamp(design):
     _mos(cell, "MP6", "pfet", sizes, "pcascode", "E2", "OUT", "VC", "VDD")
 
     # NMOS gate lines: the sink diode, and the cascode diode lifted by I*R
-    _subs(cell, "MB1", design, int(sizes["bias_subs"]), "BC1", gate="VB")
+    _subs(cell, "MB1", design, _count(sizes, "bias_subs"), "BC1", gate="VB")
     _mos(cell, "MB1C", "pfet", sizes, "bias_cascode", "BC1", "BN", "VC", "VDD")
-    _subs(cell, "MB2", design, int(sizes["bias_subs"]), "BC2", gate="VB")
+    _subs(cell, "MB2", design, _count(sizes, "bias_subs"), "BC2", gate="VB")
     _mos(cell, "MB2C", "pfet", sizes, "bias_cascode", "BC2", "CN", "VC", "VDD")
     _mos(cell, "MN6", "nfet", sizes, "ncascode", "CN", "RF", "CN", "VSS")
     _resistor(cell, "RF", sizes, "r_fold", "RF", "VSS")
@@ -100,12 +131,12 @@ def opamp(design):
 
 
 def bias(design):
-    sizes = design["bias"]
-    m = int(sizes["m"])
+    sizes, = _tables(design, "bias")
+    m = _whole(sizes.get("m"), "bias.m")
     cell = Cell(BIAS, ["VDD", "VSS", "VGP", "VCP"], directions={"VGP": "out", "VCP": "out"})
 
     # 1:m sources, each unit of equal sub-units and its own cascode
-    units = int(sizes["subunits"])
+    units = _count(sizes, "subunits")
     _subs(cell, "M1", design, units, "P1")
     _mos(cell, "M1C", "pfet", sizes, "cascode", "P1", "A", "VCP", "VDD")
     for unit in range(m):
@@ -124,7 +155,7 @@ def bias(design):
     # Cascode gate line: a PMOS diode below I*R from VDD. The copy that feeds it is made of
     # sub-units, so I*R holds, and has no cascode of its own, because with VCP high and every
     # cascode off it must still conduct once the start-up pulls VGP down.
-    _subs(cell, "MC1", design, int(sizes["copy_subs"]), "NB")
+    _subs(cell, "MC1", design, _count(sizes, "copy_subs"), "NB")
     _mos(cell, "MCN1", "nfet", sizes, "nmos", "NB", "VSS", "NB", "VSS")
     _mos(cell, "MCN2", "nfet", sizes, "nmos", "VCP", "VSS", "NB", "VSS")
     _resistor(cell, "RH", sizes, "r_headroom", "VDD", "HR")
@@ -133,9 +164,9 @@ def bias(design):
     # Start-up: a fixed current from an always-on PMOS stack pulls node X up, and a copy of
     # the loop current on NB pulls it down. With no loop current X is high, and the inverter
     # pair turns on the gate-line pull-down.
-    start = design["startup"]
+    start, = _tables(design, "startup")
     _mos(cell, "MSF", "pfet", start, "fixed", "VDD", "X", "VSS", "VDD")
-    for unit in range(int(start["sink_units"])):
+    for unit in range(_count(start, "sink_units")):
         _mos(cell, f"MSK{unit}", "nfet", sizes, "nmos", "X", "VSS", "NB", "VSS")
     for stage, (into, out) in enumerate((("X", "XB"), ("XB", "SUO"))):
         _mos(cell, f"MSIP{stage}", "pfet", start, "inverter_p", "VDD", out, into, "VDD")
@@ -145,8 +176,8 @@ def bias(design):
 
 
 def ptat(design):
-    sizes = design["ptat"]
-    r = int(sizes["r"])
+    sizes, = _tables(design, "ptat")
+    r = _whole(sizes.get("r"), "ptat.r")
     cell = Cell(PTAT, ["VDD", "VSS", "VGP", "VCP", "VPH", "VPL"],
                 directions={"VGP": "in", "VCP": "in", "VPH": "out", "VPL": "out"}, ring_ports=("VSS",))
     for unit in range(r + 1):
@@ -158,26 +189,26 @@ def ptat(design):
 
 
 def trim(design):
-    sizes = design["trim"]
-    bits = int(sizes["bits"])
+    sizes, = _tables(design, "trim")
+    bits = _whole(sizes.get("bits"), "trim.bits")
     ports = ["VDD", "VSS", "VGP", "VCP"] + TRIM_PORTS[:bits] + ["VBE", "VBD"]
     directions = {"VGP": "in", "VCP": "in", "VBE": "out", "VBD": "out"}
     directions.update({port: "in" for port in TRIM_PORTS[:bits]})
     cell = Cell(TRIM, ports, directions=directions)
 
     # I_0 from the gate line, always into the sensing PNP
-    _subs(cell, "MI0", design, int(sizes["i0_subs"]), "I0S")
+    _subs(cell, "MI0", design, _count(sizes, "i0_subs"), "I0S")
     _mos(cell, "MI0C", "pfet", sizes, "i0_cascode", "I0S", "VBE", "VCP", "VDD")
 
     # Unit gate line VGT: a copy through an NMOS mirror of equal fingers, which draws its
     # share from the diode-connected reference units
-    _subs(cell, "MRC", design, int(sizes["reference_subs"]), "RC1")
+    _subs(cell, "MRC", design, _count(sizes, "reference_subs"), "RC1")
     _mos(cell, "MRCC", "pfet", sizes, "reference_cascode", "RC1", "TBN", "VCP", "VDD")
-    for finger in range(int(sizes["nmos_diode"])):
+    for finger in range(_count(sizes, "nmos_diode")):
         _mos(cell, f"MRN1_{finger}", "nfet", sizes, "reference_nmos", "TBN", "VSS", "TBN", "VSS")
-    for finger in range(int(sizes["nmos_sink"])):
+    for finger in range(_count(sizes, "nmos_sink")):
         _mos(cell, f"MRN2_{finger}", "nfet", sizes, "reference_nmos", "VGT", "VSS", "TBN", "VSS")
-    for unit in range(int(sizes["reference_units"])):
+    for unit in range(_count(sizes, "reference_units")):
         _mos(cell, f"MR{unit}", "pfet", sizes, "unit", "VDD", "RU", "VGT", "VDD")
     _mos(cell, "MRUC", "pfet", sizes, "reference_unit_cascode", "RU", "VGT", "VCP", "VDD")
 
@@ -201,7 +232,7 @@ def pnp_array_ports():
 
 
 def afe(design):
-    bits = int(design["trim"]["bits"])
+    bits = _count(_tables(design, "trim")[0], "bits")
     trims = TRIM_PORTS[:bits]
     cell = Cell(AFE, ["VDD", "VSS", "VBE", "VPH", "VPL"] + trims,
                 directions={"VBE": "out", "VPH": "out", "VPL": "out", **{port: "in" for port in trims}})

@@ -28,7 +28,7 @@ class Device:
 
     def check(self, cells=None):
         if self.kind == "cell":
-            if not self.name[:1] in "xX":
+            if not self.name or self.name[0] not in "xX":
                 raise CircuitError(f"cell instance {self.name} must be named with a leading X")
             if cells is None or self.cell not in cells:
                 raise CircuitError(f"{self.name} instantiates unknown cell {self.cell!r}")
@@ -82,6 +82,8 @@ class Cell:
 
 def stack(cell, name, kind, top, bottom, gate, bulk, w, l, devices):
     """A long device as equal devices in series, top to bottom (source at top for a PMOS)."""
+    if not isinstance(devices, int) or isinstance(devices, bool) or devices < 1:
+        raise CircuitError(f"{name} needs a whole number of devices in its stack, not {devices!r}")
     nodes = [top] + [f"{name}_s{index}" for index in range(1, devices)] + [bottom]
     for index in range(devices):
         if kind == "nfet":

@@ -22,6 +22,8 @@ TRIM_WIDTH_STEP = 0.5
 RESIDUAL_GIVE = 1.1
 # widest trim unit tried, over the characterised one
 TRIM_WIDTH_LIMIT = 2.0
+# the DNL row the budget's step sigma of 0.13 LSB was set for
+DNL_ROW_LSB = 0.499
 # share of the DNL term's step sigma the trim unit may use
 DNL_MARGIN = 0.9
 # rows of the trim and PTAT unit arrays, each with a dummy at both ends
@@ -37,7 +39,7 @@ PHASE_MARGIN_DEG = 60
 RATIO_AREA_FLOOR = 0.25
 # PNP units a side the split tries
 SPLIT_UNITS = (8, 40)
-# share of the area row the block's target may use, for what the sum leaves out
+# share of the area row the block's target may use; the sum's own allowances are its margin
 AREA_USE = 1.0
 # step of the random allocation when area forces it up, C
 RANDOM_STEP = 0.02
@@ -62,6 +64,9 @@ MIN_W = 0.42
 # the trim reference copy in sub-units, and the most NMOS fingers of its ratio
 REFERENCE_SUBS = 2
 NMOS_FINGERS_MAX = 24
+# opamp tail over I_bias; a loop with 1 x settled in 240 to 270 us after power-up at -40 C,
+# past the 200 us of our start-up row
+OPAMP_TAIL = 2
 # NMOS sink W/L per current over the PMOS mirror's
 NMOS_DENSITY = 0.4
 # current of the start-up comparator's fixed source at 300 K
@@ -92,6 +97,7 @@ TRIM_REFERENCE_UNITS = 4
 RES_MATCHED_W = 1.41
 RES_PLAIN_W = 0.35
 RES_SEGMENT_L = 25.0
+RES_SEGMENT_MIN = 0.5
 
 # layout allowances for the area sum, um
 MOS_SD = 0.5  # source or drain strip beside each gate, along L
@@ -150,9 +156,12 @@ def resistor(ohm, w, segment_l=RES_SEGMENT_L):
     """Equal series segments of at most segment_l that make ohm."""
     if ohm <= 0:
         raise SizingError(f"a resistor of {ohm:g} ohm cannot be drawn")
+    if ohm < res_ohm(w, RES_SEGMENT_MIN):
+        raise SizingError(f"{ohm:.0f} ohm is under one {RES_SEGMENT_MIN} um segment of {w} um wide "
+                          f"res_xhigh_po ({res_ohm(w, RES_SEGMENT_MIN):.0f} ohm)")
     segments = 1
     while True:
-        low, high = 0.5, segment_l
+        low, high = RES_SEGMENT_MIN, segment_l
         if res_ohm(w, high) * segments >= ohm:
             for _ in range(60):
                 middle = (low + high) / 2
@@ -357,14 +366,13 @@ def offset_room(facts, knobs, allocation, row_db, row="binding"):
     return room
 
 
-def choose_trim(facts, knobs, allocation, row="binding"):
+def choose_trim(facts, knobs, allocation, row="binding", row_db=budget.OPAMP_GAIN_ROW_DB):
     """The trim temperature that gives the loop offset most room, and that room."""
     rooms = {}
     for trim_temp_c in range(min(TEMPERATURES_C), max(TEMPERATURES_C) + 1, TRIM_STEP_C):
         if trim_temp_c in TEMPERATURES_C:
             continue
-        rooms[trim_temp_c] = offset_room(facts, replace(knobs, trim_temp_c=trim_temp_c), allocation,
-                                         budget.OPAMP_GAIN_ROW_DB, row)
+        rooms[trim_temp_c] = offset_room(facts, replace(knobs, trim_temp_c=trim_temp_c), allocation, row_db, row)
     trim_temp_c = budget.worst(rooms)
     return trim_temp_c, rooms[trim_temp_c]
 
@@ -406,7 +414,7 @@ def ptat_stack(facts, factor):
     return unit, unit.gate_area / r_unit["area"]
 
 
-def _size_with(facts, row, units, factor, allocation):
+def _size_with(facts, row, units, factor, allocation, gain_db=budget.OPAMP_GAIN_ROW_DB):
     """Every size of the block for one PTAT split, checked against the working allocation."""
     base = budget.Design()
     l_max = _l_max(facts)
@@ -424,7 +432,7 @@ def _size_with(facts, row, units, factor, allocation):
         trim_unit = {"w_um": width, "l_um": least["l_um"], "area_factor": width / widest}
         knobs = Knobs(ptat_units=units, ratio_area_factor=factor, offset_sigma_v=1e-3, trim_temp_c=60, m=base.m,
                       trim_area_factor=trim_unit["area_factor"])
-        trim_temp_c, room = choose_trim(facts, knobs, allocation, row)
+        trim_temp_c, room = choose_trim(facts, knobs, allocation, row, gain_db)
         if room > 0:
             knobs = replace(knobs, trim_temp_c=trim_temp_c, offset_sigma_v=room)
             plan = budget.evaluate(facts, _design(knobs), row=row, allocation=allocation)["plan"]
@@ -463,9 +471,11 @@ def _size_with(facts, row, units, factor, allocation):
     # currents at 300 K
     ip = base.ip_300k
     ibias = base.ibias_300k
-    tail = ibias
-    branch = ibias / 2
+    # the opamp's tail sets the loop's speed on the gate line's capacitance
+    tail = OPAMP_TAIL * ibias
+    branch = tail / 2
     sink = tail / 2 + branch
+    half = ibias / 2
     density = r_ratio / ip
     l_unit = ptat_unit.l
     r_unit_area = r_unit["area"]
@@ -521,7 +531,7 @@ def _size_with(facts, row, units, factor, allocation):
     r_bias_ohm = vt27 * math.log(base.m) / current27 * (beta27 + 1) / beta27
     r_bias = resistor(r_bias_ohm, RES_MATCHED_W)
     r_base = resistor(r_bias_ohm / base.m, RES_MATCHED_W)
-    r_headroom = resistor(SOURCE_HEADROOM_V / branch, RES_PLAIN_W)
+    r_headroom = resistor(SOURCE_HEADROOM_V / half, RES_PLAIN_W)
     r_fold = resistor(FOLD_NODE_V / branch, RES_PLAIN_W)
 
     # trim, as built
@@ -544,8 +554,8 @@ def _size_with(facts, row, units, factor, allocation):
             "cascode": asdict(cascode(ibias)),
             "r_bias": asdict(r_bias), "r_base": asdict(r_base), "pnp_units": 1,
             "headroom_v": SOURCE_HEADROOM_V, "r_headroom": asdict(r_headroom),
-            "copy_subs": subs(branch),
-            "headroom_diode": asdict(cascode(branch)), "nmos": asdict(Mos(*NMOS_CASCODE)),
+            "copy_subs": subs(half), "copy_a": half,
+            "headroom_diode": asdict(cascode(half)), "nmos": asdict(Mos(*NMOS_CASCODE)),
         },
         "startup": {
             "fixed": asdict(Mos(*STARTUP_FIXED, stack=STARTUP_FIXED_STACK)), "sink_units": STARTUP_SINK_UNITS,
@@ -605,7 +615,7 @@ def supply_current(tables):
     ibias = bias["ibias_300k_a"]
     branch = opamp["branch_a"]
     total = (1 + bias["m"]) * ibias  # loop
-    total += 2 * branch  # cascode bias copy and its sink
+    total += 2 * bias["copy_a"]  # cascode bias copy and its sink
     total += opamp["tail_a"] + 2 * branch + 2 * branch  # tail, two folded branches, two bias copies
     total += (1 + ptat["r"]) * ptat["ip_300k_a"]
     total += trim["i0_300k_a"] + (2 ** trim["bits"] - 1) * trim["lsb_300k_a"]
@@ -716,7 +726,8 @@ def write(tables, out, command, reading=None):
     return text
 
 
-REQUIRED = ("design", "budget", "bias", "startup", "opamp", "ptat", "trim", "predicted")
+REQUIRED = ("design", "allocation", "budget", "bias", "startup", "opamp", "ptat", "trim", "predicted",
+            "compensation", "area", "traded")
 
 
 def load_text(text, path="<text>"):
@@ -729,6 +740,10 @@ def load_text(text, path="<text>"):
             raise SizingError(f"{path}: table [{name}] is missing")
     if data["design"].get("format") != FORMAT:
         raise SizingError(f"{path}: design format {data['design'].get('format')!r}, this tool writes {FORMAT}")
+    from reify_trim import kit as kits
+
+    if data["design"].get("kit") not in kits.KITS:
+        raise SizingError(f"{path}: design kit {data['design'].get('kit')!r} is not one of {', '.join(kits.KITS)}")
 
     def walk(node, where):
         if isinstance(node, dict):
@@ -757,7 +772,12 @@ def load(path):
 
 def spec_limits(spec, row="binding"):
     """The rows the sizing answers to, from the specification's [[spec]] tables."""
-    rows = {item.get("name"): item for item in spec.get("spec", []) if isinstance(item, dict)}
+    rows = {}
+    for item in spec.get("spec", []):
+        if isinstance(item, dict):
+            if item.get("name") in rows:
+                raise SizingError(f"the specification has row {item.get('name')} twice")
+            rows[item.get("name")] = item
     suffix = "" if row == "binding" else "_stretch"
 
     def bound(name, key):
@@ -806,13 +826,16 @@ def size(facts, spec, kit, row="binding"):
         raise SizingError(f"the trim range row keeps {spare:g} spare codes at an end, more than the "
                           f"{budget.Design().spare_codes} the budget plans")
 
+    if limits["dnl_lsb"] < DNL_ROW_LSB:
+        raise SizingError(f"a DNL row of {limits['dnl_lsb']:g} LSB is tighter than the {DNL_ROW_LSB} LSB the "
+                          f"DNL term's {budget.DNL_STEP_SIGMA_MAX} LSB step sigma was set for")
     allocation = _working_allocation(row, limits)
     traded = []
     while True:
         units, factor, pnp, ratio_room = split(facts, kit, allocation)
         # the file keeps 7 digits, so the shares are rounded up where they are written
         working = dict(allocation, pnp=math.ceil(pnp * 1e4) / 1e4, ratio=math.ceil(ratio_room * 1e4) / 1e4)
-        tables = _size_with(facts, row, units, factor, working)
+        tables = _size_with(facts, row, units, factor, working, limits["gain_db"])
         areas = area_sum(tables, kit)
         block = areas[AFE_CELL]["target_um2"]
         if block <= AREA_USE * limits["area_um2"]:
@@ -834,6 +857,7 @@ def size(facts, spec, kit, row="binding"):
     if worst > limits["supply_a"]:
         raise SizingError(f"the predicted supply current of {worst * 1e6:.2f} uA at 125 C with low resistors "
                           f"is over the {limits['supply_a'] * 1e6:g} uA row")
+    tables["design"]["kit"] = kit.NAME
     tables["compensation"] = compensation(tables, kit)
     tables["area"] = {name: {key: round(value, 1) for key, value in area.items()} for name, area in areas.items()}
     tables["predicted"].update(area_um2=block, supply_worst_a=worst, area_row_um2=limits["area_um2"])

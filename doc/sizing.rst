@@ -1,0 +1,218 @@
+Sizing of tsense_afe
+====================
+
+``reify-trim size`` turns the error budget and the kit facts into every size of the
+block, and writes them to ``design/tsense.toml`` for the binding rows and to
+``design/tsense_stretch.toml`` for a sizing aimed at the ±0.6 °C stretch row. Both
+files are generated and committed. ``reify-trim reading`` then fits the reading
+constants on the nominal schematic and adds them to ``design/tsense.toml``, and
+``reify-trim schematic`` writes the xschem schematic of every cell from it. The
+figures below are those of the committed files, written on 2026-12-23 by
+``make size`` and ``make reading`` from the committed kit facts.
+
+The circuit
+-----------
+
+The block is four cells under ``tsense_afe``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - what it holds
+   * - ``tsense_bias``
+     - the 1:m PMOS sources with their cascodes, R_bias into Q1, Q2 with R_bias/m in
+       its base, the loop opamp ``tsense_opamp``, the cascode gate line VCP, and the
+       start-up
+   * - ``tsense_opamp``
+     - a folded cascode with a ``pfet_01v8_lvt`` input pair, biased from the gate
+       line VB; ports VDD, VSS, INP, INN, OUT, VB and VC
+   * - ``tsense_ptat``
+     - the r + 1 sources of the PTAT pair, each a stack with its own cascode
+   * - ``tsense_trim``
+     - I_0, the 6-bit binary DAC of equal units with one cascode and one switch pair
+       per bit, the two inverters per bit, and the reference that sets the units' gate
+       line VGT
+   * - ``tsense_pnp_array``
+     - the PTAT PNPs, the sensing PNP and its steering dummy (the drawn array)
+
+Ports of ``tsense_afe``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - VDD
+     - supply
+     - 1.8 V
+   * - VSS
+     - supply
+     - ground, substrate and PNP collectors
+   * - VBE
+     - out
+     - emitter of the sensing PNP
+   * - VPH
+     - out
+     - emitter of the PTAT side that carries r·I_P
+   * - VPL
+     - out
+     - emitter of the PTAT side that carries I_P
+   * - TRIM0 to TRIM5
+     - in
+     - trim code, 0 V or 1.8 V, TRIM0 is the LSB
+
+Every PMOS that copies the gate line VGP with a ratio that matters (the 1:m pair, I_0,
+the trim reference, the opamp's tail and bias, the cascode-bias branch) is a whole
+number of one sub-unit, a stack of two 1.17/18.71 µm devices that carries I_bias/8.
+We found that the current per µm of width of ``pfet_01v8`` at a fixed gate voltage
+changes with the width, by 1.12 times from 8.57 to 5.48 µm at −40 °C and by 1.04 times
+at 125 °C, so copies of scaled width would not hold their ratio over temperature. With
+scaled widths the first nominal schematic gave an LSB 3.2 times too large and an I_0
+10 % high. The PTAT sources are wide stacks of their own, so I_P is about 46 nA at
+27 °C rather than 100 nA. Only the ratio r between them enters ΔVBE.
+
+The cascode gate line VCP comes from a PMOS diode below a resistor from VDD. It carries
+I_bias/2 from four sub-units, so every source sits I·R = 0.2 V below VDD at 300 K,
+0.155 V at −40 °C and 0.265 V at 125 °C (the resistor and R_bias are the same
+material, so I·R does not move with the res corner). The copy that feeds it has no
+cascode. With a cascode on VCP itself, a Monte Carlo run of the opamp bench found 2 of
+30 samples with VCP high and every cascode off while the start-up held VGP at 0 V.
+
+The start-up compares a fixed current against the loop's own. A stack of twelve
+0.5/20 µm PMOS with their gates at VSS sources 45 to 58 nA into node X over tt, ss
+and ff from −40 to 125 °C, and two NMOS units on the cascode-bias diode pull X down
+with about twice that diode's current. With no loop current X is high, two
+inverters turn on the pull-down on VGP, and the loop starts. Once the loop conducts,
+X is low and the pull-down is off. This meets the finding R1 of the design review
+(the pull-down can take VGP to 0 V at every corner). The second branch that the
+architecture asks for, which limits the high-current state, is not built.
+
+The opamp's folding nodes sit at I·R = 0.25 V at 300 K, set by an NMOS diode with a
+resistor under it, so the sinks keep their drain voltage at ss and −40 °C and the pair
+keeps its own at ff and 125 °C.
+
+How the sizes follow from the budget
+------------------------------------
+
+I_bias (200 nA at 300 K), I_P (100 nA), r = 8 and the trim unit length stay where the
+kit facts were measured, because the budget refuses a design that moves them.
+
+1. **PNP units and r area.** The random allocation less the residual, loop and
+   leakage shares is split between the PNP and r terms. For each even count of PNP
+   units from 8 to 40 a side the r unit's area is scaled (Pelgrom, at the same W/L) to
+   fill what the PNP term leaves, and the count with the least area of PNP array and
+   PTAT cell is kept.
+2. **Trim unit.** The narrowest unit at L = 20 µm whose 31-to-32 step has σ of at most
+   0.9 × 0.13 LSB, scaled from the characterised 8/20 µm unit by Pelgrom's law, and
+   widened in 0.5 µm steps until the trim steps fit 59 codes. A residual up to 1.1
+   times its share is taken into the allocation when the random total still holds.
+3. **Trim temperature and loop offset.** For each trim temperature the largest loop
+   offset σ that leaves the gain at most 74 dB (the 80 dB row less 6 dB) is found;
+   the temperature with the most room sets the offset. The trim temperature is then
+   the one of the least predicted total among those where every term holds.
+4. **The DAC as built.** I_0 is the whole number of sub-units under the plan's I_0,
+   and the LSB is the reference copy (two sub-units) through an NMOS mirror of equal
+   fingers into four diode-connected units, the least ratio that still reaches the
+   top of the range with two spare codes.
+5. **Opamp.** The pair takes what the bias PNP pair and the 1:m mirror leave of the
+   offset, after the sinks and the loads take a quarter of its variance each. Its
+   area comes from the characterised 20/8 µm lvt pair, the sinks' and loads' from the
+   characterised 2/8 µm mirror referred through the pair's weak-inversion gm.
+6. **Area.** If the block's area target passes the area row, the random allocation
+   grows by 0.02 °C at a time while random plus curvature stays within 1.0 °C.
+
+.. list-table:: Binding sizing
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - PNP units a side
+     - 16
+   * - r unit source
+     - four 9.32/18.71 µm ``pfet_01v8`` in series, 0.63 of the characterised area
+   * - bias sub-unit
+     - two 1.17/18.71 µm in series; a bias unit is 8 of them
+   * - trim unit
+     - 4/20 µm, 63 in the DAC and 4 in the reference
+   * - I_0 and LSB
+     - 5/8 and 1.442 % of I_bias (NMOS ratio 3/13), codes 2.9 and 2.2 spare at the ends
+   * - input pair
+     - ``pfet_01v8_lvt`` 72.5/8 µm in 8 fingers
+   * - folding sinks
+     - two units of three 2.23/14.81 µm ``nfet_01v8`` in series each
+   * - R_bias, R_bias/m
+     - 192.5 kΩ and 48.1 kΩ, ``res_xhigh_po`` 1.41 µm wide
+   * - trim temperature
+     - 65 °C
+   * - loop offset σ
+     - 0.752 mV (pair 0.589 mV)
+   * - predicted total (3σ)
+     - 0.844, 0.652 and 0.562 °C at −40, 27 and 125 °C
+   * - supply current
+     - 3.12 µA at 300 K, 4.87 µA at 125 °C with low resistors (sum of branches)
+   * - area target
+     - 49,454 µm²
+
+The area pushed the random allocation from 0.66 to 0.82 °C. At 0.66 °C the target
+was 57,214 µm², over the 50,000 µm² row, so the binding sizing spends most of the
+margin between its 1.0 °C total and the 1.5 °C row on area. The steps are listed in
+the design file's ``traded`` table.
+
+Area sum
+--------
+
+Each MOS counts (W/nf + 0.9 µm)·nf·(L + 1.0 µm), each resistor segment
+(W + 1.2 µm)·(L + 4 µm), and each PNP a square of the drawn unit's pitch, dummies
+included. A cell adds 20 % for routing and a 2 µm tap ring (two where it holds
+PMOS) around the square of that, and the block adds 10 % between cells. The PNP array
+is drawn already, so its own bounding box stands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - target, µm²
+   * - ``tsense_opamp``
+     - 7,298
+   * - ``tsense_bias``
+     - 8,450
+   * - ``tsense_ptat``
+     - 12,570
+   * - ``tsense_trim``
+     - 12,998
+   * - ``tsense_pnp_array``
+     - 3,643
+   * - ``tsense_afe``
+     - 49,454
+
+The layout's area will be compared with these targets when each cell is drawn.
+
+Compensation
+------------
+
+The gate line carries 9,211 µm² of PMOS gate, 75.5 pF at the full oxide capacitance
+and about a quarter of that in weak inversion. The loop crosses unity near gm of the
+input pair over that capacitance, 27 kHz with a quarter of the oxide, while the next
+poles (the opamp's mirror node, its folding node and the R_bias node) lie at 0.9, 6 and
+15 MHz by the same estimate. That leaves 87° of phase margin, so no capacitor is
+added. This is an estimate, not a simulation of the loop.
+
+The stretch sizing
+------------------
+
+``design/tsense_stretch.toml`` meets the stretch row's 0.45 °C random and 0.6 °C total
+with 36 PNP units a side and r units at 2.78 times the characterised area. It predicts
+0.463, 0.344 and 0.361 °C at −40, 27 and 125 °C, draws the same 3.12 µA, and needs
+86,724 µm², well over the 50,000 µm² row. The binding sizing is the one built. Until
+the stretch sizing is chosen, the stretch rows print as unmet.
+
+Reading constants
+-----------------
+
+``reify-trim reading`` simulates the ``tsense_afe`` netlist that xschem writes, at tt
+with no mismatch and the nominal code 26, from −40 to 125 °C every 5 °C. It fits α for
+the most linear μ and A and B by least squares, and takes the trim target as VBE at the
+trim temperature from an op. The committed design has α = 12.494, A = 629.39 K,
+B = −299.05 °C with a largest residual of 0.021 °C, and a target of 562.18 mV at 65 °C.

@@ -14,8 +14,16 @@ fault and step not yet built, are listed in `signoff/pending`.
 
 | cell | state | what it holds |
 |---|---|---|
-| `tsense_pnp_array` | drawn, DRC, LVS and extraction pass | the PTAT pair (12 units a side), the sensing PNP and its steering dummy in one common-centroid array, a ring of dummies, a p-tap guard ring on VSS |
-| `tsense_opamp`, `tsense_bias`, `tsense_ptat`, `tsense_trim`, `tsense_afe` | not built yet | see `signoff/pending` |
+| `tsense_pnp_array` | drawn, DRC, LVS and extraction pass | the PTAT pair (16 units a side in the sizing), the sensing PNP and its steering dummy in one common-centroid array, a ring of dummies, a p-tap guard ring on VSS |
+| `tsense_opamp` | schematic | folded cascode with a `pfet_01v8_lvt` input pair, biased from the gate line |
+| `tsense_bias` | schematic | the 1:m sources, R_bias, Q1 and Q2, the loop opamp, the cascode gate line and the start-up |
+| `tsense_ptat` | schematic | the r + 1 sources of the PTAT pair |
+| `tsense_trim` | schematic | I_0, the 6-bit DAC with its switches and inverters, and its reference |
+| `tsense_afe` | schematic | the whole front-end |
+
+Cells marked schematic are listed in `signoff/tsense.toml` with `layout = ""`, so the
+benches simulate their schematics, and `signoff/pending` lists each of them as not
+laid out.
 
 Ports of `tsense_pnp_array`:
 
@@ -28,7 +36,9 @@ Ports of `tsense_pnp_array`:
 | VBD | emitter of the steering dummy PNP |
 
 The array is described in `doc/pnp_array.rst`. The error budget and the kit
-characterisation that the sizing will stand on are described in `doc/budget.rst`,
+characterisation that the sizing stands on are described in `doc/budget.rst`, the
+sizing, its cells and their area targets in `doc/sizing.rst`, the first simulations
+of the schematics in `doc/schematic_checks.rst`,
 and the findings of the design review with what covers each in
 `doc/design_review.rst`.
 
@@ -55,14 +65,18 @@ copies equal to the ones `make` writes.
 
 | command | what it does |
 |---|---|
-| `reify-trim layout` | draws every cell into `build/gds` |
-| `reify-trim schematic` | writes the xschem schematics and symbols |
+| `reify-trim size` | sizes the block from the budget, the kit facts and the specification into `design/tsense.toml` (binding rows) and `design/tsense_stretch.toml` (`make size`, a few seconds) |
+| `reify-trim reading` | fits α, A and B and the trim target on the nominal `tsense_afe` netlist and writes them into `design/tsense.toml` (`make reading`, about 20 s) |
+| `reify-trim layout` | draws every drawn cell into `build/gds` |
+| `reify-trim schematic` | writes the xschem schematics and symbols of every cell from `design/tsense.toml` |
 | `reify-trim check-guard-ring GDS CELL` | fails unless a closed p-tap ring with contacts and met1, on VSS, encloses every PNP of the cell |
 | `reify-trim characterise` | measures the kit facts of the budget with ngspice at −40, 27 and 125 °C into `design/kit_sky130.toml` (`make characterise`, about 6 minutes on 6 cores) |
 | `reify-trim budget` | prints the error budget of the binding and stretch rows at −40, 27 and 125 °C from those facts, and with `--thesis` the thesis's results recomputed (`make budget`) |
 
-`design/kit_sky130.toml` is generated and committed. CI reads it and does not
-characterise again.
+`design/kit_sky130.toml`, `design/tsense.toml` and `design/tsense_stretch.toml` are
+generated and committed. CI reads them and does not characterise or size again; the
+tests hold `reify-trim size` to the committed design files. After a change to the
+sizing, run `make size`, `make`, `make schematics` and `make reading` in that order.
 
 Process data lives in `src/reify_trim/kit/sky130.py`. No other module names a layer
 or a device model.
