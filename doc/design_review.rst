@@ -1,12 +1,12 @@
 Design review
 =============
 
-Only the PNP array cell ``tsense_pnp_array`` is drawn so far, and the error budget
-and the kit characterisation at −40, 27 and 125 °C exist (see the budget
-document, ``doc/budget.rst``). The bias loop, the opamp, the trim DAC, the sizing
-and the benches that would exercise most of the findings do not exist yet, so
-most rows below are carried by a row of the pending list until the part they
-concern lands. Each row names that pending key.
+Only the PNP array cell ``tsense_pnp_array`` is drawn so far. The error budget, the
+kit characterisation at −40, 27 and 125 °C, the sizing and the schematics of every
+cell exist (see the budget document and the sizing document), and the schematics
+have been simulated on the opamp, supply and start-up benches (the schematic checks
+document). Rows whose part is not laid out or benched yet are carried by a row of
+the pending list, which each row names.
 
 Findings R1 to R11
 ------------------
@@ -33,8 +33,18 @@ that the front-end architecture now carries.
        start-up row of our own at every corner (supply ramped in 10 µs, line at
        VDD, I_bias within 1 % by 200 µs, pull-down under 1 nA afterwards). S1
        below adds a start from the line at 0 V.
-     - Nothing yet. The bias loop and its start-up bench come with
-       ``unbuilt:cell:tsense_bias``.
+     - The start-up in ``tsense_bias`` pulls the gate line to 0 V through an
+       NMOS driven by two inverters from a comparator node, where a fixed 45 to
+       58 nA PMOS stack works against a copy of the loop current (the sizing
+       document, The circuit). On the schematic the ``startup`` bench (supply
+       ramped in 10 µs, line at VDD) settles in 108 to 153 µs and the
+       ``startup_high`` bench (line at 0 V) is within 0.21 % at 200 µs, at tt,
+       ss_cold and ff_hot and −40, 27 and 125 °C (the schematic checks
+       document). The pull-down's gate stays under 0.31 mV afterwards, which
+       the row reads in place of its current. No separate limit on the
+       high-current state is built, because the loop came back from the line
+       at 0 V without one. The rows stay pending until ``tsense_afe`` is laid
+       out.
    * - R2
      - With the default reltol an op and a sweep point of the same sample differ
        by 25 µV in VBE, so a 1 µV same-sample limit voids every trim run.
@@ -72,22 +82,24 @@ that the front-end architecture now carries.
        continuation, long devices cut into no more series pieces than the model
        bins need, and ``signoff run`` timed on 2 cores when the trim DAC lands.
        The projection must stay under 45 minutes. S3 below adds 90 trim runs.
-     - Nothing yet. The timed run comes with ``unbuilt:cell:tsense_trim``.
+     - Every copy in the schematics is a stack of two devices at most (the r
+       units four), and the whole block has about 470 transistors. The timed
+       run of the Monte Carlo rows still comes with ``unbuilt:cell:tsense_trim``.
    * - R6
      - σ(ΔVBE) of a 4+4 pair is 59 µV at −40 °C where PTAT scaling from 27 °C
        gives 39 µV, so the PNP term is 0.61 °C against the 0.36 °C allocated.
      - serious
      - 12 units on each side (34, 27 and 51 µV at −40, 27 and 125 °C), and
        σ(ΔVBE) characterised at those temperatures with IS and BF mismatch on.
-     - The 12 units a side are drawn in ``tsense_pnp_array``, and LVS matches
-       the layout to the schematic. ``reify-trim characterise`` measures
+     - The sizing takes 16 units a side (the PNP term is 0.32 °C at −40 °C, in
+       its share of the random allocation), ``tsense_pnp_array`` is drawn with
+       them, and LVS matches the layout to the schematic. ``reify-trim characterise`` measures
        σ(ΔVBE) of 1 + 1, 4 + 4 and 12 + 12 pairs at −40, 27 and 125 °C with the
        kit's IS, XTI and BF draws, 1,000 pairs each at tt and both res corners
        (34.5, 27.6 and 53.6 µV for 12 + 12 at tt). ``tests/test_budget.py`` holds the
        budget's 12 + 12 figure, taken from the one-unit pair, within a factor of
-       1.33 of the 12 + 12 Monte Carlo at −40 °C. At the characterised S_ΔVBE
-       the PNP term is 0.371 °C at −40 °C, over its 0.35 °C, which
-       ``reify-trim budget`` flags for the sizing (``unbuilt:step:sizing``).
+       1.33 of the 12 + 12 Monte Carlo at −40 °C. With the starting 12 units a side the PNP term was 0.371 °C at −40 °C,
+       over its 0.35 °C.
    * - R7
      - A 1,100 µm² r source cannot be one device, because the ``pfet_01v8`` bins
        end at L = 20.2 µm. As 55/20 it gives σ(δr) = 0.44 % at −40 °C, 0.91 °C,
@@ -101,8 +113,11 @@ that the front-end architecture now carries.
        that L = 20.2 µm already finds no model (20.19 µm does). The budget takes
        the r term at each temperature, 0.582 °C at −40 °C, over its 0.53 °C.
        ``tests/test_budget.py`` holds σ(δr) from one source within a factor of
-       1.33 of the grouped figure. The sized source and its layout remain with
-       ``unbuilt:step:sizing`` and ``unbuilt:cell:tsense_ptat``.
+       1.33 of the grouped figure. ``reify-trim size`` scales the unit by area at
+       the characterised W/L and splits the random allocation between it and the
+       PNP units for the least area: four 9.04/18.15 µm devices in series, 0.60
+       of the characterised area, in the committed sizing. Its layout remains
+       with ``unbuilt:cell:tsense_ptat``.
    * - R8
      - Kit facts at 27 °C scaled as PTAT predict 1.34 times too little at
        −40 °C after R6 and R7. With 30 samples the measured σ passes 1.5 times
@@ -125,8 +140,13 @@ that the front-end architecture now carries.
        both from a whole-block op at the same corner and temperature. The bench
        prints its output, and our own check holds it within 20 mV of the gate
        line.
-     - Nothing yet. The gain bench comes with ``unbuilt:cell:tsense_opamp``, the
-       whole-block op with ``unbuilt:cell:tsense_afe``.
+     - ``benches/opamp.sp`` runs the ``tsense_bias`` schematic beside the
+       opamp under test in the same run. Controlled sources copy the loop's
+       common mode and gate lines, and a source in series with the feedback
+       inductor holds the output at the gate line. On the schematics the output
+       sits within 2.8 µV of the gate line and the gain is 87.4 to 90.4 dB at tt,
+       ss_cold and ff_hot. The extracted opamp and our own 20 mV check come with
+       ``unbuilt:cell:tsense_opamp``.
    * - R10
      - At 2.2 nA a 1/10 trim unit has σ = 4.1 %, and all 30 samples stay under
        0.5 LSB only 2 % of the time. 8/20 units take 10,080 µm² of gate, so
@@ -138,9 +158,12 @@ that the front-end architecture now carries.
      - The budget's DNL term takes the unit characterised at ss, −40 °C and
        2.2 nA (4.06, 2.02 and 1.00 % for 1/10, 2/20 and 8/20), and gives a
        31-to-32 step σ of 0.080 LSB for 8/20 units. ``tests/test_budget.py``
-       tries 0.1299 and 0.1301 LSB. The area sum comes with
-       ``unbuilt:step:sizing``, the dnl bench with ``unbuilt:cell:tsense_trim``
-       and ``unbuilt:fault:mis_sized_trim_lsb``.
+       tries 0.1299 and 0.1301 LSB. The sizing scales the unit by Pelgrom's law
+       to the narrowest that keeps the step at 0.9 × 0.13 LSB and fits the trim
+       steps, 4/20 µm (0.112 LSB). ``reify-trim size`` sums the sized arrays with
+       dummies, rings and routing into an area target of 49,476 µm² against the
+       50,000 µm² row (the sizing document, Area sum). The dnl bench comes with
+       ``unbuilt:cell:tsense_trim`` and ``unbuilt:fault:mis_sized_trim_lsb``.
    * - R11
      - The random total at −40 °C (0.66 °C) already exceeds the ±0.6 °C stretch
        rows.
@@ -151,8 +174,11 @@ that the front-end architecture now carries.
      - ``reify-trim budget`` prints the stretch row beside the binding one. At
        the starting values, trimmed at 85 °C, it reaches 0.769 °C at −40 °C and
        would need the r term at 0.345 °C, 2.84 times the r area, with every other
-       term kept. The second
-       sizing comes with ``unbuilt:step:sizing`` and the rule of S2.
+       term kept. ``design/tsense_stretch.toml`` is the second sizing, with the
+       PNP units and the r area varied together as S2 asks: 36 units a side and
+       2.78 times the r area give a predicted total of 0.463 °C at −40 °C, at
+       3.72 µA and an area target of 88,860 µm², past the area row. The stretch
+       rows print unmet.
 
 Second review, S1 to S3
 -----------------------
@@ -248,8 +274,14 @@ the area sum and the supply current, and says so when the area sum exceeds the
 area row. σ(ΔVBE) and the leakage are characterised at the chosen PNP count
 before that sizing is used.
 
-**Covered by.** Nothing yet. The rule is carried in the reason of the pending
-row ``unbuilt:step:sizing`` until the stretch sizing exists.
+**Covered by.** ``reify-trim size --row stretch`` follows the rule: for each PNP count
+from 8 to 40 a side it sizes the r area that fills the random allocation and keeps
+the least area, and it prints the total beside the area sum and the supply current,
+with a line in the design file when the area sum passes the row. The committed
+``design/tsense_stretch.toml`` reaches 0.463 °C at −40 °C with 36 units a side and
+88,860 µm². σ(ΔVBE) at 36 units and the leakage at that count are not characterised
+yet; the budget takes the one-unit pair over √36, which the characterisation held
+within a factor of 1.33 of the 12 + 12 Monte Carlo.
 
 S3. Samples for the factor 1.5
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -334,7 +366,7 @@ A status of holds means that the case applies to the plan as written.
      - holds
      - the stretch sizing rule (random total plus curvature at most 0.6 °C, PNP
        units and r area varied together, total reported beside area and current)
-     - ``unbuilt:step:sizing``
+     - none; the stretch rows print unmet
    * - S3
      - holds
      - the sigma rows at 60 samples a corner, with the added runs in the CI time

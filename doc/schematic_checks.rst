@@ -1,0 +1,161 @@
+Schematic checks
+================
+
+Before any more layout is drawn, the schematics that ``reify-trim schematic`` writes
+from ``design/tsense.toml`` were simulated on the benches of ``signoff/tsense.toml``.
+Each figure below comes from
+
+::
+
+    signoff sim signoff/tsense.toml BENCH --corner CORNER --schematic
+
+run on 2026-12-23 on the netlists that ``make`` wrote from the committed design file,
+at −40, 27 and 125 °C unless a row says otherwise. ``signoff run`` repeats these
+benches in CI. Because no cell but the PNP array is laid out, every row below stays in
+``signoff/pending`` with the figure reached here.
+
+Loop opamp gain
+---------------
+
+``benches/opamp.sp`` runs the ``tsense_bias`` schematic and the opamp under test side
+by side. Controlled sources copy the loop's common mode (the Q2 emitter) and its two
+gate lines to the opamp, and a source in series with the feedback inductor holds the
+opamp's output at the loop's gate line (finding R9 of the design review).
+
+.. list-table:: gain_db (row: at least 80 dB)
+   :header-rows: 1
+
+   * - corner
+     - −40 °C
+     - 27 °C
+     - 125 °C
+   * - tt
+     - 87.43
+     - 89.03
+     - 89.55
+   * - ss_cold
+     - 87.38
+     - 89.31
+     - 90.35
+   * - ff_hot
+     - 87.36
+     - 88.53
+     - 88.06
+
+The gate line, and with it the opamp's output, sits at 0.597 V at −40 °C and 0.793 to
+0.809 V at 125 °C. The output lies within 2.8 µV of the gate line at every point, so
+our own 20 mV check of the bench would hold. The sizing asked for 74 dB (the row less
+6 dB of margin) beside the loop offset, so the schematic has 13.4 dB over what the
+budget needs and 7.4 dB over the row at its worst point (ff_hot, −40 °C).
+
+With the kit's mismatch at tt and 27 °C (``--samples 30``) the opamp's input offset,
+which the bench reads as the output's distance from the gate line, has σ = 0.861 mV
+(−1.95 to 1.83 mV) and the gain stays between 88.0 and 89.8 dB. The sizing predicts
+0.721 mV for the opamp (the pair's 0.588 mV with the sinks and loads adding half its
+variance), so the Monte Carlo is 1.19 times the prediction. With the bias PNP pair
+and the 1:m mirror added the loop offset is then 0.888 mV rather than 0.752 mV, and
+the loop term 0.118 °C rather than its 0.1 °C share; the binding total moves by under
+0.01 °C.
+
+Supply current
+--------------
+
+``benches/supply.sp`` steps the code from 0 to 63 in one ``.dc`` and prints the larger
+current.
+
+.. list-table:: idd_ua (row: at most 10 µA)
+   :header-rows: 1
+
+   * - corner
+     - −40 °C
+     - 27 °C
+     - 125 °C
+   * - tt
+     - 2.61
+     - 3.25
+     - 4.40
+   * - ss_cold
+     - 2.23
+     - 2.79
+     - 3.70
+   * - ff_hot
+     - 3.13
+     - 3.90
+     - 5.81
+
+The current at codes 0 and 63 agrees to five digits everywhere, because each trim
+group is steered between the sensing PNP and its dummy. The sizing's sum of branches is
+3.72 µA at 300 K against 3.25 µA simulated at tt and 27 °C. The difference is the PTAT
+branch, whose wide sources carry about 46 nA each where the sum takes 100 nA
+(0.49 µA over nine sources).
+
+Start-up
+--------
+
+``benches/startup.sp`` ramps the supply from 0 V in 10 µs with the gate line tied to
+VDD until the ramp ends, and reads the last time VBE is outside VT·ln(1.01) of its DC
+value, which is where I_bias is within 1 % of its own (own row ``own_startup``).
+``benches/startup_high.sp`` holds the gate line at 0 V instead, the high-current start
+(own row ``own_startup_high``).
+
+.. list-table:: startup_us (row: at most 200 µs)
+   :header-rows: 1
+
+   * - corner
+     - −40 °C
+     - 27 °C
+     - 125 °C
+   * - tt
+     - 137.5
+     - 127.4
+     - 117.4
+   * - ss_cold
+     - 152.7
+     - 139.0
+     - 127.0
+   * - ff_hot
+     - 122.9
+     - 116.4
+     - 108.0
+
+.. list-table:: ibias_err_pct at 200 µs from the gate line at 0 V (row: within ±1 %)
+   :header-rows: 1
+
+   * - corner
+     - −40 °C
+     - 27 °C
+     - 125 °C
+   * - tt
+     - 0.096
+     - 0.044
+     - 0.018
+   * - ss_cold
+     - 0.210
+     - 0.089
+     - 0.033
+   * - ff_hot
+     - 0.038
+     - 0.015
+     - −0.003
+
+After 250 µs the start-up pull-down's gate is at most 0.31 mV (ff_hot, 125 °C), where
+the device carried 0.04 nA (row ``own_startup_pulldown``, at most 20 mV).
+
+Two earlier versions of the schematic failed here, and the present one was changed
+because of them. With the opamp's tail at I_bias, the loop settled in 212 to 272 µs at
+six of the nine points, past the 200 µs row, so the tail is now twice I_bias. With a
+cascode on the copy that feeds the cascode gate line, the loop never started at tt and
+ss_cold, since VCP stayed at VDD and held every cascode off while the start-up pulled
+the gate line to 0 V.
+
+Trim samples
+------------
+
+The two-pass trim bench is described with its results in the trim section below.
+
+Not checked here
+----------------
+
+The loop's phase margin was not simulated; the sizing's estimate of 88° stands alone.
+The offset row of the opamp, the DNL bench and the trim rows at ss_cold and ff_hot under
+mismatch, and every extracted view, come with the layouts.
