@@ -14,9 +14,11 @@ SOURCES := $(shell find src -name '*.py')
 TOOL := $(PYTHON) -m reify_trim.cli
 INSTALLED := build/.installed
 
-.PHONY: all install schematics characterise budget size reading test pytest signoff clean
+.PHONY: all install schematics benches characterise budget size reading test pytest signoff clean
 
-all: $(BUILT_SCHEMATICS) $(NETLISTS) $(LAYOUTS)
+BUILT_BENCHES := build/benches/trim.sp
+
+all: $(BUILT_SCHEMATICS) $(NETLISTS) $(LAYOUTS) $(BUILT_BENCHES)
 
 # the package and its test extras, once for each change of pyproject.toml
 install: $(INSTALLED)
@@ -32,6 +34,14 @@ $(BUILT_SCHEMATICS) &: $(SOURCES) $(DESIGN) $(INSTALLED)
 
 schematics: $(BUILT_SCHEMATICS)
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
+
+# The trim bench holds the reading constants, so the tool writes it from the design file.
+# The committed copy is the one simulated, and sign-off's rebuilt check holds it equal.
+$(BUILT_BENCHES): $(DESIGN) $(SOURCES) $(INSTALLED)
+	$(TOOL) trim --design $(DESIGN) --out $@
+
+benches: $(BUILT_BENCHES)
+	cp $(BUILT_BENCHES) benches/
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym $(SCHEMATICS) $(INSTALLED)
 	$(PYTHON) -m reify_trim.schematic $< build/netlist

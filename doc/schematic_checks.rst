@@ -148,14 +148,79 @@ cascode on the copy that feeds the cascode gate line, the loop never started at 
 ss_cold, since VCP stayed at VDD and held every cascode off while the start-up pulled
 the gate line to 0 V.
 
-Trim samples
-------------
+Two-pass trim
+-------------
 
-The two-pass trim bench is described with its results in the trim section below.
+``benches/trim.sp`` is written by ``reify-trim trim`` from the design file, so it holds
+α, A, B, the target VBE of 562.185 mV and the trim temperature of 65 °C. In one run it
+searches the codes at 65 °C for the one whose VBE is closest to the target, applies it,
+and sweeps −40 to 125 °C in steps of 15 °C. It prints the code, the largest and least
+reading error, the error at every sweep temperature, VBE at the nominal code before
+trimming and the VBE step at the chosen code. The VBE of an op at 65 °C in each pass
+agreed to 0 µV in every run.
+
+Without mismatch (``--samples 0``) every corner picks code 26:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - err_hi_c
+     - err_lo_c
+     - step
+   * - tt
+     - 0.022
+     - −0.022
+     - 441.5 µV
+   * - ss_cold
+     - 0.572
+     - 0.137
+     - 441.5 µV
+   * - ff_hot
+     - −0.070
+     - −0.603
+     - 435.7 µV
+
+The corners leave up to ±0.6 °C at −40 °C after the trim, where the budget's curvature
+share (0.15 °C) assumed less.
+
+With 30 Monte Carlo samples at each corner (``--samples 30``), 4 of the 90 runs ended on
+a false DC solution at one op or sweep point, with node A of the bias loop near −100 kV
+where the kit's resistor body grows without bound and the supply drawing mA; the bench
+fails such a run, so signoff reports the trim rows as not measured. The other 86 runs give
+the figures below, taken from their logs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - runs
+     - codes
+     - err_hi_c, mean + 3σ
+     - err_lo_c, mean − 3σ
+   * - tt
+     - 29
+     - 23 to 29
+     - 1.14
+     - −1.02
+   * - ss_cold
+     - 29
+     - 22 to 29
+     - 1.94
+     - −0.49
+   * - ff_hot
+     - 28
+     - 23 to 29
+     - 0.61
+     - −1.84
+
+So on the schematic every code falls well inside 2 to 61, while the
+3σ error misses ±1.5 °C at ss_cold (high side) and at ff_hot (low side), where the
+corners' own shift adds to the mismatch. Each run took 14 to 17 s.
 
 Not checked here
 ----------------
 
 The loop's phase margin was not simulated; the sizing's estimate of 88° stands alone.
-The offset row of the opamp, the DNL bench and the trim rows at ss_cold and ff_hot under
-mismatch, and every extracted view, come with the layouts.
+The offset row of the opamp, the DNL bench and every extracted view come with the
+layouts. The false DC solutions of the trim bench are not solved.

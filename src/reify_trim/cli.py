@@ -107,6 +107,19 @@ def _budget(args):
     return 0
 
 
+def _trim(args):
+    from reify_trim import trim
+
+    kits.load(args.kit)
+    try:
+        trim.write(args.design, args.out)
+    except trim.TrimError as error:
+        print(f"reify-trim trim: {error}", file=sys.stderr)
+        return 1
+    print(args.out)
+    return 0
+
+
 def _check_guard_ring(args):
     from reify_trim import guard_ring
 
@@ -179,6 +192,11 @@ def main(argv=None):
     budget.add_argument("--stretch-design", default="design/tsense_stretch.toml",
                         help="design file of the stretch row, with --design")
     budget.set_defaults(run=_budget)
+
+    trim_bench = commands.add_parser("trim", help="write the two-pass trim bench from the design file")
+    trim_bench.add_argument("--design", default="design/tsense.toml", help="design file with the reading constants")
+    trim_bench.add_argument("--out", default="benches/trim.sp", help="deck to write")
+    trim_bench.set_defaults(run=_trim)
 
     ring = commands.add_parser("check-guard-ring", help="check the p-tap guard ring around every PNP")
     ring.add_argument("gds")

@@ -17,6 +17,8 @@ SWEEP_LOW_C = -40
 SWEEP_HIGH_C = 125
 SWEEP_STEP_C = 15
 SAME_SAMPLE_LIMIT_UV = 10.0
+# the block draws under 10 uA; a solution past this is the false one described in the deck
+SUPPLY_LIMIT_UA = 100.0
 
 FIXED = ("code", "err_hi_c", "err_lo_c", "vbe_untrimmed_v", "step_v", "vbe_trim_op1_v", "vbe_trim_op2_v",
          "same_sample_uv", "alpha", "a_k", "b_c")
@@ -116,6 +118,7 @@ def _bit_driver(bit):
 
 
 def _fail(message):
+    # ngspice's echo drops commas
     return ["  echo Error: " + message, "  quit 1"]
 
 
@@ -144,52 +147,95 @@ def deck(values, design_path, command):
              "btemp sim_temp 0 v = temper",
              "",
              ".control",
-             "* untrimmed pass: every code at the trim temperature",
+             "* Under signoff's hsa mode nearly every op and sweep point of the block falls back to",
+             "* gmin stepping from scratch, and a plain Newton op from nothing can overflow the kit's",
+             "* resistor expressions under mismatch, so the ops go straight to gmin stepping",
+             "* (noopiter). About 4 of 90 Monte Carlo runs still settle at one op or point on a false",
+             "* solution, with node A of the bias loop near -100 kV where the resistor body grows",
+             "* without bound and the supply drawing mA. Gmin steps of three (gminfactor) and 1e14 ohm",
+             "* from every node to ground (rshunt, which moved VBE by 0.1 uV and dVBE by 0.06 uV at",
+             "* -40 C) changed which samples did, not how many, and made the runs faster. A run with",
+             f"* such a point drawing more than {SUPPLY_LIMIT_UA:g} uA fails rather than report it.",
+             "option noopiter gminfactor=3 itl1=500 itl2=500 rshunt=1e14",
+             "",
+             "* Untrimmed pass at the trim temperature. VBE rises with the code, so a binary search",
+             "* of six ops finds the two codes around the target; the closer one is chosen. Under",
+             "* signoff's hsa mode every point of a code sweep by .dc fell back to gmin stepping, 64",
+             "* times a run, where these ops take ten.",
              f"set temp = {trim_c:g}",
-             f"dc vcode 0 {codes - 1} 1",
-             "set codes = $curplot",
-             f"if length(v(vbe)) <> {codes}",
-             *_fail(f"the code sweep gave a length other than {codes}"),
-             "end",
-             f"if abs(v(sim_temp)[0] - {trim_c:g}) > 1e-6",
-             *_fail(f"the code sweep did not run at {trim_c:g} C"),
-             "end",
-             f"let gap = abs(v(vbe) - {_number(values['target_v'])})",
-             "let code = 0",
-             "let index = 1",
-             f"while index < {codes}",
-             "  if gap[index] < gap[code]",
-             "    let code = index",
+             f"set target = {_number(values['target_v'])}",
+             "set low = 0",
+             f"set high = {codes - 1}",
+             "while $high - $low > 1",
+             "  let middle = floor(($low + $high) / 2)",
+             '  set middle = "$&middle"',
+             "  alter vcode dc = $middle",
+             "  op",
+             f"  if abs(v(sim_temp) - {trim_c:g}) > 1e-6",
+             *("  " + line for line in _fail(f"the code search did not run at {trim_c:g} C")),
              "  end",
-             "  let index = index + 1",
+             f"  if abs(i(vdd)) > {SUPPLY_LIMIT_UA:g}e-6",
+             *("  " + line for line in _fail(f"the code search drew more than {SUPPLY_LIMIT_UA:g} uA, "
+                                             "a false solution")),
+             "  end",
+             "  if v(vbe) < $target",
+             "    set low = $middle",
+             "  else",
+             "    set high = $middle",
+             "  end",
              "end",
-             f"let vbe_untrimmed_v = v(vbe)[{values['code']}]",
-             f"if code < {codes - 1}",
-             "  let step_v = v(vbe)[code + 1] - v(vbe)[code]",
-             "else",
-             "  let step_v = v(vbe)[code] - v(vbe)[code - 1]",
+             "alter vcode dc = $low",
+             "op",
+             "set below = $curplot",
+             "alter vcode dc = $high",
+             "op",
+             "set above = $curplot",
+             f"alter vcode dc = {values['code']}",
+             "op",
+             "set nominal = $curplot",
+             "let vbe_above = {$above}.v(vbe)",
+             "let vbe_below = {$below}.v(vbe)",
+             "let step_v = vbe_above - vbe_below",
+             "let code = $low",
+             "if abs(vbe_above - $target) < abs(vbe_below - $target)",
+             "  let code = $high",
              "end",
+             "let vbe_untrimmed_v = {$nominal}.v(vbe)",
+             'set codes = $curplot',
              "",
              "* chosen code, op before leaving the first pass",
              "alter vcode dc = code",
              "op",
              "set first = $curplot",
+             f"if abs(i(vdd)) > {SUPPLY_LIMIT_UA:g}e-6",
+             *_fail(f"the first pass drew more than {SUPPLY_LIMIT_UA:g} uA, a false solution"),
+             "end",
              "",
              "* trimmed pass: temperature sweep, then op at the trim temperature",
+             "* ngspice logs a temperature sweep at the temperature set before it, and signoff takes",
+             f"* a run logged at {trim_c:g} C alone for a deck that overrides the corner, so the sweep starts",
+             "* from its own first point.",
+             f"set temp = {SWEEP_LOW_C}",
              f"dc temp {SWEEP_LOW_C} {SWEEP_HIGH_C} {SWEEP_STEP_C}",
              "set sweep = $curplot",
+             f"if vecmax(abs(i(vdd))) > {SUPPLY_LIMIT_UA:g}e-6",
+             *_fail(f"a point of the temperature sweep drew more than {SUPPLY_LIMIT_UA:g} uA, a false solution"),
+             "end",
              f"if length(v(vbe)) <> {len(swept)}",
              *_fail(f"the temperature sweep gave a length other than {len(swept)}"),
              "end",
              f"let planned = vector({len(swept)}) * {SWEEP_STEP_C} + ({SWEEP_LOW_C})",
              "if vecmax(abs(v(sim_temp) - planned)) > 1e-6",
-             *_fail(f"the temperature sweep did not run at {SWEEP_LOW_C}, {SWEEP_LOW_C + SWEEP_STEP_C} "
-                    f"to {SWEEP_HIGH_C} C"),
+             *_fail(f"the temperature sweep did not run from {SWEEP_LOW_C} to {SWEEP_HIGH_C} C in "
+                    f"{SWEEP_STEP_C} C steps"),
              "end",
              f"set temp = {trim_c:g}",
              "op",
              f"if abs(v(sim_temp) - {trim_c:g}) > 1e-6",
              *_fail(f"the trimmed op did not run at {trim_c:g} C"),
+             "end",
+             f"if abs(i(vdd)) > {SUPPLY_LIMIT_UA:g}e-6",
+             *_fail(f"the trimmed op drew more than {SUPPLY_LIMIT_UA:g} uA, a false solution"),
              "end",
              "",
              "* figures",
@@ -224,7 +270,7 @@ def deck(values, design_path, command):
               f"if abs(same_sample_uv) > {SAME_SAMPLE_LIMIT_UV:g}",
               "  print vbe_trim_op1_v vbe_trim_op2_v same_sample_uv",
               *_fail(f"VBE at the trim temperature moved by more than {SAME_SAMPLE_LIMIT_UV:g} uV "
-                     "between the passes, so they did not see the same sample"),
+                     "between the passes so they did not see the same sample"),
               "end",
               "",
               "print " + " ".join(FIXED)]
@@ -234,12 +280,14 @@ def deck(values, design_path, command):
     return "\n".join(lines) + "\n"
 
 
-def command_line(design_path, out):
-    return f"python3 -m reify_trim.trim --design {design_path} --out {out}"
+def command_line(design_path, out=None):
+    """The command named in the deck's header; the folder written to does not enter it, so a
+    deck written under build/ equals the committed one."""
+    return f"reify-trim trim --design {design_path}"
 
 
 def write(design_path, out, command=None):
-    text = deck(load(design_path), design_path, command or command_line(design_path, out))
+    text = deck(load(design_path), design_path, command or command_line(design_path))
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     with open(out, "w") as stream:
         stream.write(text)
@@ -263,8 +311,8 @@ def _value(name, text):
 def read(text):
     """Every figure of one run, or TrimError when one is missing, repeated or not a number.
 
-    err_hi_c and err_lo_c are taken again from the per-temperature errors, and each of those
-    again from its VBE and dVBE, and each must agree with what the deck printed."""
+    We recompute each error from its VBE and dVBE, and err_hi_c and err_lo_c from the errors,
+    and hold every one to what the deck printed."""
     printed = {}
     temps = set()
     for line in text.splitlines():

@@ -67,6 +67,7 @@ copies equal to the ones `make` writes.
 |---|---|
 | `reify-trim size` | sizes the block from the budget, the kit facts and the specification into `design/tsense.toml` (binding rows) and `design/tsense_stretch.toml` (`make size`, a few seconds) |
 | `reify-trim reading` | fits α, A and B and the trim target on the nominal `tsense_afe` netlist and writes them into `design/tsense.toml` (`make reading`, about 20 s) |
+| `reify-trim trim` | writes the two-pass trim bench `benches/trim.sp` with the reading constants of `design/tsense.toml` |
 | `reify-trim layout` | draws every drawn cell into `build/gds` |
 | `reify-trim schematic` | writes the xschem schematics and symbols of every cell from `design/tsense.toml` |
 | `reify-trim check-guard-ring GDS CELL` | fails unless a closed p-tap ring with contacts and met1, on VSS, encloses every PNP of the cell |
@@ -76,7 +77,9 @@ copies equal to the ones `make` writes.
 `design/kit_sky130.toml`, `design/tsense.toml` and `design/tsense_stretch.toml` are
 generated and committed. CI reads them and does not characterise or size again; the
 tests hold `reify-trim size` to the committed design files. After a change to the
-sizing, run `make size`, `make`, `make schematics` and `make reading` in that order.
+sizing, run `make size`, `make`, `make schematics`, `make reading` and `make benches` in
+that order. `benches/trim.sp` is generated as well, and sign-off's rebuilt check holds it
+equal to the one `make` writes.
 
 Process data lives in `src/reify_trim/kit/sky130.py`. No other module names a layer
 or a device model.
