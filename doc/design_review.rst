@@ -52,9 +52,11 @@ that the front-end architecture now carries.
      - ``reltol=1e-5 vntol=1e-9 abstol=1e-15``, both values from an op at the trim
        temperature with the chosen code, at least 7 significant digits, and a
        10 µV limit.
-     - The solver options are set for every bench. The check and its reader
-       tests (values 1 mV apart, a second seed forced into the trimmed pass) come
-       with ``unbuilt:step:two_pass_trim``.
+     - The solver options are set for every bench. The trim bench takes VBE from
+       an op at the trim temperature in each pass, prints it with 10 digits, and
+       quits with an error past 10 µV. ``tests/test_trim.py`` tries 9.9 and
+       10.1 µV in both signs. A copy of the deck that reset the sample between the
+       passes printed 134 and −294 µV and was voided.
    * - R3
      - The trim bench printed only the code and the two extreme errors, so most
        predicted quantities had no ngspice figure. The predicted untrimmed spread
@@ -63,17 +65,18 @@ that the front-end architecture now carries.
      - The trim bench prints the error at every sweep temperature, the untrimmed
        VBE and the step, and our own rows with ``statistic = "sigma"`` carry them
        into the report. Compared predictions are mismatch only.
-     - Nothing yet. The figures come with ``unbuilt:step:two_pass_trim``, the
-       tests (one figure deleted, ratios of 1.49 and 1.51 in both orders) with
-       ``unbuilt:step:prediction_factor``.
+     - The trim bench prints the error at every sweep temperature, VBE at the
+       nominal code before trimming and the step at the chosen code. The sigma
+       rows that carry them and the comparison tests (one figure deleted, ratios
+       of 1.49 and 1.51 in both orders) come with ``unbuilt:step:prediction_factor``.
    * - R4
      - About a quarter of trimmed samples print a negative ``err_hi_c``, and the
        halved-r fault breaks ``trim_error_hi`` only through that sign.
      - serious
      - ``as_printed = ["err_hi_c"]`` on the trim bench, and the halved-r fault
        declares ``fails = "spec:trim_error_lo"``.
-     - Nothing yet. ``unbuilt:step:two_pass_trim`` and
-       ``unbuilt:fault:halved_r``.
+     - The trim bench is listed with ``as_printed = ["err_hi_c"]``. The halved-r
+       fault comes with ``unbuilt:fault:halved_r``.
    * - R5
      - About 720 ngspice runs at 10 s each take 60 to 72 minutes on 2 cores
        before DRC, LVS and extraction.

@@ -86,8 +86,8 @@ current.
 The current at codes 0 and 63 agrees to five digits everywhere, because each trim
 group is steered between the sensing PNP and its dummy. The sizing's sum of branches is
 3.72 µA at 300 K against 3.25 µA simulated at tt and 27 °C. The difference is the PTAT
-branch, whose wide sources carry about 46 nA each where the sum takes 100 nA
-(0.49 µA over nine sources).
+branch, whose wide sources carry about 45 nA each where the sum takes 100 nA
+(0.50 µA over nine sources).
 
 Start-up
 --------

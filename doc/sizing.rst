@@ -65,16 +65,17 @@ Ports of ``tsense_afe``:
 
 Every PMOS that copies the gate line VGP with a ratio that matters (the 1:m pair, I_0,
 the trim reference, the opamp's tail and bias, the cascode-bias branch) is a whole
-number of one sub-unit, a stack of two 1.17/18.71 µm devices that carries I_bias/8.
+number of one sub-unit, a stack of two 1.13/18.15 µm devices that carries I_bias/8.
 We found that the current per µm of width of ``pfet_01v8`` at a fixed gate voltage
 changes with the width, by 1.12 times from 8.57 to 5.48 µm at −40 °C and by 1.04 times
 at 125 °C, so copies of scaled width would not hold their ratio over temperature. With
 scaled widths the first nominal schematic gave an LSB 3.2 times too large and an I_0
-10 % high. The PTAT sources are wide stacks of their own, so I_P is about 46 nA at
+10 % high. The PTAT sources are wide stacks of their own, so I_P is about 45 nA at
 27 °C rather than 100 nA. Only the ratio r between them enters ΔVBE.
 
 The cascode gate line VCP comes from a PMOS diode below a resistor from VDD. It carries
-I_bias/2 from four sub-units, so every source sits I·R = 0.2 V below VDD at 300 K,
+I_bias/2 from four sub-units, so every source sits I·R = 0.2 V below VDD at 300 K
+(0.185 V in the nominal schematic at 27 °C),
 0.155 V at −40 °C and 0.265 V at 125 °C (the resistor and R_bias are the same
 material, so I·R does not move with the res corner). The copy that feeds it has no
 cascode. With a cascode on VCP itself, a Monte Carlo run of the opamp bench found 2 of
@@ -131,34 +132,38 @@ kit facts were measured, because the budget refuses a design that moves them.
    * - PNP units a side
      - 16
    * - r unit source
-     - four 9.32/18.71 µm ``pfet_01v8`` in series, 0.63 of the characterised area
+     - four 9.04/18.15 µm ``pfet_01v8`` in series, 0.60 of the characterised area
    * - bias sub-unit
-     - two 1.17/18.71 µm in series; a bias unit is 8 of them
+     - two 1.13/18.15 µm in series; a bias unit is 8 of them
    * - trim unit
      - 4/20 µm, 63 in the DAC and 4 in the reference
    * - I_0 and LSB
-     - 5/8 and 1.442 % of I_bias (NMOS ratio 3/13), codes 2.9 and 2.2 spare at the ends
+     - 5/8 and 1.442 % of I_bias (NMOS ratio 3/13), codes 2.9 and 2.2 spare at the ends;
+       the nominal schematic's LSB is 5 % larger, from the NMOS mirror's drain voltages
    * - input pair
      - ``pfet_01v8_lvt`` 72.5/8 µm in 8 fingers
+   * - opamp currents
+     - tail 2·I_bias (eight sub-units twice over), each folded branch I_bias
    * - folding sinks
-     - two units of three 2.23/14.81 µm ``nfet_01v8`` in series each
+     - two units of two 3.15/15.71 µm ``nfet_01v8`` in series each
    * - R_bias, R_bias/m
      - 192.5 kΩ and 48.1 kΩ, ``res_xhigh_po`` 1.41 µm wide
    * - trim temperature
      - 65 °C
    * - loop offset σ
-     - 0.752 mV (pair 0.589 mV)
+     - 0.752 mV (pair 0.588 mV)
    * - predicted total (3σ)
-     - 0.844, 0.652 and 0.562 °C at −40, 27 and 125 °C
+     - 0.864, 0.669 and 0.572 °C at −40, 27 and 125 °C
    * - supply current
-     - 3.12 µA at 300 K, 4.87 µA at 125 °C with low resistors (sum of branches)
+     - 3.72 µA at 300 K, 5.81 µA at 125 °C with low resistors (sum of branches)
    * - area target
-     - 49,454 µm²
+     - 49,476 µm²
 
-The area pushed the random allocation from 0.66 to 0.82 °C. At 0.66 °C the target
-was 57,214 µm², over the 50,000 µm² row, so the binding sizing spends most of the
+The area pushed the random allocation from 0.66 to 0.84 °C. At 0.66 °C the target
+was 58,499 µm², over the 50,000 µm² row, so the binding sizing spends most of the
 margin between its 1.0 °C total and the 1.5 °C row on area. The steps are listed in
-the design file's ``traded`` table.
+the design file's ``traded`` table. They do not fall evenly, because the stack count
+of the r unit, and with it the length of every copy, changes along the way.
 
 Area sum
 --------
@@ -175,37 +180,38 @@ is drawn already, so its own bounding box stands.
    * - cell
      - target, µm²
    * - ``tsense_opamp``
-     - 7,298
+     - 8,275
    * - ``tsense_bias``
-     - 8,450
+     - 8,175
    * - ``tsense_ptat``
-     - 12,570
+     - 11,931
    * - ``tsense_trim``
-     - 12,998
+     - 12,955
    * - ``tsense_pnp_array``
      - 3,643
    * - ``tsense_afe``
-     - 49,454
+     - 49,476
 
 The layout's area will be compared with these targets when each cell is drawn.
 
 Compensation
 ------------
 
-The gate line carries 9,211 µm² of PMOS gate, 75.5 pF at the full oxide capacitance
+The gate line carries 9,311 µm² of PMOS gate, 76.4 pF at the full oxide capacitance
 and about a quarter of that in weak inversion. The loop crosses unity near gm of the
-input pair over that capacitance, 27 kHz with a quarter of the oxide, while the next
-poles (the opamp's mirror node, its folding node and the R_bias node) lie at 0.9, 6 and
-15 MHz by the same estimate. That leaves 87° of phase margin, so no capacitor is
-added. This is an estimate, not a simulation of the loop.
+input pair over that capacitance, 53 kHz with a quarter of the oxide, while the next
+poles (the opamp's mirror node, its folding node and the R_bias node) lie at 2.8, 12 and
+15 MHz by the same estimate. That leaves 88° of phase margin, so no capacitor is
+added. This is an estimate, not a simulation of the loop. The start-up transients of
+the schematic checks settle without ringing, which fits it but does not measure it.
 
 The stretch sizing
 ------------------
 
 ``design/tsense_stretch.toml`` meets the stretch row's 0.45 °C random and 0.6 °C total
 with 36 PNP units a side and r units at 2.78 times the characterised area. It predicts
-0.463, 0.344 and 0.361 °C at −40, 27 and 125 °C, draws the same 3.12 µA, and needs
-86,724 µm², well over the 50,000 µm² row. The binding sizing is the one built. Until
+0.463, 0.344 and 0.361 °C at −40, 27 and 125 °C, draws the same 3.72 µA, and needs
+88,860 µm², well over the 50,000 µm² row. The binding sizing is the one built. Until
 the stretch sizing is chosen, the stretch rows print as unmet.
 
 Reading constants
@@ -214,5 +220,5 @@ Reading constants
 ``reify-trim reading`` simulates the ``tsense_afe`` netlist that xschem writes, at tt
 with no mismatch and the nominal code 26, from −40 to 125 °C every 5 °C. It fits α for
 the most linear μ and A and B by least squares, and takes the trim target as VBE at the
-trim temperature from an op. The committed design has α = 12.494, A = 629.39 K,
-B = −299.05 °C with a largest residual of 0.021 °C, and a target of 562.18 mV at 65 °C.
+trim temperature from an op. The committed design has α = 12.495, A = 629.46 K,
+B = −299.12 °C with a largest residual of 0.022 °C, and a target of 562.19 mV at 65 °C.

@@ -528,7 +528,7 @@ def flags(result):
                          f"{allocation[name]:.2f} C")
     if result["dnl_step_sigma"] > DNL_STEP_SIGMA_MAX:
         found.append(f"31-to-32 step sigma is {result['dnl_step_sigma']:.3f} LSB, over {DNL_STEP_SIGMA_MAX} LSB")
-    # results built by hand in tests may carry no plan
+    # results that tests build may carry no plan
     plan = result.get("plan", {})
     for end in ("low", "high") if "spare_low" in plan else ():
         if plan[f"spare_{end}"] < result["design"].spare_codes - 1e-9:

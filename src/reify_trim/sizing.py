@@ -15,7 +15,7 @@ ROWS = ("binding", "stretch")
 # The ngspice models end at this fraction of the last length that still loads, so a stack
 # piece never sits on the bin edge.
 BIN_MARGIN = 0.99
-# gain the loop may need beside its offset, below the 80 dB row
+# gain the loop may need beside its offset, below the opamp gain row
 GAIN_MARGIN_DB = 6
 TRIM_WIDTH_STEP = 0.5
 # most the residual share may grow past its allocation to keep the trim unit narrow
@@ -73,7 +73,6 @@ NMOS_DENSITY = 0.4
 STARTUP_FIXED_A = 50e-9
 
 # fixed devices, W and L in um
-CASCODE_L = 8.0
 NMOS_CASCODE = (1.0, 4.0)
 # Trim cascodes carry the units' low current density, so they sit about 140 mV nearer weak
 # inversion than the VCP diode and leave the units more drain voltage. One per group, as
@@ -107,7 +106,6 @@ RES_SPACE = 1.2
 RING = 2.0  # width of a tap ring with its spacing
 ROUTING = 0.2  # share added for routing inside a cell
 TOP_ROUTING = 0.1  # and between the cells of the block
-PNP_ARRAY_UNIT = 8.0  # pitch of one PNP site, um; the drawn array replaces it when it exists
 
 
 class SizingError(ValueError):
@@ -173,17 +171,6 @@ def resistor(ohm, w, segment_l=RES_SEGMENT_L):
         segments += 1
 
 
-def source(width_over_length, l_max, min_w=0.42, preferred_l=8.0):
-    """A PMOS copy of W/L width_over_length, one device where the bins allow, else a stack."""
-    l_total = max(preferred_l, min_w / width_over_length)
-    stack = math.ceil(l_total / l_max - 1e-9)
-    l = _round(l_total / stack)
-    w = _round(width_over_length * l * stack)
-    if w < min_w:
-        raise SizingError(f"a copy of W/L {width_over_length:.4g} needs W {w} um, under the kit's {min_w} um")
-    return Mos(w=w, l=l, stack=stack)
-
-
 def on_line(width_over_length, l_device, min_area=0.0, min_w=0.42):
     """A PMOS on the shared gate lines: devices of one length in series, so that every copy sits
     in the same model bin as the r units, with at least min_area of gate."""
@@ -226,10 +213,6 @@ def _design(knobs, trim_temp_c=None):
                          lsb_of_ibias=knobs.lsb_of_ibias,
                          offset_sigma_v=knobs.offset_sigma_v,
                          trim_temp_c=knobs.trim_temp_c if trim_temp_c is None else trim_temp_c)
-
-
-def _largest(values):
-    return max(values.values())
 
 
 def realise_trim(plan, spare):

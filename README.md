@@ -87,19 +87,22 @@ or a device model.
 ## CI time
 
 `.ci/run` prints the time of `make install`, `make` and `make test` together. A clean
-clone with an empty HOME, held to 2 cores with taskset, took 18 s for the whole of
-`.ci/run` on 2026-12-23, with the PNP array as the only cell and the budget printed
-from the committed kit facts.
+clone with an empty HOME, held to 2 cores with taskset, took 774 s for the whole of
+`.ci/run` on 2026-12-23, with the PNP array drawn, every other cell as a schematic, and
+the benches of the opamp, supply, start-up and two-pass trim on those schematics.
 
 | step | time on 2 cores |
 |---|---|
-| pytest (164 tests, one small ngspice run) | 4 s |
+| `make` (schematics, netlists, the PNP array, the trim bench) | about 10 s |
+| pytest (314 tests, three small ngspice runs) | 31 s |
 | budget | under 1 s |
-| sign-off DRC (KLayout deck and Magic) | 6 s |
-| sign-off LVS | 2 s |
-| sign-off extraction | 1 s |
-| sign-off spec rows (3 corners) | 3 s |
+| sign-off DRC (KLayout deck and Magic) | 4 s |
+| sign-off LVS | 5 s |
+| sign-off extraction | 5 s |
+| sign-off spec rows | 735 s |
 
-The step times are those that run printed. Sign-off runs its checks in parallel,
-so the steps add up to more than the total. The characterisation is not part of
-CI. It took 372 s on 6 cores when it wrote the committed `design/kit_sky130.toml`.
+The spec rows are mostly the two-pass trim: 30 Monte Carlo samples at each of three
+corners, 90 ngspice runs of 14 to 17 s. The step times are those that run printed.
+Sign-off runs its checks in parallel, so the steps add up to more than the total. The
+characterisation is not part of CI. It took 372 s on 6 cores when it wrote the
+committed `design/kit_sky130.toml`.
