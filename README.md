@@ -93,8 +93,7 @@ the benches of the opamp, supply, start-up and two-pass trim on those schematics
 
 | step | time on 2 cores |
 |---|---|
-| `make` (schematics, netlists, the PNP array, the trim bench) | about 10 s |
-| pytest (314 tests, three small ngspice runs) | 31 s |
+| pytest (314 tests, with a few small xschem and ngspice runs) | 31 s |
 | budget | under 1 s |
 | sign-off DRC (KLayout deck and Magic) | 4 s |
 | sign-off LVS | 5 s |
