@@ -125,7 +125,8 @@ def flagged_result(**overrides):
     result = {"allocation": allocation, "table": table, "dnl_step_sigma": 0.1299,
               "steps": {"steps_with_dnl": 58.99, "usable": 59},
               "gain": {"gain_db": 79.99, "row_db": 80, "temp_c": -40},
-              "unit_current": {"design_a": 2.2e-9, "measured_a": 2.2e-9}}
+              "unit_current": {"design_a": 2.2e-9, "measured_a": 2.2e-9},
+              "plan": {"spare_low": 2.01, "spare_high": 2.01}, "design": budget.Design()}
     for key, value in overrides.items():
         result[key] = value
     return result
@@ -158,6 +159,24 @@ def test_dnl_steps_and_gain_just_past_their_limits():
     assert "trim steps" in budget.flags(flagged_result(steps={"steps_with_dnl": 59.01, "usable": 59}))[0]
     assert "opamp gain" in budget.flags(flagged_result(gain={"gain_db": 80.01, "row_db": 80, "temp_c": -40}))[0]
     assert "no opamp gain" in budget.flags(flagged_result(gain={"gain_db": math.inf, "row_db": 80, "temp_c": -40}))[0]
+
+
+@pytest.mark.parametrize("low, high, flagged", [(1.99, 2.5, "low end"), (2.5, 1.99, "high end"),
+                                                (2.0, 2.0, None)])
+def test_spare_codes_just_past_two_at_either_end(low, high, flagged):
+    found = budget.flags(flagged_result(plan={"spare_low": low, "spare_high": high}))
+    if flagged is None:
+        assert found == []
+    else:
+        (flag,) = found
+        assert f"1.99 spare codes at its {flagged}" in flag
+
+
+def test_flags_need_the_plan():
+    result = flagged_result()
+    del result["plan"]
+    with pytest.raises(KeyError):
+        budget.flags(result)
 
 
 @pytest.mark.parametrize("ratio, flagged", [(0.799, True), (0.801, False), (1.249, False), (1.251, True)])

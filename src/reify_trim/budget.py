@@ -212,8 +212,8 @@ class Design:
     spare_codes: int = 2
     trim_temp_c: float | None = None  # None lets the budget choose
     offset_sigma_v: float | None = None  # None takes the characterised input pair
-    # The sinks and loads are not sized yet, so their offset referred to the input is
-    # taken as equal to the pair's.
+    # At the starting values the sinks and loads are not sized, so their offset referred to
+    # the input is taken as equal to the pair's; a sized design gives offset_sigma_v.
     offset_load_factor: float = math.sqrt(2)
     vdd: float = 1.8
 
@@ -528,9 +528,8 @@ def flags(result):
                          f"{allocation[name]:.2f} C")
     if result["dnl_step_sigma"] > DNL_STEP_SIGMA_MAX:
         found.append(f"31-to-32 step sigma is {result['dnl_step_sigma']:.3f} LSB, over {DNL_STEP_SIGMA_MAX} LSB")
-    # results that tests build may carry no plan
-    plan = result.get("plan", {})
-    for end in ("low", "high") if "spare_low" in plan else ():
+    plan = result["plan"]
+    for end in ("low", "high"):
         if plan[f"spare_{end}"] < result["design"].spare_codes - 1e-9:
             found.append(f"the trim leaves {plan[f'spare_{end}']:.2f} spare codes at its {end} end, "
                          f"fewer than {result['design'].spare_codes}")
