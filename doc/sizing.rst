@@ -212,7 +212,9 @@ The stretch sizing
 with 36 PNP units a side and r units at 2.78 times the characterised area. It predicts
 0.463, 0.344 and 0.361 °C at −40, 27 and 125 °C, draws the same 3.72 µA, and needs
 88,860 µm², well over the 50,000 µm² row. The binding sizing is the one built. Until
-the stretch sizing is chosen, the stretch rows print as unmet.
+the stretch sizing is chosen, ``signoff run`` prints the stretch rows as notes on the
+binding design; in the clean-clone run of 29a93b1 they were not measured, because 4 of
+the 90 trim runs gave no value.
 
 Reading constants
 -----------------

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from reify_trim import reading, trim
+from reify_trim import cli, reading, trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -35,7 +35,7 @@ def design():
 
 @pytest.fixture(scope="module")
 def deck(design):
-    return trim.deck(design, "design/tsense.toml", trim.command_line("design/tsense.toml", "benches/trim.sp"))
+    return trim.deck(design, "design/tsense.toml", trim.command_line("design/tsense.toml"))
 
 
 def test_deck_header_says_generated(deck):
@@ -109,10 +109,17 @@ def test_design_without_reading_fails(tmp_path):
         trim.load(str(path))
 
 
-def test_main_writes_the_deck(tmp_path):
+def test_cli_writes_the_deck(tmp_path):
     out = tmp_path / "trim.sp"
-    assert trim.main(["--design", str(DESIGN), "--out", str(out)]) == 0
+    assert cli.main(["trim", "--design", str(DESIGN), "--out", str(out)]) == 0
     assert out.read_text().splitlines()[0] == "* two-pass trim of tsense_afe"
+
+
+def test_cli_refuses_a_missing_design(tmp_path, capsys):
+    out = tmp_path / "trim.sp"
+    assert cli.main(["trim", "--design", str(tmp_path / "absent.toml"), "--out", str(out)]) == 1
+    assert "absent.toml: cannot be read" in capsys.readouterr().err
+    assert not out.exists()
 
 
 # the reader

@@ -1,10 +1,8 @@
 """Two-pass trim bench of tsense_afe: the deck writer and the reader of its printout."""
 
-import argparse
 import math
 import os
 import re
-import sys
 import tomllib
 
 from reify_trim import reading
@@ -122,6 +120,14 @@ def _fail(message):
     return ["  echo Error: " + message, "  quit 1"]
 
 
+def _supply_guard(current, where, indent=""):
+    """Lines that fail the run when `current` (an ngspice expression) passes the supply limit."""
+    lines = [f"if {current} > {SUPPLY_LIMIT_UA:g}e-6",
+             *_fail(f"{where} drew more than {SUPPLY_LIMIT_UA:g} uA, a false solution"),
+             "end"]
+    return [indent + line for line in lines]
+
+
 def deck(values, design_path, command):
     trim_c = values["trim_temp_c"]
     temps = temperatures(trim_c)
@@ -174,10 +180,7 @@ def deck(values, design_path, command):
              f"  if abs(v(sim_temp) - {trim_c:g}) > 1e-6",
              *("  " + line for line in _fail(f"the code search did not run at {trim_c:g} C")),
              "  end",
-             f"  if abs(i(vdd)) > {SUPPLY_LIMIT_UA:g}e-6",
-             *("  " + line for line in _fail(f"the code search drew more than {SUPPLY_LIMIT_UA:g} uA, "
-                                             "a false solution")),
-             "  end",
+             *_supply_guard("abs(i(vdd))", "the code search", indent="  "),
              "  if v(vbe) < $target",
              "    set low = $middle",
              "  else",
@@ -207,9 +210,7 @@ def deck(values, design_path, command):
              "alter vcode dc = code",
              "op",
              "set first = $curplot",
-             f"if abs(i(vdd)) > {SUPPLY_LIMIT_UA:g}e-6",
-             *_fail(f"the first pass drew more than {SUPPLY_LIMIT_UA:g} uA, a false solution"),
-             "end",
+             *_supply_guard("abs(i(vdd))", "the first pass"),
              "",
              "* trimmed pass: temperature sweep, then op at the trim temperature",
              "* ngspice logs a temperature sweep at the temperature set before it, and signoff takes",
@@ -218,9 +219,7 @@ def deck(values, design_path, command):
              f"set temp = {SWEEP_LOW_C}",
              f"dc temp {SWEEP_LOW_C} {SWEEP_HIGH_C} {SWEEP_STEP_C}",
              "set sweep = $curplot",
-             f"if vecmax(abs(i(vdd))) > {SUPPLY_LIMIT_UA:g}e-6",
-             *_fail(f"a point of the temperature sweep drew more than {SUPPLY_LIMIT_UA:g} uA, a false solution"),
-             "end",
+             *_supply_guard("vecmax(abs(i(vdd)))", "a point of the temperature sweep"),
              f"if length(v(vbe)) <> {len(swept)}",
              *_fail(f"the temperature sweep gave a length other than {len(swept)}"),
              "end",
@@ -234,9 +233,7 @@ def deck(values, design_path, command):
              f"if abs(v(sim_temp) - {trim_c:g}) > 1e-6",
              *_fail(f"the trimmed op did not run at {trim_c:g} C"),
              "end",
-             f"if abs(i(vdd)) > {SUPPLY_LIMIT_UA:g}e-6",
-             *_fail(f"the trimmed op drew more than {SUPPLY_LIMIT_UA:g} uA, a false solution"),
-             "end",
+             *_supply_guard("abs(i(vdd))", "the trimmed op"),
              "",
              "* figures",
              f"let alpha = {_number(values['alpha'])}",
@@ -280,7 +277,7 @@ def deck(values, design_path, command):
     return "\n".join(lines) + "\n"
 
 
-def command_line(design_path, out=None):
+def command_line(design_path):
     """The command named in the deck's header; the folder written to does not enter it, so a
     deck written under build/ equals the committed one."""
     return f"reify-trim trim --design {design_path}"
@@ -380,21 +377,3 @@ def check(figures):
         raise TrimError(f"VBE at the trim temperature moved by {moved:.4g} uV between the passes (limit "
                         f"{SAME_SAMPLE_LIMIT_UV:g} uV), so they did not see the same sample")
     return figures
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m reify_trim.trim", description="write the two-pass trim deck")
-    parser.add_argument("--design", default="design/tsense.toml", help="design file with the [reading] table")
-    parser.add_argument("--out", default="benches/trim.sp", help="deck to write")
-    args = parser.parse_args(argv)
-    try:
-        write(args.design, args.out)
-    except TrimError as error:
-        print(f"reify-trim trim: {error}", file=sys.stderr)
-        return 1
-    print(args.out)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -87,21 +87,24 @@ or a device model.
 ## CI time
 
 `.ci/run` prints the time of `make install`, `make` and `make test` together. A clean
-clone with an empty HOME, held to 2 cores with taskset, took 774 s for the whole of
-`.ci/run` on 2026-12-23, with the PNP array drawn, every other cell as a schematic, and
-the benches of the opamp, supply, start-up and two-pass trim on those schematics.
+clone of commit 29a93b1 with an empty HOME, held to 2 cores with taskset, took 1680 s for
+the whole of `.ci/run` on 2026-12-23, with the PNP array drawn, every other cell as a
+schematic, and the benches of the opamp, supply, start-up and two-pass trim on those
+schematics. An earlier clean clone of 0b11580, on the machine of an earlier session, took
+774 s the same day; the later run took about twice as long in pytest and in the spec
+rows.
 
-| step | time on 2 cores |
-|---|---|
-| pytest (314 tests, with a few small xschem and ngspice runs) | 31 s |
-| budget | under 1 s |
-| sign-off DRC (KLayout deck and Magic) | 4 s |
-| sign-off LVS | 5 s |
-| sign-off extraction | 5 s |
-| sign-off spec rows | 735 s |
+| step | 29a93b1, time on 2 cores | 0b11580 |
+|---|---|---|
+| pytest | 84 s (318 tests, with a few small xschem and ngspice runs) | 31 s (314 tests) |
+| budget | under 1 s | under 1 s |
+| sign-off DRC (KLayout deck and Magic) | 14 s | 4 s |
+| sign-off LVS | 3 s | 5 s |
+| sign-off extraction | 3 s | 5 s |
+| sign-off spec rows | 1580 s | 735 s |
 
 The spec rows are mostly the two-pass trim: 30 Monte Carlo samples at each of three
-corners, 90 ngspice runs of 14 to 17 s. The step times are those that run printed.
-Sign-off runs its checks in parallel, so the steps add up to more than the total. The
-characterisation is not part of CI. It took 372 s on 6 cores when it wrote the
-committed `design/kit_sky130.toml`.
+corners, 90 ngspice runs (14 to 17 s each in the earlier run). The step times are those
+that run printed. Sign-off runs its checks in parallel, so the steps add up to more than
+the total. The characterisation is not part of CI. It took 372 s on 6 cores when it wrote
+the committed `design/kit_sky130.toml`.
