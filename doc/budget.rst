@@ -13,8 +13,8 @@ term, the trim range and step count and the loop gain the bias loop needs.
 Every figure below was printed by ``reify-trim budget --thesis`` (and, where a trim
 at 85 °C is named, ``reify-trim budget --trim-temp 85``) on the committed
 ``design/kit_sky130.toml``, which ``reify-trim characterise --out
-design/kit_sky130.toml`` wrote on 2026-12-23 (base seed 1, 64 ngspice runs, 372 s on
-6 cores). ``make budget`` prints it again, and ``make test`` prints it in CI with
+design/kit_sky130.toml`` wrote on 2026-12-23 (base seed 1, 67 ngspice runs, 561 s on
+4 cores). ``make budget`` prints it again, and ``make test`` prints it in CI with
 ``--check``, which fails when the binding row's predicted total passes 1.0 °C.
 
 The thesis recomputed
@@ -219,6 +219,12 @@ about 2 % for the PMOS sources.
    * - VBE shift at res high and low, 27 °C
      - +3.8, −4.4 mV
      - +3.78, −4.44 mV
+   * - β term of the PTAT pair, 16 + 16 at tt, −40 °C
+     - 0.94 mV
+     - 0.677 mV (−28 %)
+   * - ΔVBE shift at res high and low, 16 + 16, −40 °C
+     - +0.17, −0.17 mV
+     - +0.107, −0.107 mV (−37 %)
    * - σ(ΔVBE), 1 + 1 at 27 °C
      - 85 µV
      - 97.0 µV (+14 %)
@@ -297,6 +303,40 @@ The ``pfet_01v8_lvt`` 20/8 pair at 150 nA a side has σ(V_os) of 1.114, 1.114 an
 1.114 mV at tt and 1.120, 1.119 and 1.119 mV at ss, its worst corner, at −40, 27
 and 125 °C. The architecture gives no figure for it.
 
+The PTAT pair runs at a few nA a unit, where β rolls off, so ΔVBE carries the β
+term VT·ln[(1 + 1/β_L)/(1 + 1/β_H)]. The ``[pnp_beta]`` table holds ΔVBE and both
+β of nominal pairs of 1 to 24 units a side, swept from −40 to 125 °C in 5 °C steps
+at the res corners nom, high and low. At high and low the feed is scaled by
+1/(1 + spread) of the 27 °C resistor, because I_P follows 1/R_bias. For 16 units a
+side at −40 °C, β_L is 5.85 and β_H is 7.57 at nom. The shift against nom, which
+neither trim removes, is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - 16 + 16
+     - −40 °C
+     - 25 °C
+     - 65 °C
+     - 125 °C
+   * - res high
+     - +107.0 µV
+     - +82.7 µV
+     - +71.6 µV
+     - +58.4 µV
+   * - res low
+     - −107.3 µV
+     - −82.7 µV
+     - −71.5 µV
+     - −58.2 µV
+
+Nearly all of the shift is the change of the β term, which is 0.784 mV at high and
+0.570 mV at low against 0.677 mV at nom. ``correlation_tt`` in ``[pnp_pair]`` gives
+the correlation of each pair's ΔVBE between the three temperatures at tt. It is
+close to the same for 1, 4 and 12 units a side, 0.75 between −40 and 27 °C, 0.58
+between 27 and 125 °C and −0.11 between −40 and 125 °C for one unit, so the draw at
+125 °C is nearly independent of the one at −40 °C.
+
 The differences past 10 % have these causes, as far as we can tell:
 
 - The 1 + 1 pair follows 1/√n from our own 4 + 4 and 12 + 12 figures (97.0 µV is
@@ -307,6 +347,11 @@ The differences past 10 % have these causes, as far as we can tell:
   0.26 % as real and the rest as sampling noise. The budget uses the single-copy
   figure and a test holds the grouped figure to it within a factor of 1.33.
 - The res pair matches the model's own mismatch coefficient (0.553 %).
+- The architecture's 0.94 mV is the whole excess of ΔVBE over VT·ln r, which we
+  measure as 0.933 mV for 16 + 16 at −40 °C. The β term is 0.677 mV of it. Most of
+  the rest is the model's reverse Early voltage (VAR = 4.3 V), which gives about
+  0.24 mV because the two sides sit 43 mV apart in VBE, and NF = 1.0009 adds
+  0.04 mV.
 - The architecture's run costs were taken through ``.lib sky130.lib.spice tt``,
   which takes 5.1 s to load here, while the characterisation includes the model
   files directly.

@@ -99,7 +99,13 @@ def document():
         "nominal": {"temp_c": [-40, 125], "vbe_v": [0.7, 0.4], "dvbe_v": [0.04, 0.07], "r": 8, "units": 12,
                     "ibias_300k_a": 2e-7, "ip_300k_a": 1e-7},
         "pnp_pair": {"r": 8, "ip_300k_a": 1e-7, "units": [1, 4], "samples": 9, "seed": 1, "corners": ["tt"],
-                     "sigma_v": [three, three], "worst_corner": [["tt"] * 3] * 2, "sigma_v_tt": [three, three]},
+                     "sigma_v": [three, three], "worst_corner": [["tt"] * 3] * 2, "sigma_v_tt": [three, three],
+                     "correlation_tt": [[[1.0, 0.5, 0.25], [0.5, 1.0, 0.5], [0.25, 0.5, 1.0]]] * 2},
+        "pnp_beta": {"temp_c": [-40, 125], "units": [1, 16], "corners": ["nom", "high", "low"],
+                     "feed_scale": [1.0, 0.87, 1.18], "r": 8, "ip_300k_a": 1e-7,
+                     "dvbe_v": [[[0.042, 0.07]] * 3] * 2, "beta_l": [[[5.9, 19.0]] * 3] * 2,
+                     "beta_h": [[[7.6, 21.0]] * 3] * 2, "shift_high_v": [[1.1e-4, 1.2e-4], [1.3e-4, 1.4e-4]],
+                     "shift_low_v": [[-1.1e-4, -1.2e-4], [-1.3e-4, -1.4e-4]]},
         "pfet_source": characterise.Tables(sources),
         "pfet_vsg": {"w_um": 2, "l_um": 8, "current_a": 2e-7, "ss_m40_v": 1.25, "ff_125_v": 0.99},
         "pfet_bins": {"l_max_um": 20.19, "l_past_bins_um": 25, "message": "could not find a valid modelname"},
@@ -171,6 +177,16 @@ def test_added_sources_keep_earlier_seeds():
     (lambda text: text.replace("dvbe_v = [0.04, 0.07]", "dvbe_v = [0.04]"), "[nominal] dvbe_v has 1 entries"),
     (lambda text: text.replace("vbe_v = [[0.5, 0.6], ", "vbe_v = [[0.5], "), "[pnp_sweep] vbe_v has 1 entries"),
     (lambda text: text.replace("\n[pfet_vsg]", "\n[pfet_vsg_old]"), "table [pfet_vsg] is missing"),
+    (lambda text: text.replace("\n[pnp_beta]", "\n[pnp_beta_old]"), "table [pnp_beta] is missing"),
+    (lambda text: text.replace("shift_high_v = [[0.00011, 0.00012], ", "shift_high_v = [[0.00011], "),
+     "[pnp_beta] shift_high_v has 1 entries where 2 belong"),
+    (lambda text: text.replace("shift_high_v = [[0.00011, 0.00012], ", "shift_high_v = ["),
+     "[pnp_beta] shift_high_v has 1 entries where 2 belong"),
+    (lambda text: text.replace("feed_scale = [1.0, 0.87, 1.18]", "feed_scale = [1.0, 0.87]"),
+     "[pnp_beta] feed_scale has 2 entries where 3 belong"),
+    (lambda text: re.sub(r"correlation_tt = .*\n", "", text), "[pnp_pair] has no key correlation_tt"),
+    (lambda text: text.replace("[[[1.0, 0.5, 0.25], [0.5, 1.0, 0.5], ", "[[[1.0, 0.5, 0.25], [0.5, 1.0], ", 1),
+     "[pnp_pair] correlation_tt has 2 entries where 3 belong"),
     (lambda text: text.replace("[pfet_source.trim_2_20]\n", "[pfet_source.trim_2_20]\nx = 1\n[other]\n"),
      "[pfet_source.trim_2_20] has no key model"),
     (lambda text: text.replace("sigma_pct_ss_m40 = 1.0", "sigma_pct_ss_m40 = \"1.0\"", 1),
@@ -208,6 +224,103 @@ def test_lvt_pair_takes_the_worst_corner():
     assert table["sigma_vos_v_tt"] == pytest.approx([0.2, 0.1, 0.3])
     assert table["sigma_vos_v_by_corner"][1] == pytest.approx([0.4, 0.1, 0.1])
     assert len(lags) == 9 and table["seed"] == 11
+
+
+def test_pnp_pair_correlates_across_temperatures():
+    steps = [0.1, 0.4, 0.2, 0.3]
+    shapes = {-40: lambda step: step, 27: lambda step: 3 * step + 1, 125: lambda step: -2 * step}
+    results = {}
+    for units in characterise.PAIR_UNITS:
+        for corner in characterise.PNP_CORNERS:
+            # the other corners run hot the same way as cold, so only tt gives -1
+            turn = {125: lambda step: 2 * step} if corner != "tt" else {}
+            results[f"pnp_pair_{units}_{corner}"] = {
+                f"t{temp}": {name: value for pair, step in enumerate(steps)
+                             for name, value in ((f"v(l{pair})", 0.7), (f"v(h{pair})", 0.75 + shape(step)))}
+                for temp, shape in {**shapes, **turn}.items()}
+    table, _ = characterise.pnp_pair_table(results, 1, pairs=len(steps))
+    expected = [[1, 1, -1], [1, 1, -1], [-1, -1, 1]]
+    assert len(table["correlation_tt"]) == len(characterise.PAIR_UNITS)
+    for matrix in table["correlation_tt"]:
+        assert matrix == [pytest.approx(row, abs=1e-12) for row in expected]
+
+
+SCALES = {"nom": 1.0, "high": 0.87, "low": 1.18}
+
+
+def beta_results(order):
+    """Sweeps of the three pnp_beta runs with betas and emitter voltages that differ by side, corner
+    and unit count. order flips which side has the higher beta and which corner the higher dvbe."""
+    temperatures = characterise.nominal_temperatures()
+    results = {}
+    for number, corner in enumerate(("nom", "high", "low")):
+        columns = {"scale": [float(temp) for temp in temperatures]}
+        for units in characterise.BETA_UNITS:
+            for side, ratio in (("l", 1), ("h", characterise.RATIO)):
+                beta = 8 + order * (side == "h") + units / 100 + number / 10
+                fed = [ratio * characterise.IP_300K * SCALES[corner] * characterise.ptat(temp) for temp in temperatures]
+                volts = 0.7 + (side == "h") * (0.04 + order * 1e-4 * [0, 1, -2][number] + units * 1e-6)
+                emitter, collector, base = characterise.beta_probes(side, units)
+                columns[emitter] = [volts + temp * 1e-5 for temp in temperatures]
+                columns[collector] = [current * beta / (1 + beta) for current in fed]
+                columns[base] = [current / (1 + beta) for current in fed]
+        results[f"pnp_beta_{corner}"] = {"temperature": columns}
+    return results
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pnp_beta_table(order):
+    table = characterise.pnp_beta_table(beta_results(order), SCALES)
+    sixteen, hot = characterise.BETA_UNITS.index(16), table["temp_c"].index(125)
+    assert table["corners"] == ["nom", "high", "low"] and table["feed_scale"] == [1.0, 0.87, 1.18]
+    assert table["shift_high_v"][sixteen] == pytest.approx([order * 1e-4] * len(table["temp_c"]), rel=1e-6)
+    assert table["shift_low_v"][sixteen] == pytest.approx([-order * 2e-4] * len(table["temp_c"]), rel=1e-6)
+    assert table["dvbe_v"][sixteen][1][hot] == pytest.approx(0.040016 + order * 1e-4, rel=1e-9)
+    assert table["beta_l"][sixteen][2][hot] == pytest.approx(8.36, rel=1e-9)
+    assert table["beta_h"][sixteen][2][hot] == pytest.approx(8.36 + order, rel=1e-9)
+    assert table["beta_h"][0][0][0] == pytest.approx(8.01 + order, rel=1e-9)
+
+
+def spoil(results, run, probe, index, factor):
+    results[run]["temperature"][probe][index] *= factor
+    return results
+
+
+def drop(results, run, probes=None):
+    if probes is None:
+        del results[run]
+    for probe in probes or []:
+        del results[run]["temperature"][probe]
+    return results
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda results: spoil(results, "pnp_beta_high", "scale", 3, 1.5), "run pnp_beta_high: sweep point 3 is at"),
+    (lambda results: spoil(results, "pnp_beta_low", "i(vcl16)", 5, 1 + 2e-4), "run pnp_beta_low: side l16 carries"),
+    (lambda results: spoil(results, "pnp_beta_nom", "i(vbh4)", 0, 0.0), "run pnp_beta_nom: side h4 carries"),
+    (lambda results: drop(results, "pnp_beta_nom", characterise.beta_probes("h", 24)),
+     "run pnp_beta_nom: the sweep has no v(eh24)"),
+    (lambda results: drop(results, "pnp_beta_high", ["i(vbl2)"]), "run pnp_beta_high: the sweep has no i(vbl2)"),
+    (lambda results: drop(results, "pnp_beta_low"), "run pnp_beta_low: no temperature sweep"),
+])
+def test_pnp_beta_table_refuses_bad_sweeps(change, message):
+    with pytest.raises(characterise.SpiceFailed, match=re.escape(message)):
+        characterise.pnp_beta_table(change(beta_results(1)), SCALES)
+
+
+def test_pnp_beta_table_takes_a_small_current_error():
+    results = spoil(beta_results(1), "pnp_beta_low", "i(vcl16)", 5, 1 + 5e-5)
+    assert len(characterise.pnp_beta_table(results, SCALES)["dvbe_v"]) == len(characterise.BETA_UNITS)
+
+
+def test_pnp_beta_feed_follows_the_resistor():
+    scales = characterise.feed_scales({"spread_high_pct": 15.0, "spread_low_pct": -15.0})
+    assert scales == pytest.approx({"nom": 1.0, "high": 1 / 1.15, "low": 1 / 0.85})
+    run = characterise.pnp_beta_run(sky130, "tt", "high", scales["high"])
+    assert (run.process, run.res, run.mismatch) == ("tt", "high", False)
+    assert run.bjt == 2 * sum(characterise.BETA_UNITS)
+    assert f"bfh16 0 eh16 i = {8e-7 / 1.15:.12g}*(temper+273.15)/300" in run.netlist
+    assert run.sweeps[0].analysis == "dc temp -40 125 5" and run.sweeps[0].rows == 34
 
 
 def test_unknown_kit_fails(tmp_path, capsys):

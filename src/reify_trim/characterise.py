@@ -18,6 +18,8 @@ SEED = 1
 JOBS = 6
 MEMORY_MB = 12000
 ZERO_CELSIUS = 273.15
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
 GENERATOR = "src/reify_trim/characterise.py"
 
 # PNP conditions
@@ -30,6 +32,7 @@ IP_300K = 100e-9
 PAIR_UNITS = (1, 4, 12)
 PAIRS = 1000
 NOMINAL_STEP = 5
+BETA_UNITS = (1, 2, 4, 8, 12, 16, 24)
 
 # corner name: (fet process, res and cap corner)
 PNP_CORNERS = {"tt": ("tt", "nom"), "high": ("tt", "high"), "low": ("tt", "low")}
@@ -99,6 +102,9 @@ PLAN = {
     "pnp_pair_1_27c_v": 85e-6,
     "pnp_pair_4_v": (59e-6, 50e-6, 94e-6),
     "pnp_pair_12_v": (34e-6, 27e-6, 51e-6),
+    "pnp_beta_term_m40_v": 0.94e-3,
+    "pnp_beta_shift_high_m40_v": 0.17e-3,
+    "pnp_beta_shift_low_m40_v": -0.17e-3,
     "r_unit_ratio_pct": (0.26, 0.20, 0.16),
     "r_55_20_ratio_pct": (0.44, 0.35, 0.29),
     "trim_ss_m40_pct": {"trim_1_10": 4.1, "trim_2_20": 2.0, "trim_8_20": 1.0},
@@ -247,6 +253,43 @@ def pnp_pair_run(kit, units, corner, seed, pairs=PAIRS):
     process, res = PNP_CORNERS[corner]
     return Run(f"pnp_pair_{units}_{corner}", netlist, temperature_points(probes, 300.0), process=process, res=res,
                mismatch=True, seed=seed, bjt=2 * units * pairs)
+
+
+def beta_corners():
+    return [res for _, res in PNP_CORNERS.values()]
+
+
+def pnp_beta_run(kit, process, res, scale):
+    """Nominal PTAT pairs of every BETA_UNITS count, fed at scale times I_P and r I_P. The collectors
+    and the bases of each side meet in a 0 V source of their own."""
+    netlist = []
+    for units in BETA_UNITS:
+        for side, current in (("l", IP_300K), ("h", RATIO * IP_300K)):
+            node = f"{side}{units}"
+            netlist += [f"bf{node} 0 e{node} i = {current * scale:.12g}*(temper+{ZERO_CELSIUS})/300",
+                        f"vc{node} c{node} 0 0", f"vb{node} b{node} 0 0"]
+            netlist += [kit.pnp_instance(f"q{node}_{unit}", f"c{node}", f"b{node}", f"e{node}")
+                        for unit in range(units)]
+    temperatures = nominal_temperatures()
+    analysis = f"dc temp {temperatures[0]} {temperatures[-1]} {NOMINAL_STEP}"
+    probes = [probe for units in BETA_UNITS for side in "lh" for probe in beta_probes(side, units)]
+    return Run(f"pnp_beta_{res}", netlist, sweeps=[Sweep("temperature", None, analysis, probes, len(temperatures))],
+               process=process, res=res, bjt=2 * sum(BETA_UNITS))
+
+
+def beta_probes(side, units):
+    """Emitter voltage, collector current and base current of one side."""
+    node = f"{side}{units}"
+    return [f"v(e{node})", f"i(vc{node})", f"i(vb{node})"]
+
+
+def feed_scales(res):
+    """I_P follows 1/R_bias, so each res corner feeds the pairs 1/(1 + spread) of the nominal current."""
+    return {"nom": 1.0, "high": 1 / (1 + res["spread_high_pct"] / 100), "low": 1 / (1 + res["spread_low_pct"] / 100)}
+
+
+def beta_runs(kit, scales):
+    return [pnp_beta_run(kit, process, res, scales[res]) for process, res in PNP_CORNERS.values()]
 
 
 def stack(kit, model, name, top, bottom, gate, bulk, w, l, devices):
@@ -542,6 +585,15 @@ def lag_one(values):
     return statistics.correlation(values[:-1], values[1:]) * math.sqrt(len(values) - 1)
 
 
+def correlations(series):
+    """Pearson correlation of every pair of the series, as a square matrix."""
+    return [[statistics.correlation(first, second) for second in series] for first in series]
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN * (celsius + ZERO_CELSIUS) / CHARGE
+
+
 def by_temperature(results, probe):
     return [results[f"t{temp}"][probe] for temp in TEMPERATURES]
 
@@ -599,24 +651,75 @@ def nominal_table(results):
 
 def pnp_pair_table(results, seed, pairs=PAIRS):
     table = {"r": RATIO, "ip_300k_a": IP_300K, "units": list(PAIR_UNITS), "samples": pairs, "seed": seed,
-             "corners": list(PNP_CORNERS), "sigma_v": [], "worst_corner": [], "sigma_v_tt": [], "sigma_v_by_corner": []}
+             "corners": list(PNP_CORNERS), "sigma_v": [], "worst_corner": [], "sigma_v_tt": [], "sigma_v_by_corner": [],
+             "correlation_tt": []}
     lags = []
     for units in PAIR_UNITS:
-        sigmas = {}
+        sigmas, series = {}, {}
         for corner in PNP_CORNERS:
             values = results[f"pnp_pair_{units}_{corner}"]
-            sigmas[corner] = []
+            sigmas[corner], series[corner] = [], []
             for temp in TEMPERATURES:
                 point = values[f"t{temp}"]
                 dvbe = [point[f"v(h{pair})"] - point[f"v(l{pair})"] for pair in range(pairs)]
                 sigmas[corner].append(statistics.stdev(dvbe))
+                series[corner].append(dvbe)
                 lags.append(lag_one(dvbe))
         picks = [worst({corner: sigmas[corner][index] for corner in PNP_CORNERS}) for index in range(len(TEMPERATURES))]
         table["sigma_v"].append([sigma for _, sigma in picks])
         table["worst_corner"].append([corner for corner, _ in picks])
         table["sigma_v_tt"].append(sigmas["tt"])
         table["sigma_v_by_corner"].append([sigmas[corner] for corner in PNP_CORNERS])
+        table["correlation_tt"].append(correlations(series["tt"]))
     return table, lags
+
+
+def _beta_column(run, columns, probe, points):
+    if probe not in columns:
+        raise SpiceFailed(f"run {run}: the sweep has no {probe}")
+    if len(columns[probe]) != points:
+        raise SpiceFailed(f"run {run}: {probe} has {len(columns[probe])} points, expected {points}")
+    return columns[probe]
+
+
+def pnp_beta_table(results, scales):
+    temperatures = nominal_temperatures()
+    corners = beta_corners()
+    sides = {}
+    for corner in corners:
+        run = f"pnp_beta_{corner}"
+        columns = results.get(run, {}).get("temperature")
+        if columns is None:
+            raise SpiceFailed(f"run {run}: no temperature sweep in the results")
+        steps = _beta_column(run, columns, "scale", len(temperatures))
+        for index, temp in enumerate(temperatures):
+            if abs(steps[index] - temp) > 1e-6:
+                raise SpiceFailed(f"run {run}: sweep point {index} is at {steps[index]} C, not {temp} C")
+
+        for units in BETA_UNITS:
+            for side, ratio in (("l", 1), ("h", RATIO)):
+                emitter, collector, base = (_beta_column(run, columns, probe, len(temperatures))
+                                            for probe in beta_probes(side, units))
+                for index, temp in enumerate(temperatures):
+                    fed = ratio * IP_300K * scales[corner] * ptat(temp)
+                    carried = collector[index] + base[index]
+                    if base[index] <= 0 or abs(carried / fed - 1) > 1e-4:
+                        raise SpiceFailed(f"run {run}: side {side}{units} carries {carried:g} A at {temp} C, "
+                                          f"not the {fed:g} A fed, or no base current")
+                sides[corner, units, side] = emitter, [ic / ib for ic, ib in zip(collector, base)]
+
+    table = {"temp_c": temperatures, "units": list(BETA_UNITS), "corners": corners,
+             "feed_scale": [scales[corner] for corner in corners], "r": RATIO, "ip_300k_a": IP_300K,
+             "dvbe_v": [], "beta_l": [], "beta_h": [], "shift_high_v": [], "shift_low_v": []}
+    for units in BETA_UNITS:
+        dvbe = {corner: [high - low for high, low in zip(sides[corner, units, "h"][0], sides[corner, units, "l"][0])]
+                for corner in corners}
+        table["dvbe_v"].append([dvbe[corner] for corner in corners])
+        table["beta_l"].append([sides[corner, units, "l"][1] for corner in corners])
+        table["beta_h"].append([sides[corner, units, "h"][1] for corner in corners])
+        table["shift_high_v"].append([high - nom for high, nom in zip(dvbe["high"], dvbe["nom"])])
+        table["shift_low_v"].append([low - nom for low, nom in zip(dvbe["low"], dvbe["nom"])])
+    return table
 
 
 def source_table(kit, name, results, seeds):
@@ -824,6 +927,18 @@ def plan_table(tables):
             plan[f"pnp_pair_{units}_{labels[temp]}_v"] = _compare(
                 PLAN[f"pnp_pair_{units}_v"][index], pair["sigma_v_tt"][PAIR_UNITS.index(units)][index])
 
+    beta = tables["pnp_beta"]
+    sixteen, cold, nom = beta["units"].index(16), beta["temp_c"].index(-40), beta["corners"].index("nom")
+    term = thermal_voltage(-40) * math.log((1 + 1 / beta["beta_l"][sixteen][nom][cold]) /
+                                           (1 + 1 / beta["beta_h"][sixteen][nom][cold]))
+    plan["pnp_beta_term_m40_v"] = _compare(
+        PLAN["pnp_beta_term_m40_v"], term,
+        "VT ln[(1 + 1/beta_l)/(1 + 1/beta_h)] of 16 units a side at nom, positive when it raises dvbe_v")
+    for corner in ("high", "low"):
+        plan[f"pnp_beta_shift_{corner}_m40_v"] = _compare(
+            PLAN[f"pnp_beta_shift_{corner}_m40_v"], beta[f"shift_{corner}_v"][sixteen][cold],
+            f"dvbe_v of 16 units a side at {corner} minus nom, positive when {corner} raises it")
+
     sources = tables["pfet_source"]
     for name in ("r_unit", "r_55_20"):
         for index, temp in enumerate(TEMPERATURES):
@@ -897,17 +1012,23 @@ def characterise(kit, folder, seed=SEED, jobs=JOBS, command=None):
     table_seeds = seeds(seed)
     results = simulate(kit, all_runs(kit, seed), folder, jobs)
 
+    # the pairs' feed at each res corner follows the resistor just measured
+    res, res_lags = res_table(results, table_seeds["res"][0])
+    scales = feed_scales(res)
+    results.update(simulate(kit, beta_runs(kit, scales), folder, jobs))
+
     tables = {"run": {}}
     tables["pnp"], tables["pnp_sweep"], tables["pnp_res_corner"] = pnp_tables(results)
     tables["nominal"] = nominal_table(results)
     tables["pnp_pair"], lags = pnp_pair_table(results, table_seeds["pnp_pair"][0])
+    tables["pnp_beta"] = pnp_beta_table(results, scales)
     tables["pfet_source"] = Tables()
     for name in SOURCES:
         tables["pfet_source"][name], source_lags = source_table(kit, name, results, table_seeds[f"pfet_source.{name}"])
         lags += source_lags
     tables["pfet_vsg"] = vsg_table(results)
     tables["pfet_bins"] = bins_table(results)
-    tables["res"], res_lags = res_table(results, table_seeds["res"][0])
+    tables["res"] = res
     tables["lvt_pair"], lvt_lags = lvt_table(results, table_seeds["lvt_pair"][0])
     tables["cost"] = cost_table(kit, folder)
     tables["checks"] = check_table(results, lags + res_lags + lvt_lags)
@@ -1003,7 +1124,11 @@ SCHEMA = {
     "nominal": {"temp_c": "list", "vbe_v": "temp_c", "dvbe_v": "temp_c", "r": "num", "units": "int",
                 "ibias_300k_a": "num", "ip_300k_a": "num"},
     "pnp_pair": {"r": "num", "ip_300k_a": "num", "units": "list", "samples": "int", "seed": "int",
-                 "corners": "list:str", "sigma_v": "units*T", "worst_corner": "units*T:str", "sigma_v_tt": "units*T"},
+                 "corners": "list:str", "sigma_v": "units*T", "worst_corner": "units*T:str", "sigma_v_tt": "units*T",
+                 "correlation_tt": "units*T*T"},
+    "pnp_beta": {"temp_c": "list", "units": "list", "corners": "list:str", "feed_scale": "corners", "r": "num",
+                 "ip_300k_a": "num", "dvbe_v": "units*corners*temp_c", "beta_l": "units*corners*temp_c",
+                 "beta_h": "units*corners*temp_c", "shift_high_v": "units*temp_c", "shift_low_v": "units*temp_c"},
     "pfet_vsg": {"w_um": "num", "l_um": "num", "current_a": "num", "ss_m40_v": "num", "ff_125_v": "num"},
     "pfet_bins": {"l_max_um": "num", "l_past_bins_um": "num", "message": "str"},
     "res": {"w_um": "num", "l_um": "num", "r_ohm": "T", "r_high_ohm": "T", "r_low_ohm": "T", "spread_high_pct": "num",

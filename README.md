@@ -116,5 +116,5 @@ The spec rows are mostly the two-pass trim: 30 Monte Carlo samples at each of th
 corners, 90 ngspice runs (14 to 17 s each in the 0b11580 run). The opamp bench adds 9
 corner points and 30 offset samples on the extracted opamp. The step times are those
 that run printed. Sign-off runs its checks in parallel, so the steps add up to more than
-the total. The characterisation is not part of CI. It took 372 s on 6 cores when it wrote
+the total. The characterisation is not part of CI. It took 561 s on 4 cores when it wrote
 the committed `design/kit_sky130.toml`.
