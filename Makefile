@@ -14,7 +14,7 @@ SOURCES := $(shell find src -name '*.py')
 TOOL := $(PYTHON) -m reify_trim.cli
 INSTALLED := build/.installed
 
-.PHONY: all install schematics benches characterise budget size reading test pytest signoff clean
+.PHONY: all install schematics benches characterise budget size reading test pytest signoff clean trim-study trim-seed
 
 BUILT_BENCHES := build/benches/trim.sp
 
@@ -42,6 +42,21 @@ $(BUILT_BENCHES): $(DESIGN) $(SOURCES) $(INSTALLED)
 
 benches: $(BUILT_BENCHES)
 	cp $(BUILT_BENCHES) benches/
+
+# Output trim against VBE trim on CI's samples, outside CI: about 90 runs of 20 to 40 s.
+STUDY_SAMPLES ?= 30
+STUDY_JOBS ?= 6
+trim-study: $(NETLISTS) $(INSTALLED)
+	$(TOOL) trim --study --design $(DESIGN) --out build/benches/trim_study.sp
+	signoff sim signoff/trim_study.toml trim_study --schematic --samples $(STUDY_SAMPLES) -j $(STUDY_JOBS) \
+		--out build/trim_study
+	$(TOOL) trim-study build/trim_study --design $(DESIGN)
+
+# CI's trim bench on another draw of samples, to count the runs that end
+SEED ?= 2
+trim-seed: $(NETLISTS) $(BUILT_BENCHES)
+	signoff sim signoff/tsense.toml trim --schematic --samples 30 --seed $(SEED) -j $(STUDY_JOBS) \
+		--out build/trim_seed$(SEED)
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym $(SCHEMATICS) $(INSTALLED)
 	$(PYTHON) -m reify_trim.schematic $< build/netlist
@@ -71,6 +86,7 @@ pytest: all
 	$(PYTHON) -m pytest -q
 	for cell in $(DRAWN); do $(TOOL) check-guard-ring build/gds/$$cell.gds $$cell || exit 1; done
 	$(TOOL) budget --thesis --check --design $(DESIGN)
+	$(TOOL) check-transform --design $(DESIGN)
 
 # The offset row's Monte Carlo sigma against the budget's prediction, from the report just written
 signoff: all

@@ -24,20 +24,17 @@ btemp sim_temp 0 v = temper
 * Under signoff's hsa mode nearly every op and sweep point of the block falls back to
 * gmin stepping from scratch, and a plain Newton op from nothing can overflow the kit's
 * resistor expressions under mismatch, so the ops go straight to gmin stepping
-* (noopiter). About 4 of 90 Monte Carlo runs still settle at one op or point on a false
-* solution, with node A of the bias loop near -100 kV where the resistor body grows
-* without bound and the supply drawing mA. Gmin steps of three (gminfactor) and 1e14 ohm
-* from every node to ground (rshunt, which moved VBE by 0.1 uV and dVBE by 0.06 uV at
-* -40 C) changed which samples did, not how many, and made the runs faster. A run with
-* such a point drawing more than 100 uA fails rather than report it.
+* (noopiter). Gmin steps of three and 1e14 ohm from every node to ground (rshunt, which
+* moved VBE by 0.1 uV and dVBE by 0.06 uV at -40 C) make the runs faster.
+* A few Monte Carlo samples still land an op or a sweep point on a false solution, which
+* is not a state of the circuit: node A of the bias loop sits near -100 kV, where the
+* voltage factor of the kit's res_xhigh_po body crosses zero (near 139 V a segment), and
+* the supply draws mA. Such an analysis is solved again with another gmin schedule, and a
+* run whose analysis still draws more than 100 uA fails with its sample named.
 option noopiter gminfactor=3 itl1=500 itl2=500 rshunt=1e14
 
-* Untrimmed pass at the trim temperature. VBE rises with the code, so a binary search
-* of six ops finds the two codes around the target; the closer one is chosen. Under
-* signoff's hsa mode every point of a code sweep by .dc fell back to gmin stepping, 64
-* times a run, where these ops take ten.
+* output trim: untrimmed pass at the trim temperature
 set temp = 65
-set target = 0.5621853
 set low = 0
 set high = 63
 while $high - $low > 1
@@ -45,15 +42,33 @@ while $high - $low > 1
   set middle = "$&middle"
   alter vcode dc = $middle
   op
+  if abs(i(vdd)) > 100e-6
+    echo Note: an op of the code search drew more than 100 uA and is solved again with gminfactor=2
+    option gminfactor=2
+    op
+    option gminfactor=3
+  end
+  if abs(i(vdd)) > 100e-6
+    echo Note: an op of the code search drew more than 100 uA and is solved again with gminfactor=5
+    option gminfactor=5
+    op
+    option gminfactor=3
+  end
+  if abs(i(vdd)) > 100e-6
+    echo Note: an op of the code search drew more than 100 uA and is solved again with gminfactor=1.5
+    option gminfactor=1.5
+    op
+    option gminfactor=3
+  end
+  if abs(i(vdd)) > 100e-6
+    echo Error: an op of the code search drew more than 100 uA, a false solution
+    quit 1
+  end
   if abs(v(sim_temp) - 65) > 1e-6
     echo Error: the code search did not run at 65 C
     quit 1
   end
-  if abs(i(vdd)) > 100e-6
-    echo Error: the code search drew more than 100 uA, a false solution
-    quit 1
-  end
-  if v(vbe) < $target
+  if 629.5963 * 12.49255 * (v(vph) - v(vpl)) / ((v(vbe)) + 12.49255 * (v(vph) - v(vpl))) + (-299.14) > 65
     set low = $middle
   else
     set high = $middle
@@ -61,43 +76,150 @@ while $high - $low > 1
 end
 alter vcode dc = $low
 op
+if abs(i(vdd)) > 100e-6
+  echo Note: the op at the code below the aim drew more than 100 uA and is solved again with gminfactor=2
+  option gminfactor=2
+  op
+  option gminfactor=3
+end
+if abs(i(vdd)) > 100e-6
+  echo Note: the op at the code below the aim drew more than 100 uA and is solved again with gminfactor=5
+  option gminfactor=5
+  op
+  option gminfactor=3
+end
+if abs(i(vdd)) > 100e-6
+  echo Note: the op at the code below the aim drew more than 100 uA and is solved again with gminfactor=1.5
+  option gminfactor=1.5
+  op
+  option gminfactor=3
+end
+if abs(i(vdd)) > 100e-6
+  echo Error: the op at the code below the aim drew more than 100 uA, a false solution
+  quit 1
+end
 set below = $curplot
 alter vcode dc = $high
 op
+if abs(i(vdd)) > 100e-6
+  echo Note: the op at the code above the aim drew more than 100 uA and is solved again with gminfactor=2
+  option gminfactor=2
+  op
+  option gminfactor=3
+end
+if abs(i(vdd)) > 100e-6
+  echo Note: the op at the code above the aim drew more than 100 uA and is solved again with gminfactor=5
+  option gminfactor=5
+  op
+  option gminfactor=3
+end
+if abs(i(vdd)) > 100e-6
+  echo Note: the op at the code above the aim drew more than 100 uA and is solved again with gminfactor=1.5
+  option gminfactor=1.5
+  op
+  option gminfactor=3
+end
+if abs(i(vdd)) > 100e-6
+  echo Error: the op at the code above the aim drew more than 100 uA, a false solution
+  quit 1
+end
 set above = $curplot
 alter vcode dc = 26
 op
+if abs(i(vdd)) > 100e-6
+  echo Note: the op at the nominal code drew more than 100 uA and is solved again with gminfactor=2
+  option gminfactor=2
+  op
+  option gminfactor=3
+end
+if abs(i(vdd)) > 100e-6
+  echo Note: the op at the nominal code drew more than 100 uA and is solved again with gminfactor=5
+  option gminfactor=5
+  op
+  option gminfactor=3
+end
+if abs(i(vdd)) > 100e-6
+  echo Note: the op at the nominal code drew more than 100 uA and is solved again with gminfactor=1.5
+  option gminfactor=1.5
+  op
+  option gminfactor=3
+end
+if abs(i(vdd)) > 100e-6
+  echo Error: the op at the nominal code drew more than 100 uA, a false solution
+  quit 1
+end
 set nominal = $curplot
-let vbe_above = {$above}.v(vbe)
-let vbe_below = {$below}.v(vbe)
-let step_v = vbe_above - vbe_below
+let vbe_below_v = {$below}.v(vbe)
+let dvbe_below_v = {$below}.v(vph) - {$below}.v(vpl)
+let vbe_above_v = {$above}.v(vbe)
+let dvbe_above_v = {$above}.v(vph) - {$above}.v(vpl)
+let code_below = $low
 let code = $low
-if abs(vbe_above - $target) < abs(vbe_below - $target)
+let reading_below_c = 629.5963 * 12.49255 * (dvbe_below_v) / ((vbe_below_v) + 12.49255 * (dvbe_below_v)) + (-299.14)
+let reading_above_c = 629.5963 * 12.49255 * (dvbe_above_v) / ((vbe_above_v) + 12.49255 * (dvbe_above_v)) + (-299.14)
+if abs(reading_above_c - 65) < abs(reading_below_c - 65)
   let code = $high
 end
+let step_v = vbe_above_v - vbe_below_v
 let vbe_untrimmed_v = {$nominal}.v(vbe)
 set codes = $curplot
 
-* chosen code, op before leaving the first pass
+* output trim: chosen code, op before leaving the first pass
 alter vcode dc = code
 op
-set first = $curplot
+if abs(i(vdd)) > 100e-6
+  echo Note: the first pass drew more than 100 uA and is solved again with gminfactor=2
+  option gminfactor=2
+  op
+  option gminfactor=3
+end
+if abs(i(vdd)) > 100e-6
+  echo Note: the first pass drew more than 100 uA and is solved again with gminfactor=5
+  option gminfactor=5
+  op
+  option gminfactor=3
+end
+if abs(i(vdd)) > 100e-6
+  echo Note: the first pass drew more than 100 uA and is solved again with gminfactor=1.5
+  option gminfactor=1.5
+  op
+  option gminfactor=3
+end
 if abs(i(vdd)) > 100e-6
   echo Error: the first pass drew more than 100 uA, a false solution
   quit 1
 end
+set first = $curplot
 
-* trimmed pass: temperature sweep, then op at the trim temperature
+* output trim: trimmed pass, temperature sweep, then op at the trim temperature
 * ngspice logs a temperature sweep at the temperature set before it, and signoff takes
 * a run logged at 65 C alone for a deck that overrides the corner, so the sweep starts
 * from its own first point.
 set temp = -40
 dc temp -40 125 15
-set sweep = $curplot
+if vecmax(abs(i(vdd))) > 100e-6
+  echo Note: a point of the temperature sweep drew more than 100 uA and is solved again with gminfactor=2
+  option gminfactor=2
+  dc temp -40 125 15
+  option gminfactor=3
+end
+if vecmax(abs(i(vdd))) > 100e-6
+  echo Note: a point of the temperature sweep drew more than 100 uA and is solved again with gminfactor=5
+  option gminfactor=5
+  dc temp -40 125 15
+  option gminfactor=3
+end
+if vecmax(abs(i(vdd))) > 100e-6
+  echo Note: a point of the temperature sweep drew more than 100 uA and is solved again with gminfactor=1.5
+  option gminfactor=1.5
+  dc temp -40 125 15
+  option gminfactor=3
+end
 if vecmax(abs(i(vdd))) > 100e-6
   echo Error: a point of the temperature sweep drew more than 100 uA, a false solution
   quit 1
 end
+set sweep = $curplot
 if length(v(vbe)) <> 12
   echo Error: the temperature sweep gave a length other than 12
   quit 1
@@ -109,22 +231,48 @@ if vecmax(abs(v(sim_temp) - planned)) > 1e-6
 end
 set temp = 65
 op
-if abs(v(sim_temp) - 65) > 1e-6
-  echo Error: the trimmed op did not run at 65 C
-  quit 1
+if abs(i(vdd)) > 100e-6
+  echo Note: the trimmed op drew more than 100 uA and is solved again with gminfactor=2
+  option gminfactor=2
+  op
+  option gminfactor=3
+end
+if abs(i(vdd)) > 100e-6
+  echo Note: the trimmed op drew more than 100 uA and is solved again with gminfactor=5
+  option gminfactor=5
+  op
+  option gminfactor=3
+end
+if abs(i(vdd)) > 100e-6
+  echo Note: the trimmed op drew more than 100 uA and is solved again with gminfactor=1.5
+  option gminfactor=1.5
+  op
+  option gminfactor=3
 end
 if abs(i(vdd)) > 100e-6
   echo Error: the trimmed op drew more than 100 uA, a false solution
   quit 1
 end
+if abs(v(sim_temp) - 65) > 1e-6
+  echo Error: the trimmed op did not run at 65 C
+  quit 1
+end
 
-* figures
-let alpha = 12.49534
-let a_k = 629.4584
-let b_c = -299.1216
+* output trim: figures
+let trim_temp_c = 65
+let alpha = 12.49255
+let a_k = 629.5963
+let b_c = -299.14
 let code = {$codes}.code
+let code_below = {$codes}.code_below
 let vbe_untrimmed_v = {$codes}.vbe_untrimmed_v
 let step_v = {$codes}.step_v
+let vbe_below_v = {$codes}.vbe_below_v
+let vbe_above_v = {$codes}.vbe_above_v
+let dvbe_below_v = {$codes}.dvbe_below_v
+let dvbe_above_v = {$codes}.dvbe_above_v
+let reading_below_c = {$codes}.reading_below_c
+let reading_above_c = {$codes}.reading_above_c
 let vbe_trim_op1_v = {$first}.v(vbe)
 let vbe_trim_op2_v = v(vbe)
 let same_sample_uv = (vbe_trim_op2_v - vbe_trim_op1_v) * 1e6
@@ -153,53 +301,42 @@ let dvbe_at_110_v = {$sweep}.v(vph)[10] - {$sweep}.v(vpl)[10]
 let vbe_at_125_v = {$sweep}.v(vbe)[11]
 let dvbe_at_125_v = {$sweep}.v(vph)[11] - {$sweep}.v(vpl)[11]
 let errors = vector(12)
-let mu = alpha * dvbe_at_m40_v / (vbe_at_m40_v + alpha * dvbe_at_m40_v)
-let err_at_m40_c = a_k * mu + b_c - (-40)
+let err_at_m40_c = 629.5963 * 12.49255 * (dvbe_at_m40_v) / ((vbe_at_m40_v) + 12.49255 * (dvbe_at_m40_v)) + (-299.14) - (-40)
 let errors[0] = err_at_m40_c
-let mu = alpha * dvbe_at_m25_v / (vbe_at_m25_v + alpha * dvbe_at_m25_v)
-let err_at_m25_c = a_k * mu + b_c - (-25)
+let err_at_m25_c = 629.5963 * 12.49255 * (dvbe_at_m25_v) / ((vbe_at_m25_v) + 12.49255 * (dvbe_at_m25_v)) + (-299.14) - (-25)
 let errors[1] = err_at_m25_c
-let mu = alpha * dvbe_at_m10_v / (vbe_at_m10_v + alpha * dvbe_at_m10_v)
-let err_at_m10_c = a_k * mu + b_c - (-10)
+let err_at_m10_c = 629.5963 * 12.49255 * (dvbe_at_m10_v) / ((vbe_at_m10_v) + 12.49255 * (dvbe_at_m10_v)) + (-299.14) - (-10)
 let errors[2] = err_at_m10_c
-let mu = alpha * dvbe_at_5_v / (vbe_at_5_v + alpha * dvbe_at_5_v)
-let err_at_5_c = a_k * mu + b_c - (5)
+let err_at_5_c = 629.5963 * 12.49255 * (dvbe_at_5_v) / ((vbe_at_5_v) + 12.49255 * (dvbe_at_5_v)) + (-299.14) - (5)
 let errors[3] = err_at_5_c
-let mu = alpha * dvbe_at_20_v / (vbe_at_20_v + alpha * dvbe_at_20_v)
-let err_at_20_c = a_k * mu + b_c - (20)
+let err_at_20_c = 629.5963 * 12.49255 * (dvbe_at_20_v) / ((vbe_at_20_v) + 12.49255 * (dvbe_at_20_v)) + (-299.14) - (20)
 let errors[4] = err_at_20_c
-let mu = alpha * dvbe_at_35_v / (vbe_at_35_v + alpha * dvbe_at_35_v)
-let err_at_35_c = a_k * mu + b_c - (35)
+let err_at_35_c = 629.5963 * 12.49255 * (dvbe_at_35_v) / ((vbe_at_35_v) + 12.49255 * (dvbe_at_35_v)) + (-299.14) - (35)
 let errors[5] = err_at_35_c
-let mu = alpha * dvbe_at_50_v / (vbe_at_50_v + alpha * dvbe_at_50_v)
-let err_at_50_c = a_k * mu + b_c - (50)
+let err_at_50_c = 629.5963 * 12.49255 * (dvbe_at_50_v) / ((vbe_at_50_v) + 12.49255 * (dvbe_at_50_v)) + (-299.14) - (50)
 let errors[6] = err_at_50_c
-let mu = alpha * dvbe_at_65_v / (vbe_at_65_v + alpha * dvbe_at_65_v)
-let err_at_65_c = a_k * mu + b_c - (65)
+let err_at_65_c = 629.5963 * 12.49255 * (dvbe_at_65_v) / ((vbe_at_65_v) + 12.49255 * (dvbe_at_65_v)) + (-299.14) - (65)
 let errors[7] = err_at_65_c
-let mu = alpha * dvbe_at_80_v / (vbe_at_80_v + alpha * dvbe_at_80_v)
-let err_at_80_c = a_k * mu + b_c - (80)
+let err_at_80_c = 629.5963 * 12.49255 * (dvbe_at_80_v) / ((vbe_at_80_v) + 12.49255 * (dvbe_at_80_v)) + (-299.14) - (80)
 let errors[8] = err_at_80_c
-let mu = alpha * dvbe_at_95_v / (vbe_at_95_v + alpha * dvbe_at_95_v)
-let err_at_95_c = a_k * mu + b_c - (95)
+let err_at_95_c = 629.5963 * 12.49255 * (dvbe_at_95_v) / ((vbe_at_95_v) + 12.49255 * (dvbe_at_95_v)) + (-299.14) - (95)
 let errors[9] = err_at_95_c
-let mu = alpha * dvbe_at_110_v / (vbe_at_110_v + alpha * dvbe_at_110_v)
-let err_at_110_c = a_k * mu + b_c - (110)
+let err_at_110_c = 629.5963 * 12.49255 * (dvbe_at_110_v) / ((vbe_at_110_v) + 12.49255 * (dvbe_at_110_v)) + (-299.14) - (110)
 let errors[10] = err_at_110_c
-let mu = alpha * dvbe_at_125_v / (vbe_at_125_v + alpha * dvbe_at_125_v)
-let err_at_125_c = a_k * mu + b_c - (125)
+let err_at_125_c = 629.5963 * 12.49255 * (dvbe_at_125_v) / ((vbe_at_125_v) + 12.49255 * (dvbe_at_125_v)) + (-299.14) - (125)
 let errors[11] = err_at_125_c
 let err_hi_c = vecmax(errors)
 let err_lo_c = vecmin(errors)
 
-* the passes must have seen the same mismatch sample
+* output trim: the passes must have seen the same mismatch sample
 if abs(same_sample_uv) > 10
   print vbe_trim_op1_v vbe_trim_op2_v same_sample_uv
-  echo Error: VBE at the trim temperature moved by more than 10 uV between the passes so they did not see the same sample
+  echo Error: VBE at the trim temperature moved by more than 10 uV between the passes of the output trim so they did not see the same sample
   quit 1
 end
-
-print code err_hi_c err_lo_c vbe_untrimmed_v step_v vbe_trim_op1_v vbe_trim_op2_v same_sample_uv alpha a_k b_c
+print code err_hi_c err_lo_c vbe_untrimmed_v step_v vbe_trim_op1_v vbe_trim_op2_v same_sample_uv
+print alpha a_k b_c trim_temp_c code_below vbe_below_v vbe_above_v dvbe_below_v
+print dvbe_above_v reading_below_c reading_above_c
 print err_at_m40_c vbe_at_m40_v dvbe_at_m40_v
 print err_at_m25_c vbe_at_m25_v dvbe_at_m25_v
 print err_at_m10_c vbe_at_m10_v dvbe_at_m10_v
@@ -212,5 +349,6 @@ print err_at_80_c vbe_at_80_v dvbe_at_80_v
 print err_at_95_c vbe_at_95_v dvbe_at_95_v
 print err_at_110_c vbe_at_110_v dvbe_at_110_v
 print err_at_125_c vbe_at_125_v dvbe_at_125_v
+
 .endc
 .end

@@ -13,9 +13,12 @@ term, the trim range and step count and the loop gain the bias loop needs.
 Every figure below was printed by ``reify-trim budget --thesis`` (and, where a trim
 at 85 °C is named, ``reify-trim budget --trim-temp 85``) on the committed
 ``design/kit_sky130.toml``, which ``reify-trim characterise --out
-design/kit_sky130.toml`` wrote on 2026-12-23 (base seed 1, 67 ngspice runs, 561 s on
-4 cores). ``make budget`` prints it again, and ``make test`` prints it in CI with
-``--check``, which fails when the binding row's predicted total passes 1.0 °C.
+design/kit_sky130.toml`` wrote (base seed 1, 67 ngspice runs, 432 s on 4 cores). A few
+figures the command does not print, the VBE-trim totals and the parts of the trim
+range, come from ``budget.evaluate`` and ``budget.trim_plan`` on the same file, and
+each is named where it appears. ``make budget`` prints the budget of
+``design/tsense.toml``, and ``make test`` prints it in CI with ``--check``, which fails
+when the binding row's predicted total passes 1.0 °C.
 
 The thesis recomputed
 ---------------------
@@ -59,40 +62,83 @@ budget therefore uses eqs. 2.15 and 2.16 in the form before that step,
 S_VBE = −A·α·ΔVBE/VREF² and S_ΔVBE = A·α·VBE/VREF². At −40 °C, S_ΔVBE is
 3,545 K/V.
 
+The untrimmed pass picks the code whose reading at the trim temperature is closest to
+the trim temperature, the output trim of the thesis (§3.3.4, Fig. 3.10). A code moves
+I_sense by a factor, so VBE by a PTAT amount, and the reading at T by S_VBE(T) times
+that amount. A trim that removes an error e at the trim temperature therefore removes
+k(T)·e at T, with k(T) = S_VBE(T)·T / (S_VBE(T_trim)·T_trim).
+
+Every term is taken after the trim, as its error shape over temperature less k(T) times
+its value at the trim temperature. A design with ``trim_method = "vbe"`` picks the code
+whose VBE is closest to the nominal VBE at the trim temperature instead. That trim
+leaves an error of ΔVBE whole, and the budget keeps its evaluation for comparison.
+
 The terms, each 3σ and in °C:
 
-- **ΔVBE from PNP mismatch** is S_ΔVBE times 3σ(ΔVBE). σ(ΔVBE) of an n + n pair is
-  taken as the one-unit pair's Monte Carlo figure over √n.
+- **ΔVBE from PNP mismatch** is S_ΔVBE times 3σ(ΔVBE), after the trim. σ(ΔVBE) of an
+  n + n pair is taken as the one-unit pair's Monte Carlo figure over √n. The error is
+  not PTAT, because one draw scales IS and XTI together and another reaches the
+  collector current through BF. So the draw at the trim temperature is only partly the
+  one at T, and the budget carries that with ``correlation_tt`` of ``[pnp_pair]``, the
+  one-unit pair's correlation of ΔVBE between −40, 27 and 125 °C. The trim
+  temperature's draw is taken linearly between the two characterised temperatures
+  around it.
 - **ΔVBE from r mismatch** is S_ΔVBE·VT·3σ(δr), with σ(δr) = σ_unit·√(1 + 1/r)
-  for r unit sources on one side and one on the other (eq. 3.24).
+  for r unit sources on one side and one on the other (eq. 3.24). A source's mismatch
+  is one draw whose σ changes with temperature, so the same draw is taken at every
+  temperature, with σ_unit linear between the characterised ones, and the trim takes
+  off k(T) times its error at the trim temperature.
 - **VBE residual at the trim temperature** is half the local VBE step, widened by
   the 3σ DNL of the 31-to-32 step. It is taken at the least I_sense that a trimmed
   part uses, where the step is largest, and it grows as T/T_trim, since a current
-  error gives a PTAT VBE error.
+  error gives a PTAT VBE error. It is the same for both trims.
 - **Bias-loop offset** is (1 − T/T_trim)·3σ(V_os)/ln m times S_VBE. The offset
   adds to ΔVBE(m) in the loop, so VBE moves by V_os/ln m, and a trim that scales
-  the current removes only the PTAT part. σ(V_os) is the characterised
-  ``pfet_01v8_lvt`` 20/8 pair at 150 nA (1.12 mV at ss, its worst corner) times
-  √2, which stands for the sinks and loads referred to the input until the opamp
-  is sized. That factor is an assumption, not a measurement.
+  the current removes only the PTAT part. Under the output trim the constant shift
+  leaves S_VBE(T)·(1 − T/T_trim) of it as well, so the term is the same for both
+  trims. σ(V_os) is the characterised ``pfet_01v8_lvt`` 20/8 pair at 150 nA (1.12 mV
+  at ss, its worst corner) times √2, which stands for the sinks and loads referred to
+  the input until the opamp is sized. That factor is an assumption, not a
+  measurement.
 - **Leakage** is an allowance of 0.05 °C at 125 °C, not a computed figure, so it
   can never be flagged.
 
-Random terms add in quadrature and the curvature adds linearly. The curvature is
-the nominal fit's residual at each temperature only. The shift of the curvature
-at the process corners, which its 0.15 °C allocation also holds, is not computed,
-and neither is the β-spread half of the bias-loop row, which the base resistor
-cancels to first order (thesis §3.2.7). The trim temperature is the one of the
-least worst total, in steps of 5 °C, unless it is given.
+Random terms add in quadrature and the curvature adds linearly. The curvature is the
+nominal fit's residual e(T) after the trim, e(T) − k(T)·e(T_trim), and e(T) as it
+stands for the VBE trim. The shift of the curvature at the process corners, which its
+0.15 °C allocation also holds, is not computed, and neither is the β-spread half of
+the bias-loop row, which the base resistor cancels to first order (thesis §3.2.7).
+The β shift of the PTAT pair at the res corners and the resistor TC widen the trim
+range below, but the reading error they leave after the trim is not in the total. The
+trim temperature is the one of the least worst total, in steps of 5 °C, unless it is
+given. The trim plan is worked out for every candidate temperature, because the
+output trim's share and the TC depend on it.
 
 The trim range comes from independent worst cases. R_bias is taken ±15 % (res
 corners), IS as its VBE shift at the res corners (+3.8 and −4.4 mV at 27 °C and
 fixed current), and 3σ of the untrimmed VBE mismatch (sensing PNP, a 2/8 copy of
-I_bias against the bias core and the loop offset) is added at each end. Two spare
-codes sit at each end of the 63 steps. The steps needed follow eqs. 4.3 to 4.5,
-with eq. 4.4 at the least I_sense of the range. The DNL term warns when the
-design's LSB at ss, −40 °C and R_bias high leaves 0.8 to 1.25 times the current
-the trim unit was characterised at.
+I_bias against the bias core and the loop offset) is added at each end. Two more
+shares widen it, as finding T1 of the "Design review of the front-end plan" asks
+(section "Review of the third-turn changes"):
+
+- **The output trim's share.** Holding the reading at the trim temperature holds
+  VBE/ΔVBE, so a ΔVBE error δ there moves VBE by (VBE/ΔVBE)·δ, about nine times δ,
+  and I_sense by exp((VBE/ΔVBE)·δ/VT). δ is 3σ of the PNP and r mismatch in ΔVBE in
+  quadrature, plus the β shift of the PTAT pair at the res corner of the same sign
+  (``shift_high_v`` and ``shift_low_v`` of ``[pnp_beta]`` for the design's unit
+  count, linear in the log of the count between the characterised pairs). The share
+  is added at both ends. The VBE trim has none.
+- **The resistor TC that sign-off's models drop.** On silicon R_bias at the trim
+  temperature is its 27 °C value times 1 + tc1·ΔT + tc2·ΔT², with tc1 = −1.47e-3 and
+  tc2 = 2.7e-6 from 27 °C and tc1 spread by ±1.5e-4 over the res corners (``RES_TC``
+  of the kit module). I_bias is higher by the inverse, and the trim needs that much
+  less I_sense over I_bias. Above 27 °C the TC lowers the low end only, and below
+  27 °C it raises the high end. It applies to both trims.
+
+Two spare codes sit at each end of the 63 steps. The steps needed follow eqs. 4.3 to
+4.5, with eq. 4.4 at the least I_sense of the range. The DNL term warns when the
+design's LSB at ss, −40 °C and R_bias high leaves 0.8 to 1.25 times the current the
+trim unit was characterised at.
 
 The loop gain follows eq. 3.21's method. The output voltage is the highest gate
 line, VDD less the least VSG of a 2/8 device at 200 nA (0.99 V at ff, 125 °C), and
@@ -105,12 +151,15 @@ The budget at the starting values
 
 The design point is the starting values of the front-end architecture (I_bias
 200 nA, m = 4, r = 8, I_P 100 nA, 12 + 12 PNPs, r units of five 11.7/18.8 µm
-devices in series, 8/20 µm trim units). The sizing step replaces them. With the
-opamp not yet sized, the loop offset is large, and the least worst total trims at
-0 °C. The table also gives the totals for a trim at 85 °C, the trim temperature
-of the starting values.
+devices in series, 8/20 µm trim units). The sizing step replaces them. The table is
+the output trim, the command's default. With the opamp not yet sized, the loop offset
+is large, and the least worst total trims at 55 °C. The table also gives the totals
+for an output trim at 85 °C, the trim temperature of the starting values, and for a
+VBE trim at 55 °C, which ``budget.evaluate`` gives for
+``Design(trim_method="vbe", trim_temp_c=55)`` with the kit module's ``RES_TC`` (the
+command has no option for the method).
 
-.. list-table:: Binding row, 3σ in °C, trimmed at 0 °C
+.. list-table:: Binding row, 3σ in °C, output trim at 55 °C
    :header-rows: 1
 
    * - term
@@ -119,24 +168,24 @@ of the starting values.
      - 125 °C
      - allocation
    * - ΔVBE from PNP mismatch
-     - 0.371
-     - 0.241
-     - 0.308
+     - 0.337
+     - 0.097
+     - 0.183
      - 0.35
    * - ΔVBE from r mismatch
-     - 0.582
-     - 0.476
-     - 0.327
+     - 0.349
+     - 0.104
+     - 0.307
      - 0.53
    * - VBE residual at the trim temperature
-     - 0.062
-     - 0.099
-     - 0.170
+     - 0.088
+     - 0.141
+     - 0.240
      - 0.15
    * - bias-loop offset
-     - 0.099
-     - 0.083
-     - 0.494
+     - 0.196
+     - 0.072
+     - 0.230
      - 0.10
    * - leakage (allowance)
      - 0
@@ -144,54 +193,72 @@ of the starting values.
      - 0.050
      - 0.05
    * - random total
-     - 0.700
-     - 0.549
-     - 0.691
+     - 0.531
+     - 0.212
+     - 0.491
      - 0.66
-   * - curvature (nominal fit only)
-     - 0.038
-     - 0.011
-     - 0.038
+   * - curvature (nominal fit, after the trim)
+     - 0.032
+     - 0.020
+     - 0.053
      - 0.15
    * - total
-     - 0.737
+     - 0.563
+     - 0.233
+     - 0.544
+     - 1.00
+   * - total, output trim at 85 °C
+     - 0.635
+     - 0.343
+     - 0.387
+     - 1.00
+   * - total, VBE trim at 55 °C
+     - 0.758
      - 0.560
-     - 0.728
-     - 1.00
-   * - total, trimmed at 85 °C
-     - 0.769
-     - 0.570
-     - 0.535
+     - 0.577
      - 1.00
 
-The total stays under 1.0 °C at every temperature, but several figures are
-flagged over their allocation:
+The total stays under 1.0 °C at every temperature, and the PNP and r terms are inside
+their allocations. Under the VBE trim at 55 °C the same evaluation gives them as 0.371
+and 0.582 °C at −40 °C, over 0.35 and 0.53 °C, because S_ΔVBE at −40 °C is 3,545 K/V
+rather than the 3,440 K/V the allocation was set with, and σ(δr) of the r unit is
+0.272 % (one source's 0.257 % times √(9/8)) rather than 0.26 %. The output trim
+removes most of the r term, which is one draw at every temperature, and of the PNP
+term only the part that the draw at 55 °C shares with the one at T. It removes the
+least of the PNP term at −40 °C, because the one-unit pair's draw there correlates at
+0.75 with the one at 27 °C and at −0.11 with the one at 125 °C.
 
-- The PNP term (0.371 °C) and the r term (0.582 °C) are over at −40 °C, because
-  S_ΔVBE at −40 °C is 3,545 K/V rather than the 3,440 K/V the allocation was set
-  with, and σ(δr) of the r unit is 0.272 % (one source's 0.257 % times √(9/8))
-  rather than 0.26 %.
-- The loop offset term is 0.494 °C at 125 °C for a trim at 0 °C and 0.236 °C at
-  −40 °C for a trim at 85 °C, against 0.10 °C. The offset is σ(V_os) = 1.58 mV,
-  and a trim at 85 °C needs 0.67 mV, about 5.6 times the input-referred area.
-  Beside this offset no opamp gain keeps the loop within its allocation. With
-  offset and gain sharing it evenly, the loop needs 55.1 dB (trim at 85 °C) or
-  61.5 dB (trim at 0 °C), so the 80 dB row leaves at least 18 dB.
-- With this offset, 3σ of the untrimmed VBE is 3.90 mV, so the range is I_sense
-  0.632 to 1.587 I_bias and the LSB 1.619 % of I_bias. At the low end the VBE step
-  is then too coarse for the residual allocation at 125 °C (0.170 °C), and eqs. 4.3
-  to 4.5 ask 53.8 steps, 66.6 with the 3σ DNL, where 59 codes are usable.
+The loop offset, the loop gain, the residual and the step count are flagged:
+
+- The loop offset term is 0.230 °C at 125 °C for a trim at 55 °C and 0.236 °C at
+  −40 °C for a trim at 85 °C, against 0.10 °C. The offset is σ(V_os) = 1.58 mV, and
+  a trim at 55 °C needs 0.688 mV, 5.30 times the input-referred area (0.671 mV and
+  5.57 times at 85 °C). Beside this offset no opamp gain keeps the loop within its
+  allocation. With offset and gain sharing it evenly, the loop needs 54.9 dB (trim at
+  55 °C) or 55.1 dB (trim at 85 °C), so the 80 dB row leaves 24.9 dB or more.
+- With this offset, 3σ of the untrimmed VBE is 3.90 mV. The output trim's share at
+  55 °C multiplies the high end by 1.096 and the low end by 0.912 (VBE/ΔVBE of 9.74,
+  0.201 mV of PNP and r mismatch in ΔVBE at 3σ, and a β shift of ±66 µV for 12 + 12),
+  and the resistor TC multiplies the low end by 0.957. These factors are the
+  ``output`` and ``tc`` entries of the plan of ``budget.trim_plan``. The range is
+  then I_sense 0.551 to 1.740 I_bias, with I_0 0.511 I_bias, an LSB of 2.015 % of
+  I_bias and the nominal code 24. The VBE trim at 55 °C needs 0.604 to 1.587 I_bias.
+  At the low end the VBE step is then too coarse for the residual allocation
+  (0.240 °C at 125 °C against 0.15 °C), and eqs. 4.3 to 4.5 ask 76.7 steps, 95.0
+  with the 3σ DNL, where 59 codes are usable.
 
 The DNL term is met: the 31-to-32 step of 63 units of 8/20 µm, each with σ =
 1.00 % at ss and −40 °C and 2.2 nA, has σ = 0.080 LSB against 0.13 LSB. The
-design's LSB at ss and −40 °C is 2.19 nA, so the unit was characterised at its
-real current.
+design's LSB at ss and −40 °C is 2.72 nA, 1.24 times the 2.20 nA the unit was
+characterised at, which is just inside the 0.8 to 1.25 times the term accepts.
 
-For the stretch row the same design reaches 0.737 °C. Trimmed at 0 °C no r area
-reaches 0.6 °C, because the other terms alone exceed it at 125 °C. Trimmed at
-85 °C, the r term would have to fall to 0.345 °C at −40 °C, 2.84 times the r-array
-area, with every other term kept, so the stretch sizing must shrink the PNP and
-loop terms as well (second review, S2, in the design review).
+For the stretch row the same design reaches 0.563 °C, inside the row's 0.6 °C total,
+but its random total of 0.531 °C at −40 °C is over the row's 0.45 °C, and the PNP,
+r, residual and loop terms are over their own shares. With every other term kept, the
+r term that brings the total to 0.6 °C is 0.404 °C at −40 °C, 0.75 times today's
+r-array area. The stretch sizing is therefore set by the random share, and it must
+shrink the PNP, r, residual and loop terms together (second review, S2, in the design
+review).
 
 Kit characterisation
 --------------------
@@ -260,7 +327,7 @@ about 2 % for the PMOS sources.
      - 20.19 µm (20.2 µm finds no model)
    * - ngspice start, op, ``.dc`` point
      - 3.2, 0.36, 0.02 to 0.03 s
-     - 0.66, 0.064, 0.021 s
+     - 0.90, 0.055, 0.021 s
 
 Three more entries vary one thing at a time. σ(ΔI/I) in % at −40, 27 and
 125 °C, at the worst corner:
@@ -305,11 +372,11 @@ and 125 °C. The architecture gives no figure for it.
 
 The PTAT pair runs at a few nA a unit, where β rolls off, so ΔVBE carries the β
 term VT·ln[(1 + 1/β_L)/(1 + 1/β_H)]. The ``[pnp_beta]`` table holds ΔVBE and both
-β of nominal pairs of 1 to 24 units a side, swept from −40 to 125 °C in 5 °C steps
+β of nominal pairs of 1 to 48 units a side, swept from −40 to 125 °C in 5 °C steps
 at the res corners nom, high and low. At high and low the feed is scaled by
 1/(1 + spread) of the 27 °C resistor, because I_P follows 1/R_bias. For 16 units a
-side at −40 °C, β_L is 5.85 and β_H is 7.57 at nom. The shift against nom, which
-neither trim removes, is:
+side at −40 °C, β_L is 5.85 and β_H is 7.57 at nom. The shift against nom, which the
+VBE trim leaves whole and the output trim cancels at the trim temperature only, is:
 
 .. list-table::
    :header-rows: 1
@@ -331,11 +398,16 @@ neither trim removes, is:
      - −58.2 µV
 
 Nearly all of the shift is the change of the β term, which is 0.784 mV at high and
-0.570 mV at low against 0.677 mV at nom. ``correlation_tt`` in ``[pnp_pair]`` gives
-the correlation of each pair's ΔVBE between the three temperatures at tt. It is
-close to the same for 1, 4 and 12 units a side, 0.75 between −40 and 27 °C, 0.58
-between 27 and 125 °C and −0.11 between −40 and 125 °C for one unit, so the draw at
-125 °C is nearly independent of the one at −40 °C.
+0.570 mV at low against 0.677 mV at nom. The front-end architecture gives ±0.17 mV for
+this shift at −40 °C, and 16 + 16 came out ±0.107 mV. The trim range takes the shift
+at the trim temperature (the 65 °C column for 16 + 16), and for a count between two
+characterised pairs it is taken linearly in the log of the count.
+
+``correlation_tt`` in ``[pnp_pair]`` gives the correlation of each pair's ΔVBE between
+the three temperatures at tt. It is close to the same for 1, 4 and 12 units a side,
+0.75 between −40 and 27 °C, 0.58 between 27 and 125 °C and −0.11 between −40 and
+125 °C for one unit, so the draw at 125 °C is nearly independent of the one at
+−40 °C. The budget takes the one-unit matrix for the PNP term after the trim.
 
 The differences past 10 % have these causes, as far as we can tell:
 
@@ -359,11 +431,13 @@ The differences past 10 % have these causes, as far as we can tell:
 Two findings matter beyond the budget:
 
 - ngspice makes the voltage-dependent body of ``res_xhigh_po`` a behavioural
-  resistor and drops the model's tc1 and tc2 (about −2.5e-3/K), so the resistor is
-  flat over temperature in every simulation here. With the model's coefficients
-  R_bias would be 1.17 times its 27 °C value at −40 °C and 0.78 times at 125 °C,
-  and I_bias would be far from PTAT. Sign-off simulates with the same ngspice, so
-  no row can see it.
+  resistor and drops the model's tc1 and tc2, so the resistor is flat over
+  temperature in every simulation here. The kit module keeps them as ``RES_TC``
+  (tc1 = −1.47e-3 and tc2 = 2.7e-6 from 27 °C, with tc1 spread by ±1.5e-4 over the
+  res corners). With them R_bias would be 1.11 times its 27 °C value at −40 °C and
+  0.88 times at 125 °C, and I_bias would no longer be PTAT. Sign-off simulates with
+  the same ngspice, so no row can see it, and the budget carries the TC in the trim
+  range only.
 - The ``pfet_01v8`` bins end just below L = 20.2 µm. Devices of 18.8 and 20 µm
   are used.
 

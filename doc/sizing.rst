@@ -7,8 +7,10 @@ block, and writes them to ``design/tsense.toml`` for the binding rows and to
 files are generated and committed. ``reify-trim reading`` then fits the reading
 constants on the nominal schematic and adds them to ``design/tsense.toml``, and
 ``reify-trim schematic`` writes the xschem schematic of every cell from it. The
-figures below are those of the committed files, written on 2026-12-23 by
-``make size`` and ``make reading`` from the committed kit facts.
+figures below are those of the committed files as ``reify-trim size`` and
+``reify-trim reading`` wrote them from the committed kit facts (each file's header
+names the command). Both sizings assume the output trim of "Error budget and kit
+characterisation".
 
 The circuit
 -----------
@@ -105,19 +107,25 @@ kit facts were measured, because the budget refuses a design that moves them.
    leakage shares is split between the PNP and r terms. For each even count of PNP
    units from 8 to 40 a side the r unit's area is scaled (Pelgrom, at the same W/L) to
    fill what the PNP term leaves, and the count with the least area of PNP array and
-   PTAT cell is kept.
+   PTAT cell is kept. The split takes both terms as they are before the trim, so it
+   does not count on what the output trim removes.
 2. **Trim unit.** The narrowest unit at L = 20 µm whose 31-to-32 step has σ of at most
    0.9 × 0.13 LSB, scaled from the characterised 8/20 µm unit by Pelgrom's law, and
-   widened in 0.5 µm steps until the trim steps fit 59 codes. A residual up to 1.1
-   times its share is taken into the allocation when the random total still holds.
+   widened in 0.5 µm steps until the trim steps fit 59 codes. The output trim leaves
+   the PNP and r terms well under their shares, and its wider trim range needs a
+   larger LSB, so the residual may take any share that keeps the random total and
+   every other term within the allocation. For the VBE trim the residual may take at
+   most 1.1 times its share.
 3. **Trim temperature and loop offset.** For each trim temperature the largest loop
    offset σ that leaves the gain at most 74 dB (the 80 dB row less 6 dB) is found;
    the temperature with the most room sets the offset. The trim temperature is then
-   the one of the least predicted total among those where every term holds.
+   the one of the least predicted total among those where every term holds, and the
+   design file gives the reason in ``trim_temp_reason``.
 4. **The DAC as built.** I_0 is the whole number of sub-units under the plan's I_0,
    and the LSB is the reference copy (two sub-units) through an NMOS mirror of equal
    fingers into four diode-connected units, the least ratio that still reaches the
-   top of the range with two spare codes.
+   top of the range with two spare codes. The range holds the output trim's share and
+   the resistor TC, as "Error budget and kit characterisation" describes.
 5. **Opamp.** The pair takes what the bias PNP pair and the 1:m mirror leave of the
    offset, after the sinks and the loads take a quarter of its variance each. Its
    area comes from the characterised 20/8 µm lvt pair, the sinks' and loads' from the
@@ -142,8 +150,8 @@ kit facts were measured, because the budget refuses a design that moves them.
    * - trim unit
      - 4/20 µm, 63 in the DAC and 4 in the reference
    * - I_0 and LSB
-     - 5/8 and 1.442 % of I_bias (NMOS ratio 3/13), codes 2.9 and 2.2 spare at the ends;
-       the nominal schematic's LSB is 5 % larger, from the NMOS mirror's drain voltages
+     - 1/2 and 1.902 % of I_bias (NMOS ratio 7/23), codes 3.7 and 2.2 spare at the
+       ends, nominal code 26
    * - input pair
      - ``pfet_01v8_lvt`` 72.52/8 µm in 8 fingers of 9.065 µm
    * - opamp currents
@@ -152,27 +160,138 @@ kit facts were measured, because the budget refuses a design that moves them.
      - two units of two 3.15/15.71 µm ``nfet_01v8`` in series each
    * - R_bias, R_bias/m
      - 192.5 kΩ and 48.1 kΩ, ``res_xhigh_po`` 1.41 µm wide
-   * - trim temperature
-     - 65 °C
+   * - trim
+     - output trim at 65 °C
    * - loop offset σ
      - 0.752 mV (pair 0.588 mV)
+   * - residual share
+     - 0.2375 °C
    * - predicted total (3σ)
-     - 0.864, 0.669 and 0.572 °C at −40, 27 and 125 °C
+     - 0.611, 0.276 and 0.496 °C at −40, 27 and 125 °C
    * - supply current
-     - 3.72 µA at 300 K, 5.81 µA at 125 °C with low resistors (sum of branches)
+     - 3.75 µA at 300 K, 5.86 µA at 125 °C with low resistors (sum of branches)
    * - area target
-     - 50,379 µm²
+     - 50,894 µm²
+
+The trim temperature stays at 65 °C. The file's ``trim_temp_reason`` gives a worst
+predicted total of 0.611 °C there, at the only trim temperature from −40 to 125 °C
+where every term keeps its allocation. A trim at 55 °C would give 0.585 °C, but the
+loop offset term there is 0.110 °C at 125 °C, over its 0.10 °C.
+
+The predicted terms, 3σ in °C from the file's ``[predicted]`` table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - −40 °C
+     - 27 °C
+     - 125 °C
+     - share
+   * - ΔVBE from PNP mismatch
+     - 0.305
+     - 0.105
+     - 0.123
+     - 0.3214
+   * - ΔVBE from r mismatch
+     - 0.478
+     - 0.176
+     - 0.327
+     - 0.7533
+   * - VBE residual at the trim temperature
+     - 0.087
+     - 0.139
+     - 0.237
+     - 0.2375
+   * - bias-loop offset
+     - 0.100
+     - 0.045
+     - 0.091
+     - 0.10
+   * - leakage (allowance)
+     - 0
+     - 0
+     - 0.050
+     - 0.05
+   * - random total
+     - 0.582
+     - 0.252
+     - 0.435
+     - 0.84
+   * - curvature after the trim
+     - 0.029
+     - 0.024
+     - 0.061
+     - 0.15
+   * - total
+     - 0.611
+     - 0.276
+     - 0.496
+     - 1.00
+
+The PNP and r shares are those of the split in step 1, before the trim. The output
+trim leaves both terms below them, and the residual takes the room in the random
+total (step 2). ``reify-trim budget --design design/tsense.toml`` evaluates the
+planned I_0 and LSB (0.533 I_bias and 1.843 %) rather than the built ones, so it
+prints a residual of 0.230 °C at 125 °C and totals of 0.611, 0.274 and 0.492 °C.
 
 The area pushed the random allocation from 0.66 to 0.84 °C. At 0.66 °C the target
-was 59,409 µm², over the 50,000 µm² row, so the binding sizing spends most of the
-margin between its 1.0 °C total and the 1.5 °C row on area. Even at 0.84 °C the
-target stays 379 µm² over the row, because the opamp schematic holds the dummies
-of its placement plan (2 mirror-row, 4 input-pair, 2 sink and 2 NMOS-cascode
+was 59,141 µm², over the 50,000 µm² row, so the binding sizing spends most of the
+margin between its 1.0 °C total and the 1.5 °C row on area. Because the split in step
+1 works before the trim, the PTAT arrays are not smaller for the output trim, and the
+room it leaves in the random total is spent on the residual, not on area. Even at
+0.84 °C the target stays 894 µm² over the row, because the opamp schematic holds the
+dummies of its placement plan (2 mirror-row, 4 input-pair, 2 sink and 2 NMOS-cascode
 dummies, every pin on its rail). The area row is not met, and
 ``test_size_flags_an_area_row_it_cannot_meet`` in ``tests/test_sizing.py`` checks
 that the sizing writes such a design and flags it. The steps are listed in
 the design file's ``traded`` table. They do not fall evenly, because the stack count
 of the r unit, and with it the length of every copy, changes along the way.
+
+The trim DAC
+------------
+
+The trim range now holds the output trim's share at both ends and the resistor TC
+(finding T1 of the "Design review of the front-end plan", section "Review of the
+third-turn changes"). At 65 °C VBE/ΔVBE is 9.13, 3σ of the PNP and r mismatch in ΔVBE
+is 0.243 mV, and the β shift of the 16 + 16 pair is +71.6 and −71.5 µV at the res
+corners, so the share multiplies the high end by 1.103 and the low end by 0.906. The
+resistor TC multiplies the low end by 0.942 and leaves the high end, because above
+27 °C R_bias is lower on silicon. These factors are the ``output`` and ``tc`` entries
+of the plan that ``budget.trim_plan`` gives for the design file. With neither share
+the same call gives the range of the earlier sizing, 0.667 to 1.502 I_bias.
+
+.. list-table:: Trim DAC of the binding sizing
+   :header-rows: 1
+
+   * - quantity
+     - design file of f6b60b8
+     - design file now
+   * - I_sense needed, low and high end
+     - 0.667 and 1.502 I_bias
+     - 0.570 and 1.657 I_bias
+   * - I_0
+     - 0.625 I_bias (5 sub-units)
+     - 0.500 I_bias (4 sub-units)
+   * - LSB
+     - 1.442 % of I_bias (2.88 nA at 300 K)
+     - 1.902 % of I_bias (3.80 nA at 300 K)
+   * - NMOS ratio, sink over diode
+     - 3/13
+     - 7/23
+   * - nominal code
+     - 26
+     - 26
+   * - spare codes, low and high end
+     - 2.94 and 2.19
+     - 3.68 and 2.15
+   * - residual share
+     - 0.1547 °C
+     - 0.2375 °C
+
+I_0 is rounded down to whole sub-units, so the low end keeps more than its two spare
+codes. The LSB that the nominal schematic gives with the 7/23 mirror has not been
+measured.
 
 Area sum
 --------
@@ -195,11 +314,11 @@ is drawn already, so its own bounding box stands.
    * - ``tsense_ptat``
      - 11,931
    * - ``tsense_trim``
-     - 12,955
+     - 13,424
    * - ``tsense_pnp_array``
      - 3,643
    * - ``tsense_afe``
-     - 50,379
+     - 50,894
 
 The opamp is drawn at 16,905 µm², 1.86 times its target, mostly because of its gate
 lanes and routing channels (the loop opamp datasheet, Layout). The block's target
@@ -209,7 +328,7 @@ targets when they are drawn.
 Compensation
 ------------
 
-The gate line carries 9,311 µm² of PMOS gate, 76.4 pF at the full oxide capacitance
+The gate line carries 9,270 µm² of PMOS gate, 76.0 pF at the full oxide capacitance
 and about a quarter of that in weak inversion. The loop crosses unity near gm of the
 input pair over that capacitance, 53 kHz with a quarter of the oxide, while the next
 poles (the opamp's mirror node, its folding node and the R_bias node) lie at 2.8, 12 and
@@ -221,12 +340,17 @@ The stretch sizing
 ------------------
 
 ``design/tsense_stretch.toml`` meets the stretch row's 0.45 °C random and 0.6 °C total
-with 36 PNP units a side and r units at 2.78 times the characterised area. It predicts
-0.463, 0.344 and 0.361 °C at −40, 27 and 125 °C, draws the same 3.72 µA, and needs
-89,786 µm², well over the 50,000 µm² row. The binding sizing is the one built. Until
-the stretch sizing is chosen, ``signoff run`` prints the stretch rows as notes on the
-binding design; in the clean-clone run of 29a93b1 they were not measured, because 4 of
-the 90 trim runs gave no value.
+with 36 PNP units a side and r units at 2.78 times the characterised area, under the
+output trim at 65 °C (again the only trim temperature where every term keeps its
+allocation). It predicts 0.356, 0.199 and 0.360 °C at −40, 27 and 125 °C, with a
+residual share of 0.2213 °C, draws 3.74 µA at 300 K, and needs 90,332 µm², well over
+the 50,000 µm² row. Its trim range is 0.587 to 1.609 I_bias, with the β shift of
+36 + 36 (+98.2 and −98.3 µV at 65 °C) taken between the characterised 32 and 40
+units. Its DAC has I_0 of 1/2 and an LSB of 1.823 % of I_bias (NMOS ratio 7/24), with
+nominal code 27 and 4.77 and 2.15 spare codes. The binding sizing is the one built.
+Until the stretch sizing is chosen, ``signoff run`` prints the stretch rows as notes on
+the binding design; in the clean-clone run of 29a93b1 they were not measured, because 4
+of the 90 trim runs gave no value.
 
 Reading constants
 -----------------
@@ -234,5 +358,5 @@ Reading constants
 ``reify-trim reading`` simulates the ``tsense_afe`` netlist that xschem writes, at tt
 with no mismatch and the nominal code 26, from −40 to 125 °C every 5 °C. It fits α for
 the most linear μ and A and B by least squares, and takes the trim target as VBE at the
-trim temperature from an op. The committed design has α = 12.495, A = 629.46 K,
-B = −299.12 °C with a largest residual of 0.022 °C, and a target of 562.19 mV at 65 °C.
+trim temperature from an op. The committed design has α = 12.493, A = 629.60 K,
+B = −299.14 °C with a largest residual of 0.022 °C, and a target of 562.28 mV at 65 °C.

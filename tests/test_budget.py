@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 import math
 
 import pytest
@@ -21,7 +22,11 @@ def synthetic_facts():
                     "dvbe_v": [v * math.log(8) for v in vt],
                     "r": 8, "units": 12, "ibias_300k_a": 2e-7, "ip_300k_a": 1e-7},
         "pnp_pair": {"r": 8, "ip_300k_a": 1e-7, "units": [1, 4, 12],
-                     "sigma_v": [[118e-6, 94e-6, 177e-6], [59e-6, 50e-6, 94e-6], [34e-6, 27e-6, 51e-6]]},
+                     "sigma_v": [[118e-6, 94e-6, 177e-6], [59e-6, 50e-6, 94e-6], [34e-6, 27e-6, 51e-6]],
+                     "correlation_tt": [[[1.0, 0.5, 0.2], [0.5, 1.0, 0.7], [0.2, 0.7, 1.0]]] * 3},
+        # no beta shift at the res corners unless a test sets one
+        "pnp_beta": {"temp_c": temps, "units": [1, 12, 48],
+                     "shift_high_v": [[0.0] * len(temps)] * 3, "shift_low_v": [[0.0] * len(temps)] * 3},
         "pfet_source": {"r_unit": {"sigma_pct": [0.245, 0.19, 0.15], "current_a": ptat},
                         "trim_8_20": {"sigma_pct": [1.0, 0.8, 0.7], "sigma_pct_ss_m40": 1.0,
                                       "current_a": [2.2e-9, 2.83e-9, 3.76e-9]},
@@ -61,7 +66,7 @@ def test_exact_sensitivities_match_the_reading_where_b_is_not_absolute_zero(name
 
 def test_pnp_term_against_a_perturbed_reading():
     facts = synthetic_facts()
-    result = budget.evaluate(facts, budget.Design(trim_temp_c=85))
+    result = budget.evaluate(facts, budget.Design(trim_temp_c=85, trim_method="vbe"))
     fit = result["fit"]
     index = fit["temp_c"].index(-40)
     vbe, dvbe = fit["vbe_v"][index], fit["dvbe_v"][index]
@@ -88,7 +93,7 @@ def test_trim_range_by_hand():
     design = budget.Design(trim_temp_c=85, offset_sigma_v=0.0)
     facts["pnp_pair"]["sigma_v"][0] = [0.0, 0.0, 0.0]
     facts["pfet_source"]["mirror_2_8"]["sigma_pct"] = [0.0, 0.0, 0.0]
-    plan = budget.trim_plan(facts, design, 0.0)
+    plan = budget.trim_plan(facts, dataclasses.replace(design, trim_method="vbe"), 0.0, 85)
     vt = 0.0258527
     assert plan["need_high"] == pytest.approx(math.exp(4.4e-3 / vt) * 1.15, rel=1e-4)
     assert plan["need_low"] == pytest.approx(math.exp(-3.8e-3 / vt) * 0.85, rel=1e-4)
@@ -225,9 +230,13 @@ def test_missing_facts_file_fails(tmp_path, capsys):
 
 
 def test_stretch_row_asks_more_of_the_r_array():
-    result = budget.evaluate(synthetic_facts(), budget.Design(trim_temp_c=85), row="stretch")
+    # under the VBE trim; the output trim takes off enough of the r term that these facts
+    # need no more r area for the stretch row
+    result = budget.evaluate(synthetic_facts(), budget.Design(trim_temp_c=85, trim_method="vbe"), row="stretch")
     need = budget.stretch_need(result)
     assert need["area_factor"] > 1
+    output = budget.evaluate(synthetic_facts(), budget.Design(trim_temp_c=85), row="stretch")
+    assert budget.stretch_need(output)["area_factor"] < need["area_factor"]
     text = budget.report(result)
     assert "stretch row (+-0.6 C" in text and "r term for this row's total" in text
 
@@ -334,7 +343,7 @@ def test_stretch_need_picks_the_largest_area_in_both_orders(cold, hot, where):
     assert need["area_factor"] == pytest.approx((0.5 / room) ** 2)
 
 
-@pytest.mark.parametrize("offset, code", [(0.0, 0), (4e-3, 1)])
+@pytest.mark.parametrize("offset, code", [(0.0, 0), (8e-3, 1)])
 def test_budget_check_fails_past_the_binding_total(monkeypatch, capsys, offset, code):
     from reify_trim import characterise
 
@@ -356,3 +365,120 @@ def test_budget_at_a_fixed_trim_temperature(capsys):
     assert cli.main(["budget", "--facts", KIT_FACTS, "--row", "binding", "--trim-temp", "85"]) == 0
     text = capsys.readouterr().out
     assert "trimmed at 85.0 C\n" in text
+
+
+# after the output trim
+
+def test_output_factor_by_hand():
+    # the synthetic reading has B = -273.15 C, so S_VBE is near T/VREF and the factor near
+    # (T/T_trim)^2 with VREF nearly flat
+    fit = budget.nominal(synthetic_facts())
+    factor = budget.output_factor(fit, -40, 85)
+    assert factor == pytest.approx((233.15 / 358.15) ** 2, rel=0.02)
+    assert budget.output_factor(fit, 85, 85) == pytest.approx(1.0)
+
+
+def test_ratio_term_after_the_output_trim_by_hand():
+    facts = synthetic_facts()
+    design = budget.Design(trim_temp_c=85, ptat_units=12)
+    fit = budget.nominal(facts)
+    sigma = {t: budget.ratio_sigma(value / 100, 8) for t, value in zip(TEMPS, [0.245, 0.19, 0.15])}
+    sigma_85 = sigma[27] + (sigma[125] - sigma[27]) * (85 - 27) / (125 - 27)
+
+    def error(t, sigma_t):
+        vbe, dvbe = (budget._at(fit[key], fit["temp_c"], t) for key in ("vbe_v", "dvbe_v"))
+        return budget.s_dvbe_exact(vbe, dvbe, fit["alpha"], fit["a"]) * budget.thermal_voltage(t + 273.15) * sigma_t
+
+    hand = error(-40, sigma[-40]) - budget.output_factor(fit, -40, 85) * error(85, sigma_85)
+    assert budget.ratio_after_trim(facts, design, fit, -40, 85) == pytest.approx(abs(hand), rel=1e-9)
+    # the output trim takes off about half of it at -40 C, and the VBE trim none
+    vbe = dataclasses.replace(design, trim_method="vbe")
+    assert budget.ratio_after_trim(facts, vbe, fit, -40, 85) == pytest.approx(error(-40, sigma[-40]), rel=1e-9)
+    assert 0.3 < abs(hand) / error(-40, sigma[-40]) < 0.7
+    assert budget.ratio_after_trim(facts, design, fit, 125, 125) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("correlation, less", [(1.0, True), (0.0, False)])
+def test_pnp_term_after_the_output_trim_follows_the_correlation(correlation, less):
+    facts = synthetic_facts()
+    facts["pnp_pair"]["correlation_tt"][0] = [[1.0 if i == j else correlation for j in range(3)] for i in range(3)]
+    fit = budget.nominal(facts)
+    output = budget.Design(trim_temp_c=125, ptat_units=12)
+    vbe = dataclasses.replace(output, trim_method="vbe")
+    after = budget.pnp_after_trim(facts, output, fit, -40, 125)
+    before = budget.pnp_after_trim(facts, vbe, fit, -40, 125)
+    # fully correlated draws are partly taken off by the trim; independent ones add to it
+    assert (after < before) == less
+    if correlation == 0.0:
+        other = budget.output_factor(fit, -40, 125) * budget._sensitivities(fit, 125)[1] * 177e-6 / math.sqrt(12)
+        assert after == pytest.approx(math.hypot(before, other), rel=1e-9)
+
+
+def test_output_trim_share_widens_the_needed_range():
+    facts = synthetic_facts()
+    output = budget.Design(trim_temp_c=85, offset_sigma_v=0.0)
+    vbe = dataclasses.replace(output, trim_method="vbe")
+    wide, narrow = (budget.trim_plan(facts, design, 0.0, 85) for design in (output, vbe))
+    fit = budget.nominal(facts)
+    vbe_85, dvbe_85 = (budget._at(fit[key], fit["temp_c"], 85) for key in ("vbe_v", "dvbe_v"))
+    vt = budget.thermal_voltage(358.15)
+    ratio = vt * budget.ratio_sigma((0.19 + (0.15 - 0.19) * 58 / 98) / 100 / 1.0, 8)
+    pnp = (94e-6 + (177e-6 - 94e-6) * 58 / 98) / math.sqrt(12)
+    factor = math.exp(vbe_85 / dvbe_85 * 3 * math.hypot(ratio, pnp) / vt)
+    assert wide["need_high"] == pytest.approx(narrow["need_high"] * factor, rel=1e-9)
+    assert wide["need_low"] == pytest.approx(narrow["need_low"] / factor, rel=1e-9)
+    # about nine times the dVBE error moves VBE at 85 C
+    assert 7 < vbe_85 / dvbe_85 < 11
+
+
+@pytest.mark.parametrize("high, low", [(1.7e-4, -1.7e-4), (-1.7e-4, 1.7e-4)])
+def test_beta_shift_widens_the_range_at_the_end_it_points_to_in_both_orders(high, low):
+    facts = synthetic_facts()
+    facts["pnp_beta"]["shift_high_v"] = [[high] * len(facts["pnp_beta"]["temp_c"])] * 3
+    facts["pnp_beta"]["shift_low_v"] = [[low] * len(facts["pnp_beta"]["temp_c"])] * 3
+    design = budget.Design(trim_temp_c=85, offset_sigma_v=0.0, ptat_units=12)
+    shifted, plain = budget.trim_plan(facts, design, 0.0, 85), budget.trim_plan(synthetic_facts(), design, 0.0, 85)
+    gain = plain["output"]["gain"]
+    vt = budget.thermal_voltage(358.15)
+    assert shifted["need_high"] == pytest.approx(plain["need_high"] * math.exp(gain * 1.7e-4 / vt), rel=1e-9)
+    assert shifted["need_low"] == pytest.approx(plain["need_low"] * math.exp(-gain * 1.7e-4 / vt), rel=1e-9)
+
+
+def test_beta_shift_between_unit_counts_by_hand():
+    facts = synthetic_facts()
+    temps = facts["pnp_beta"]["temp_c"]
+    facts["pnp_beta"]["shift_high_v"] = [[1e-4] * len(temps), [2e-4] * len(temps), [4e-4] * len(temps)]
+    # 24 units lies halfway between 12 and 48 in the log of the count
+    high, _ = budget.beta_shift(facts, budget.Design(ptat_units=24), 85)
+    assert high == pytest.approx(3e-4)
+    with pytest.raises(budget.BudgetError, match="do not reach 60"):
+        budget.beta_shift(facts, budget.Design(ptat_units=60), 85)
+
+
+def test_resistor_tc_share_by_hand():
+    design = budget.Design(res_tc1=-1.47e-3, res_tc2=2.7e-6, res_tc1_spread=1.5e-4)
+    high, low = budget.tc_share(design, 65)
+    assert low == pytest.approx(1 - 1.62e-3 * 38 + 2.7e-6 * 38 ** 2)
+    assert high == 1.0
+    high, low = budget.tc_share(design, -10)
+    assert high == pytest.approx(1 + 1.62e-3 * 37 + 2.7e-6 * 37 ** 2)
+    assert low == 1.0
+    assert budget.tc_share(budget.Design(), 65) == (1.0, 1.0)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda facts: facts["pnp_pair"].pop("correlation_tt"), "correlation_tt"),
+    (lambda facts: facts["pnp_pair"].update(correlation_tt=[[[1.0, 0.5], [0.5, 1.0]]] * 3), "not 3 by 3"),
+    (lambda facts: facts.pop("pnp_beta"), "pnp_beta"),
+    (lambda facts: facts["pnp_beta"].update(shift_low_v=[[0.0] * 3] * 3), "one value for each unit count"),
+])
+def test_missing_or_garbled_output_trim_facts_fail(damage, message):
+    facts = copy.deepcopy(synthetic_facts())
+    damage(facts)
+    with pytest.raises(budget.BudgetError, match=message):
+        budget.evaluate(facts, budget.Design(trim_temp_c=85, ptat_units=12))
+
+
+def test_unknown_trim_method_fails():
+    with pytest.raises(budget.BudgetError, match="trim method 'nokit'"):
+        budget.evaluate(synthetic_facts(), budget.Design(trim_method="nokit"))

@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 import math
 import re
 
@@ -341,23 +342,50 @@ def test_cell_area_by_hand(pmos_kind, rings_um):
     assert area["target_um2"] == pytest.approx({8.0: 250.3444, 4.0: 139.7662}[rings_um], rel=1e-6)
 
 
+def committed_plan(facts, design, method="output"):
+    sized, _ = sizing.budget_design(design)
+    sized = dataclasses.replace(sized, trim_method=method)
+    offset = design["budget"]["offset_sigma_v"]
+    return budget.trim_plan(facts, sized, offset, design["budget"]["trim_temp_c"])
+
+
 def test_trim_codes_cover_the_needed_range(facts, committed, spec):
     design = committed["binding"]
     trim = design["trim"]
-    offset = design["budget"]["offset_sigma_v"]
-    plan = budget.trim_plan(facts, budget.Design(offset_sigma_v=offset), offset)
+    plan = committed_plan(facts, design)
     i0, lsb = trim["i0_of_ibias"], trim["lsb_of_ibias"]
 
-    # Code k gives I_0 + k LSB. With two spare codes at each end of 63, need_low must sit
-    # within a code above code 2 and need_high within a code below code 61.
+    # Code k gives I_0 + k LSB. I_0 is a whole number of bias sub-units, rounded down, so
+    # need_low sits at code 2 or above; the LSB is the least of its NMOS ratios that brings
+    # need_high within a code below code 61.
     assert trim["bits"] == 6
     low_code = (plan["need_low"] - i0) / lsb
     high_code = (plan["need_high"] - i0) / lsb
-    assert 2 - 1e-3 <= low_code < 3
+    assert low_code >= 2 - 1e-3
     assert 60 < high_code <= 61 + 1e-3
     assert round((1 - i0) / lsb) == trim["nominal_code"]
+    assert plan["need_low"] == pytest.approx(trim["need_low_of_ibias"], rel=1e-6)
+    assert plan["need_high"] == pytest.approx(trim["need_high_of_ibias"], rel=1e-6)
     row = spec_row(spec, "trim_range")
     assert (row["min"], row["max"]) == (2, 61)
+
+
+def test_output_trim_share_widens_the_needed_range(facts, committed):
+    # the output trim also moves I_sense to absorb the dVBE errors at the trim temperature
+    # (design review T1), so its range is wider at both ends than the VBE trim's
+    design = committed["binding"]
+    output, vbe = committed_plan(facts, design), committed_plan(facts, design, "vbe")
+    assert output["need_high"] > vbe["need_high"] * 1.05
+    assert output["need_low"] < vbe["need_low"] / 1.05
+    share = output["output"]
+    assert share["high"] * share["low"] != 1.0
+    assert output["need_high"] / vbe["need_high"] == pytest.approx(share["high"], rel=1e-9)
+    assert output["need_low"] / vbe["need_low"] == pytest.approx(share["low"], rel=1e-9)
+    # VBE/dVBE at the trim temperature, about nine
+    assert 8 < share["gain"] < 10
+    # the VBE trim's range alone would have left the output trim's codes short
+    trim = design["trim"]
+    assert (vbe["need_high"] - trim["i0_of_ibias"]) / trim["lsb_of_ibias"] < 56
 
 
 def test_res_ohm_by_hand():

@@ -183,6 +183,7 @@ OPAMP_GAIN_ROW_DB = 80
 # ratios of the characterised current
 UNIT_CURRENT_RATIOS = (0.8, 1.25)
 TRIM_CANDIDATES_C = range(-40, 126, 5)
+TRIM_METHODS = ("output", "vbe")
 
 
 class BudgetError(ValueError):
@@ -216,6 +217,14 @@ class Design:
     # the input is taken as equal to the pair's; a sized design gives offset_sigma_v.
     offset_load_factor: float = math.sqrt(2)
     vdd: float = 1.8
+    # "output" picks the code whose reading is closest to the trim temperature, "vbe" the code
+    # whose VBE is closest to the nominal VBE there
+    trim_method: str = "output"
+    # the TC of res_xhigh_po that the sign-off models drop (kit module RES_TC), and the spread
+    # of tc1 over the res corners; zero leaves the TC out of the trim range
+    res_tc1: float = 0.0
+    res_tc2: float = 0.0
+    res_tc1_spread: float = 0.0
 
 
 def _lookup(facts, path):
@@ -276,6 +285,8 @@ def _check_design(facts, design):
     for name in ("ratio_area_factor", "trim_area_factor"):
         if not getattr(design, name) > 0:
             raise BudgetError(f"{name.replace('_', ' ')} {getattr(design, name)!r} is not positive")
+    if design.trim_method not in TRIM_METHODS:
+        raise BudgetError(f"trim method '{design.trim_method}' is not one of {', '.join(TRIM_METHODS)}")
     if design.ptat_units < 1 or design.m < 2 or design.r < 1:
         raise BudgetError(f"a design needs at least one PNP a side, m of 2 or more and r of 1 or more, "
                           f"not {design.ptat_units}, {design.m} and {design.r}")
@@ -347,10 +358,168 @@ def offset_sigmas(facts, design):
     return {temp_c: design.offset_load_factor * pair[temp_c] for temp_c in TEMPERATURES_C}
 
 
-def trim_plan(facts, design, offset_sigma):
+def _between(values, temp_c):
+    """{temperature: value} at temp_c, linear between the characterised temperatures."""
+    temps = sorted(values)
+    return _at([values[t] for t in temps], temps, temp_c)
+
+
+def interpolation_weights(temp_c):
+    """Weights over TEMPERATURES_C that give a sample's value at temp_c, linear between them."""
+    temps = list(TEMPERATURES_C)
+    weights = [0.0] * len(temps)
+    if temp_c in temps:
+        weights[temps.index(temp_c)] = 1.0
+        return weights
+    for index in range(1, len(temps)):
+        if temps[index - 1] < temp_c < temps[index]:
+            share = (temp_c - temps[index - 1]) / (temps[index] - temps[index - 1])
+            weights[index - 1], weights[index] = 1 - share, share
+            return weights
+    raise BudgetError(f"{temp_c} C lies outside the characterised {temps[0]} to {temps[-1]} C")
+
+
+def _sensitivities(fit_, temp_c):
+    vbe = _at(fit_["vbe_v"], fit_["temp_c"], temp_c)
+    dvbe = _at(fit_["dvbe_v"], fit_["temp_c"], temp_c)
+    return s_vbe_exact(vbe, dvbe, fit_["alpha"], fit_["a"]), s_dvbe_exact(vbe, dvbe, fit_["alpha"], fit_["a"])
+
+
+def output_factor(fit_, temp_c, trim_temp_c):
+    """Reading change at temp_c for each degree the trim removes at the trim temperature.
+
+    A trim moves I_sense by a factor, so VBE by a PTAT amount, and the reading at each
+    temperature by S_VBE times that amount."""
+    s_here, _ = _sensitivities(fit_, temp_c)
+    s_trim, _ = _sensitivities(fit_, trim_temp_c)
+    return s_here * (temp_c + ZERO_CELSIUS) / (s_trim * (trim_temp_c + ZERO_CELSIUS))
+
+
+def after_trim(error_c, error_at_trim_c, factor, method):
+    """A reading error after the trim: the output trim takes off the PTAT correction that zeroes
+    the reading at the trim temperature, and the VBE trim leaves an error of dVBE whole."""
+    if method == "output":
+        return error_c - factor * error_at_trim_c
+    if method == "vbe":
+        return error_c
+    raise BudgetError(f"trim method '{method}' is not one of {', '.join(TRIM_METHODS)}")
+
+
+def _pnp_correlation(facts):
+    """Correlation of the one-unit pair's dVBE between the characterised temperatures, at tt."""
+    counts = _lookup(facts, "pnp_pair.units")
+    matrix = _lookup(facts, "pnp_pair.correlation_tt")
+    if not isinstance(counts, list) or 1 not in counts or not isinstance(matrix, list) or len(matrix) != len(counts):
+        raise BudgetError("kit facts pnp_pair.correlation_tt needs one matrix for each unit count, with one unit")
+    rows = matrix[counts.index(1)]
+    size = len(TEMPERATURES_C)
+    if not isinstance(rows, list) or len(rows) != size or any(not isinstance(row, list) or len(row) != size
+                                                               for row in rows):
+        raise BudgetError(f"kit facts pnp_pair.correlation_tt is not {size} by {size}")
+    return [[_number(value, "pnp_pair.correlation_tt") for value in row] for row in rows]
+
+
+def pnp_after_trim(facts, design, fit_, temp_c, trim_temp_c):
+    """sigma of the reading error from PNP mismatch in dVBE after the trim, in C.
+
+    One draw scales IS and XTI together and another reaches the collector current through
+    BF, so the pair's dVBE error is not PTAT and only partly the same at the trim temperature.
+    The characterised correlation between temperatures carries that."""
+    temps = list(TEMPERATURES_C)
+    sigma = [pnp_pair_sigma(facts, design.ptat_units, t) for t in temps]
+    correlation = _pnp_correlation(facts)
+    weights = [0.0] * len(temps)
+    weights[temps.index(temp_c)] = _sensitivities(fit_, temp_c)[1]
+    if design.trim_method == "output":
+        factor = output_factor(fit_, temp_c, trim_temp_c) * _sensitivities(fit_, trim_temp_c)[1]
+        for index, share in enumerate(interpolation_weights(trim_temp_c)):
+            weights[index] -= factor * share
+    variance = sum(weights[i] * weights[j] * correlation[i][j] * sigma[i] * sigma[j]
+                   for i in range(len(temps)) for j in range(len(temps)))
+    return math.sqrt(max(variance, 0.0))
+
+
+def ratio_after_trim(facts, design, fit_, temp_c, trim_temp_c):
+    """sigma of the reading error from the ratio r after the trim, in C. A source's mismatch is
+    one draw whose sigma changes with temperature, so it is taken as the same at every one."""
+    unit = _per_temperature(facts, f"pfet_source.{design.ratio_source}.sigma_pct")
+
+    def error(t):
+        sigma = ratio_sigma(_between(unit, t) / 100 / math.sqrt(design.ratio_area_factor), design.r)
+        return _sensitivities(fit_, t)[1] * thermal_voltage(t + ZERO_CELSIUS) * sigma
+
+    return abs(after_trim(error(temp_c), error(trim_temp_c), output_factor(fit_, temp_c, trim_temp_c),
+                          design.trim_method))
+
+
+def beta_shift(facts, design, temp_c):
+    """(high, low) systematic dVBE shift of the PTAT pair at the res corners against nominal, in V,
+    linear in the log of the unit count between the characterised pairs."""
+    counts = _lookup(facts, "pnp_beta.units")
+    temps = _lookup(facts, "pnp_beta.temp_c")
+    units = design.ptat_units
+    if not isinstance(counts, list) or not counts or counts != sorted(counts) or not counts[0] <= units <= counts[-1]:
+        raise BudgetError(f"kit facts pnp_beta hold pairs of {counts!r} units a side, which do not reach "
+                          f"{units}: characterise again")
+    upper = next(index for index, count in enumerate(counts) if count >= units)
+    lower = upper if counts[upper] == units else upper - 1
+    share = 0.0 if lower == upper else math.log(units / counts[lower]) / math.log(counts[upper] / counts[lower])
+    shifts = []
+    for key in ("shift_high_v", "shift_low_v"):
+        series = _lookup(facts, f"pnp_beta.{key}")
+        if not isinstance(series, list) or len(series) != len(counts) or not isinstance(temps, list) \
+                or any(not isinstance(row, list) or len(row) != len(temps) for row in series):
+            raise BudgetError(f"kit facts pnp_beta.{key} needs one value for each unit count and temperature")
+        ends = [_at([_number(value, f"pnp_beta.{key}") for value in series[index]], temps, temp_c)
+                for index in (lower, upper)]
+        shifts.append(ends[0] + share * (ends[1] - ends[0]))
+    return tuple(shifts)
+
+
+def output_trim_share(facts, design, fit_, trim_temp_c):
+    """How far the output trim moves I_sense to absorb dVBE errors at the trim temperature, as
+    (high, low) factors on the needed range.
+
+    Holding the reading at the trim temperature holds VBE/dVBE, so VBE moves by VBE/dVBE times
+    the dVBE error, about nine times. The random part is the 3-sigma PNP and r mismatch, the
+    systematic part the beta shift of the PTAT pair at each res corner."""
+    if design.trim_method != "output":
+        return 1.0, 1.0, {"random_v": 0.0, "beta_high_v": 0.0, "beta_low_v": 0.0, "gain": 0.0}
+    kelvin = trim_temp_c + ZERO_CELSIUS
+    vt = thermal_voltage(kelvin)
+    vbe = _at(fit_["vbe_v"], fit_["temp_c"], trim_temp_c)
+    dvbe = _at(fit_["dvbe_v"], fit_["temp_c"], trim_temp_c)
+    gain = vbe / dvbe
+    unit = _per_temperature(facts, f"pfet_source.{design.ratio_source}.sigma_pct")
+    ratio = vt * ratio_sigma(_between(unit, trim_temp_c) / 100 / math.sqrt(design.ratio_area_factor), design.r)
+    pnp = _between({t: pnp_pair_sigma(facts, design.ptat_units, t) for t in TEMPERATURES_C}, trim_temp_c)
+    random_v = 3 * math.hypot(ratio, pnp)
+    high_shift, low_shift = beta_shift(facts, design, trim_temp_c)
+    up = random_v + max(0.0, high_shift, low_shift)
+    down = random_v - min(0.0, high_shift, low_shift)
+    return (math.exp(gain * up / vt), math.exp(-gain * down / vt),
+            {"random_v": random_v, "beta_high_v": high_shift, "beta_low_v": low_shift, "gain": gain})
+
+
+def tc_share(design, trim_temp_c):
+    """(high, low) factors on the needed range from the resistor TC that sign-off's models drop.
+
+    On silicon R_bias at the trim temperature is R(27 C) times 1 + tc1 dT + tc2 dT^2, so
+    I_bias there is higher by the inverse and the trim needs that much less I_sense over
+    I_bias. The spread of tc1 over the res corners widens it both ways."""
+    delta = trim_temp_c - 27
+    factors = [1 + tc1 * delta + design.res_tc2 * delta ** 2
+               for tc1 in (design.res_tc1 - design.res_tc1_spread, design.res_tc1 + design.res_tc1_spread)]
+    if min(factors) <= 0:
+        raise BudgetError(f"tc1 {design.res_tc1:g} and tc2 {design.res_tc2:g} leave no resistance at {trim_temp_c} C")
+    return max(1.0, *factors), min(1.0, *factors)
+
+
+def trim_plan(facts, design, offset_sigma, trim_temp_c=27, fit_=None):
     """Trim range, LSB and codes from independent worst cases of R_bias and IS, 3-sigma
-    mismatch and spare codes."""
+    mismatch, the output trim's share for dVBE errors, the resistor TC and spare codes."""
     vt27 = thermal_voltage(27 + ZERO_CELSIUS)
+    fit_ = fit_ or nominal(facts)
 
     # either corner may be the high one; the worst case takes each extreme
     spreads = (_value(facts, "res.spread_high_pct") / 100, _value(facts, "res.spread_low_pct") / 100)
@@ -364,10 +533,12 @@ def trim_plan(facts, design, offset_sigma):
     copy = math.sqrt(2) * _per_temperature(facts, "pfet_source.mirror_2_8.sigma_pct")[27] / 100
     current = math.hypot(offset_sigma / (vt27 * math.log(design.m)), copy)
     mismatch = math.hypot(unit_vbe, vt27 * current)
+    output_high, output_low, output = output_trim_share(facts, design, fit_, trim_temp_c)
+    tc_high, tc_low = tc_share(design, trim_temp_c)
 
     # I_sense over I_bias at the two worst cases
-    high = math.exp(-min(shifts) / vt27) * (1 + max(spreads)) * math.exp(3 * mismatch / vt27)
-    low = math.exp(-max(shifts) / vt27) * (1 + min(spreads)) * math.exp(-3 * mismatch / vt27)
+    high = math.exp(-min(shifts) / vt27) * (1 + max(spreads)) * math.exp(3 * mismatch / vt27) * output_high * tc_high
+    low = math.exp(-max(shifts) / vt27) * (1 + min(spreads)) * math.exp(-3 * mismatch / vt27) * output_low * tc_low
     codes = 2 ** design.trim_bits - 1
     usable = codes - 2 * design.spare_codes
     if usable <= 0:
@@ -388,14 +559,14 @@ def trim_plan(facts, design, offset_sigma):
     return {"need_low": low, "need_high": high, "lsb": lsb, "i0": floor, "top": floor + codes * lsb,
             "codes": codes, "usable": usable, "nominal_code": round((1 - floor) / lsb),
             "spare_low": spare_low, "spare_high": spare_high,
-            "mismatch_v": mismatch, "shifts_v": shifts, "spreads": spreads}
+            "mismatch_v": mismatch, "shifts_v": shifts, "spreads": spreads, "trim_temp_c": trim_temp_c,
+            "output": dict(output, high=output_high, low=output_low), "tc": {"high": tc_high, "low": tc_low}}
 
 
 def _terms(facts, design, fit_, trim_temp_c, offset_sigma, plan, allocation, dnl_sigma):
     """Every 3-sigma term, in C, at each temperature, for one trim temperature."""
     alpha, a = fit_["alpha"], fit_["a"]
     trim_kelvin = trim_temp_c + ZERO_CELSIUS
-    ratio_unit = _per_temperature(facts, f"pfet_source.{design.ratio_source}.sigma_pct")
 
     # half the local step, widened by the 3-sigma DNL of the 31-to-32 step, where the step is
     # largest: at the least I_sense that a trimmed part uses
@@ -413,15 +584,16 @@ def _terms(facts, design, fit_, trim_temp_c, offset_sigma, plan, allocation, dnl
         sense_dvbe = s_dvbe_exact(vbe, dvbe, alpha, a)
         vt = thermal_voltage(kelvin)
         terms = {
-            "pnp": 3 * sense_dvbe * pnp_pair_sigma(facts, design.ptat_units, temp_c),
-            "ratio": 3 * sense_dvbe * vt * ratio_sigma(ratio_unit[temp_c] / 100 / math.sqrt(design.ratio_area_factor),
-                                                       design.r),
+            "pnp": 3 * pnp_after_trim(facts, design, fit_, temp_c, trim_temp_c),
+            "ratio": 3 * ratio_after_trim(facts, design, fit_, temp_c, trim_temp_c),
             "residual": sense_vbe * trim_error * kelvin / trim_kelvin,
             "loop": 3 * sense_vbe * offset_sigma[temp_c] * abs(1 - kelvin / trim_kelvin) / math.log(design.m),
             "leakage": allocation["leakage"] if temp_c == max(TEMPERATURES_C) else 0.0,
         }
         terms["random"] = math.sqrt(sum(terms[name] ** 2 for name in TERMS))
-        terms["curvature"] = abs(_at(fit_["errors_c"], fit_["temp_c"], temp_c))
+        terms["curvature"] = abs(after_trim(_at(fit_["errors_c"], fit_["temp_c"], temp_c),
+                                            _at(fit_["errors_c"], fit_["temp_c"], trim_temp_c),
+                                            output_factor(fit_, temp_c, trim_temp_c), design.trim_method))
         terms["total"] = terms["random"] + terms["curvature"]
         terms.update(vref=vbe + alpha * dvbe, s_vbe=sense_vbe, s_dvbe=sense_dvbe)
         table[temp_c] = terms
@@ -437,18 +609,21 @@ def evaluate(facts, design=None, row="binding", allocation=None):
     _check_design(facts, design)
     fit_ = nominal(facts)
     offset = offset_sigmas(facts, design)
-    plan = trim_plan(facts, design, offset[27])
     dnl_sigma = dnl_step_sigma(facts, design)
 
     # the trim temperature of the least worst total, unless the design fixes it
     candidates = TRIM_CANDIDATES_C if design.trim_temp_c is None else [design.trim_temp_c]
     totals = {}
     tables = {}
+    plans = {}
     for trim_temp_c in candidates:
-        tables[trim_temp_c] = _terms(facts, design, fit_, trim_temp_c, offset, plan, allocation, dnl_sigma)
+        plans[trim_temp_c] = trim_plan(facts, design, offset[27], trim_temp_c, fit_)
+        tables[trim_temp_c] = _terms(facts, design, fit_, trim_temp_c, offset, plans[trim_temp_c], allocation,
+                                     dnl_sigma)
         totals[trim_temp_c] = -max(tables[trim_temp_c][t]["total"] for t in TEMPERATURES_C)
     trim_temp_c = worst(totals)
     table = tables[trim_temp_c]
+    plan = plans[trim_temp_c]
 
     result = {"row": row, "design": design, "fit": fit_, "trim_temp_c": trim_temp_c, "plan": plan,
               "table": table, "allocation": allocation, "offset_sigma_v": offset, "dnl_step_sigma": dnl_sigma,

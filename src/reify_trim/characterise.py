@@ -32,7 +32,7 @@ IP_300K = 100e-9
 PAIR_UNITS = (1, 4, 12)
 PAIRS = 1000
 NOMINAL_STEP = 5
-BETA_UNITS = (1, 2, 4, 8, 12, 16, 24)
+BETA_UNITS = (1, 2, 4, 8, 12, 16, 24, 32, 40, 48)
 
 # corner name: (fet process, res and cap corner)
 PNP_CORNERS = {"tt": ("tt", "nom"), "high": ("tt", "high"), "low": ("tt", "low")}

@@ -94,7 +94,7 @@ def _reading(args):
 def _budget(args):
     from reify_trim import budget, characterise
 
-    kits.load(args.kit)
+    kit = kits.load(args.kit)
     facts = characterise.load(args.facts)
     if args.thesis:
         print(budget.thesis_report())
@@ -104,7 +104,9 @@ def _budget(args):
     for index, row in enumerate(rows):
         if index:
             print()
-        design, allocation = budget.Design(trim_temp_c=args.trim_temp), None
+        tc = kit.RES_TC
+        design, allocation = budget.Design(trim_temp_c=args.trim_temp, res_tc1=tc["tc1"], res_tc2=tc["tc2"],
+                                           res_tc1_spread=tc["tc1_spread"]), None
         if args.design:
             from reify_trim import sizing
 
@@ -126,12 +128,46 @@ def _trim(args):
 
     kits.load(args.kit)
     try:
-        trim.write(args.design, args.out)
+        trim.write(args.design, args.out, study=args.study)
     except trim.TrimError as error:
         print(f"reify-trim trim: {error}", file=sys.stderr)
         return 1
     print(args.out)
     return 0
+
+
+def _trim_study(args):
+    from reify_trim import characterise, trim_study
+
+    kits.load(args.kit)
+    try:
+        result = trim_study.summarise(args.folder)
+        facts = characterise.load(args.facts)
+        predictions = {method: trim_study.predicted(facts, args.design, method) for method in trim_study.METHODS}
+    except (trim_study.StudyError, ValueError) as error:
+        print(f"reify-trim trim-study: {error}", file=sys.stderr)
+        return 1
+    print(trim_study.report(result))
+    print()
+    print("3-sigma error from mismatch, the study's samples against the budget")
+    print(trim_study.comparison(result, predictions))
+    return 1 if result["failed"] else 0
+
+
+def _check_transform(args):
+    from reify_trim import transform_check
+
+    kit = kits.load(args.kit)
+    try:
+        summary, problems = transform_check.check(kit, args.design, args.netlists, args.build)
+    except transform_check.TransformError as error:
+        print(f"transform check: {error}", file=sys.stderr)
+        print("FAIL output-trim transform")
+        return 1
+    for problem in problems:
+        print(f"transform check: {problem}", file=sys.stderr)
+    print(f"{'FAIL' if problems else 'PASS'} output-trim transform: {summary}")
+    return 1 if problems else 0
 
 
 def _check_guard_ring(args):
@@ -225,7 +261,22 @@ def main(argv=None):
     trim_bench = commands.add_parser("trim", help="write the two-pass trim bench from the design file")
     trim_bench.add_argument("--design", default="design/tsense.toml", help="design file with the reading constants")
     trim_bench.add_argument("--out", default="benches/trim.sp", help="deck to write")
+    trim_bench.add_argument("--study", action="store_true",
+                            help="the study deck: the output trim and the VBE trim on each sample")
     trim_bench.set_defaults(run=_trim)
+
+    study = commands.add_parser("trim-study", help="output trim against VBE trim from a signoff sim of the study deck")
+    study.add_argument("folder", help="the --out folder of signoff sim")
+    study.add_argument("--design", default="design/tsense.toml", help="design file of the sizing")
+    study.add_argument("--facts", default="design/kit_sky130.toml", help="characterised kit facts")
+    study.set_defaults(run=_trim_study)
+
+    transform = commands.add_parser("check-transform",
+                                    help="the budget's output-trim transform against the schematic with r moved")
+    transform.add_argument("--design", default="design/tsense.toml", help="design file with the reading constants")
+    transform.add_argument("--netlists", default="build/netlist", help="folder of the xschem netlists")
+    transform.add_argument("--build", default="build/transform_check", help="folder of the ngspice runs")
+    transform.set_defaults(run=_check_transform)
 
     ring = commands.add_parser("check-guard-ring", help="check the p-tap VSS ring around the devices and the n-tap VDD rings around the PMOS")
     ring.add_argument("gds")

@@ -205,14 +205,24 @@ class Knobs:
     trim_area_factor: float = 1.0
     i0_of_ibias: float | None = None
     lsb_of_ibias: float | None = None
+    trim_method: str = "output"
+    res_tc: tuple = (0.0, 0.0, 0.0)
 
 
 def _design(knobs, trim_temp_c=None):
+    tc1, tc2, spread = knobs.res_tc
     return budget.Design(ptat_units=knobs.ptat_units, ratio_area_factor=knobs.ratio_area_factor, m=knobs.m,
                          trim_area_factor=knobs.trim_area_factor, i0_of_ibias=knobs.i0_of_ibias,
                          lsb_of_ibias=knobs.lsb_of_ibias,
-                         offset_sigma_v=knobs.offset_sigma_v,
+                         offset_sigma_v=knobs.offset_sigma_v, trim_method=knobs.trim_method,
+                         res_tc1=tc1, res_tc2=tc2, res_tc1_spread=spread,
                          trim_temp_c=knobs.trim_temp_c if trim_temp_c is None else trim_temp_c)
+
+
+def res_tc(kit):
+    """tc1, tc2 and the tc1 spread of the matched resistors, from the kit module."""
+    tc = kit.RES_TC
+    return (tc["tc1"], tc["tc2"], tc["tc1_spread"])
 
 
 def realise_trim(plan, spare):
@@ -397,7 +407,7 @@ def ptat_stack(facts, factor):
     return unit, unit.gate_area / r_unit["area"]
 
 
-def _size_with(facts, row, units, factor, allocation, gain_db=budget.OPAMP_GAIN_ROW_DB):
+def _size_with(facts, row, units, factor, allocation, gain_db=budget.OPAMP_GAIN_ROW_DB, tc=(0.0, 0.0, 0.0)):
     """Every size of the block for one PTAT split, checked against the working allocation."""
     base = budget.Design()
     l_max = _l_max(facts)
@@ -414,7 +424,7 @@ def _size_with(facts, row, units, factor, allocation, gain_db=budget.OPAMP_GAIN_
     while True:
         trim_unit = {"w_um": width, "l_um": least["l_um"], "area_factor": width / widest}
         knobs = Knobs(ptat_units=units, ratio_area_factor=factor, offset_sigma_v=1e-3, trim_temp_c=60, m=base.m,
-                      trim_area_factor=trim_unit["area_factor"])
+                      trim_area_factor=trim_unit["area_factor"], res_tc=tc)
         trim_temp_c, room = choose_trim(facts, knobs, allocation, row, gain_db)
         if room > 0:
             knobs = replace(knobs, trim_temp_c=trim_temp_c, offset_sigma_v=room)
@@ -425,9 +435,12 @@ def _size_with(facts, row, units, factor, allocation, gain_db=budget.OPAMP_GAIN_
             if not (result["total_over"] or result["flags"]):
                 break
             # A residual a little over its share is taken into the allocation when the random
-            # total still holds, because a wider unit costs area in 75 places.
+            # total still holds, because a wider unit costs area in 75 places. The output trim
+            # also absorbs most of the PNP and r terms, and the residual may take what they
+            # leave of the random total, since its wider trim range needs a larger LSB.
             residual = max(result["table"][t]["residual"] for t in TEMPERATURES_C)
-            if residual <= allocation["residual"] * RESIDUAL_GIVE:
+            give = RESIDUAL_GIVE if knobs.trim_method == "vbe" else math.inf
+            if residual <= allocation["residual"] * give:
                 wider = dict(allocation, residual=math.ceil(residual * 1e4) / 1e4)
                 trial = budget.evaluate(facts, _design(knobs), row=row, allocation=wider)
                 if not (trial["total_over"] or trial["flags"]):
@@ -442,14 +455,24 @@ def _size_with(facts, row, units, factor, allocation, gain_db=budget.OPAMP_GAIN_
 
     # With the offset sized, the trim temperature is the one of the least predicted 3-sigma
     # total among those where every term keeps its allocation.
-    totals = {}
+    totals, free, flagged = {}, {}, {}
     for candidate in budget.TRIM_CANDIDATES_C:
         trial = budget.evaluate(facts, _design(replace(knobs, trim_temp_c=candidate)), row=row, allocation=allocation)
-        if not (trial["total_over"] or trial["flags"]):
-            totals[candidate] = -max(trial["table"][t]["total"] for t in TEMPERATURES_C)
+        free[candidate] = -max(trial["table"][t]["total"] for t in TEMPERATURES_C)
+        flagged[candidate] = trial["flags"] if trial["flags"] else (["the total is over"] if trial["total_over"] else [])
+        if not flagged[candidate]:
+            totals[candidate] = free[candidate]
     trim_temp_c = budget.worst(totals)
     knobs = replace(knobs, trim_temp_c=trim_temp_c)
     result = budget.evaluate(facts, _design(knobs), row=row, allocation=allocation)
+    candidates = list(budget.TRIM_CANDIDATES_C)
+    among = (f"the only trim temperature" if len(totals) == 1 else f"the least of the {len(totals)} trim temperatures")
+    reason = (f"a worst predicted 3-sigma total of {-totals[trim_temp_c]:.3f} C after the {knobs.trim_method} trim, "
+              f"{among} from {candidates[0]} to {candidates[-1]} C in steps of {candidates[1] - candidates[0]} C at "
+              f"which every term keeps its allocation")
+    least = budget.worst(free)
+    if least != trim_temp_c:
+        reason += (f"; {least} C would give {-free[least]:.3f} C, but there {flagged[least][0]}")
 
     # currents at 300 K
     ip = base.ip_300k
@@ -530,7 +553,8 @@ def _size_with(facts, row, units, factor, allocation, gain_db=budget.OPAMP_GAIN_
         "budget": {
             "ptat_units": units, "ratio_area_factor": factor, "offset_sigma_v": room, "trim_temp_c": trim_temp_c,
             "m": base.m, "r": base.r, "ibias_300k_a": ibias, "ip_300k_a": ip, "trim_unit": base.trim_unit,
-            "trim_bits": base.trim_bits, "spare_codes": base.spare_codes,
+            "trim_bits": base.trim_bits, "spare_codes": base.spare_codes, "trim_method": knobs.trim_method,
+            "trim_temp_reason": reason, "res_tc1": tc[0], "res_tc2": tc[1], "res_tc1_spread": tc[2],
         },
         "bias": {
             "m": base.m, "ibias_300k_a": ibias, "beta_27c": beta27, "r_bias_ohm": r_bias_ohm,
@@ -819,7 +843,7 @@ def size(facts, spec, kit, row="binding"):
         units, factor, pnp, ratio_room = split(facts, kit, allocation)
         # the file keeps 7 digits, so the shares are rounded up where they are written
         working = dict(allocation, pnp=math.ceil(pnp * 1e4) / 1e4, ratio=math.ceil(ratio_room * 1e4) / 1e4)
-        tables = _size_with(facts, row, units, factor, working, limits["gain_db"])
+        tables = _size_with(facts, row, units, factor, working, limits["gain_db"], res_tc(kit))
         areas = area_sum(tables, kit)
         block = areas[AFE_CELL]["target_um2"]
         if block <= AREA_USE * limits["area_um2"]:
@@ -910,7 +934,9 @@ def budget_design(design):
                               ratio_area_factor=values["ratio_area_factor"], trim_unit=values["trim_unit"],
                               trim_area_factor=design["trim"]["unit_area_factor"], trim_bits=values["trim_bits"],
                               spare_codes=values["spare_codes"], trim_temp_c=values["trim_temp_c"],
-                              offset_sigma_v=values["offset_sigma_v"])
+                              offset_sigma_v=values["offset_sigma_v"], trim_method=values["trim_method"],
+                              res_tc1=values["res_tc1"], res_tc2=values["res_tc2"],
+                              res_tc1_spread=values["res_tc1_spread"])
     except KeyError as error:
         raise SizingError(f"the design file has no {error.args[0]}") from None
     return sized, dict(design["allocation"])

@@ -128,6 +128,11 @@ RES_RULES = {
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
+# Temperature coefficients of res_xhigh_po in the kit's libs.tech/ngspice card, per C from
+# 27 C, which ngspice drops from the combined models that sign-off simulates. The card moves
+# tc1 by about -5e-7 per ohm of sheet resistance, so the res corners spread it by tc1_spread.
+RES_TC = {"tc1": -1.47e-3, "tc2": 2.7e-6, "tc1_spread": 1.5e-4}
+
 # gate capacitance of the 1.8 V devices, from toxe of 4.15 to 4.23 nm in the models
 GATE_CAP_F_PER_UM2 = 8.2e-15
 

@@ -53,7 +53,8 @@ sky130A under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Then:
 `make` installs the package with its test extras (pytest), then writes every
 schematic, netlist and layout from source into `build/`.
 `make test` runs the tests, our guard-ring check on every drawn cell, prints the
-error budget, and then runs `signoff run signoff/tsense.toml` on what was just built,
+error budget, checks the budget's output-trim transform against a second simulation
+(`reify-trim check-transform`), and then runs `signoff run signoff/tsense.toml` on what was just built,
 followed by `reify-trim check-offset-prediction` on the report it writes. A failed
 offset check fails `make test`. Only a last line of `SIGNOFF PASS` from `signoff run`
 is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
@@ -68,7 +69,9 @@ copies equal to the ones `make` writes.
 |---|---|
 | `reify-trim size` | sizes the block from the budget, the kit facts and the specification into `design/tsense.toml` (binding rows) and `design/tsense_stretch.toml` (`make size`, a few seconds) |
 | `reify-trim reading` | fits α, A and B and the trim target on the nominal `tsense_afe` netlist and writes them into `design/tsense.toml` (`make reading`, about 20 s) |
-| `reify-trim trim` | writes the two-pass trim bench `benches/trim.sp` with the reading constants of `design/tsense.toml` |
+| `reify-trim trim` | writes the two-pass trim bench `benches/trim.sp` with the reading constants of `design/tsense.toml`; with `--study`, the study deck that runs the output trim and the VBE trim on each sample |
+| `reify-trim trim-study FOLDER` | reads a `signoff sim` of the study deck (`make trim-study`, about 90 runs) and prints both methods at every corner and sweep temperature beside the budget's prediction |
+| `reify-trim check-transform` | fails unless the budget's output-trim transform of a ratio error matches, within 10 % at −40 °C, a second simulation of the nominal schematic with r moved by 0.5 % |
 | `reify-trim layout` | draws every drawn cell (`tsense_pnp_array` and `tsense_opamp`) into `build/gds` |
 | `reify-trim schematic` | writes the xschem schematics and symbols of every cell from `design/tsense.toml` |
 | `reify-trim check-guard-ring GDS CELL` | fails unless a closed p-tap ring with contacts and met1, on VSS, encloses every device of the cell, and every PMOS sits in a closed n-tap ring on VDD |
