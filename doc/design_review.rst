@@ -8,9 +8,10 @@ on 2026-12-23, and its own offset row ``own_opamp_offset`` is missed (the loop o
 datasheet, Offset). The error budget, the kit characterisation at −40, 27 and 125 °C,
 the sizing and the schematics of every cell exist (see the budget document and the
 sizing document), and the schematics have been simulated on the opamp, supply and
-start-up benches (the schematic checks document). Rows whose part is not laid out or
-benched yet, or that are missed, are carried by a row of the pending list, which each
-row names.
+start-up benches (the schematic checks document). The two-pass trim bench uses the
+output trim, and the trim document compares it with the VBE trim on the same samples.
+Rows whose part is not laid out or benched yet, or that are missed, are carried by a
+row of the pending list, which each row names.
 
 Findings R1 to R11
 ------------------
@@ -58,9 +59,15 @@ that the front-end architecture now carries.
        10 µV limit.
      - The solver options are set for every bench. The trim bench takes VBE from
        an op at the trim temperature in each pass, prints it with 10 digits, and
-       quits with an error past 10 µV. ``tests/test_trim.py`` tries 9.9 and
-       10.1 µV in both signs. A copy of the deck that reset the sample between the
-       passes printed 134 and −294 µV and was voided.
+       quits with an error past 10 µV; its post script (``python3 -m
+       reify_trim.trim``) holds the printed difference to the two VBE values.
+       ``tests/test_trim.py`` tries 9.9 and 10.1 µV in both signs and a second
+       sample in the trimmed pass (966 µV, the spread of VBE between samples). A
+       copy of the deck that reset the sample between the passes printed 134 and
+       −294 µV and was voided. In the 90 output-trim runs of ``signoff sim
+       signoff/tsense.toml trim --schematic --samples 30`` on 834a435 the passes
+       agreed to 0 µV. The study deck of the trim document checks each method's
+       passes on its own.
    * - R3
      - The trim bench printed only the code and the two extreme errors, so most
        predicted quantities had no ngspice figure. The predicted untrimmed spread
@@ -70,17 +77,25 @@ that the front-end architecture now carries.
        VBE and the step, and our own rows with ``statistic = "sigma"`` carry them
        into the report. Compared predictions are mismatch only.
      - The trim bench prints the error at every sweep temperature, VBE at the
-       nominal code before trimming and the step at the chosen code. The sigma
-       rows that carry them and the comparison tests (one figure deleted, ratios
-       of 1.49 and 1.51 in both orders) come with ``unbuilt:step:prediction_factor``.
+       nominal code before trimming, the step at the chosen code, and the
+       readings at the two codes around the trim temperature, and its post script
+       fails a run where one is missing. The trim document compares the budget's
+       mismatch-only 3σ at −40, 27 and 125 °C with the 30-sample figures of each
+       corner (``reify-trim trim-study``), and finds the budget low. The sigma
+       rows that carry the figures into the report and the comparison tests (one
+       figure deleted, ratios of 1.49 and 1.51 in both orders) come with
+       ``unbuilt:step:prediction_factor``.
    * - R4
      - About a quarter of trimmed samples print a negative ``err_hi_c``, and the
        halved-r fault breaks ``trim_error_hi`` only through that sign.
      - serious
      - ``as_printed = ["err_hi_c"]`` on the trim bench, and the halved-r fault
        declares ``fails = "spec:trim_error_lo"``.
-     - The trim bench is listed with ``as_printed = ["err_hi_c"]``. The halved-r
-       fault comes with ``unbuilt:fault:halved_r``.
+     - The trim bench is listed with ``as_printed = ["err_hi_c"]``. With the
+       output trim, 3 of the 30 ff_hot runs in the signoff sim of 834a435 (R2)
+       print a negative ``err_hi_c`` and none at tt or ss_cold.
+       ``tests/test_trim.py`` keeps a made-up case whose largest error is
+       −0.02 °C. The halved-r fault comes with ``unbuilt:fault:halved_r``.
    * - R5
      - About 720 ngspice runs at 10 s each take 60 to 72 minutes on 2 cores
        before DRC, LVS and extraction.
@@ -133,11 +148,15 @@ that the front-end architecture now carries.
      - Every mismatch term is characterised at −40, 27 and 125 °C at its worst
        corner and interpolated at each sweep temperature. A test shows a
        PTAT-scaled model failing the comparison at −40 °C.
-     - The characterisation half is done: every mismatch term is measured at
-       −40, 27 and 125 °C at tt and its corners, with the largest kept, and the
-       budget evaluates each term at each of them. The prediction, its
-       interpolation at each sweep temperature and the test of a PTAT-scaled
-       model come with ``unbuilt:step:prediction_factor``.
+     - Every mismatch term is measured at −40, 27 and 125 °C at tt and its
+       corners, with the largest kept, and the budget evaluates each term at each
+       of them after the output trim, the PNP term with the measured correlation
+       of the pair's ΔVBE between those temperatures. The trim document sets the
+       budget beside the 30-sample Monte Carlo of each corner: the budget is low
+       by more than the factor 1.5 at −40 °C, because σ(ΔVBE) of the circuit is
+       1.3 to 1.6 times the characterised sources' figure (a miss, listed there).
+       The interpolation at each sweep temperature, the sigma rows and the test
+       of a PTAT-scaled model come with ``unbuilt:step:prediction_factor``.
    * - R9
      - A bare feedback inductor holds the opamp output at the input common mode,
        0.22 V above the in-loop gate line at ss_cold, so the bench reads
@@ -196,6 +215,62 @@ that the front-end architecture now carries.
        2.78 times the r area give a predicted total of 0.463 °C at −40 °C, at
        3.72 µA and an area target of 89,786 µm², past the area row. The stretch
        rows print unmet.
+
+
+Findings T1, T2 and T4
+----------------------
+
+These came from the review of the plan's changes for the output trim, the β shift,
+the resistor TC and the area. T3 and T5 belong to the re-size for area and the β
+term of the budget, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - T1
+     - The trim range was sized for the VBE trim. The output trim also moves VBE
+       by about nine times the ΔVBE error at the trim temperature, so its codes
+       spread from 23–30 to 19–37, and the β shift and the resistor TC add more.
+     - serious
+     - The needed range adds the output trim's ΔVBE share at both ends, and the
+       LSB, I_0 and the residual are chosen again.
+     - ``budget.trim_plan`` adds VBE/ΔVBE (9.13 at 65 °C) times 3σ of the PNP and
+       r mismatch (0.243 mV), the β shift of the PTAT pair at the res corners
+       (±71.6 µV for 16 units at 65 °C, from the characterisation's
+       ``[pnp_beta]``) and the resistor TC (a factor 0.942 at the low end). The
+       committed sizing needs I_sense of 0.570 to 1.657 I_bias against 0.629 to
+       1.502 for the VBE trim, with I_0 at 1/2 and an LSB of 1.902 % (NMOS 7/23).
+       ``tests/test_sizing.py::test_output_trim_share_widens_the_needed_range``
+       holds the committed design to that, and ``tests/test_budget.py`` checks the
+       share by hand and the β shift at each end in both orders. In the signoff
+       sim of 834a435 (R2) the 90 runs pick codes 20 to 34.
+   * - T2
+     - A VBE-trim sweep beside the output trim in every CI run, and later in the
+       halved-r fault's copy, pushes CI past its time.
+     - serious
+     - The VBE trim runs in a study deck outside CI, and every bench's time per
+       run is measured on 2 cores and projected with the dnl bench and both
+       faults.
+     - CI's ``benches/trim.sp`` carries the output trim alone. ``make
+       trim-study`` writes the study deck (``reify-trim trim --study``), runs it
+       on CI's samples through ``signoff/trim_study.toml`` and summarises it.
+       The README's CI time gives the measured time per run of every bench on 2
+       cores and the projection (TIMING_PLACEHOLDER).
+   * - T4
+     - With the reading constants fitted on sign-off's flat resistors, the kit's
+       TC-aware models read +0.76/−0.91 °C off, and the tc1 spread is never
+       budgeted.
+     - serious
+     - The design file keeps the sign-off constants and a second set for
+       silicon, the budget carries the tc1 spread, and what sign-off cannot show
+       stands in a 'tool:' row with an own check.
+     - TC_PLACEHOLDER
 
 Second review, S1 to S3
 -----------------------

@@ -120,11 +120,19 @@ def report(result, methods=METHODS):
 
 
 def sigma_at(result, corner, method, temp_c):
-    """sigma of the error at one sweep temperature, for the comparison with the budget."""
+    """sigma of the error at a temperature of the sweep, or linear between its two neighbours
+    (27 C lies between the points at 20 and 35 C), for the comparison with the budget."""
     entry = result["corners"][corner][method]["at"]
-    if temp_c not in entry:
+    temps = sorted(entry)
+    if temp_c in entry:
+        value = entry[temp_c][1]
+    elif temps and temps[0] < temp_c < temps[-1]:
+        upper = next(temp for temp in temps if temp > temp_c)
+        lower = max(temp for temp in temps if temp < temp_c)
+        share = (temp_c - lower) / (upper - lower)
+        value = entry[lower][1] + share * (entry[upper][1] - entry[lower][1])
+    else:
         raise StudyError(f"the study has no error at {temp_c:g} C")
-    value = entry[temp_c][1]
     if not math.isfinite(value):
         raise StudyError(f"the error sigma at {corner}, {temp_c:g} C is {value}")
     return value
@@ -162,6 +170,8 @@ def comparison(result, predictions, methods=METHODS):
         for method in methods:
             row = f"{corner:<9}{NAMES[method]:<13}"
             for temp_c, value in predictions[method].items():
+                if not value > 0 or not math.isfinite(value):
+                    raise StudyError(f"the budget predicts {value!r} C at {temp_c} C for the {NAMES[method]}")
                 measured = 3 * sigma_at(result, corner, method, float(temp_c))
                 row += f"{measured:>10.3f} / {value:<5.3f} x{measured / value:<4.2f}"
             lines.append(row)
