@@ -98,26 +98,48 @@ segments from `src/reify_trim/layout/resistor.py`.
 ## CI time
 
 `.ci/run` prints the time of `make install`, `make` and `make test` together. A clean
-clone of commit 6041c52 with an empty HOME, held to 2 cores with taskset, took 1917 s for
-the whole of `.ci/run` on 2026-12-23, with the PNP array and the loop opamp drawn, every
-other cell as a schematic, and the benches of the opamp (on the extracted opamp beside the
-tsense_bias schematic), supply, start-up and two-pass trim. The earlier runs of 29a93b1
-and 0b11580 are kept for comparison. The 0b11580 run was on the machine of an earlier
-session, which took about half as long in pytest and in the spec rows.
+clone of commit CLEAN_COMMIT with an empty HOME, held to 2 cores with taskset, took
+CLEAN_TOTAL s for the whole of `.ci/run` on 2026-12-23, with the PNP array and the loop opamp
+drawn, every other cell as a schematic, and the benches of the opamp (on the extracted opamp
+beside the tsense_bias schematic), supply, start-up and the two-pass trim with the output
+trim. The earlier run of 6041c52 (VBE trim) is kept for comparison.
 
-| step | 6041c52, time on 2 cores | 29a93b1 | 0b11580 |
+| step | CLEAN_COMMIT, time on 2 cores | 6041c52 |
+|---|---|---|
+CLEAN_ROWS
+
+Sign-off runs its checks in parallel, so the steps add up to more than the total. The
+characterisation is not part of CI. It took 432 s on 4 cores when it wrote the committed
+`design/kit_sky130.toml`.
+
+### Time per run and the projection
+
+Each bench was timed alone with `taskset -c 6,7 signoff sim signoff/tsense.toml BENCH
+--schematic -j 2` on a copy of 834a435 while other simulations shared the machine, so
+the figures are core-seconds a run under that load. A DNL bench is not built yet. Its
+time comes from a throwaway probe of the planned deck (VBE held by a source, the 64 codes
+stepped by `.dc` of the code source at one corner and temperature, the trim bench's
+solver options), which was not committed.
+
+| bench | runs in CI | core-s a run | core-s in CI |
 |---|---|---|---|
-| pytest | 75 s (461 tests, with Magic extractions and a few small xschem and ngspice runs) | 84 s (318 tests) | 31 s (314 tests) |
-| budget | under 1 s | under 1 s | under 1 s |
-| sign-off DRC (KLayout deck and Magic) | 13 s | 14 s | 4 s |
-| sign-off LVS | 3 s | 3 s | 5 s |
-| sign-off extraction | 14 s | 3 s | 5 s |
-| sign-off spec rows | 1826 s | 1580 s | 735 s |
-| whole `.ci/run` | 1917 s | 1680 s | 774 s |
+| opamp | 39 (9 corner points, 30 offset samples) | 2.2 | 86 |
+| supply | 9 | 2.9 | 26 |
+| startup | 9 | 24.9 | 224 |
+| startup_high | 9 | 14.7 | 132 |
+| pnp_dvbe | 3 | 0.9 | 3 |
+| trim | 90 | 15.7 (18.1 tt, 11.2 ss_cold, 16.2 ff_hot) | 1,409 |
+| today's rows on 2 cores | | | 940 s |
+| dnl, planned | 270 | 46.7 (82 at −40 °C, 27 at 27 °C, 31 at 125 °C) | 12,597 |
+| mis-sized LSB fault, repeats dnl | 270 | 46.7 | 12,597 |
+| halved-r fault, repeats trim | 90 | 15.7 | 1,409 |
+| projected spec rows on 2 cores | | | 14,242 s |
 
-The spec rows are mostly the two-pass trim: 30 Monte Carlo samples at each of three
-corners, 90 ngspice runs (14 to 17 s each in the 0b11580 run). The opamp bench adds 9
-corner points and 30 offset samples on the extracted opamp. The step times are those
-that run printed. Sign-off runs its checks in parallel, so the steps add up to more than
-the total. The characterisation is not part of CI. It took 561 s on 4 cores when it wrote
-the committed `design/kit_sky130.toml`.
+The projection is about 3.96 hours, far past the 45 minutes the plan allows, and the dnl
+runs are 89 % of it. They must get cheaper before the DNL bench lands: under sign-off's
+compatibility mode every `.dc` point of the code sweep falls back to gmin stepping (64 of
+64), and the points at −40 °C take most of the time. Three temperatures in one run save
+only the 2 s start-up a run, since the Newton iterations add up. A lower iteration limit
+(itl2=50) halved the iterations of one sample but landed another on a false solution, so
+it is not usable as it stands. The trim runs would have to get cheaper too if both faults
+repeat them.
