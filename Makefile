@@ -14,7 +14,7 @@ SOURCES := $(shell find src -name '*.py')
 TOOL := $(PYTHON) -m reify_trim.cli
 INSTALLED := build/.installed
 
-.PHONY: all install schematics benches characterise budget size reading test pytest signoff clean
+.PHONY: all install schematics benches characterise budget size reading tc-study test pytest signoff clean
 
 BUILT_BENCHES := build/benches/trim.sp
 
@@ -65,7 +65,12 @@ size: $(INSTALLED)
 reading: $(NETLISTS)
 	$(TOOL) reading --design $(DESIGN)
 
-test: pytest signoff
+# The output trim and trimmed error of the nominal block on sign-off's models and on the kit's
+# TC-aware models, which sign-off cannot show, with its own check against a hand figure
+tc-study: $(NETLISTS)
+	$(TOOL) tc-study --design $(DESIGN) --netlists build/netlist --out build/tc_study
+
+test: pytest tc-study signoff
 
 pytest: all
 	$(PYTHON) -m pytest -q

@@ -299,7 +299,7 @@ def test_trim_width_by_hand():
 def test_area_over_the_row_widens_the_random_allocation(facts, spec, committed, monkeypatch, over_um2, calls):
     row_um2 = sizing.spec_limits(spec)["area_um2"]
     targets = iter([sizing.AREA_USE * row_um2 + over_um2, sizing.AREA_USE * row_um2 - 1.0])
-    stub = {name: value for name, value in committed["binding"].items() if name != "reading"}
+    stub = {name: value for name, value in committed["binding"].items() if name not in sizing.READING_TABLES}
     randoms = []
 
     def split(facts, kit, allocation):
@@ -456,6 +456,23 @@ def test_update_reading_keeps_the_sizes(design_text, committed, tmp_path):
     assert path.read_text(encoding="utf-8").count(command) == 1
 
 
+def test_update_reading_writes_the_silicon_set_under_its_note(design_text, tmp_path):
+    path = tmp_path / "tsense.toml"
+    path.write_text(design_text, encoding="utf-8")
+    sizing.update_reading(str(path), {"alpha": 12.5}, silicon={"alpha": 12.2, "a_k": 636.0})
+    lines = path.read_text(encoding="utf-8").splitlines()
+    start = lines.index("[reading_silicon]")
+    assert lines[start + 1] == f"# {sizing.SILICON_NOTE}"
+    assert lines[start + 2] == "alpha = 12.2"
+
+    # a later fit of the sign-off set alone keeps the silicon set and its note
+    sizing.update_reading(str(path), {"alpha": 12.6})
+    updated = sizing.load(str(path))
+    assert updated["reading"] == {"alpha": 12.6}
+    assert updated["reading_silicon"] == {"alpha": 12.2, "a_k": 636.0}
+    assert path.read_text(encoding="utf-8").count(sizing.SILICON_NOTE) == 1
+
+
 # regeneration
 
 def same(fresh, kept, where):
@@ -476,5 +493,5 @@ def same(fresh, kept, where):
 
 @pytest.mark.parametrize("row", sizing.ROWS)
 def test_size_reproduces_the_committed_design(sized, committed, row):
-    kept = {name: value for name, value in committed[row].items() if name != "reading"}
+    kept = {name: value for name, value in committed[row].items() if name not in sizing.READING_TABLES}
     same(sized[row], kept, DESIGNS[row])

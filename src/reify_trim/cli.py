@@ -76,18 +76,25 @@ def _size(args):
 
 
 def _reading(args):
+    import concurrent.futures
+
     from reify_trim import reading_sim, sizing
 
     kit = kits.load(args.kit)
     design = sizing.load(args.design)
+    # both model sets at once, one ngspice process each
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(kit.MODEL_SETS)) as pool:
+        futures = {models: pool.submit(reading_sim.constants, kit, design, args.netlists,
+                                       os.path.join(args.build, models), models) for models in kit.MODEL_SETS}
     try:
-        constants = reading_sim.constants(kit, design, args.netlists, args.build)
+        fitted = {models: future.result() for models, future in futures.items()}
     except reading_sim.SimulationFailed as error:
         print(f"reify-trim reading: {error}", file=sys.stderr)
         return 1
-    sizing.update_reading(args.design, constants)
+    sizing.update_reading(args.design, fitted["signoff"], silicon=fitted["tc_aware"])
     print(args.design)
-    print(reading_sim.summary(constants))
+    print("[reading] " + reading_sim.summary(fitted["signoff"]))
+    print("[reading_silicon] " + reading_sim.summary(fitted["tc_aware"]))
     return 0
 
 
@@ -163,6 +170,47 @@ def _check_offset_prediction(args):
     return 1 if problems else 0
 
 
+def _tc_study(args):
+    from reify_trim import sizing, tc_study
+
+    kit = kits.load(args.kit)
+    command = (f"reify-trim tc-study --design {args.design} --netlists {args.netlists} --out {args.out}"
+               + (" --res-corners" if args.res_corners else ""))
+    try:
+        report = tc_study.study(kit, args.design, args.netlists, args.out, command, args.res_corners)
+    except (tc_study.StudyError, sizing.SizingError) as error:
+        print(f"reify-trim tc-study: {error}", file=sys.stderr)
+        print("FAIL resistor TC study")
+        return 1
+    path = os.path.join(args.out, "report.toml")
+    try:
+        result, problems = tc_study.check(path)
+    except tc_study.CheckError as error:
+        print(f"resistor TC check: {error}", file=sys.stderr)
+        print("FAIL resistor TC check")
+        return 1
+    text = tc_study.summary(report, result, problems)
+    tc_study.write_summary(args.out, text, command)
+    print(path)
+    print(text)
+    return 1 if problems else 0
+
+
+def _check_tc(args):
+    from reify_trim import tc_study
+
+    try:
+        result, problems = tc_study.check(args.report)
+    except tc_study.CheckError as error:
+        print(f"resistor TC check: {error}", file=sys.stderr)
+        print("FAIL resistor TC check")
+        return 1
+    for problem in problems:
+        print(f"resistor TC check: {problem}", file=sys.stderr)
+    print(tc_study.check_line(result, problems))
+    return 1 if problems else 0
+
+
 def _characterise(args):
     from reify_trim import characterise
 
@@ -205,10 +253,11 @@ def main(argv=None):
                       help="design file of the stretch sizing")
     size.set_defaults(run=_size)
 
-    reading = commands.add_parser("reading", help="fit the reading constants on the nominal schematic")
+    reading = commands.add_parser("reading", help="fit the reading constants on the nominal schematic, on sign-off's "
+                                  "models and on the kit's TC-aware models")
     reading.add_argument("--design", default="design/tsense.toml", help="design file to update")
     reading.add_argument("--netlists", default="build/netlist", help="folder of the xschem netlists")
-    reading.add_argument("--build", default="build/reading", help="folder of the ngspice run")
+    reading.add_argument("--build", default="build/reading", help="folder of the ngspice runs, one for each model set")
     reading.set_defaults(run=_reading)
 
     budget = commands.add_parser("budget", help="print the error budget at -40, 27 and 125 C")
@@ -237,6 +286,20 @@ def main(argv=None):
     offset.add_argument("report", help="report.json of signoff run")
     offset.add_argument("--design", default="design/tsense.toml", help="design file of the sizing")
     offset.set_defaults(run=_check_offset_prediction)
+
+    study = commands.add_parser("tc-study", help="output trim and trimmed error of the nominal block on sign-off's "
+                                "models and on the kit's TC-aware models, with its own check")
+    study.add_argument("--design", default="design/tsense.toml", help="design file with both reading sets")
+    study.add_argument("--netlists", default="build/netlist", help="folder of the xschem netlists")
+    study.add_argument("--out", default="build/tc_study", help="folder of the runs, the report and the summary")
+    study.add_argument("--res-corners", action="store_true",
+                       help="also fit tc1 and tc2 of a segment at the high and low res corners (about 40 s more)")
+    study.set_defaults(run=_tc_study)
+
+    check_tc = commands.add_parser("check-tc", help="fail unless a TC study's shift at -40 C is 0.75 to 1.5 times the hand "
+                                   "figure")
+    check_tc.add_argument("report", help="report.toml of reify-trim tc-study")
+    check_tc.set_defaults(run=_check_tc)
 
     characterise = commands.add_parser("characterise", help="measure the kit facts of the error budget with ngspice")
     characterise.add_argument("--out", help="output file (default design/kit_<kit>.toml)")

@@ -666,14 +666,23 @@ def command_line(out, row, facts, spec):
     return f"reify-trim size --row {row} --facts {facts} --spec {spec} {option} {out}"
 
 
-def update_reading(path, constants):
-    """Put the reading constants into an existing design file, keeping its sizes."""
+# [reading] holds the constants fitted on sign-off's models and [reading_silicon] those fitted
+# on the kit's TC-aware models
+READING_TABLES = ("reading", "reading_silicon")
+SILICON_NOTE = ("The set for silicon before batch calibration, fitted on the kit's TC-aware models. "
+                "The signed-off figures use [reading].")
+
+
+def update_reading(path, constants, silicon=None):
+    """Put the reading constants into an existing design file, keeping its sizes, and the silicon
+    set too when it is given."""
     with open(path, encoding="utf-8") as stream:
         text = stream.read()
     data = load_text(text, path)
     command = next((line[len("# Command: "):] for line in text.splitlines() if line.startswith("# Command: ")), "")
     data.pop("reading", None)
-    return write(data, path, command, reading=constants)
+    kept = data.pop("reading_silicon", None)
+    return write(data, path, command, reading=constants, reading_silicon=silicon if silicon is not None else kept)
 
 
 def summary(tables):
@@ -694,12 +703,15 @@ def summary(tables):
     return "\n".join(lines)
 
 
-def write(tables, out, command, reading=None):
-    from reify_trim.characterise import dumps
+def write(tables, out, command, reading=None, reading_silicon=None):
+    from reify_trim.characterise import Noted, dumps
 
     content = dict(tables)
     if reading is not None:
         content["reading"] = reading
+    if reading_silicon:
+        first, *rest = reading_silicon.items()
+        content["reading_silicon"] = {first[0]: Noted(first[1], SILICON_NOTE), **dict(rest)}
     header = [f"Written by `reify-trim size` and `reify-trim reading` ({GENERATOR}); do not edit.",
               f"Command: {command}"]
     text = dumps(content, header)

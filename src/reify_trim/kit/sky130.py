@@ -143,6 +143,14 @@ def model_library():
     return os.path.join(pdk_root(), PDK, "libs.tech", "combined", "sky130.lib.spice")
 
 
+def tc_aware_library():
+    return os.path.join(pdk_root(), PDK, "libs.tech", "ngspice", "sky130.lib.spice")
+
+
+def res_card():
+    return os.path.join(pdk_root(), PDK, *RES_CARD)
+
+
 def xschemrc():
     return os.path.join(pdk_root(), PDK, "libs.tech", "xschem", "xschemrc")
 
@@ -201,6 +209,38 @@ def spice_header(process="tt", res="nom", cap="nom", mismatch=False, seed=1, opt
         lines.append(f".include {path}")
     lines.append(f".option seed={seed} {options}")
     return "\n".join(lines) + "\n"
+
+
+# Model sets. Sign-off simulates with the combined files above, where ngspice drops the
+# temperature coefficient of res_xhigh_po: the body is a behavioural resistor, and its TC sits on
+# a .model that such a resistor ignores. The kit's libs.tech/ngspice library puts tc1 and tc2 on
+# the instance, so it keeps them. Its card also gives tc1 a res-corner term on a .model that no
+# instance names, so tc1 stays -1.47e-3 at every res corner. That library loads in about 16 s
+# against 2 s, and its .spiceinit lines are those of SPICE_INIT.
+MODEL_SETS = ("signoff", "tc_aware")
+# sections of the TC-aware library by fet process and res corner; hh and ll move the caps too
+TC_AWARE_SECTIONS = {
+    ("tt", "nom"): "tt", ("ss", "nom"): "ss", ("ff", "nom"): "ff", ("sf", "nom"): "sf", ("fs", "nom"): "fs",
+    ("tt", "high"): "hh", ("tt", "low"): "ll",
+}
+# the res_xhigh_po card that the TC-aware library reads, under the kit's folder
+RES_CARD = ("libs.ref", "sky130_fd_pr", "spice", f"{RES_MODEL}.model.spice")
+
+
+def models_header(models, process="tt", res="nom", options=SPICE_OPTIONS):
+    """Model lines of one corner of a model set, without mismatch."""
+    if models == "signoff":
+        return spice_header(process, res, res, mismatch=False, options=options)
+    if models != "tc_aware":
+        raise ValueError(f"model set '{models}' is not one of {', '.join(MODEL_SETS)}")
+    section = TC_AWARE_SECTIONS.get((process, res))
+    if section is None:
+        known = ", ".join(f"{fet} with res {corner}" for fet, corner in TC_AWARE_SECTIONS)
+        raise ValueError(f"the TC-aware models hold no section for {process} with res {res}, only {known}")
+    library = tc_aware_library()
+    if not os.path.isfile(library):
+        raise FileNotFoundError(f"model library {library} is missing from the {PDK} kit")
+    return f".lib {library} {section}\n.option {options}\n"
 
 
 # Instance lines of the kit's subcircuits, pins in the kit's order. Sizes are in um.

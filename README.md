@@ -53,7 +53,8 @@ sky130A under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Then:
 `make` installs the package with its test extras (pytest), then writes every
 schematic, netlist and layout from source into `build/`.
 `make test` runs the tests, our guard-ring check on every drawn cell, prints the
-error budget, and then runs `signoff run signoff/tsense.toml` on what was just built,
+error budget, runs the resistor TC study with its own check (`make tc-study`, about
+105 s on one core), and then runs `signoff run signoff/tsense.toml` on what was just built,
 followed by `reify-trim check-offset-prediction` on the report it writes. A failed
 offset check fails `make test`. Only a last line of `SIGNOFF PASS` from `signoff run`
 is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
@@ -67,7 +68,9 @@ copies equal to the ones `make` writes.
 | command | what it does |
 |---|---|
 | `reify-trim size` | sizes the block from the budget, the kit facts and the specification into `design/tsense.toml` (binding rows) and `design/tsense_stretch.toml` (`make size`, a few seconds) |
-| `reify-trim reading` | fits α, A and B and the trim target on the nominal `tsense_afe` netlist and writes them into `design/tsense.toml` (`make reading`, about 20 s) |
+| `reify-trim reading` | fits α, A and B and the trim target on the nominal `tsense_afe` netlist and writes them into `design/tsense.toml`, as `[reading]` on sign-off's models and as `[reading_silicon]` on the kit's TC-aware models (`make reading`, about 90 s with two ngspice processes) |
+| `reify-trim tc-study` | the output trim and trimmed error of the nominal `tsense_afe` on sign-off's models with `[reading]` and on the TC-aware models with either set, the supply, an R_bias segment on both model sets and the lines of the resistor card that set its TC, into `build/tc_study`, then the check below (`make tc-study`). `--res-corners` adds tc1 and tc2 fitted at the high and low res corners |
+| `reify-trim check-tc REPORT` | fails unless case b minus case a of a TC study's report at −40 °C is 0.75 to 1.5 times the hand figure of the VBE shift that the resistor TC causes after the trim |
 | `reify-trim trim` | writes the two-pass trim bench `benches/trim.sp` with the reading constants of `design/tsense.toml` |
 | `reify-trim layout` | draws every drawn cell (`tsense_pnp_array` and `tsense_opamp`) into `build/gds` |
 | `reify-trim schematic` | writes the xschem schematics and symbols of every cell from `design/tsense.toml` |
@@ -83,8 +86,17 @@ sizing, run `make size`, `make`, `make schematics`, `make reading` and `make ben
 that order. `benches/trim.sp` is generated as well, and sign-off's rebuilt check holds it
 equal to the one `make` writes.
 
-Process data lives in `src/reify_trim/kit/sky130.py`. No other module names a layer
-or a device model.
+Sign-off simulates with the kit's combined models, where ngspice drops the temperature
+coefficient of `res_xhigh_po`, so `[reading]` is fitted on them and the signed-off figures
+use it. `[reading_silicon]` is the same fit on the kit's `libs.tech/ngspice` models, which
+keep the TC, and is the set for silicon before batch calibration. On those models an op of
+the block at the default gmin can land in the bias loop's high-current state, so the tool
+solves each point there from two ops at raised gmin extrapolated to the default, and checks
+every point for regulation and for a smooth curve (see `src/reify_trim/reading_sim.py`).
+`signoff/pending` carries the TC as `tool:res_xhigh_po_tc`.
+
+Process data lives in `src/reify_trim/kit/sky130.py`. No other module names a layer,
+a model file or a device model.
 
 The opamp is drawn by `src/reify_trim/layout/opamp.py` from the placement plan
 `opamp_plan` in `src/reify_trim/arrays.py`, which also puts the dummies into its

@@ -20,3 +20,10 @@ configuration that holds only the opamp bench and its rows, taken before the opa
 laid out, so its figures are those of the schematic. `opamp_report_missing.txt` is that
 report without the sigma figure of `own_opamp_offset_sigma` (and indented by two spaces
 instead of one), and `opamp_report_garbled.txt` is its first 20 lines, cut short.
+
+The `tc_*.toml` files are inputs of `tests/test_tc_study.py`. `tc_report.toml` is the
+report.toml of one `reify-trim tc-study` run on the design of this commit. The ratio cases
+are that report with the −40 °C error of case b edited so that case b minus case a is 0.74,
+0.76, 1.49 or 1.51 times the hand figure, and `tc_sign_swapped.toml` so that it is −1 times
+it. `tc_missing.toml` lacks the `err_c` line of case b, and `tc_garbled.toml` has a garbled
+`err_hi_c` of case a.
