@@ -103,13 +103,22 @@ The terms, each 3σ and in °C:
 - **Leakage** is an allowance of 0.05 °C at 125 °C, not a computed figure, so it
   can never be flagged.
 
-Random terms add in quadrature and the curvature adds linearly. The curvature is the
+- **Spread of the resistor tc1** is the reading error that a tc1 off by its ±1.5e-4
+  allowance leaves after the trim. The trim takes off R_bias's error at the trim
+  temperature, so VBE moves by VT·ln(R(T_trim)/R(T)) against the nominal TC, times
+  S_VBE. It is systematic and adds linearly, with an allocation of its own of 0.15 °C.
+  The kit simulates no tc1 spread (the trim document, Resistor temperature
+  coefficient), so this is an allowance for silicon.
+
+Random terms add in quadrature and the curvature and the tc1 spread add linearly. The
+curvature is the
 nominal fit's residual e(T) after the trim, e(T) − k(T)·e(T_trim), and e(T) as it
 stands for the VBE trim. The shift of the curvature at the process corners, which its
 0.15 °C allocation also holds, is not computed, and neither is the β-spread half of
 the bias-loop row, which the base resistor cancels to first order (thesis §3.2.7).
-The β shift of the PTAT pair at the res corners and the resistor TC widen the trim
-range below, but the reading error they leave after the trim is not in the total. The
+The β shift of the PTAT pair at the res corners and the nominal resistor TC widen the
+trim range below, but the reading error they leave after the trim is not in the total;
+the nominal TC is taken off by the second set of reading constants for silicon. The
 trim temperature is the one of the least worst total, in steps of 5 °C, unless it is
 given. The trim plan is worked out for every candidate temperature, because the
 output trim's share and the TC depend on it.
@@ -153,13 +162,13 @@ The design point is the starting values of the front-end architecture (I_bias
 200 nA, m = 4, r = 8, I_P 100 nA, 12 + 12 PNPs, r units of five 11.7/18.8 µm
 devices in series, 8/20 µm trim units). The sizing step replaces them. The table is
 the output trim, the command's default. With the opamp not yet sized, the loop offset
-is large, and the least worst total trims at 55 °C. The table also gives the totals
+is large, and the least worst total trims at 60 °C. The table also gives the totals
 for an output trim at 85 °C, the trim temperature of the starting values, and for a
-VBE trim at 55 °C, which ``budget.evaluate`` gives for
-``Design(trim_method="vbe", trim_temp_c=55)`` with the kit module's ``RES_TC`` (the
+VBE trim at 60 °C, which ``budget.evaluate`` gives for
+``Design(trim_method="vbe", trim_temp_c=60)`` with the kit module's ``RES_TC`` (the
 command has no option for the method).
 
-.. list-table:: Binding row, 3σ in °C, output trim at 55 °C
+.. list-table:: Binding row, 3σ in °C, output trim at 60 °C
    :header-rows: 1
 
    * - term
@@ -168,14 +177,14 @@ command has no option for the method).
      - 125 °C
      - allocation
    * - ΔVBE from PNP mismatch
-     - 0.337
-     - 0.097
-     - 0.183
+     - 0.345
+     - 0.109
+     - 0.162
      - 0.35
    * - ΔVBE from r mismatch
-     - 0.349
-     - 0.104
-     - 0.307
+     - 0.359
+     - 0.120
+     - 0.280
      - 0.53
    * - VBE residual at the trim temperature
      - 0.088
@@ -183,9 +192,9 @@ command has no option for the method).
      - 0.240
      - 0.15
    * - bias-loop offset
-     - 0.196
-     - 0.072
-     - 0.230
+     - 0.203
+     - 0.083
+     - 0.211
      - 0.10
    * - leakage (allowance)
      - 0
@@ -193,72 +202,77 @@ command has no option for the method).
      - 0.050
      - 0.05
    * - random total
-     - 0.531
-     - 0.212
-     - 0.491
+     - 0.545
+     - 0.231
+     - 0.457
      - 0.66
    * - curvature (nominal fit, after the trim)
-     - 0.032
-     - 0.020
-     - 0.053
+     - 0.030
+     - 0.023
+     - 0.058
+     - 0.15
+   * - spread of the resistor tc1
+     - 0.057
+     - 0.033
+     - 0.123
      - 0.15
    * - total
-     - 0.563
-     - 0.233
-     - 0.544
+     - 0.632
+     - 0.286
+     - 0.638
      - 1.00
    * - total, output trim at 85 °C
-     - 0.635
-     - 0.343
-     - 0.387
+     - 0.708
+     - 0.402
+     - 0.465
      - 1.00
-   * - total, VBE trim at 55 °C
-     - 0.758
-     - 0.560
-     - 0.577
+   * - total, VBE trim at 60 °C
+     - 0.816
+     - 0.594
+     - 0.692
      - 1.00
 
-The total stays under 1.0 °C at every temperature, and the PNP and r terms are inside
-their allocations. Under the VBE trim at 55 °C the same evaluation gives them as 0.371
-and 0.582 °C at −40 °C, over 0.35 and 0.53 °C, because S_ΔVBE at −40 °C is 3,545 K/V
-rather than the 3,440 K/V the allocation was set with, and σ(δr) of the r unit is
-0.272 % (one source's 0.257 % times √(9/8)) rather than 0.26 %. The output trim
+The total stays under 1.0 °C at every temperature, and the PNP, r and tc1 terms are
+inside their allocations. Under the VBE trim at 60 °C the same evaluation gives the PNP
+and r terms as 0.371 and 0.582 °C at −40 °C, over 0.35 and 0.53 °C, because S_ΔVBE at
+−40 °C is 3,545 K/V rather than the 3,440 K/V the allocation was set with, and σ(δr)
+of the r unit is 0.272 % (one source's 0.257 % times √(9/8)) rather than 0.26 %. The output trim
 removes most of the r term, which is one draw at every temperature, and of the PNP
-term only the part that the draw at 55 °C shares with the one at T. It removes the
+term only the part that the draw at 60 °C shares with the one at T. It removes the
 least of the PNP term at −40 °C, because the one-unit pair's draw there correlates at
 0.75 with the one at 27 °C and at −0.11 with the one at 125 °C.
 
 The loop offset, the loop gain, the residual and the step count are flagged:
 
-- The loop offset term is 0.230 °C at 125 °C for a trim at 55 °C and 0.236 °C at
+- The loop offset term is 0.211 °C at 125 °C for a trim at 60 °C and 0.236 °C at
   −40 °C for a trim at 85 °C, against 0.10 °C. The offset is σ(V_os) = 1.58 mV, and
-  a trim at 55 °C needs 0.688 mV, 5.30 times the input-referred area (0.671 mV and
+  a trim at 60 °C needs 0.752 mV, 4.44 times the input-referred area (0.671 mV and
   5.57 times at 85 °C). Beside this offset no opamp gain keeps the loop within its
-  allocation. With offset and gain sharing it evenly, the loop needs 54.9 dB (trim at
-  55 °C) or 55.1 dB (trim at 85 °C), so the 80 dB row leaves 24.9 dB or more.
+  allocation. With offset and gain sharing it evenly, the loop needs 54.1 dB (trim at
+  60 °C) or 55.1 dB (trim at 85 °C), so the 80 dB row leaves 24.9 dB or more.
 - With this offset, 3σ of the untrimmed VBE is 3.90 mV. The output trim's share at
-  55 °C multiplies the high end by 1.096 and the low end by 0.912 (VBE/ΔVBE of 9.74,
-  0.201 mV of PNP and r mismatch in ΔVBE at 3σ, and a β shift of ±66 µV for 12 + 12),
-  and the resistor TC multiplies the low end by 0.957. These factors are the
+  60 °C multiplies the high end by 1.092 and the low end by 0.916 (VBE/ΔVBE of 9.43,
+  0.203 mV of PNP and r mismatch in ΔVBE at 3σ, and a β shift of ±65 µV for 12 + 12),
+  and the resistor TC multiplies the low end by 0.949. These factors are the
   ``output`` and ``tc`` entries of the plan of ``budget.trim_plan``. The range is
-  then I_sense 0.551 to 1.740 I_bias, with I_0 0.511 I_bias, an LSB of 2.015 % of
-  I_bias and the nominal code 24. The VBE trim at 55 °C needs 0.604 to 1.587 I_bias.
+  then I_sense 0.549 to 1.733 I_bias, with I_0 0.509 I_bias, an LSB of 2.007 % of
+  I_bias and the nominal code 24. The VBE trim at 60 °C needs 0.600 to 1.587 I_bias.
   At the low end the VBE step is then too coarse for the residual allocation
   (0.240 °C at 125 °C against 0.15 °C), and eqs. 4.3 to 4.5 ask 76.7 steps, 95.0
   with the 3σ DNL, where 59 codes are usable.
 
 The DNL term is met: the 31-to-32 step of 63 units of 8/20 µm, each with σ =
 1.00 % at ss and −40 °C and 2.2 nA, has σ = 0.080 LSB against 0.13 LSB. The
-design's LSB at ss and −40 °C is 2.72 nA, 1.24 times the 2.20 nA the unit was
+design's LSB at ss and −40 °C is 2.71 nA, 1.23 times the 2.20 nA the unit was
 characterised at, which is just inside the 0.8 to 1.25 times the term accepts.
 
-For the stretch row the same design reaches 0.563 °C, inside the row's 0.6 °C total,
-but its random total of 0.531 °C at −40 °C is over the row's 0.45 °C, and the PNP,
-r, residual and loop terms are over their own shares. With every other term kept, the
-r term that brings the total to 0.6 °C is 0.404 °C at −40 °C, 0.75 times today's
-r-array area. The stretch sizing is therefore set by the random share, and it must
-shrink the PNP, r, residual and loop terms together (second review, S2, in the design
-review).
+For the stretch row the same design reaches 0.638 °C at 125 °C, over the row's
+0.6 °C total, and its random total of 0.545 °C at −40 °C is over the row's 0.45 °C.
+The PNP, r, residual and loop terms are over their own shares as well. With every
+other term kept, the r term that brings the total to 0.6 °C is 0.213 °C at 125 °C,
+1.73 times today's r-array area. Of the two, the random total is the further over, so
+the stretch sizing is still set by the random share, and it must shrink the PNP, r,
+residual and loop terms together (second review, S2, in the design review).
 
 Kit characterisation
 --------------------

@@ -261,7 +261,10 @@ term of the budget, which are not built yet.
        trim-study`` writes the study deck (``reify-trim trim --study``), runs it
        on CI's samples through ``signoff/trim_study.toml`` and summarises it.
        The README's CI time gives the measured time per run of every bench on 2
-       cores and the projection (TIMING_PLACEHOLDER).
+       cores and the projection: 940 s of spec rows today, and about 14,200 s
+       with the planned dnl bench (270 runs at about 47 core-seconds each) and
+       both faults, far past the 45 minutes. The dnl runs must get cheaper, as
+       the README says.
    * - T4
      - With the reading constants fitted on sign-off's flat resistors, the kit's
        TC-aware models read +0.76/−0.91 °C off, and the tc1 spread is never
@@ -270,7 +273,17 @@ term of the budget, which are not built yet.
      - The design file keeps the sign-off constants and a second set for
        silicon, the budget carries the tc1 spread, and what sign-off cannot show
        stands in a 'tool:' row with an own check.
-     - TC_PLACEHOLDER
+     - ``reify-trim reading`` writes ``[reading]`` on sign-off's models and
+       ``[reading_silicon]`` on the kit's TC-aware models into
+       ``design/tsense.toml``. ``make tc-study`` (run by ``make test``) trims the
+       nominal block on both: with ``[reading]`` the TC-aware models read
+       +0.81/−0.72 °C at code 23, with ``[reading_silicon]`` ±0.02 °C at code 26.
+       Its own check, ``reify-trim check-tc``, holds the −40 °C shift to the
+       hand figure VT·ln(R(T_trim)/R(T)) times S_VBE (1.32 times, window 0.75
+       to 1.5), with tests in ``tests/test_tc_study.py``. The budget carries a
+       tc1 spread of ±1.5e-4 in the trim range and as a systematic term (0.060,
+       0.038 and 0.114 °C). The pending row ``tool:res_xhigh_po_tc`` holds what
+       sign-off cannot show. The trim document gives the figures.
 
 Second review, S1 to S3
 -----------------------

@@ -134,7 +134,9 @@ kit facts were measured, because the budget refuses a design that moves them.
 6. **Area.** If the block's area target passes the area row, the random allocation
    grows by 0.02 °C at a time while random plus curvature stays within 1.0 °C. If
    the target still passes the row at the largest allocation, the design is written
-   all the same and the last step of its ``traded`` table records the miss.
+   all the same and the last step of its ``traded`` table records the miss. The tc1
+   share of 0.15 °C is not counted in that step, so the shares add up to 1.14 °C; the
+   1.0 °C total is held on the predicted sum of the terms, which the sizing checks.
 
 .. list-table:: Binding sizing
    :header-rows: 1
@@ -167,16 +169,16 @@ kit facts were measured, because the budget refuses a design that moves them.
    * - residual share
      - 0.2375 °C
    * - predicted total (3σ)
-     - 0.611, 0.276 and 0.496 °C at −40, 27 and 125 °C
+     - 0.671, 0.314 and 0.610 °C at −40, 27 and 125 °C
    * - supply current
      - 3.75 µA at 300 K, 5.86 µA at 125 °C with low resistors (sum of branches)
    * - area target
      - 50,894 µm²
 
 The trim temperature stays at 65 °C. The file's ``trim_temp_reason`` gives a worst
-predicted total of 0.611 °C there, at the only trim temperature from −40 to 125 °C
-where every term keeps its allocation. A trim at 55 °C would give 0.585 °C, but the
-loop offset term there is 0.110 °C at 125 °C, over its 0.10 °C.
+predicted total of 0.671 °C there, at the only trim temperature from −40 to 125 °C
+where every term keeps its allocation. A trim at 60 °C would give 0.655 °C, but the
+loop offset term there, printed as 0.100 °C at 125 °C, is just over its 0.10 °C.
 
 The predicted terms, 3σ in °C from the file's ``[predicted]`` table:
 
@@ -223,17 +225,22 @@ The predicted terms, 3σ in °C from the file's ``[predicted]`` table:
      - 0.024
      - 0.061
      - 0.15
+   * - spread of the resistor tc1
+     - 0.060
+     - 0.038
+     - 0.114
+     - 0.15
    * - total
-     - 0.611
-     - 0.276
-     - 0.496
+     - 0.671
+     - 0.314
+     - 0.610
      - 1.00
 
 The PNP and r shares are those of the split in step 1, before the trim. The output
 trim leaves both terms below them, and the residual takes the room in the random
 total (step 2). ``reify-trim budget --design design/tsense.toml`` evaluates the
 planned I_0 and LSB (0.533 I_bias and 1.843 %) rather than the built ones, so it
-prints a residual of 0.230 °C at 125 °C and totals of 0.611, 0.274 and 0.492 °C.
+prints a residual of 0.230 °C at 125 °C and totals of 0.671, 0.312 and 0.606 °C.
 
 The area pushed the random allocation from 0.66 to 0.84 °C. At 0.66 °C the target
 was 59,141 µm², over the 50,000 µm² row, so the binding sizing spends most of the
@@ -342,9 +349,10 @@ The stretch sizing
 ``design/tsense_stretch.toml`` meets the stretch row's 0.45 °C random and 0.6 °C total
 with 36 PNP units a side and r units at 2.78 times the characterised area, under the
 output trim at 65 °C (again the only trim temperature where every term keeps its
-allocation). It predicts 0.356, 0.199 and 0.360 °C at −40, 27 and 125 °C, with a
-residual share of 0.2213 °C, draws 3.74 µA at 300 K, and needs 90,332 µm², well over
-the 50,000 µm² row. Its trim range is 0.587 to 1.609 I_bias, with the β shift of
+allocation). Its ``trim_temp_reason`` notes that 75 °C would give 0.436 °C, but with a
+residual of 0.223 °C at 125 °C, over its share. It predicts 0.416, 0.237 and 0.474 °C
+at −40, 27 and 125 °C, with a residual share of 0.2213 °C, draws 3.74 µA at 300 K, and
+needs 90,332 µm², well over the 50,000 µm² row. Its trim range is 0.587 to 1.609 I_bias, with the β shift of
 36 + 36 (+98.2 and −98.3 µV at 65 °C) taken between the characterised 32 and 40
 units. Its DAC has I_0 of 1/2 and an LSB of 1.823 % of I_bias (NMOS ratio 7/24), with
 nominal code 27 and 4.77 and 2.15 spare codes. The binding sizing is the one built.

@@ -315,7 +315,85 @@ The design file says so in ``trim_temp_reason``.
 Resistor temperature coefficient
 --------------------------------
 
-TC_SECTION
+Sign-off simulates with the kit's combined models, where ngspice drops the temperature
+coefficient of ``res_xhigh_po``. ``make tc-study`` runs the nominal block at tt on both
+model sets and fits the kit's TC from an R_bias segment. The figures below are from that
+command on the re-sized design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - 1.41/21.69 µm segment
+     - −40 °C
+     - 27 °C
+     - 125 °C
+   * - sign-off's combined models
+     - 32,083 Ω
+     - 32,087 Ω
+     - 32,063 Ω
+   * - the kit's libs.tech/ngspice models
+     - 35,618 Ω
+     - 32,088 Ω
+     - 28,290 Ω
+
+The fitted tc1 and tc2 are −1.466e-3 and 2.63e-6 per °C about 27 °C, the same at the
+nominal, high and low res corners (``reify-trim tc-study --res-corners``). The kit's card
+writes tc1 = −1.47e-3 and tc2 = 2.7e-6 on the resistor body, and a ``resbody`` model
+whose tc1 moves by −5e-7 per Ω of sheet resistance (about ±1.5e-4 at the res corners),
+but no instance uses that model, so the kit simulates no tc1 spread. The budget keeps
+±1.5e-4 as an allowance for silicon.
+
+.. list-table:: Nominal output trim at 65 °C, tt, no mismatch
+   :header-rows: 1
+
+   * - models and reading constants
+     - code
+     - err_hi / err_lo (°C)
+     - supply at 27 °C
+   * - sign-off's, ``[reading]``
+     - 26
+     - +0.022 / −0.022
+     - 3.295 µA
+   * - the kit's TC-aware, ``[reading]``
+     - 23
+     - +0.806 / −0.716
+     - 3.285 µA
+   * - the kit's TC-aware, ``[reading_silicon]``
+     - 26
+     - +0.020 / −0.020
+     - 3.285 µA
+
+With the TC, R_bias falls from 35.6 to 28.3 kΩ a segment over the range, so the bias
+current is no longer PTAT. The trim moves the code by −3 to take off the error at 65 °C,
+and the rest reads +0.81 °C at −40 °C and −0.72 °C at 125 °C. ``design/tsense.toml``
+therefore keeps two sets. ``[reading]`` is fitted on sign-off's models and is the set the
+signed-off figures use. ``[reading_silicon]`` (α = 12.1888, A = 636.01 K,
+B = −298.58 °C) is fitted the same way on the kit's TC-aware models and is the set for
+silicon, before batch calibration. Each set reads ±0.02 °C on its own models.
+
+The own check of the study (``reify-trim check-tc``, run by ``make test``) holds the
+TC-aware case less the sign-off case at −40 °C to a hand figure. After a trim at T_trim
+the TC moves I_sense by R(T_trim)/R(T), so VBE moves by VT·ln(R(T_trim)/R(T)), −3.167 mV
+at −40 °C, and the reading by S_VBE times that, +0.629 °C. The study gives +0.828 °C,
+1.32 times as much, inside the check's window of 0.75 to 1.5. The rest is ΔVBE, which
+rises by 44 µV as the bias current falls and the PTAT pair's β moves with it (about
++0.155 °C), and the two cases' different codes. The window catches a factor of 2 and a
+swapped sign.
+
+The budget carries the tc1 allowance twice. It widens the trim range at the low end (a
+factor 0.942 at 65 °C with tc1 and its spread), and it adds a systematic term, the error
+a tc1 off by 1.5e-4 leaves after the trim: 0.060, 0.038 and 0.114 °C at −40, 27 and
+125 °C. Sign-off cannot show any of this, so ``signoff/pending`` holds the row
+``tool:res_xhigh_po_tc`` with the study's figures, and ``make tc-study`` with its check
+stands in.
+
+On the TC-aware models the study found the block's DC solution not unique at some
+temperatures near 10 to 30 °C: plain gmin stepping at code 26 landed in a state with the
+opamp inputs 30 to 70 mV apart and 6 to 10 µA of supply, and a start-up transient at 5
+and 10 °C ended with the trim units delivering no current. The study solves each point
+at a raised gmin and extrapolates, and refuses a point that does not regulate. Whether
+the bias loop or the trim reference has a second state on silicon is not settled, and
+it stays with the start-up rows of the bias loop.
 
 What was not run
 ----------------

@@ -125,7 +125,7 @@ def test_worst_picks_the_largest_in_both_orders(values, expected):
 def flagged_result(**overrides):
     """A result whose every figure sits just inside its binding allocation."""
     allocation = budget.ALLOCATIONS["binding"]
-    table = {t: {name: 0.5 * allocation[name] for name in budget.TERMS + ("random", "curvature", "total")}
+    table = {t: {name: 0.5 * allocation[name] for name in budget.SHOWN}
              for t in TEMPS}
     result = {"allocation": allocation, "table": table, "dnl_step_sigma": 0.1299,
               "steps": {"steps_with_dnl": 58.99, "usable": 59},
@@ -137,7 +137,7 @@ def flagged_result(**overrides):
     return result
 
 
-@pytest.mark.parametrize("name", budget.TERMS + ("random", "curvature", "total"))
+@pytest.mark.parametrize("name", budget.SHOWN)
 def test_each_term_just_past_its_allocation_is_flagged(name):
     allocation = budget.ALLOCATIONS["binding"][name]
     inside = flagged_result()
@@ -482,3 +482,18 @@ def test_missing_or_garbled_output_trim_facts_fail(damage, message):
 def test_unknown_trim_method_fails():
     with pytest.raises(budget.BudgetError, match="trim method 'nokit'"):
         budget.evaluate(synthetic_facts(), budget.Design(trim_method="nokit"))
+
+
+def test_tc1_spread_term_by_hand():
+    facts = synthetic_facts()
+    fit = budget.nominal(facts)
+    design = budget.Design(trim_temp_c=65, res_tc1=-1.47e-3, res_tc2=2.7e-6, res_tc1_spread=1.5e-4)
+    sense, _ = budget._sensitivities(fit, -40)
+    # to first order VT dtc1 (T_trim - T), taken off by the trim at 65 C
+    hand = abs(sense) * budget.thermal_voltage(233.15) * 1.5e-4 * 105
+    assert budget.tc1_after_trim(design, fit, -40, 65) == pytest.approx(hand, rel=0.05)
+    assert budget.tc1_after_trim(design, fit, 65, 65) == pytest.approx(0.0, abs=1e-12)
+    assert budget.tc1_after_trim(budget.Design(), fit, -40, 65) == 0.0
+    result = budget.evaluate(facts, design)
+    table = result["table"][-40]
+    assert table["total"] == pytest.approx(table["random"] + table["curvature"] + table["tc1"])

@@ -164,17 +164,18 @@ TERM_NAMES = {
     "leakage": "leakage (allowance)",
     "random": "random total",
     "curvature": "curvature (nominal fit only)",
+    "tc1": "spread of the resistor tc1",
     "total": "total",
 }
 
 # 3-sigma reading errors in C; each term's figure is its largest over temperature
 ALLOCATIONS = {
     "binding": {"limit": 1.5, "pnp": 0.35, "ratio": 0.53, "residual": 0.15, "loop": 0.1,
-                "leakage": 0.05, "random": 0.66, "curvature": 0.15, "total": 1.0},
+                "leakage": 0.05, "random": 0.66, "curvature": 0.15, "tc1": 0.15, "total": 1.0},
     # Our own split for +-0.6 C: random at most 0.45 C beside 0.15 C of curvature, with
     # the PNP and r terms taking what the three fixed terms leave.
     "stretch": {"limit": 0.6, "pnp": 0.25, "ratio": 0.32, "residual": 0.15, "loop": 0.1,
-                "leakage": 0.05, "random": 0.45, "curvature": 0.15, "total": 0.6},
+                "leakage": 0.05, "random": 0.45, "curvature": 0.15, "tc1": 0.15, "total": 0.6},
 }
 
 DNL_STEP_SIGMA_MAX = 0.13  # LSB, for the 31-to-32 step
@@ -184,6 +185,9 @@ OPAMP_GAIN_ROW_DB = 80
 UNIT_CURRENT_RATIOS = (0.8, 1.25)
 TRIM_CANDIDATES_C = range(-40, 126, 5)
 TRIM_METHODS = ("output", "vbe")
+# systematic terms, added linearly to the random total
+SYSTEMATIC = ("curvature", "tc1")
+SHOWN = TERMS + ("random",) + SYSTEMATIC + ("total",)
 
 
 class BudgetError(ValueError):
@@ -515,6 +519,24 @@ def tc_share(design, trim_temp_c):
     return max(1.0, *factors), min(1.0, *factors)
 
 
+def tc1_after_trim(design, fit_, temp_c, trim_temp_c):
+    """Reading error left by a tc1 that is off by its spread, after either trim, in C.
+
+    The trim takes off R_bias's error at the trim temperature, so I_sense moves by
+    R(T_trim)/R(T) against the nominal TC, and VBE by VT times its log."""
+    if not design.res_tc1_spread:
+        return 0.0
+
+    def ratio(tc1, t):
+        return 1 + tc1 * (t - 27) + design.res_tc2 * (t - 27) ** 2
+
+    shifted = design.res_tc1 + design.res_tc1_spread
+    moved = math.log(ratio(shifted, trim_temp_c) / ratio(shifted, temp_c)) \
+        - math.log(ratio(design.res_tc1, trim_temp_c) / ratio(design.res_tc1, temp_c))
+    sense, _ = _sensitivities(fit_, temp_c)
+    return abs(sense * thermal_voltage(temp_c + ZERO_CELSIUS) * moved)
+
+
 def trim_plan(facts, design, offset_sigma, trim_temp_c=27, fit_=None):
     """Trim range, LSB and codes from independent worst cases of R_bias and IS, 3-sigma
     mismatch, the output trim's share for dVBE errors, the resistor TC and spare codes."""
@@ -594,7 +616,8 @@ def _terms(facts, design, fit_, trim_temp_c, offset_sigma, plan, allocation, dnl
         terms["curvature"] = abs(after_trim(_at(fit_["errors_c"], fit_["temp_c"], temp_c),
                                             _at(fit_["errors_c"], fit_["temp_c"], trim_temp_c),
                                             output_factor(fit_, temp_c, trim_temp_c), design.trim_method))
-        terms["total"] = terms["random"] + terms["curvature"]
+        terms["tc1"] = tc1_after_trim(design, fit_, temp_c, trim_temp_c)
+        terms["total"] = terms["random"] + sum(terms[name] for name in SYSTEMATIC)
         terms.update(vref=vbe + alpha * dvbe, s_vbe=sense_vbe, s_dvbe=sense_dvbe)
         table[temp_c] = terms
     return table
@@ -695,7 +718,7 @@ def flags(result):
     """Every figure over its allocation or limit, as sentences."""
     allocation = result["allocation"]
     found = []
-    for name in TERMS + ("random", "curvature", "total"):
+    for name in SHOWN:
         values = {t: result["table"][t][name] for t in TEMPERATURES_C}
         temp_c = worst(values)
         if values[temp_c] > allocation[name]:
@@ -735,7 +758,7 @@ def stretch_need(result):
     factors, needs = {}, {}
     for temp_c in TEMPERATURES_C:
         terms = result["table"][temp_c]
-        room = allocation["total"] - terms["curvature"]
+        room = allocation["total"] - sum(terms.get(name, 0.0) for name in SYSTEMATIC)
         others = sum(terms[name] ** 2 for name in TERMS if name != "ratio")
         needs[temp_c] = math.sqrt(room ** 2 - others) if room > 0 and room ** 2 > others else 0.0
         factors[temp_c] = (terms["ratio"] / needs[temp_c]) ** 2 if needs[temp_c] else math.inf
@@ -760,7 +783,7 @@ def report(result):
              + (" (the least worst total)" if design.trim_temp_c is None else ""),
              ""]
     lines.append(f"{'term':<40}" + "".join(f"{t:>8} C" for t in TEMPERATURES_C) + f"{'allocation':>12}")
-    for name in TERMS + ("random", "curvature", "total"):
+    for name in SHOWN:
         values = [result["table"][t][name] for t in TEMPERATURES_C]
         mark = "  over" if max(values) > allocation[name] else ""
         lines.append(f"{TERM_NAMES[name]:<40}" + "".join(f"{v:10.3f}" for v in values)

@@ -1,14 +1,13 @@
 """The budget's output-trim transform of a dVBE gain error, against a second simulation: the
 nominal tsense_afe with its ratio r moved by half a per cent, trimmed and read at -40 C."""
 
+import concurrent.futures
 import math
 import os
 import re
-import shutil
-import subprocess
 import tomllib
 
-from reify_trim import budget, characterise, reading, trim
+from reify_trim import budget, reading, reading_sim, trim
 
 CELL = "tsense_afe"
 RATIO_STEP = 0.005
@@ -93,31 +92,6 @@ def deck(kit, values, netlist_path):
         lines.append(f"print vbe_{side}_v dvbe_{side}_v")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def run(kit, text, folder):
-    shutil.rmtree(folder, ignore_errors=True)
-    os.makedirs(folder)
-    with open(os.path.join(folder, ".spiceinit"), "w") as stream:
-        stream.write(characterise.spiceinit(kit))
-    with open(os.path.join(folder, "deck.sp"), "w") as stream:
-        stream.write(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=os.path.abspath(folder))
-    return subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
-
-
-def finish(process, folder):
-    try:
-        output, _ = process.communicate(timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        raise TransformError(f"ngspice took over {TIMEOUT_S} s in {folder}") from None
-    with open(os.path.join(folder, "ngspice.log"), "w") as stream:
-        stream.write(output)
-    if process.returncode != 0 or characterise._ERROR.search(output):
-        raise TransformError(f"ngspice failed in {folder}, see ngspice.log")
-    return output
 
 
 # the printout and the comparison
@@ -219,15 +193,22 @@ def check(kit, design_path, netlists, folder="build/transform_check"):
     except OSError:
         raise TransformError(f"no netlist at {source}: run make first") from None
 
-    processes = {}
+    decks = {}
     for name, step in (("nominal", 0.0), ("moved", RATIO_STEP)):
         where = os.path.join(folder, name)
         os.makedirs(where, exist_ok=True)
         path = os.path.join(where, f"{CELL}.spice")
         with open(path, "w") as stream:
             stream.write(measured(netlist, step))
-        processes[name] = (run(kit, deck(kit, values, path), os.path.join(where, "run")), os.path.join(where, "run"))
-    figures = {name: read(finish(*processes[name])) for name in processes}
+        decks[name] = (deck(kit, values, path), os.path.join(where, "run"))
+    # the two circuits at once, one ngspice process each
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        futures = {name: pool.submit(reading_sim.run, kit, text, where, TIMEOUT_S)
+                   for name, (text, where) in decks.items()}
+        try:
+            figures = {name: read(future.result()) for name, future in futures.items()}
+        except reading_sim.SimulationFailed as error:
+            raise TransformError(str(error)) from None
 
     simulated = trimmed_error(figures["moved"], values) - trimmed_error(figures["nominal"], values)
     moved_check = ratio_moved(figures["nominal"], figures["moved"], "check")
