@@ -158,75 +158,50 @@ Two-pass trim
 -------------
 
 ``benches/trim.sp`` is written by ``reify-trim trim`` from the design file, so it holds
-α, A, B, the target VBE of 562.185 mV and the trim temperature of 65 °C. In one run it
-searches the codes at 65 °C for the one whose VBE is closest to the target, applies it,
-and sweeps −40 to 125 °C in steps of 15 °C. It prints the code, the largest and least
-reading error, the error at every sweep temperature, VBE at the nominal code before
-trimming and the VBE step at the chosen code. The VBE of an op at 65 °C in each pass
-agreed to 0 µV in every run.
+α, A, B and the trim temperature of 65 °C. In one run it searches the codes at 65 °C for
+the one whose reading is closest to 65 °C (the output trim), applies it, and sweeps −40
+to 125 °C in steps of 15 °C. The trim document describes the bench, the VBE trim it
+replaced and the Monte Carlo figures of both.
 
-Without mismatch (``--samples 0``) every corner picks code 26:
+Without mismatch (``signoff sim signoff/tsense.toml trim --schematic --samples 0`` on
+8f3e28d):
 
 .. list-table::
    :header-rows: 1
 
    * - corner
+     - code
      - err_hi_c
      - err_lo_c
      - step
    * - tt
+     - 26
      - 0.022
      - −0.022
-     - 441.5 µV
+     - 584.2 µV
    * - ss_cold
-     - 0.572
-     - 0.137
-     - 441.5 µV
+     - 27
+     - 0.496
+     - −0.075
+     - 561.0 µV
    * - ff_hot
-     - −0.070
-     - −0.603
-     - 435.7 µV
+     - 25
+     - 0.144
+     - −0.526
+     - 596.7 µV
 
-The corners leave up to ±0.6 °C at −40 °C after the trim, where the budget's curvature
-share (0.15 °C) assumed less.
+The corners leave about +0.5 °C at ss_cold and −0.5 °C at ff_hot at −40 °C after the
+trim, where the budget's curvature share (0.15 °C) assumed less. Most of it is the β
+shift of the PTAT pair at the res corners, which no single-point trim removes.
 
-With 30 Monte Carlo samples at each corner (``--samples 30``), 4 of the 90 runs ended on
-a false DC solution at one op or sweep point, with node A of the bias loop near −100 kV
-where the kit's resistor body grows without bound and the supply drawing mA; the bench
-fails such a run, so signoff reports the trim rows as not measured. The other 86 runs give
-the figures below, taken from their logs:
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - runs
-     - codes
-     - err_hi_c, mean + 3σ
-     - err_lo_c, mean − 3σ
-   * - tt
-     - 29
-     - 23 to 29
-     - 1.14
-     - −1.02
-   * - ss_cold
-     - 29
-     - 22 to 29
-     - 1.94
-     - −0.49
-   * - ff_hot
-     - 28
-     - 23 to 29
-     - 0.61
-     - −1.84
-
-So on the schematic every code falls well inside 2 to 61, while the
-3σ error misses ±1.5 °C at ss_cold (high side) and at ff_hot (low side), where the
-corners' own shift adds to the mismatch. Each run took 14 to 17 s.
+The VBE trim on the design before the output trim (424a410) picked code 26 at every
+corner and left +0.57/+0.14, +0.02/−0.02 and −0.07/−0.60 °C at ss_cold, tt and ff_hot,
+and 4 of its 90 Monte Carlo runs ended on a false DC solution. The output-trim bench
+solves such an analysis again with other gmin schedules, and all 90 runs end.
 
 Not checked here
 ----------------
 
 The loop's phase margin was not simulated; the sizing's estimate of 88° stands alone.
 The DNL bench and the extracted views of every cell but the opamp come with the
-layouts. The false DC solutions of the trim bench are not solved.
+layouts.

@@ -307,10 +307,11 @@ codes at the ends and a nominal code of 26. The 90 runs of CI's seeds pick codes
 34, so row 3 cannot show the range's ends: the kit's res corner moves R_bias and IS
 together, and they cancel.
 
-The trim temperature stays 65 °C. The budget after the output trim would be least at
-55 °C (0.585 °C against 0.611 °C), but there the loop offset term is 0.110 °C at
-125 °C, over its 0.10 °C, because the opamp's offset was sized for a trim at 65 °C.
-The design file says so in ``trim_temp_reason``.
+The trim temperature stays 65 °C, where the budget's worst total after the output trim
+is 0.671 °C. It would be least at 60 °C (0.655 °C), but there the loop offset term is
+just over its 0.10 °C at 125 °C, because the opamp's offset was sized for a trim at
+65 °C, and the spare codes at the high end fall under two. The design file says so in
+``trim_temp_reason``.
 
 Resistor temperature coefficient
 --------------------------------

@@ -38,7 +38,8 @@ Ports of `tsense_pnp_array`:
 The array is described in the PNP array document, and the opamp with its ports,
 layout and figures in the loop opamp datasheet. The error budget and the kit
 characterisation that the sizing stands on are described in the error budget document,
-the sizing, its cells and their area targets in the sizing document, the first
+the sizing, its cells and their area targets in the sizing document, the two-pass
+trim, the output trim against the VBE trim and the resistor TC in the trim document, the first
 simulations of the schematics in the schematic checks document, and the findings of
 the design review with what covers each in the design review document.
 
@@ -110,15 +111,21 @@ segments from `src/reify_trim/layout/resistor.py`.
 ## CI time
 
 `.ci/run` prints the time of `make install`, `make` and `make test` together. A clean
-clone of commit CLEAN_COMMIT with an empty HOME, held to 2 cores with taskset, took
-CLEAN_TOTAL s for the whole of `.ci/run` on 2026-12-23, with the PNP array and the loop opamp
+clone of commit 8f3e28d with an empty HOME, held to 2 cores with taskset, took
+1123 s for the whole of `.ci/run` on 2026-12-23, with the PNP array and the loop opamp
 drawn, every other cell as a schematic, and the benches of the opamp (on the extracted opamp
 beside the tsense_bias schematic), supply, start-up and the two-pass trim with the output
 trim. The earlier run of 6041c52 (VBE trim) is kept for comparison.
 
-| step | CLEAN_COMMIT, time on 2 cores | 6041c52 |
+| step | 8f3e28d, time on 2 cores | 6041c52 |
 |---|---|---|
-CLEAN_ROWS
+| pytest | 48 s (587 tests) | 75 s (461 tests) |
+| budget, transform check and TC study | not timed apart in this run; alone on this machine the transform check took 23 s and the TC study 67 s | under 1 s (budget alone) |
+| sign-off DRC (KLayout deck and Magic) | 9 s | 13 s |
+| sign-off LVS | 3 s | 3 s |
+| sign-off extraction | 7 s | 14 s |
+| sign-off spec rows | 974 s | 1826 s |
+| whole `.ci/run` | 1123 s | 1917 s |
 
 Sign-off runs its checks in parallel, so the steps add up to more than the total. The
 characterisation is not part of CI. It took 432 s on 4 cores when it wrote the committed
