@@ -161,20 +161,31 @@ def _trim_study(args):
     return 1 if result["failed"] else 0
 
 
+def _verdict(prefix, name, run, errors):
+    """PASS or FAIL of an own check that returns (summary, problems), with each problem and
+    any error that keeps it from running on stderr."""
+    try:
+        summary, problems = run()
+    except errors as error:
+        print(f"{prefix}: {error}", file=sys.stderr)
+        print(f"FAIL {name}")
+        return 1
+    for problem in problems:
+        print(f"{prefix}: {problem}", file=sys.stderr)
+    print(f"{'FAIL' if problems else 'PASS'} {summary}")
+    return 1 if problems else 0
+
+
 def _check_transform(args):
     from reify_trim import transform_check
 
     kit = kits.load(args.kit)
-    try:
+
+    def run():
         summary, problems = transform_check.check(kit, args.design, args.netlists, args.build)
-    except transform_check.TransformError as error:
-        print(f"transform check: {error}", file=sys.stderr)
-        print("FAIL output-trim transform")
-        return 1
-    for problem in problems:
-        print(f"transform check: {problem}", file=sys.stderr)
-    print(f"{'FAIL' if problems else 'PASS'} output-trim transform: {summary}")
-    return 1 if problems else 0
+        return f"output-trim transform: {summary}", problems
+
+    return _verdict("transform check", "output-trim transform", run, transform_check.TransformError)
 
 
 def _check_guard_ring(args):
@@ -194,16 +205,8 @@ def _check_guard_ring(args):
 def _check_offset_prediction(args):
     from reify_trim import opamp_check
 
-    try:
-        summary, problems = opamp_check.check_prediction(args.report, args.design)
-    except opamp_check.CheckError as error:
-        print(f"offset prediction: {error}", file=sys.stderr)
-        print("FAIL opamp offset prediction")
-        return 1
-    for problem in problems:
-        print(f"offset prediction: {problem}", file=sys.stderr)
-    print(f"{'FAIL' if problems else 'PASS'} {summary}")
-    return 1 if problems else 0
+    return _verdict("offset prediction", "opamp offset prediction",
+                    lambda: opamp_check.check_prediction(args.report, args.design), opamp_check.CheckError)
 
 
 def _tc_study(args):
