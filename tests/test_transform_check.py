@@ -86,3 +86,15 @@ def test_ratio_change_by_hand():
     assert check.ratio_moved(GOOD, moved, "check") == pytest.approx(0.005)
     with pytest.raises(check.TransformError, match="carries 0 A"):
         check.ratio_moved(dict(GOOD, il_check_a=0.0), moved, "check")
+
+
+@pytest.mark.parametrize("text, message", [(None, "cannot be read"), ("[reading\n", "not readable as TOML"),
+                                           ("[trim]\nbits = 6\n", r"\[reading\] is missing")])
+def test_missing_or_garbled_design_file_fails(tmp_path, text, message):
+    from reify_trim.kit import sky130
+
+    path = tmp_path / "tsense.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(check.TransformError, match=message):
+        check.check(sky130, str(path), str(tmp_path))

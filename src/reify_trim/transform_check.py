@@ -5,7 +5,6 @@ import concurrent.futures
 import math
 import os
 import re
-import tomllib
 
 from reify_trim import budget, reading, reading_sim, trim
 
@@ -176,13 +175,7 @@ def compare(simulated, predicted_c, tolerance=TOLERANCE):
 def check(kit, design_path, netlists, folder="build/transform_check"):
     """(summary, problems) of the two simulations against the transform."""
     try:
-        with open(design_path, "rb") as stream:
-            design = tomllib.load(stream)
-    except OSError as error:
-        raise TransformError(f"{design_path}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TransformError(f"{design_path}: not readable as TOML ({error})") from None
-    try:
+        design = trim.read_design(design_path)
         values = trim.constants(design, design_path)
     except trim.TrimError as error:
         raise TransformError(str(error)) from None

@@ -106,15 +106,19 @@ def constants(design, path="<design>"):
     return values
 
 
-def load(path):
+def read_design(path):
+    """The whole design file, or TrimError naming it when it cannot be read."""
     try:
         with open(path, "rb") as stream:
-            design = tomllib.load(stream)
+            return tomllib.load(stream)
     except OSError as error:
         raise TrimError(f"{path}: cannot be read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise TrimError(f"{path}: not readable as TOML ({error})") from None
-    return constants(design, path)
+
+
+def load(path):
+    return constants(read_design(path), path)
 
 
 # the deck

@@ -146,10 +146,10 @@ def predicted(facts, design_path, method):
 
     from reify_trim import budget, sizing
 
-    design, allocation = sizing.budget_design(sizing.load(design_path))
-    design = dataclasses.replace(design, trim_method=method)
+    # the DAC as built, where budget_design leaves the budget to plan one
     loaded = sizing.load(design_path)
-    design = dataclasses.replace(design, i0_of_ibias=loaded["trim"]["i0_of_ibias"],
+    design, allocation = sizing.budget_design(loaded)
+    design = dataclasses.replace(design, trim_method=method, i0_of_ibias=loaded["trim"]["i0_of_ibias"],
                                  lsb_of_ibias=loaded["trim"]["lsb_of_ibias"])
     result = budget.evaluate(facts, design, allocation=allocation)
     trim_kelvin = result["trim_temp_c"] + budget.ZERO_CELSIUS
