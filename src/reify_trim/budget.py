@@ -165,17 +165,18 @@ TERM_NAMES = {
     "random": "random total",
     "curvature": "curvature (nominal fit only)",
     "tc1": "spread of the resistor tc1",
+    "beta": "beta shift of the PTAT pair at a corner",
     "total": "total",
 }
 
 # 3-sigma reading errors in C; each term's figure is its largest over temperature
 ALLOCATIONS = {
     "binding": {"limit": 1.5, "pnp": 0.35, "ratio": 0.53, "residual": 0.15, "loop": 0.1,
-                "leakage": 0.05, "random": 0.66, "curvature": 0.15, "tc1": 0.15, "total": 1.0},
+                "leakage": 0.05, "random": 0.66, "curvature": 0.15, "tc1": 0.15, "beta": 0.25, "total": 1.0},
     # Our own split for +-0.6 C: random at most 0.45 C beside 0.15 C of curvature, with
     # the PNP and r terms taking what the three fixed terms leave.
     "stretch": {"limit": 0.6, "pnp": 0.25, "ratio": 0.32, "residual": 0.15, "loop": 0.1,
-                "leakage": 0.05, "random": 0.45, "curvature": 0.15, "tc1": 0.15, "total": 0.6},
+                "leakage": 0.05, "random": 0.45, "curvature": 0.15, "tc1": 0.15, "beta": 0.25, "total": 0.6},
 }
 
 DNL_STEP_SIGMA_MAX = 0.13  # LSB, for the 31-to-32 step
@@ -186,7 +187,9 @@ UNIT_CURRENT_RATIOS = (0.8, 1.25)
 TRIM_CANDIDATES_C = range(-40, 126, 5)
 TRIM_METHODS = ("output", "vbe")
 # systematic terms, added linearly to the random total
-SYSTEMATIC = ("curvature", "tc1")
+SYSTEMATIC = ("curvature", "tc1", "beta")
+# the corners of the rows besides tt, as the kit facts name their beta shifts
+SHIFT_CORNERS = ("ss_cold", "ff_hot")
 SHOWN = TERMS + ("random",) + SYSTEMATIC + ("total",)
 
 
@@ -202,11 +205,13 @@ class Design:
     ibias_300k: float = 200e-9
     m: int = 4
     r: int = 8
-    ip_300k: float = 100e-9
+    ip_300k: float = 200e-9
     ptat_units: int = 12
     ratio_source: str = "r_unit"
     # gate area of each r unit source over the characterised one, at the same current density
     ratio_area_factor: float = 1.0
+    # copies of ratio_source in parallel in each r unit, each at the characterised current
+    ratio_units: int = 2
     trim_unit: str = "trim_8_20"
     # gate area of the trim unit over the characterised one, at the same length and current
     trim_area_factor: float = 1.0
@@ -281,7 +286,7 @@ def _check_design(facts, design):
         if not math.isclose(measured, wanted, rel_tol=1e-6):
             raise BudgetError(f"the design has {wanted:g} where the kit facts {path} were measured at "
                               f"{measured:g}: characterise again")
-    current = _per_temperature(facts, f"pfet_source.{design.ratio_source}.current_a")[27]
+    current = _per_temperature(facts, f"pfet_source.{design.ratio_source}.current_a")[27] * design.ratio_units
     wanted = design.ip_300k * (27 + ZERO_CELSIUS) / 300
     if not math.isclose(current, wanted, rel_tol=0.01):
         raise BudgetError(f"pfet_source.{design.ratio_source} was measured at {current:.4g} A at 27 C, and "
@@ -291,6 +296,8 @@ def _check_design(facts, design):
             raise BudgetError(f"{name.replace('_', ' ')} {getattr(design, name)!r} is not positive")
     if design.trim_method not in TRIM_METHODS:
         raise BudgetError(f"trim method '{design.trim_method}' is not one of {', '.join(TRIM_METHODS)}")
+    if not isinstance(design.ratio_units, int) or design.ratio_units < 1:
+        raise BudgetError(f"an r unit needs a whole number of sources of at least 1, not {design.ratio_units!r}")
     if design.ptat_units < 1 or design.m < 2 or design.r < 1:
         raise BudgetError(f"a design needs at least one PNP a side, m of 2 or more and r of 1 or more, "
                           f"not {design.ptat_units}, {design.m} and {design.r}")
@@ -449,16 +456,17 @@ def ratio_after_trim(facts, design, fit_, temp_c, trim_temp_c):
     unit = _per_temperature(facts, f"pfet_source.{design.ratio_source}.sigma_pct")
 
     def error(t):
-        sigma = ratio_sigma(_between(unit, t) / 100 / math.sqrt(design.ratio_area_factor), design.r)
+        sigma = ratio_sigma(_between(unit, t) / 100 / math.sqrt(design.ratio_area_factor * design.ratio_units),
+                            design.r)
         return _sensitivities(fit_, t)[1] * thermal_voltage(t + ZERO_CELSIUS) * sigma
 
     return abs(after_trim(error(temp_c), error(trim_temp_c), output_factor(fit_, temp_c, trim_temp_c),
                           design.trim_method))
 
 
-def beta_shift(facts, design, temp_c):
-    """(high, low) systematic dVBE shift of the PTAT pair at the res corners against nominal, in V,
-    linear in the log of the unit count between the characterised pairs."""
+def _shift(facts, design, key, temp_c):
+    """One corner's systematic dVBE shift of the PTAT pair against nominal, in V, linear in the log
+    of the unit count between the characterised pairs."""
     counts = _lookup(facts, "pnp_beta.units")
     temps = _lookup(facts, "pnp_beta.temp_c")
     units = design.ptat_units
@@ -468,16 +476,45 @@ def beta_shift(facts, design, temp_c):
     upper = next(index for index, count in enumerate(counts) if count >= units)
     lower = upper if counts[upper] == units else upper - 1
     share = 0.0 if lower == upper else math.log(units / counts[lower]) / math.log(counts[upper] / counts[lower])
-    shifts = []
-    for key in ("shift_high_v", "shift_low_v"):
-        series = _lookup(facts, f"pnp_beta.{key}")
-        if not isinstance(series, list) or len(series) != len(counts) or not isinstance(temps, list) \
-                or any(not isinstance(row, list) or len(row) != len(temps) for row in series):
-            raise BudgetError(f"kit facts pnp_beta.{key} needs one value for each unit count and temperature")
-        ends = [_at([_number(value, f"pnp_beta.{key}") for value in series[index]], temps, temp_c)
-                for index in (lower, upper)]
-        shifts.append(ends[0] + share * (ends[1] - ends[0]))
-    return tuple(shifts)
+    series = _lookup(facts, f"pnp_beta.{key}")
+    if not isinstance(series, list) or len(series) != len(counts) or not isinstance(temps, list) \
+            or any(not isinstance(row, list) or len(row) != len(temps) for row in series):
+        raise BudgetError(f"kit facts pnp_beta.{key} needs one value for each unit count and temperature")
+    ends = [_at([_number(value, f"pnp_beta.{key}") for value in series[index]], temps, temp_c)
+            for index in (lower, upper)]
+    return ends[0] + share * (ends[1] - ends[0])
+
+
+def beta_shift(facts, design, temp_c):
+    """(high, low) systematic dVBE shift of the PTAT pair at the res corners against nominal, in V."""
+    return tuple(_shift(facts, design, key, temp_c) for key in ("shift_high_v", "shift_low_v"))
+
+
+def corner_shift(facts, design, fit_, corner, temp_c, trim_temp_c):
+    """Reading error in C that the beta shift of the PTAT pair leaves at a corner of the rows
+    after the trim, with the sign it reads. The shift is not PTAT, so the output trim takes
+    off only its PTAT correction, and the VBE trim none of it."""
+    _, s_here = _sensitivities(fit_, temp_c)
+    _, s_trim = _sensitivities(fit_, trim_temp_c)
+    key = f"shift_{corner}_v"
+    return after_trim(s_here * _shift(facts, design, key, temp_c),
+                      s_trim * _shift(facts, design, key, trim_temp_c),
+                      output_factor(fit_, temp_c, trim_temp_c), design.trim_method)
+
+
+def nominal_errors(facts, design, fit_, trim_temp_c, temps):
+    """The trimmed nominal reading error in C at each corner of the rows and each of temps: the
+    fit's curvature after the trim, and at ss_cold and ff_hot the beta shift added to it."""
+    errors = {}
+    for corner in ("tt",) + SHIFT_CORNERS:
+        errors[corner] = {}
+        for temp_c in temps:
+            curvature = after_trim(_at(fit_["errors_c"], fit_["temp_c"], temp_c),
+                                   _at(fit_["errors_c"], fit_["temp_c"], trim_temp_c),
+                                   output_factor(fit_, temp_c, trim_temp_c), design.trim_method)
+            shift = 0.0 if corner == "tt" else corner_shift(facts, design, fit_, corner, temp_c, trim_temp_c)
+            errors[corner][temp_c] = curvature + shift
+    return errors
 
 
 def output_trim_share(facts, design, fit_, trim_temp_c):
@@ -495,7 +532,8 @@ def output_trim_share(facts, design, fit_, trim_temp_c):
     dvbe = _at(fit_["dvbe_v"], fit_["temp_c"], trim_temp_c)
     gain = vbe / dvbe
     unit = _per_temperature(facts, f"pfet_source.{design.ratio_source}.sigma_pct")
-    ratio = vt * ratio_sigma(_between(unit, trim_temp_c) / 100 / math.sqrt(design.ratio_area_factor), design.r)
+    ratio = vt * ratio_sigma(_between(unit, trim_temp_c) / 100
+                             / math.sqrt(design.ratio_area_factor * design.ratio_units), design.r)
     pnp = _between({t: pnp_pair_sigma(facts, design.ptat_units, t) for t in TEMPERATURES_C}, trim_temp_c)
     random_v = 3 * math.hypot(ratio, pnp)
     high_shift, low_shift = beta_shift(facts, design, trim_temp_c)
@@ -617,6 +655,8 @@ def _terms(facts, design, fit_, trim_temp_c, offset_sigma, plan, allocation, dnl
                                             _at(fit_["errors_c"], fit_["temp_c"], trim_temp_c),
                                             output_factor(fit_, temp_c, trim_temp_c), design.trim_method))
         terms["tc1"] = tc1_after_trim(design, fit_, temp_c, trim_temp_c)
+        terms["beta"] = max(abs(corner_shift(facts, design, fit_, corner, temp_c, trim_temp_c))
+                            for corner in SHIFT_CORNERS)
         terms["total"] = terms["random"] + sum(terms[name] for name in SYSTEMATIC)
         terms.update(vref=vbe + alpha * dvbe, s_vbe=sense_vbe, s_dvbe=sense_dvbe)
         table[temp_c] = terms
@@ -776,7 +816,8 @@ def report(result):
              f"errors in C, total at most {allocation['total']} C",
              f"design: I_bias {design.ibias_300k * 1e9:.0f} nA at 300 K, m {design.m}, r {design.r}, "
              f"I_P {design.ip_300k * 1e9:.0f} nA, {design.ptat_units} + {design.ptat_units} PNPs, "
-             f"r source {design.ratio_source} at {design.ratio_area_factor:.3f} of its area, trim unit "
+             f"r unit {design.ratio_units} x {design.ratio_source} at {design.ratio_area_factor:.3f} of its area, "
+             f"trim unit "
              f"{design.trim_unit} at {design.trim_area_factor:.3f} of its area",
              f"reading: alpha {fit_['alpha']:.3f}, A {fit_['a']:.1f} K, B {fit_['b']:.2f} C, nominal residual "
              f"{fit_['residual_c']:.3f} C; trimmed at {result['trim_temp_c']} C"

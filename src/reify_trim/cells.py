@@ -207,9 +207,12 @@ def ptat(design):
     r = _whole(sizes.get("r"), "ptat.r")
     cell = Cell(PTAT, ["VDD", "VSS", "VGP", "VCP", "VPH", "VPL"],
                 directions={"VGP": "in", "VCP": "in", "VPH": "out", "VPL": "out"}, ring_ports=("VSS",))
+    # each r unit is unit_sources gate-line units in parallel under one cascode
+    sources = _count(sizes, "unit_sources")
     for unit in range(r + 1):
         out = "VPL" if unit == 0 else "VPH"
-        _mos(cell, f"MU{unit}", "pfet", sizes, "unit", "VDD", f"PU{unit}", "VGP", "VDD")
+        for source in range(sources):
+            _mos(cell, f"MU{unit}_{source}", "pfet", sizes, "unit", "VDD", f"PU{unit}", "VGP", "VDD")
         _mos(cell, f"MU{unit}C", "pfet", sizes, "cascode", f"PU{unit}", out, "VCP", "VDD")
     _dummies(cell, "MD", "pfet", sizes, "unit")
     return cell
@@ -273,8 +276,19 @@ def afe(design):
     return cell
 
 
+def check_gate_line(design):
+    """Every source on the gate line is the bias table's unit device, so that ratios are set by
+    count and no two copies sit in different model bins or stacks."""
+    bias, ptat_ = _tables(design, "bias", "ptat")
+    sub, unit = _size(bias, "sub"), _size(ptat_, "unit")
+    if sub != unit:
+        raise CircuitError(f"two devices on the gate line: bias.sub is {sub[0]:g}/{sub[1]:g} um in a stack of "
+                           f"{sub[2]} and ptat.unit is {unit[0]:g}/{unit[1]:g} um in a stack of {unit[2]}")
+
+
 def build(design):
     """Every cell, leaves first; the PNP array holds its ports only."""
+    check_gate_line(design)
     cells = {PNP_ARRAY: pnp_array_ports()}
     for builder in (opamp, bias, ptat, trim, afe):
         cell = builder(design)

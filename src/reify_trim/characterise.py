@@ -28,7 +28,7 @@ SWEEP_CURRENTS = (10e-9, 20e-9, 50e-9, 100e-9, 200e-9, 500e-9, 1e-6, 2e-6)
 RATIO = 8
 PTAT_UNITS = 12
 IBIAS_300K = 200e-9
-IP_300K = 100e-9
+IP_300K = 200e-9
 PAIR_UNITS = (1, 4, 12)
 PAIRS = 1000
 NOMINAL_STEP = 5
@@ -37,6 +37,12 @@ BETA_UNITS = (1, 2, 4, 8, 12, 16, 24, 32, 40, 48)
 # corner name: (fet process, res and cap corner)
 PNP_CORNERS = {"tt": ("tt", "nom"), "high": ("tt", "high"), "low": ("tt", "low")}
 MOS_CORNERS = ("tt", "ss", "ff")
+# the PTAT pair's beta at the res corners and at the two corners of the rows
+BETA_CORNERS = {"nom": ("tt", "nom"), "high": ("tt", "high"), "low": ("tt", "low"),
+                "ss_cold": ("ss", "high"), "ff_hot": ("ff", "low")}
+# one PNP unit's beta against its current at the corners of the rows
+BETA_CURRENTS = (1e-9, 2e-9, 5e-9, 10e-9, 20e-9, 50e-9, 100e-9, 200e-9, 500e-9, 1e-6, 2e-6)
+ROW_CORNERS = {"tt": ("tt", "nom"), "ss_cold": ("ss", "high"), "ff_hot": ("ff", "low")}
 
 # MOS conditions
 VDD = 1.8
@@ -87,11 +93,21 @@ SOURCES = {
     "trim_8_20_x100": Source(8, 20, 1, 220e-9, 233.15),
     "mirror_2_8": Source(2, 8, 1, 200e-9, None),
     "mirror_1_10": Source(1, 10, 1, 20e-9, None),
+    # candidates for the one unit device of the gate line, at a share of I_bias
+    "unit_042_16x3": Source(0.42, 16, 3, 25e-9, 300.0, groups=100),
+    "unit_084_16x3": Source(0.84, 16, 3, 50e-9, 300.0, groups=100),
+    "unit_084_18x4": Source(0.84, 18, 4, 50e-9, 300.0, groups=100),
+    "unit_100_18x3": Source(1.0, 18, 3, 50e-9, 300.0, groups=100),
+    "unit_126_18x3": Source(1.26, 18, 3, 50e-9, 300.0, groups=100),
+    "unit_168_16x3": Source(1.68, 16, 3, 100e-9, 300.0, groups=100),
 }
+UNIT_SOURCES = tuple(name for name in SOURCES if name.startswith("unit_"))
+# source-drain voltages of the headroom copies; the cascodes leave the units about 0.2 V
+HEADROOM_DRAINS = (0.2, 0.3, 0.9)
 
 # Sources added after the first characterisation take their seeds after the checks, so the
 # earlier tables keep the draws they were measured with.
-LATER_SOURCES = ("r_single", "trim_8_20_x10", "trim_8_20_x100")
+LATER_SOURCES = ("r_single", "trim_8_20_x10", "trim_8_20_x100") + UNIT_SOURCES
 
 # Plan figures of the architecture's kit facts
 PLAN = {
@@ -256,10 +272,10 @@ def pnp_pair_run(kit, units, corner, seed, pairs=PAIRS):
 
 
 def beta_corners():
-    return [res for _, res in PNP_CORNERS.values()]
+    return list(BETA_CORNERS)
 
 
-def pnp_beta_run(kit, process, res, scale):
+def pnp_beta_run(kit, process, res, scale, corner=None):
     """Nominal PTAT pairs of every BETA_UNITS count, fed at scale times I_P and r I_P. The collectors
     and the bases of each side meet in a 0 V source of their own."""
     netlist = []
@@ -273,7 +289,8 @@ def pnp_beta_run(kit, process, res, scale):
     temperatures = nominal_temperatures()
     analysis = f"dc temp {temperatures[0]} {temperatures[-1]} {NOMINAL_STEP}"
     probes = [probe for units in BETA_UNITS for side in "lh" for probe in beta_probes(side, units)]
-    return Run(f"pnp_beta_{res}", netlist, sweeps=[Sweep("temperature", None, analysis, probes, len(temperatures))],
+    return Run(f"pnp_beta_{corner or res}", netlist,
+               sweeps=[Sweep("temperature", None, analysis, probes, len(temperatures))],
                process=process, res=res, bjt=2 * sum(BETA_UNITS))
 
 
@@ -284,12 +301,25 @@ def beta_probes(side, units):
 
 
 def feed_scales(res):
-    """I_P follows 1/R_bias, so each res corner feeds the pairs 1/(1 + spread) of the nominal current."""
-    return {"nom": 1.0, "high": 1 / (1 + res["spread_high_pct"] / 100), "low": 1 / (1 + res["spread_low_pct"] / 100)}
+    """I_P follows 1/R_bias, so each res corner feeds the pairs 1/(1 + spread) of the nominal current,
+    and a corner of the rows takes the scale of its res corner."""
+    scales = {"nom": 1.0, "high": 1 / (1 + res["spread_high_pct"] / 100), "low": 1 / (1 + res["spread_low_pct"] / 100)}
+    return {corner: scales[res_corner] for corner, (_, res_corner) in BETA_CORNERS.items()}
 
 
 def beta_runs(kit, scales):
-    return [pnp_beta_run(kit, process, res, scales[res]) for process, res in PNP_CORNERS.values()]
+    return [pnp_beta_run(kit, process, res, scales[corner], corner) for corner, (process, res) in BETA_CORNERS.items()]
+
+
+def beta_current_run(kit, corner):
+    """One PNP unit on a stepped emitter current at every temperature, at a corner of the rows."""
+    steps = ", ".join(f"{index}, {current:g}" for index, current in enumerate(BETA_CURRENTS))
+    netlist = ["vstep step 0 0", f"bstep 0 es i = pwl(v(step), {steps})", "vcs cs 0 0", "vbs bs 0 0",
+               kit.pnp_instance("qs", "cs", "bs", "es")]
+    process, res = ROW_CORNERS[corner]
+    sweeps = [Sweep(f"sweep{temp}", temp, f"dc vstep 0 {len(BETA_CURRENTS) - 1} 1", ["v(es)", "i(vcs)", "i(vbs)"],
+                    len(BETA_CURRENTS)) for temp in TEMPERATURES]
+    return Run(f"pnp_current_{corner}", netlist, sweeps=sweeps, process=process, res=res, bjt=1)
 
 
 def stack(kit, model, name, top, bottom, gate, bulk, w, l, devices):
@@ -324,6 +354,25 @@ def vsg_run(kit, corner):
     netlist = [f"vdd s 0 {VDD:g}", f"gref g 0 k 0 {VSG_CURRENT:g}",
                kit.mos_instance("mref", kit.PFET_MODEL, "g", "g", "s", "s", w, l)]
     return Run(f"pfet_vsg_{corner}", netlist, temperature_points(["v(g)"]), process=corner, mos=1)
+
+
+def headroom_run(kit, corner):
+    """Each unit candidate as a diode at its current, and copies held at each of HEADROOM_DRAINS."""
+    netlist = [f"vdd s 0 {VDD:g}"]
+    probes = []
+    for name in UNIT_SOURCES:
+        source = SOURCES[name]
+        netlist.append(f"g{name} g{name} 0 k 0 {source.current:g}")
+        netlist += stack(kit, kit.PFET_MODEL, f"{name}_ref", "s", f"g{name}", f"g{name}", "s",
+                         source.w, source.l, source.stack)
+        probes.append(f"v(g{name})")
+        for index, drain in enumerate(HEADROOM_DRAINS):
+            netlist += stack(kit, kit.PFET_MODEL, f"{name}_{index}", "s", f"d{name}_{index}", f"g{name}", "s",
+                             source.w, source.l, source.stack)
+            netlist.append(f"vd{name}_{index} d{name}_{index} 0 {VDD - drain:g}")
+            probes.append(f"i(vd{name}_{index})")
+    devices = sum(SOURCES[name].stack for name in UNIT_SOURCES) * (1 + len(HEADROOM_DRAINS))
+    return Run(f"unit_headroom_{corner}", netlist, temperature_points(probes, 300.0), process=corner, mos=devices)
 
 
 def bins_run(kit, length):
@@ -710,15 +759,41 @@ def pnp_beta_table(results, scales):
 
     table = {"temp_c": temperatures, "units": list(BETA_UNITS), "corners": corners,
              "feed_scale": [scales[corner] for corner in corners], "r": RATIO, "ip_300k_a": IP_300K,
-             "dvbe_v": [], "beta_l": [], "beta_h": [], "shift_high_v": [], "shift_low_v": []}
+             "dvbe_v": [], "beta_l": [], "beta_h": []}
+    shifted = [corner for corner in corners if corner != "nom"]
+    table.update({f"shift_{corner}_v": [] for corner in shifted})
     for units in BETA_UNITS:
         dvbe = {corner: [high - low for high, low in zip(sides[corner, units, "h"][0], sides[corner, units, "l"][0])]
                 for corner in corners}
         table["dvbe_v"].append([dvbe[corner] for corner in corners])
         table["beta_l"].append([sides[corner, units, "l"][1] for corner in corners])
         table["beta_h"].append([sides[corner, units, "h"][1] for corner in corners])
-        table["shift_high_v"].append([high - nom for high, nom in zip(dvbe["high"], dvbe["nom"])])
-        table["shift_low_v"].append([low - nom for low, nom in zip(dvbe["low"], dvbe["nom"])])
+        for corner in shifted:
+            table[f"shift_{corner}_v"].append([value - nom for value, nom in zip(dvbe[corner], dvbe["nom"])])
+    return table
+
+
+def beta_current_table(results):
+    """beta and VBE of one unit against its emitter current, at each corner of the rows."""
+    table = {"current_a": list(BETA_CURRENTS), "corners": list(ROW_CORNERS), "vbe_v": [], "beta": []}
+    for corner in ROW_CORNERS:
+        run = f"pnp_current_{corner}"
+        vbe, beta = [], []
+        for temp in TEMPERATURES:
+            columns = results.get(run, {}).get(f"sweep{temp}")
+            if columns is None:
+                raise SpiceFailed(f"run {run}: no sweep at {temp} C in the results")
+            for probe in ("v(es)", "i(vcs)", "i(vbs)"):
+                _beta_column(run, columns, probe, len(BETA_CURRENTS))
+            for index, current in enumerate(BETA_CURRENTS):
+                emitter = columns["i(vcs)"][index] + columns["i(vbs)"][index]
+                if columns["i(vbs)"][index] <= 0 or abs(emitter / current - 1) > 1e-4:
+                    raise SpiceFailed(f"run {run}: point {index} at {temp} C carries {emitter:g} A, not {current:g} A, "
+                                      f"or no base current")
+            vbe.append(columns["v(es)"])
+            beta.append([collector / base for collector, base in zip(columns["i(vcs)"], columns["i(vbs)"])])
+        table["vbe_v"].append(vbe)
+        table["beta"].append(beta)
     return table
 
 
@@ -778,6 +853,34 @@ def vsg_table(results):
     return {"w_um": w, "l_um": l, "current_a": VSG_CURRENT,
             "ss_m40_v": vsg["ss"][TEMPERATURES.index(-40)], "ff_125_v": vsg["ff"][TEMPERATURES.index(125)],
             "corners": list(MOS_CORNERS), "vsg_v": [vsg[corner] for corner in MOS_CORNERS]}
+
+
+def headroom_table(results):
+    """VSG of each unit candidate at its current, and the current of a copy at each source-drain
+    voltage over the diode's, at every MOS corner and temperature."""
+    tables = Tables()
+    for name in UNIT_SOURCES:
+        source = SOURCES[name]
+        vsg, share = [], []
+        for corner in MOS_CORNERS:
+            run = results.get(f"unit_headroom_{corner}")
+            if run is None:
+                raise SpiceFailed(f"run unit_headroom_{corner}: no results")
+            points = [run[f"t{temp}"] for temp in TEMPERATURES]
+            vsg.append([VDD - point[f"v(g{name})"] for point in points])
+            rows = []
+            for temp, point in zip(TEMPERATURES, points):
+                fed = source.current_at(temp)
+                rows.append([point[f"i(vd{name}_{index})"] / fed for index in range(len(HEADROOM_DRAINS))])
+                if min(rows[-1]) <= 0:
+                    raise SpiceFailed(f"run unit_headroom_{corner}: a copy of {name} carries no current at {temp} C")
+            share.append(rows)
+        tables[name] = {"w_um": source.w, "l_um": source.l, "stack": source.stack,
+                        "current_a": [source.current_at(temp) for temp in TEMPERATURES],
+                        "corners": list(MOS_CORNERS), "drains_v": list(HEADROOM_DRAINS), "vsg_v": vsg,
+                        "current_share": Noted(share, "copy current over the diode's, by corner, temperature "
+                                                      "and source-drain voltage")}
+    return tables
 
 
 def bins_table(results):
@@ -991,6 +1094,7 @@ def all_runs(kit, seed):
     table_seeds = seeds(seed)
     runs = [pnp_run(kit, corner) for corner in PNP_CORNERS]
     runs.append(nominal_run(kit))
+    runs += [beta_current_run(kit, corner) for corner in ROW_CORNERS]
     runs += [pnp_pair_run(kit, units, corner, table_seeds["pnp_pair"][0])
              for units in PAIR_UNITS for corner in PNP_CORNERS]
     for name in SOURCES:
@@ -998,6 +1102,7 @@ def all_runs(kit, seed):
             runs += [source_run(kit, name, corner, table_seeds[f"pfet_source.{name}"][index], part=part)
                      for corner in MOS_CORNERS]
     runs += [vsg_run(kit, corner) for corner in MOS_CORNERS]
+    runs += [headroom_run(kit, corner) for corner in MOS_CORNERS]
     runs += [bins_run(kit, length) for length in BINS_LENGTHS]
     runs += [res_run(kit, corner) for corner in ("nom", "high", "low")]
     runs.append(res_pair_run(kit, table_seeds["res"][0]))
@@ -1022,11 +1127,13 @@ def characterise(kit, folder, seed=SEED, jobs=JOBS, command=None):
     tables["nominal"] = nominal_table(results)
     tables["pnp_pair"], lags = pnp_pair_table(results, table_seeds["pnp_pair"][0])
     tables["pnp_beta"] = pnp_beta_table(results, scales)
+    tables["pnp_beta_current"] = beta_current_table(results)
     tables["pfet_source"] = Tables()
     for name in SOURCES:
         tables["pfet_source"][name], source_lags = source_table(kit, name, results, table_seeds[f"pfet_source.{name}"])
         lags += source_lags
     tables["pfet_vsg"] = vsg_table(results)
+    tables["unit_headroom"] = headroom_table(results)
     tables["pfet_bins"] = bins_table(results)
     tables["res"] = res
     tables["lvt_pair"], lvt_lags = lvt_table(results, table_seeds["lvt_pair"][0])
@@ -1128,7 +1235,10 @@ SCHEMA = {
                  "correlation_tt": "units*T*T"},
     "pnp_beta": {"temp_c": "list", "units": "list", "corners": "list:str", "feed_scale": "corners", "r": "num",
                  "ip_300k_a": "num", "dvbe_v": "units*corners*temp_c", "beta_l": "units*corners*temp_c",
-                 "beta_h": "units*corners*temp_c", "shift_high_v": "units*temp_c", "shift_low_v": "units*temp_c"},
+                 "beta_h": "units*corners*temp_c", "shift_high_v": "units*temp_c", "shift_low_v": "units*temp_c",
+                 "shift_ss_cold_v": "units*temp_c", "shift_ff_hot_v": "units*temp_c"},
+    "pnp_beta_current": {"current_a": "list", "corners": "list:str", "vbe_v": "corners*T*current_a",
+                         "beta": "corners*T*current_a"},
     "pfet_vsg": {"w_um": "num", "l_um": "num", "current_a": "num", "ss_m40_v": "num", "ff_125_v": "num"},
     "pfet_bins": {"l_max_um": "num", "l_past_bins_um": "num", "message": "str"},
     "res": {"w_um": "num", "l_um": "num", "r_ohm": "T", "r_high_ohm": "T", "r_low_ohm": "T", "spread_high_pct": "num",
@@ -1142,6 +1252,8 @@ SOURCE_SCHEMA = {"model": "str", "w_um": "num", "l_um": "num", "stack": "int", "
                  "seed": "int", "sigma_pct": "T", "worst_corner": "T:str", "sigma_pct_tt": "T",
                  "sigma_ratio_pct": "T", "ratio_groups": "int"}
 TRIM_SCHEMA = dict(SOURCE_SCHEMA, sigma_pct_ss_m40="num")
+HEADROOM_SCHEMA = {"w_um": "num", "l_um": "num", "stack": "int", "current_a": "T", "corners": "list:str",
+                   "drains_v": "list", "vsg_v": "corners*T", "current_share": "corners*T*drains_v"}
 KINDS = {"num": "number", "int": "whole number", "str": "string"}
 
 
@@ -1199,6 +1311,8 @@ def load_text(text, path="<text>"):
     required = dict(SCHEMA)
     for name in SOURCES:
         required[f"pfet_source.{name}"] = TRIM_SCHEMA if name.startswith("trim_") else SOURCE_SCHEMA
+    for name in UNIT_SOURCES:
+        required[f"unit_headroom.{name}"] = HEADROOM_SCHEMA
     tables = {}
     for name in required:
         node = data

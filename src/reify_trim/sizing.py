@@ -35,10 +35,8 @@ WEAK_INVERSION_CAP = 0.25
 DRAIN_CAP_F_PER_UM = 1.0e-15
 PNP_EMITTER_CAP_F = 50e-15
 PHASE_MARGIN_DEG = 60
-# least r unit area the split may choose, over the characterised one
-RATIO_AREA_FLOOR = 0.25
 # PNP units a side the split tries
-SPLIT_UNITS = (8, 40)
+SPLIT_UNITS = (2, 24)
 # share of the area row the block's target may use; the sum's own allowances are its margin
 AREA_USE = 1.0
 # step of the random allocation when area forces it up, C
@@ -50,19 +48,24 @@ SLOPE_FACTOR = 1.3
 # least trim temperature step the sizing tries, C
 TRIM_STEP_C = 5
 
-# drain voltage of every PMOS source below VDD at 300 K, set by I*R in the cascode bias
-SOURCE_HEADROOM_V = 0.2
+# source-drain voltage of every cascoded PMOS source at 300 K, set by I*R in the cascode bias
+SOURCE_HEADROOM_V = 0.3
 # folding-node voltage of the opamp at 300 K, set by I*R in its cascode bias
 FOLD_NODE_V = 0.25
-# Every copy on the gate line but the r units is a whole number of one sub-unit, a stack of
-# BIAS_STACK devices carrying I_bias/SUBUNITS, because the current per um of a pfet_01v8
-# changes with its width (1.12 times from W 8.57 to 5.48 um at -40 C, 1.04 at 125 C).
-BIAS_STACK = 2
-SUBUNITS = 8
+# Every source on the gate line is a whole number of one unit device, because the current
+# per um of a pfet_01v8 changes with its width (1.12 times from W 8.57 to 5.48 um at -40 C)
+# and a stack of four carries less than half of two stacks of two at the same W/L (43.8
+# against 100 nA at tt and 27 C). The unit is one of the characterised unit candidates.
+UNIT_PREFIX = "unit_"
 BIAS_ROWS = 2
 MIN_W = 0.42
+# share of I_bias the trim reference copies
+REFERENCE_SHARE = 0.25
+# A unit must keep this share of its current at 0.9 V with the cascodes' SOURCE_HEADROOM_V
+# across it, and leave the gate line this far above the opamp's folding node, at every corner.
+UNIT_CURRENT_KEPT = 0.93
+OUTPUT_SWING_V = 0.15
 # the trim reference copy in sub-units, and the most NMOS fingers of its ratio
-REFERENCE_SUBS = 2
 NMOS_FINGERS_MAX = 24
 # opamp tail over I_bias; a loop with 1 x settled in 240 to 270 us after power-up at -40 C,
 # past the 200 us of our start-up row
@@ -103,9 +106,10 @@ MOS_SD = 0.5  # source or drain strip beside each gate, along L
 MOS_END = 0.45  # poly end cap and spacing, along W
 RES_HEAD = 2.0
 RES_SPACE = 1.2
-RING = 2.0  # width of a tap ring with its spacing
-ROUTING = 0.2  # share added for routing inside a cell
-TOP_ROUTING = 0.1  # and between the cells of the block
+# Drawn area of every cell over its device footprint, dummies, rings and routing included,
+# which each drawn cell must hold
+LAYOUT_FACTOR = 1.6
+TOP_ROUTING = 0.1  # between the cells of the block
 
 
 class SizingError(ValueError):
@@ -207,11 +211,14 @@ class Knobs:
     lsb_of_ibias: float | None = None
     trim_method: str = "output"
     res_tc: tuple = (0.0, 0.0, 0.0)
+    ratio_source: str = "r_unit"
+    ratio_units: int = 1
 
 
 def _design(knobs, trim_temp_c=None):
     tc1, tc2, spread = knobs.res_tc
     return budget.Design(ptat_units=knobs.ptat_units, ratio_area_factor=knobs.ratio_area_factor, m=knobs.m,
+                         ratio_source=knobs.ratio_source, ratio_units=knobs.ratio_units,
                          trim_area_factor=knobs.trim_area_factor, i0_of_ibias=knobs.i0_of_ibias,
                          lsb_of_ibias=knobs.lsb_of_ibias,
                          offset_sigma_v=knobs.offset_sigma_v, trim_method=knobs.trim_method,
@@ -225,22 +232,23 @@ def res_tc(kit):
     return (tc["tc1"], tc["tc2"], tc["tc1_spread"])
 
 
-def realise_trim(plan, spare):
+def realise_trim(plan, spare, subunits, reference_subs):
     """I_0 and the LSB as the DAC builds them from equal devices.
 
-    I_0 is a whole number of bias sub-units, rounded down so the low end keeps its spare codes.
-    The LSB is the reference copy through an NMOS mirror of equal fingers into the diode of
-    the reference units, the least such ratio that still reaches the top of the range."""
-    n_i0 = math.floor(plan["i0"] * SUBUNITS + 1e-9)
+    I_0 is a whole number of gate-line units, rounded down so the low end keeps its spare codes.
+    The LSB is the reference copy of reference_subs units through an NMOS mirror of equal
+    fingers into the diode of the reference units, the least such ratio that still reaches the
+    top of the range."""
+    n_i0 = math.floor(plan["i0"] * subunits + 1e-9)
     if n_i0 < 1:
-        raise SizingError(f"I_0 of {plan['i0']:.3f} I_bias is under one sub-unit of 1/{SUBUNITS}")
-    i0 = n_i0 / SUBUNITS
+        raise SizingError(f"I_0 of {plan['i0']:.3f} I_bias is under one unit of 1/{subunits}")
+    i0 = n_i0 / subunits
     least = (plan["need_high"] - i0) / (plan["codes"] - spare)
     most = (plan["need_low"] - i0) / spare if spare else math.inf
     best = None
     for diode in range(1, NMOS_FINGERS_MAX + 1):
         for sink in range(1, diode + 1):
-            lsb = REFERENCE_SUBS / SUBUNITS * sink / diode / TRIM_REFERENCE_UNITS
+            lsb = reference_subs / subunits * sink / diode / TRIM_REFERENCE_UNITS
             if least <= lsb <= most and (best is None or lsb < best[0]):
                 best = (lsb, sink, diode)
     if best is None:
@@ -259,19 +267,6 @@ def trim_width(facts, base, step=0.5):
     wanted = budget.DNL_STEP_SIGMA_MAX * DNL_MARGIN
     width = max(step, math.ceil(w * (sigma / wanted) ** 2 / step - 1e-9) * step)
     return {"w_um": width, "l_um": l, "area_factor": width / w}
-
-
-def pnp_term(facts, units):
-    """The PNP term's largest value over temperature for units a side."""
-    return max(3 * budget.pnp_pair_sigma(facts, units, t) * _sensitivity(facts, t) for t in TEMPERATURES_C)
-
-
-def ratio_term(facts, factor):
-    """The r term's largest value over temperature at factor times the characterised area."""
-    unit = budget._per_temperature(facts, "pfet_source.r_unit.sigma_pct")
-    r = _value(facts, "nominal.r")
-    return max(3 * _sensitivity(facts, t) * budget.thermal_voltage(t + ZERO_CELSIUS)
-               * budget.ratio_sigma(unit[t] / 100 / math.sqrt(factor), r) for t in TEMPERATURES_C)
 
 
 def _sensitivity(facts, temp_c):
@@ -293,16 +288,6 @@ def pnp_array_area(kit, units):
     return area
 
 
-def ptat_area(facts, kit, factor):
-    from reify_trim import cells as cell_builder
-
-    unit, _ = ptat_stack(facts, factor)
-    r = int(_value(facts, "nominal.r"))
-    design = {"ptat": {"r": r, "unit": asdict(unit), "cascode": asdict(unit), "rows": PTAT_ROWS}}
-    pitch = _pnp_pitch(kit)
-    return cell_area(cell_builder.ptat(design), pitch)["target_um2"]
-
-
 def _pnp_pitch(kit):
     from reify_trim.layout.pnp import PnpUnit
     from reify_trim.layout.primitives import Canvas
@@ -311,29 +296,46 @@ def _pnp_pitch(kit):
     return PnpUnit(canvas).pitch * canvas.layout.dbu
 
 
-def split(facts, kit, allocation):
-    """PNP units a side and the r area factor that share the random allocation with the least
-    area, after the residual, loop and leakage allocations take theirs."""
-    fixed = sum(allocation[name] ** 2 for name in ("residual", "loop", "leakage"))
-    room = allocation["random"] ** 2 - fixed
-    if room <= 0:
-        raise SizingError(f"the residual, loop and leakage allocations alone fill the random "
-                          f"allocation of {allocation['random']} C")
-    best = None
-    for units in range(SPLIT_UNITS[0], SPLIT_UNITS[1] + 1, 2):
-        pnp = pnp_term(facts, units)
-        if pnp ** 2 >= room:
-            continue
-        ratio_room = math.sqrt(room - pnp ** 2)
-        factor = max(RATIO_AREA_FLOOR, (ratio_term(facts, 1.0) / ratio_room) ** 2)
-        area = pnp_array_area(kit, units) + ptat_area(facts, kit, factor)
-        if best is None or area < best[0]:
-            best = (area, units, factor, pnp, ratio_room)
-    if best is None:
-        raise SizingError(f"no PTAT pair of up to {SPLIT_UNITS[1]} units a side fits the random allocation "
-                          f"of {allocation['random']} C")
-    _, units, factor, pnp, ratio_room = best
-    return units, factor, pnp, ratio_room
+def unit_names(facts):
+    """The characterised unit candidates of the gate line, in the file's order."""
+    sources = _lookup(facts, "pfet_source")
+    return [name for name in sources if name.startswith(UNIT_PREFIX)] if isinstance(sources, dict) else []
+
+
+def unit_device(facts, name):
+    """(device, current at 300 K) of a characterised unit candidate."""
+    w, l = _value(facts, f"pfet_source.{name}.w_um"), _value(facts, f"pfet_source.{name}.l_um")
+    stack = int(_value(facts, f"pfet_source.{name}.stack"))
+    current = budget._per_temperature(facts, f"pfet_source.{name}.current_a")[27] * 300 / (27 + ZERO_CELSIUS)
+    return Mos(w=w, l=l, stack=stack), current
+
+
+def unit_count(current, unit_current, what):
+    count = current / unit_current
+    if abs(count - round(count)) > 1e-6 or round(count) < 1:
+        raise SizingError(f"{what} of {current * 1e9:.1f} nA is not a whole number of {unit_current * 1e9:.1f} nA units")
+    return round(count)
+
+
+def unit_headroom(facts, name):
+    """Why a unit candidate cannot serve the gate line, or None. The cascodes leave it
+    SOURCE_HEADROOM_V, and the opamp must pull the line down to VDD - VSG at every corner."""
+    table = _lookup(facts, f"unit_headroom.{name}")
+    drains = table["drains_v"]
+    if SOURCE_HEADROOM_V not in drains:
+        raise SizingError(f"kit facts unit_headroom.{name} has no copy at {SOURCE_HEADROOM_V} V")
+    at = drains.index(SOURCE_HEADROOM_V)
+    lowest = budget.Design().vdd - max(max(row) for row in table["vsg_v"])
+    if lowest < FOLD_NODE_V + OUTPUT_SWING_V:
+        return (f"its gate line falls to {lowest:.3f} V, under the opamp's folding node and "
+                f"{OUTPUT_SWING_V} V of swing")
+    full = drains.index(max(drains))
+    for corner, rows in zip(table["corners"], table["current_share"]):
+        for temp_c, shares in zip(TEMPERATURES_C, rows):
+            if shares[at] < UNIT_CURRENT_KEPT * shares[full]:
+                return (f"it keeps {shares[at] / shares[full]:.3f} of its current at {max(drains)} V with "
+                        f"{SOURCE_HEADROOM_V} V across it ({corner}, {temp_c} C), under {UNIT_CURRENT_KEPT}")
+    return None
 
 
 def offset_room(facts, knobs, allocation, row_db, row="binding"):
@@ -370,14 +372,14 @@ def choose_trim(facts, knobs, allocation, row="binding", row_db=budget.OPAMP_GAI
     return trim_temp_c, rooms[trim_temp_c]
 
 
-def offset_parts(facts, design_sigma, knobs, bias_area_ratio):
+def offset_parts(facts, design_sigma, knobs, subunits):
     """Split the loop offset: the bias PNP pair and the 1:m mirror take their own share, the
     input pair the rest after the sinks and loads take LOAD_VARIANCE_SHARE of it each."""
     temps = budget._per_temperature
     pnp = max(budget.pnp_pair_sigma(facts, 1, t) for t in TEMPERATURES_C)
-    unit = {t: v / 100 for t, v in temps(facts, "pfet_source.r_unit.sigma_pct").items()}
-    # a bias unit's sigma from the r unit's by the ratio of their areas
-    mirror = max(budget.thermal_voltage(t + ZERO_CELSIUS) * unit[t] / math.sqrt(bias_area_ratio)
+    unit = {t: v / 100 for t, v in temps(facts, f"pfet_source.{knobs.ratio_source}.sigma_pct").items()}
+    # I_bias is subunits units, and m I_bias m times as many
+    mirror = max(budget.thermal_voltage(t + ZERO_CELSIUS) * unit[t] / math.sqrt(subunits)
                  * math.sqrt(1 + 1 / knobs.m)
                  for t in TEMPERATURES_C)
     left = design_sigma ** 2 - pnp ** 2 - mirror ** 2
@@ -393,27 +395,16 @@ def _l_max(facts):
     return math.floor(_value(facts, "pfet_bins.l_max_um") * BIN_MARGIN * 100) / 100
 
 
-def _r_unit(facts):
-    r_unit = {key: _value(facts, f"pfet_source.r_unit.{key}") for key in ("w_um", "l_um", "stack")}
-    r_unit["ratio"] = r_unit["w_um"] / (r_unit["l_um"] * r_unit["stack"])
-    r_unit["area"] = r_unit["w_um"] * r_unit["l_um"] * r_unit["stack"]
-    return r_unit
-
-
-def ptat_stack(facts, factor):
-    """The r unit source at factor times the characterised gate area and the same W/L."""
-    r_unit = _r_unit(facts)
-    unit = matched_stack(r_unit["ratio"], r_unit["area"] * factor, _l_max(facts))
-    return unit, unit.gate_area / r_unit["area"]
-
-
-def _size_with(facts, row, units, factor, allocation, gain_db=budget.OPAMP_GAIN_ROW_DB, tc=(0.0, 0.0, 0.0)):
-    """Every size of the block for one PTAT split, checked against the working allocation."""
+def _size_with(facts, row, units, unit_name, allocation, gain_db=budget.OPAMP_GAIN_ROW_DB, tc=(0.0, 0.0, 0.0)):
+    """Every size of the block for PNP units a side and one gate-line unit, checked against the
+    working allocation."""
     base = budget.Design()
     l_max = _l_max(facts)
-    r_unit = _r_unit(facts)
-    r_ratio = r_unit["ratio"]
-    ptat_unit, factor = ptat_stack(facts, factor)
+    unit, unit_current = unit_device(facts, unit_name)
+    subunits = unit_count(base.ibias_300k, unit_current, "I_bias")
+    ratio_units = unit_count(base.ip_300k, unit_current, "an r unit")
+    reference_subs = unit_count(max(unit_current, REFERENCE_SHARE * base.ibias_300k), unit_current,
+                                "the trim reference")
 
     # Trim unit: from the narrowest whose 31-to-32 step holds the DNL term, widened in steps
     # until the trim steps and the residual fit too. Each width sets its own offset room.
@@ -423,13 +414,14 @@ def _size_with(facts, row, units, factor, allocation, gain_db=budget.OPAMP_GAIN_
     width = least["w_um"]
     while True:
         trim_unit = {"w_um": width, "l_um": least["l_um"], "area_factor": width / widest}
-        knobs = Knobs(ptat_units=units, ratio_area_factor=factor, offset_sigma_v=1e-3, trim_temp_c=60, m=base.m,
-                      trim_area_factor=trim_unit["area_factor"], res_tc=tc)
+        knobs = Knobs(ptat_units=units, ratio_area_factor=1.0, offset_sigma_v=1e-3, trim_temp_c=60, m=base.m,
+                      trim_area_factor=trim_unit["area_factor"], res_tc=tc, ratio_source=unit_name,
+                      ratio_units=ratio_units)
         trim_temp_c, room = choose_trim(facts, knobs, allocation, row, gain_db)
         if room > 0:
             knobs = replace(knobs, trim_temp_c=trim_temp_c, offset_sigma_v=room)
             plan = budget.evaluate(facts, _design(knobs), row=row, allocation=allocation)["plan"]
-            dac = realise_trim(plan, base.spare_codes)
+            dac = realise_trim(plan, base.spare_codes, subunits, reference_subs)
             knobs = replace(knobs, i0_of_ibias=dac["i0_of_ibias"], lsb_of_ibias=dac["lsb_of_ibias"])
             result = budget.evaluate(facts, _design(knobs), row=row, allocation=allocation)
             if not (result["total_over"] or result["flags"]):
@@ -482,18 +474,12 @@ def _size_with(facts, row, units, factor, allocation, gain_db=budget.OPAMP_GAIN_
     branch = tail / 2
     sink = tail / 2 + branch
     half = ibias / 2
-    density = r_ratio / ip
-    l_unit = ptat_unit.l
-    r_unit_area = r_unit["area"]
-    sub = Mos(w=_round(density * ibias / SUBUNITS * l_unit * BIAS_STACK), l=l_unit, stack=BIAS_STACK)
-    if sub.w < MIN_W:
-        raise SizingError(f"a sub-unit of I_bias/{SUBUNITS} would be {sub.w} um wide, under {MIN_W} um")
+    density = unit.w / (unit.l * unit.stack) / unit_current
+    l_unit = unit.l
+    sub = unit
 
     def subs(current):
-        count = current / ibias * SUBUNITS
-        if abs(count - round(count)) > 1e-9 or round(count) < 1:
-            raise SizingError(f"a copy of {current * 1e9:.1f} nA is not a whole number of sub-units")
-        return round(count)
+        return unit_count(current, unit_current, "a copy")
 
     def cascode(current):
         return on_line(density * current, l_unit)
@@ -501,7 +487,7 @@ def _size_with(facts, row, units, factor, allocation, gain_db=budget.OPAMP_GAIN_
     def trim_cascode(units):
         return Mos(w=_round(TRIM_CASCODE_W * units), l=TRIM_CASCODE_L)
 
-    parts = offset_parts(facts, room, knobs, SUBUNITS * sub.gate_area / r_unit_area)
+    parts = offset_parts(facts, room, knobs, subunits)
 
     # input pair, from the characterised lvt pair by area
     lvt = {key: _value(facts, f"lvt_pair.{key}") for key in ("w_um", "l_um")}
@@ -551,14 +537,15 @@ def _size_with(facts, row, units, factor, allocation, gain_db=budget.OPAMP_GAIN_
         "design": {"format": FORMAT, "row": row, "kit": "sky130"},
         "allocation": dict(allocation),
         "budget": {
-            "ptat_units": units, "ratio_area_factor": factor, "offset_sigma_v": room, "trim_temp_c": trim_temp_c,
+            "ptat_units": units, "ratio_area_factor": 1.0, "ratio_source": unit_name, "ratio_units": ratio_units,
+            "offset_sigma_v": room, "trim_temp_c": trim_temp_c,
             "m": base.m, "r": base.r, "ibias_300k_a": ibias, "ip_300k_a": ip, "trim_unit": base.trim_unit,
             "trim_bits": base.trim_bits, "spare_codes": base.spare_codes, "trim_method": knobs.trim_method,
             "trim_temp_reason": reason, "res_tc1": tc[0], "res_tc2": tc[1], "res_tc1_spread": tc[2],
         },
         "bias": {
             "m": base.m, "ibias_300k_a": ibias, "beta_27c": beta27, "r_bias_ohm": r_bias_ohm,
-            "r_base_ohm": r_bias_ohm / base.m, "sub": asdict(sub), "subunits": SUBUNITS, "rows": BIAS_ROWS,
+            "r_base_ohm": r_bias_ohm / base.m, "sub": asdict(sub), "subunits": subunits, "rows": BIAS_ROWS,
             "cascode": asdict(cascode(ibias)),
             "r_bias": asdict(r_bias), "r_base": asdict(r_base), "pnp_units": 1,
             "headroom_v": SOURCE_HEADROOM_V, "r_headroom": asdict(r_headroom),
@@ -579,8 +566,8 @@ def _size_with(facts, row, units, factor, allocation, gain_db=budget.OPAMP_GAIN_
             "fold_v": FOLD_NODE_V, "r_fold": asdict(r_fold),
         },
         "ptat": {
-            "r": base.r, "ip_300k_a": ip, "unit": asdict(ptat_unit), "cascode": asdict(cascode(ip)),
-            "area_factor": factor, "pnp_units": units, "rows": PTAT_ROWS,
+            "r": base.r, "ip_300k_a": ip, "unit": asdict(unit), "unit_sources": ratio_units,
+            "cascode": asdict(cascode(ip)), "pnp_units": units, "rows": PTAT_ROWS,
         },
         "trim": {
             "bits": base.trim_bits, "lsb_300k_a": lsb, "i0_300k_a": i0,
@@ -593,7 +580,7 @@ def _size_with(facts, row, units, factor, allocation, gain_db=budget.OPAMP_GAIN_
             **{f"cascode_{bit}": asdict(trim_cascode(2 ** bit)) for bit in range(base.trim_bits)},
             "reference_unit_cascode": asdict(trim_cascode(TRIM_REFERENCE_UNITS)),
             "reference_units": TRIM_REFERENCE_UNITS, "reference_a": reference,
-            "reference_subs": REFERENCE_SUBS, "reference_cascode": asdict(cascode(REFERENCE_SUBS / SUBUNITS * ibias)),
+            "reference_subs": reference_subs, "reference_cascode": asdict(cascode(reference_subs * unit_current)),
             "nmos_diode": dac["nmos_diode"], "nmos_sink": dac["nmos_sink"], "reference_nmos": asdict(Mos(*REFERENCE_NMOS)),
             "i0_subs": dac["i0_subs"], "i0_cascode": asdict(cascode(i0)),
             "switch": asdict(Mos(*SWITCH)), "inverter_n": asdict(Mos(*INVERTER_N)),
@@ -645,11 +632,9 @@ def device_area(device, pnp_pitch):
 
 
 def cell_area(cell, pnp_pitch):
-    """Devices with dummies, a routing share, a p-tap ring, and an n-tap ring where PMOS sit."""
+    """Device footprint with dummies, times the layout factor that holds rings and routing."""
     devices = sum(device_area(device, pnp_pitch) for device in cell.devices)
-    side = math.sqrt(devices * (1 + ROUTING))
-    rings = 1 + (1 if cell.count("pfet") + cell.count("pfet_lvt") else 0)
-    return {"devices_um2": devices, "target_um2": (side + 2 * rings * RING) ** 2}
+    return {"devices_um2": devices, "target_um2": devices * LAYOUT_FACTOR}
 
 
 def area_sum(design, kit):
@@ -713,8 +698,8 @@ def summary(tables):
     budget_ = tables["budget"]
     predicted_ = tables["predicted"]
     allocation = tables["allocation"]
-    lines = [f"{tables['design']['row']} row: {budget_['ptat_units']} PNP units a side, r units at "
-             f"{budget_['ratio_area_factor']:.2f} of the characterised area, trim unit "
+    lines = [f"{tables['design']['row']} row: {budget_['ptat_units']} PNP units a side, gate-line unit "
+             f"{budget_['ratio_source']}, {budget_['ratio_units']} to an r unit, trim unit "
              f"{tables['trim']['unit']['w']:g}/{tables['trim']['unit']['l']:g} um, loop offset sigma "
              f"{budget_['offset_sigma_v'] * 1e3:.3f} mV, trim at {budget_['trim_temp_c']} C",
              "predicted 3-sigma total " + ", ".join(f"{v:.3f}" for v in predicted_["total_c"])
@@ -776,6 +761,13 @@ def load_text(text, path="<text>"):
             raise SizingError(f"{path}: {where} is {node}")
 
     walk(data, "design file")
+    from reify_trim import cells
+    from reify_trim.circuit import CircuitError
+
+    try:
+        cells.check_gate_line(data)
+    except CircuitError as error:
+        raise SizingError(f"{path}: {error}") from None
     return data
 
 
@@ -831,12 +823,33 @@ def _working_allocation(row, limits):
     return {key: value * scale for key, value in allocation.items()}
 
 
+def candidates(facts):
+    """(units a side, unit name) pairs the sizing tries, and the unit candidates refused with why."""
+    refused = {}
+    names = []
+    for name in unit_names(facts):
+        why = unit_headroom(facts, name)
+        if why:
+            refused[name] = why
+        else:
+            names.append(name)
+    if not names:
+        raise SizingError("no characterised gate-line unit has the headroom: "
+                          + "; ".join(f"{name}: {why}" for name, why in refused.items()))
+    pairs = [(units, name) for name in names for units in range(SPLIT_UNITS[0], SPLIT_UNITS[1] + 1, 2)]
+    return pairs, refused
+
+
+def _worst_total(tables):
+    return max(tables["predicted"]["total_c"])
+
+
 def size(facts, spec, kit, row="binding"):
     """Every size of the block for one row of the specification, with its area target.
 
-    The PNP units and the r area share the random allocation with the least area. Where the
-    binding sizing's area target passes the area row, the random allocation grows in steps
-    while random plus curvature stays within the total."""
+    Each pair of PNP units a side and gate-line unit is sized in full. The pair of least area
+    target among those whose predicted total and beta shift hold the row is chosen; where none
+    holds, the pair of least predicted total is written and the row stays unmet."""
     if row not in ROWS:
         raise SizingError(f"no sizing for row '{row}': the rows are {', '.join(ROWS)}")
     limits = spec_limits(spec, row)
@@ -850,28 +863,43 @@ def size(facts, spec, kit, row="binding"):
         raise SizingError(f"a DNL row of {limits['dnl_lsb']:g} LSB is tighter than the {DNL_ROW_LSB} LSB the "
                           f"DNL term's {budget.DNL_STEP_SIGMA_MAX} LSB step sigma was set for")
     allocation = _working_allocation(row, limits)
-    traded = []
-    while True:
-        units, factor, pnp, ratio_room = split(facts, kit, allocation)
-        # the file keeps 7 digits, so the shares are rounded up where they are written
-        working = dict(allocation, pnp=math.ceil(pnp * 1e4) / 1e4, ratio=math.ceil(ratio_room * 1e4) / 1e4)
-        tables = _size_with(facts, row, units, factor, working, limits["gain_db"], res_tc(kit))
+    # the PNP and r terms share the random allocation as the pair sets them
+    allocation.update(pnp=allocation["random"], ratio=allocation["random"])
+    pairs, refused = candidates(facts)
+    tried = []
+    for units, name in pairs:
+        try:
+            tables = _size_with(facts, row, units, name, allocation, limits["gain_db"], res_tc(kit))
+        except (SizingError, budget.BudgetError) as error:
+            tried.append({"units": units, "unit": name, "failed": str(error)})
+            continue
         areas = area_sum(tables, kit)
-        block = areas[AFE_CELL]["target_um2"]
-        if block <= AREA_USE * limits["area_um2"]:
-            break
-        if row != "binding":
-            traded.append(f"area target {block:.0f} um2 is over {AREA_USE:g} of the {limits['area_um2']:g} um2 row")
-            break
-        wider = allocation["random"] + RANDOM_STEP
-        if wider + allocation["curvature"] > allocation["total"]:
-            # The design is still written, so layout can show the real area; the row stays unmet.
-            traded.append(f"area target {block:.0f} um2 stays over {AREA_USE:g} of the {limits['area_um2']:g} um2 "
-                          f"row with the random allocation at {allocation['random']:.2f} C of the "
-                          f"{allocation['total']:.2f} C total")
-            break
-        traded.append(f"random allocation {allocation['random']:.2f} C gave an area target of {block:.0f} um2")
-        allocation = dict(allocation, random=wider)
+        predicted_ = tables["predicted"]
+        tried.append({"units": units, "unit": name, "tables": tables, "areas": areas,
+                      "area": areas[AFE_CELL]["target_um2"], "total": _worst_total(tables),
+                      "random": max(predicted_["random_c"]), "beta": max(predicted_["beta_c"]),
+                      "holds": not budget_flags(tables, allocation)})
+    sized = [entry for entry in tried if "tables" in entry]
+    if not sized:
+        raise SizingError(f"the {row} row cannot be met by sizing: " + " | ".join(
+            f"{entry['units']} units, {entry['unit']}: {entry['failed']}" for entry in tried[-3:]))
+    holding = [entry for entry in sized if entry["holds"]]
+    if holding:
+        chosen = min(holding, key=lambda entry: (entry["area"], entry["total"]))
+    else:
+        chosen = min(sized, key=lambda entry: (entry["total"], entry["area"]))
+    tables, areas, block = chosen["tables"], chosen["areas"], chosen["area"]
+
+    traded = [f"{entry['units']} units a side with {entry['unit']}: "
+              + (f"random {entry['random']:.3f} C, beta shift {entry['beta']:.3f} C, total {entry['total']:.3f} C, "
+                 f"area target {entry['area']:.0f} um2" + ("" if entry["holds"] else ", over the row's total or a share")
+                 if "tables" in entry else f"not sized, {entry['failed']}")
+              for entry in tried]
+    traded += [f"unit {name} refused: {why}" for name, why in refused.items()]
+    if not holding:
+        traded.append(f"no pair holds the {row} row's total of {allocation['total']:.2f} C; the least total is written")
+    if block > AREA_USE * limits["area_um2"]:
+        traded.append(f"area target {block:.0f} um2 is over {AREA_USE:g} of the {limits['area_um2']:g} um2 row")
 
     # supply at its worst: 125 C with the resistors low
     worst = tables["predicted"]["supply_300k_a"] * (max(TEMPERATURES_C) + ZERO_CELSIUS) / 300 \
@@ -885,6 +913,17 @@ def size(facts, spec, kit, row="binding"):
     tables["predicted"].update(area_um2=block, supply_worst_a=worst, area_row_um2=limits["area_um2"])
     tables["traded"] = {"steps": traded}
     return tables
+
+
+def budget_flags(tables, allocation):
+    """Every predicted figure over the row's total or the beta share, as sentences."""
+    predicted_ = tables["predicted"]
+    found = []
+    for name, cap in (("total", allocation["total"]), ("beta", allocation["beta"])):
+        values = predicted_[f"{name}_c"]
+        if max(values) > cap:
+            found.append(f"{name} {max(values):.3f} C over {cap:.2f} C")
+    return found
 
 
 # compensation
@@ -944,6 +983,7 @@ def budget_design(design):
         sized = budget.Design(ibias_300k=values["ibias_300k_a"], m=values["m"], r=values["r"],
                               ip_300k=values["ip_300k_a"], ptat_units=values["ptat_units"],
                               ratio_area_factor=values["ratio_area_factor"], trim_unit=values["trim_unit"],
+                              ratio_source=values["ratio_source"], ratio_units=values["ratio_units"],
                               trim_area_factor=design["trim"]["unit_area_factor"], trim_bits=values["trim_bits"],
                               spare_codes=values["spare_codes"], trim_temp_c=values["trim_temp_c"],
                               offset_sigma_v=values["offset_sigma_v"], trim_method=values["trim_method"],
