@@ -20,13 +20,14 @@ def synthetic_facts():
         "nominal": {"temp_c": temps,
                     "vbe_v": [1.2 - 0.563 * (t + budget.ZERO_CELSIUS) / 300.15 for t in temps],
                     "dvbe_v": [v * math.log(8) for v in vt],
-                    "r": 8, "units": 12, "ibias_300k_a": 2e-7, "ip_300k_a": 1e-7},
-        "pnp_pair": {"r": 8, "ip_300k_a": 1e-7, "units": [1, 4, 12],
+                    "r": 8, "units": 12, "ibias_300k_a": 2e-7, "ip_300k_a": 2e-7},
+        "pnp_pair": {"r": 8, "ip_300k_a": 2e-7, "units": [1, 4, 12],
                      "sigma_v": [[118e-6, 94e-6, 177e-6], [59e-6, 50e-6, 94e-6], [34e-6, 27e-6, 51e-6]],
                      "correlation_tt": [[[1.0, 0.5, 0.2], [0.5, 1.0, 0.7], [0.2, 0.7, 1.0]]] * 3},
-        # no beta shift at the res corners unless a test sets one
+        # no beta shift at the res corners or the corners of the rows unless a test sets one
         "pnp_beta": {"temp_c": temps, "units": [1, 12, 48],
-                     "shift_high_v": [[0.0] * len(temps)] * 3, "shift_low_v": [[0.0] * len(temps)] * 3},
+                     "shift_high_v": [[0.0] * len(temps)] * 3, "shift_low_v": [[0.0] * len(temps)] * 3,
+                     "shift_ss_cold_v": [[0.0] * len(temps)] * 3, "shift_ff_hot_v": [[0.0] * len(temps)] * 3},
         "pfet_source": {"r_unit": {"sigma_pct": [0.245, 0.19, 0.15], "current_a": ptat},
                         "trim_8_20": {"sigma_pct": [1.0, 0.8, 0.7], "sigma_pct_ss_m40": 1.0,
                                       "current_a": [2.2e-9, 2.83e-9, 3.76e-9]},
@@ -230,12 +231,13 @@ def test_missing_facts_file_fails(tmp_path, capsys):
 
 
 def test_stretch_row_asks_more_of_the_r_array():
-    # under the VBE trim; the output trim takes off enough of the r term that these facts
-    # need no more r area for the stretch row
-    result = budget.evaluate(synthetic_facts(), budget.Design(trim_temp_c=85, trim_method="vbe"), row="stretch")
+    # under the VBE trim with r units of half the sources; the output trim takes off enough of
+    # the r term that these facts need no more r area for the stretch row
+    small = {"trim_temp_c": 85, "ratio_area_factor": 0.5}
+    result = budget.evaluate(synthetic_facts(), budget.Design(trim_method="vbe", **small), row="stretch")
     need = budget.stretch_need(result)
     assert need["area_factor"] > 1
-    output = budget.evaluate(synthetic_facts(), budget.Design(trim_temp_c=85), row="stretch")
+    output = budget.evaluate(synthetic_facts(), budget.Design(**small), row="stretch")
     assert budget.stretch_need(output)["area_factor"] < need["area_factor"]
     text = budget.report(result)
     assert "stretch row (+-0.6 C" in text and "r term for this row's total" in text
@@ -382,7 +384,7 @@ def test_ratio_term_after_the_output_trim_by_hand():
     facts = synthetic_facts()
     design = budget.Design(trim_temp_c=85, ptat_units=12)
     fit = budget.nominal(facts)
-    sigma = {t: budget.ratio_sigma(value / 100, 8) for t, value in zip(TEMPS, [0.245, 0.19, 0.15])}
+    sigma = {t: budget.ratio_sigma(value / 100 / math.sqrt(2), 8) for t, value in zip(TEMPS, [0.245, 0.19, 0.15])}
     sigma_85 = sigma[27] + (sigma[125] - sigma[27]) * (85 - 27) / (125 - 27)
 
     def error(t, sigma_t):
@@ -422,7 +424,7 @@ def test_output_trim_share_widens_the_needed_range():
     fit = budget.nominal(facts)
     vbe_85, dvbe_85 = (budget._at(fit[key], fit["temp_c"], 85) for key in ("vbe_v", "dvbe_v"))
     vt = budget.thermal_voltage(358.15)
-    ratio = vt * budget.ratio_sigma((0.19 + (0.15 - 0.19) * 58 / 98) / 100 / 1.0, 8)
+    ratio = vt * budget.ratio_sigma((0.19 + (0.15 - 0.19) * 58 / 98) / 100 / math.sqrt(2), 8)
     pnp = (94e-6 + (177e-6 - 94e-6) * 58 / 98) / math.sqrt(12)
     factor = math.exp(vbe_85 / dvbe_85 * 3 * math.hypot(ratio, pnp) / vt)
     assert wide["need_high"] == pytest.approx(narrow["need_high"] * factor, rel=1e-9)
@@ -497,3 +499,61 @@ def test_tc1_spread_term_by_hand():
     result = budget.evaluate(facts, design)
     table = result["table"][-40]
     assert table["total"] == pytest.approx(table["random"] + table["curvature"] + table["tc1"])
+
+
+# the beta shift of the PTAT pair at the corners of the rows (design review T5)
+
+def shifted_facts(volts):
+    facts = synthetic_facts()
+    temps = facts["pnp_beta"]["temp_c"]
+    facts["pnp_beta"]["shift_ss_cold_v"] = [[volts] * len(temps)] * 3
+    facts["pnp_beta"]["shift_ff_hot_v"] = [[-volts / 2] * len(temps)] * 3
+    return facts
+
+
+def test_corner_shift_after_the_output_trim_by_hand():
+    facts = shifted_facts(1e-4)
+    design = budget.Design(trim_temp_c=85, ptat_units=12)
+    fit = budget.nominal(facts)
+    _, s_cold = budget._sensitivities(fit, -40)
+    _, s_trim = budget._sensitivities(fit, 85)
+    hand = s_cold * 1e-4 - budget.output_factor(fit, -40, 85) * s_trim * 1e-4
+    assert budget.corner_shift(facts, design, fit, "ss_cold", -40, 85) == pytest.approx(hand, rel=1e-12)
+    assert budget.corner_shift(facts, design, fit, "ff_hot", -40, 85) == pytest.approx(-hand / 2, rel=1e-12)
+    vbe = dataclasses.replace(design, trim_method="vbe")
+    assert budget.corner_shift(facts, vbe, fit, "ss_cold", -40, 85) == pytest.approx(s_cold * 1e-4, rel=1e-12)
+    errors = budget.nominal_errors(facts, design, fit, 85, [-40, 85])
+    assert errors["ss_cold"][85] == pytest.approx(errors["tt"][85], abs=1e-12)
+    assert errors["ss_cold"][-40] - errors["tt"][-40] == pytest.approx(hand, rel=1e-9)
+
+
+@pytest.mark.parametrize("cold, hot", [(1e-4, -3e-4), (-3e-4, 1e-4)])
+def test_beta_term_takes_the_larger_corner_in_both_orders(cold, hot):
+    facts = synthetic_facts()
+    temps = facts["pnp_beta"]["temp_c"]
+    facts["pnp_beta"]["shift_ss_cold_v"] = [[cold] * len(temps)] * 3
+    facts["pnp_beta"]["shift_ff_hot_v"] = [[hot] * len(temps)] * 3
+    design = budget.Design(trim_temp_c=85, ptat_units=12)
+    fit = budget.nominal(facts)
+    result = budget.evaluate(facts, design)
+    larger = max(abs(budget.corner_shift(facts, design, fit, corner, -40, 85)) for corner in ("ss_cold", "ff_hot"))
+    assert result["table"][-40]["beta"] == pytest.approx(larger, rel=1e-12)
+    assert larger == pytest.approx(abs(budget.corner_shift(facts, design, fit, "ss_cold" if abs(cold) > abs(hot)
+                                                           else "ff_hot", -40, 85)), rel=1e-12)
+
+
+@pytest.mark.parametrize("margin, over", [(0.01, True), (-0.01, False)])
+def test_a_quarter_degree_shift_beside_todays_random_term_breaks_the_total(margin, over):
+    # design review T5: the total holds random, curvature, tc1 spread and beta shift, and a
+    # 0.25 C shift beside a random term near 0.8 C passes 1.0 C
+    design = budget.Design(trim_temp_c=85, ptat_units=4, ratio_area_factor=0.2)
+    plain = budget.evaluate(synthetic_facts(), design)["table"][-40]
+    assert plain["random"] > 0.7 and plain["beta"] == 0.0
+    unit = budget.evaluate(shifted_facts(1e-4), design)["table"][-40]["beta"]
+    wanted = budget.ALLOCATIONS["binding"]["total"] - plain["random"] - plain["curvature"] - plain["tc1"] + margin
+    result = budget.evaluate(shifted_facts(1e-4 * wanted / unit), design)
+    terms = result["table"][-40]
+    assert terms["beta"] == pytest.approx(wanted, rel=1e-9)
+    assert terms["total"] == pytest.approx(terms["random"] + terms["curvature"] + terms["tc1"] + terms["beta"])
+    assert (terms["total"] > 1.0) is over
+    assert result["total_over"] is over

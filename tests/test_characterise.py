@@ -101,13 +101,21 @@ def document():
         "pnp_pair": {"r": 8, "ip_300k_a": 1e-7, "units": [1, 4], "samples": 9, "seed": 1, "corners": ["tt"],
                      "sigma_v": [three, three], "worst_corner": [["tt"] * 3] * 2, "sigma_v_tt": [three, three],
                      "correlation_tt": [[[1.0, 0.5, 0.25], [0.5, 1.0, 0.5], [0.25, 0.5, 1.0]]] * 2},
-        "pnp_beta": {"temp_c": [-40, 125], "units": [1, 16], "corners": ["nom", "high", "low"],
-                     "feed_scale": [1.0, 0.87, 1.18], "r": 8, "ip_300k_a": 1e-7,
-                     "dvbe_v": [[[0.042, 0.07]] * 3] * 2, "beta_l": [[[5.9, 19.0]] * 3] * 2,
-                     "beta_h": [[[7.6, 21.0]] * 3] * 2, "shift_high_v": [[1.1e-4, 1.2e-4], [1.3e-4, 1.4e-4]],
-                     "shift_low_v": [[-1.1e-4, -1.2e-4], [-1.3e-4, -1.4e-4]]},
+        "pnp_beta": {"temp_c": [-40, 125], "units": [1, 16], "corners": ["nom", "high", "low", "ss_cold", "ff_hot"],
+                     "feed_scale": [1.0, 0.87, 1.18, 0.87, 1.18], "r": 8, "ip_300k_a": 1e-7,
+                     "dvbe_v": [[[0.042, 0.07]] * 5] * 2, "beta_l": [[[5.9, 19.0]] * 5] * 2,
+                     "beta_h": [[[7.6, 21.0]] * 5] * 2, "shift_high_v": [[1.1e-4, 1.2e-4], [1.3e-4, 1.4e-4]],
+                     "shift_low_v": [[-1.1e-4, -1.2e-4], [-1.3e-4, -1.4e-4]],
+                     "shift_ss_cold_v": [[1.2e-4, 1.3e-4], [1.4e-4, 1.5e-4]],
+                     "shift_ff_hot_v": [[-1.2e-4, -1.3e-4], [-1.4e-4, -1.5e-4]]},
+        "pnp_beta_current": {"current_a": [1e-9, 1e-6], "corners": ["tt", "ss_cold", "ff_hot"],
+                             "vbe_v": [[[0.6, 0.8]] * 3] * 3, "beta": [[[4.0, 9.0]] * 3] * 3},
         "pfet_source": characterise.Tables(sources),
         "pfet_vsg": {"w_um": 2, "l_um": 8, "current_a": 2e-7, "ss_m40_v": 1.25, "ff_125_v": 0.99},
+        "unit_headroom": characterise.Tables({name: {
+            "w_um": 0.84, "l_um": 16, "stack": 3, "current_a": three, "corners": ["tt", "ss", "ff"],
+            "drains_v": [0.2, 0.3, 0.9], "vsg_v": [three] * 3, "current_share": [[[0.9, 0.95, 1.0]] * 3] * 3}
+            for name in characterise.UNIT_SOURCES}),
         "pfet_bins": {"l_max_um": 20.19, "l_past_bins_um": 25, "message": "could not find a valid modelname"},
         "res": {"w_um": 1.41, "l_um": 100, "r_ohm": three, "r_high_ohm": three, "r_low_ohm": three,
                 "spread_high_pct": 15.0, "spread_low_pct": -15.0, "sigma_pair_pct": 0.6, "samples": 9},
@@ -163,11 +171,11 @@ def test_added_sources_keep_earlier_seeds():
                "pfet_source.mirror_2_8": [8], "pfet_source.mirror_1_10": [9], "res": [10], "lvt_pair": [11],
                "checks": [12, 13]}
     assert list(seeds.items())[:len(earlier)] == list(earlier.items())
-    assert list(seeds.items())[len(earlier):] == [("pfet_source.r_single", [14]),
-                                                  ("pfet_source.trim_8_20_x10", [15]),
-                                                  ("pfet_source.trim_8_20_x100", [16])]
-    assert characterise.seed_line(1).endswith("checks 12 and 13, pfet_source.r_single 14, "
-                                              "pfet_source.trim_8_20_x10 15, pfet_source.trim_8_20_x100 16")
+    later = [("pfet_source.r_single", [14]), ("pfet_source.trim_8_20_x10", [15]), ("pfet_source.trim_8_20_x100", [16])]
+    later += [(f"pfet_source.{name}", [17 + index]) for index, name in enumerate(characterise.UNIT_SOURCES)]
+    assert list(seeds.items())[len(earlier):] == later
+    assert "checks 12 and 13, pfet_source.r_single 14, pfet_source.trim_8_20_x10 15, " \
+           "pfet_source.trim_8_20_x100 16" in characterise.seed_line(1)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -182,8 +190,8 @@ def test_added_sources_keep_earlier_seeds():
      "[pnp_beta] shift_high_v has 1 entries where 2 belong"),
     (lambda text: text.replace("shift_high_v = [[0.00011, 0.00012], ", "shift_high_v = ["),
      "[pnp_beta] shift_high_v has 1 entries where 2 belong"),
-    (lambda text: text.replace("feed_scale = [1.0, 0.87, 1.18]", "feed_scale = [1.0, 0.87]"),
-     "[pnp_beta] feed_scale has 2 entries where 3 belong"),
+    (lambda text: text.replace("feed_scale = [1.0, 0.87, 1.18, 0.87, 1.18]", "feed_scale = [1.0, 0.87]"),
+     "[pnp_beta] feed_scale has 2 entries where 5 belong"),
     (lambda text: re.sub(r"correlation_tt = .*\n", "", text), "[pnp_pair] has no key correlation_tt"),
     (lambda text: text.replace("[[[1.0, 0.5, 0.25], [0.5, 1.0, 0.5], ", "[[[1.0, 0.5, 0.25], [0.5, 1.0], ", 1),
      "[pnp_pair] correlation_tt has 2 entries where 3 belong"),
@@ -245,7 +253,7 @@ def test_pnp_pair_correlates_across_temperatures():
         assert matrix == [pytest.approx(row, abs=1e-12) for row in expected]
 
 
-SCALES = {"nom": 1.0, "high": 0.87, "low": 1.18}
+SCALES = {"nom": 1.0, "high": 0.87, "low": 1.18, "ss_cold": 0.87, "ff_hot": 1.18}
 
 
 def beta_results(order):
@@ -253,13 +261,13 @@ def beta_results(order):
     and unit count. order flips which side has the higher beta and which corner the higher dvbe."""
     temperatures = characterise.nominal_temperatures()
     results = {}
-    for number, corner in enumerate(("nom", "high", "low")):
+    for number, corner in enumerate(characterise.BETA_CORNERS):
         columns = {"scale": [float(temp) for temp in temperatures]}
         for units in characterise.BETA_UNITS:
             for side, ratio in (("l", 1), ("h", characterise.RATIO)):
                 beta = 8 + order * (side == "h") + units / 100 + number / 10
                 fed = [ratio * characterise.IP_300K * SCALES[corner] * characterise.ptat(temp) for temp in temperatures]
-                volts = 0.7 + (side == "h") * (0.04 + order * 1e-4 * [0, 1, -2][number] + units * 1e-6)
+                volts = 0.7 + (side == "h") * (0.04 + order * 1e-4 * [0, 1, -2, 3, -4][number] + units * 1e-6)
                 emitter, collector, base = characterise.beta_probes(side, units)
                 columns[emitter] = [volts + temp * 1e-5 for temp in temperatures]
                 columns[collector] = [current * beta / (1 + beta) for current in fed]
@@ -272,9 +280,12 @@ def beta_results(order):
 def test_pnp_beta_table(order):
     table = characterise.pnp_beta_table(beta_results(order), SCALES)
     sixteen, hot = characterise.BETA_UNITS.index(16), table["temp_c"].index(125)
-    assert table["corners"] == ["nom", "high", "low"] and table["feed_scale"] == [1.0, 0.87, 1.18]
+    assert table["corners"] == ["nom", "high", "low", "ss_cold", "ff_hot"]
+    assert table["feed_scale"] == [1.0, 0.87, 1.18, 0.87, 1.18]
     assert table["shift_high_v"][sixteen] == pytest.approx([order * 1e-4] * len(table["temp_c"]), rel=1e-6)
     assert table["shift_low_v"][sixteen] == pytest.approx([-order * 2e-4] * len(table["temp_c"]), rel=1e-6)
+    assert table["shift_ss_cold_v"][sixteen] == pytest.approx([order * 3e-4] * len(table["temp_c"]), rel=1e-6)
+    assert table["shift_ff_hot_v"][sixteen] == pytest.approx([-order * 4e-4] * len(table["temp_c"]), rel=1e-6)
     assert table["dvbe_v"][sixteen][1][hot] == pytest.approx(0.040016 + order * 1e-4, rel=1e-9)
     assert table["beta_l"][sixteen][2][hot] == pytest.approx(8.36, rel=1e-9)
     assert table["beta_h"][sixteen][2][hot] == pytest.approx(8.36 + order, rel=1e-9)
@@ -315,11 +326,14 @@ def test_pnp_beta_table_takes_a_small_current_error():
 
 def test_pnp_beta_feed_follows_the_resistor():
     scales = characterise.feed_scales({"spread_high_pct": 15.0, "spread_low_pct": -15.0})
-    assert scales == pytest.approx({"nom": 1.0, "high": 1 / 1.15, "low": 1 / 0.85})
+    assert scales == pytest.approx({"nom": 1.0, "high": 1 / 1.15, "low": 1 / 0.85, "ss_cold": 1 / 1.15,
+                                    "ff_hot": 1 / 0.85})
+    cold = characterise.pnp_beta_run(sky130, "ss", "high", scales["ss_cold"], "ss_cold")
+    assert (cold.name, cold.process, cold.res) == ("pnp_beta_ss_cold", "ss", "high")
     run = characterise.pnp_beta_run(sky130, "tt", "high", scales["high"])
     assert (run.process, run.res, run.mismatch) == ("tt", "high", False)
     assert run.bjt == 2 * sum(characterise.BETA_UNITS)
-    assert f"bfh16 0 eh16 i = {8e-7 / 1.15:.12g}*(temper+273.15)/300" in run.netlist
+    assert f"bfh16 0 eh16 i = {8 * characterise.IP_300K / 1.15:.12g}*(temper+273.15)/300" in run.netlist
     assert run.sweeps[0].analysis == "dc temp -40 125 5" and run.sweeps[0].rows == 34
 
 
@@ -353,3 +367,71 @@ def test_ngspice_copies_differ_and_seed_repeats(tmp_path):
     assert first == again
     assert len(set(first.values())) == 20
     assert all(first[probe] != other[probe] for probe in first)
+
+
+def current_results(order):
+    """Sweeps of the three pnp_current runs, beta rising with current; order flips the corners'."""
+    results = {}
+    for number, corner in enumerate(characterise.ROW_CORNERS):
+        results[f"pnp_current_{corner}"] = {}
+        for temp in characterise.TEMPERATURES:
+            beta = [5 + index + order * number for index in range(len(characterise.BETA_CURRENTS))]
+            results[f"pnp_current_{corner}"][f"sweep{temp}"] = {
+                "scale": list(range(len(characterise.BETA_CURRENTS))),
+                "v(es)": [0.6 + 0.01 * index for index in range(len(characterise.BETA_CURRENTS))],
+                "i(vcs)": [current * b / (1 + b) for current, b in zip(characterise.BETA_CURRENTS, beta)],
+                "i(vbs)": [current / (1 + b) for current, b in zip(characterise.BETA_CURRENTS, beta)]}
+    return results
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_beta_current_table(order):
+    table = characterise.beta_current_table(current_results(order))
+    assert table["corners"] == ["tt", "ss_cold", "ff_hot"]
+    assert table["beta"][1][0][0] == pytest.approx(5 + order, rel=1e-9)
+    assert table["beta"][2][2][-1] == pytest.approx(5 + 10 + 2 * order, rel=1e-9)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda results: results.pop("pnp_current_ss_cold"), "run pnp_current_ss_cold: no sweep at -40 C"),
+    (lambda results: results["pnp_current_tt"]["sweep27"]["i(vbs)"].__setitem__(3, 0.0),
+     "run pnp_current_tt: point 3 at 27 C"),
+    (lambda results: results["pnp_current_ff_hot"]["sweep125"].pop("v(es)"), "the sweep has no v(es)"),
+])
+def test_beta_current_table_refuses_bad_sweeps(change, message):
+    results = current_results(1)
+    change(results)
+    with pytest.raises(characterise.SpiceFailed, match=re.escape(message)):
+        characterise.beta_current_table(results)
+
+
+def headroom_results(share):
+    results = {}
+    for corner in characterise.MOS_CORNERS:
+        points = {}
+        for temp in characterise.TEMPERATURES:
+            point = {}
+            for name in characterise.UNIT_SOURCES:
+                source = characterise.SOURCES[name]
+                point[f"v(g{name})"] = 0.5
+                for index in range(len(characterise.HEADROOM_DRAINS)):
+                    point[f"i(vd{name}_{index})"] = source.current_at(temp) * share[index]
+            points[f"t{temp}"] = point
+        results[f"unit_headroom_{corner}"] = points
+    return results
+
+
+def test_headroom_table_reads_vsg_and_shares():
+    tables = characterise.headroom_table(headroom_results([0.9, 0.97, 1.0]))
+    table = tables[characterise.UNIT_SOURCES[0]]
+    assert table["vsg_v"] == [[pytest.approx(1.3)] * 3] * 3
+    assert table["current_share"].value[1][2] == pytest.approx([0.9, 0.97, 1.0])
+
+
+def test_headroom_table_refuses_a_dead_copy_and_a_missing_run():
+    with pytest.raises(characterise.SpiceFailed, match="carries no current"):
+        characterise.headroom_table(headroom_results([0.0, 0.97, 1.0]))
+    results = headroom_results([0.9, 0.97, 1.0])
+    del results["unit_headroom_ss"]
+    with pytest.raises(characterise.SpiceFailed, match="run unit_headroom_ss: no results"):
+        characterise.headroom_table(results)

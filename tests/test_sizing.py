@@ -90,7 +90,7 @@ def test_size_flags_an_area_row_it_cannot_meet(facts, spec):
     area_of_10000(edited)
     tables = sizing.size(facts, edited, sky130, "binding")
     assert tables["predicted"]["area_um2"] > 10000
-    assert any("stays over 1 of the 10000 um2 row" in step for step in tables["traded"]["steps"])
+    assert any("is over 1 of the 10000 um2 row" in step for step in tables["traded"]["steps"])
 
 
 def test_size_refuses_an_unknown_row(facts, spec):
@@ -159,51 +159,100 @@ def test_a_tighter_dnl_row_is_met_or_refused(facts, spec):
     assert 3 * tables["predicted"]["dnl_step_sigma_lsb"] <= 0.3
 
 
-# least area of the split
+# gate-line unit and PNP units a side
 
-def split_allocation():
-    return dict(budget.ALLOCATIONS["binding"])
-
-
-@pytest.mark.parametrize("cheap, dear", [(20, 30), (30, 20)])
-def test_split_picks_the_least_area(facts, monkeypatch, cheap, dear):
-    drawn, factors = [], {}
-
-    def array_area(kit, units):
-        drawn.append(units)
-        return {cheap: 100.0, dear: 300.0}.get(units, 1e6)
-
-    def ptat_area(facts, kit, factor):
-        factors[drawn[-1]] = factor
-        return 10.0 * factor
-
-    monkeypatch.setattr(sizing, "pnp_array_area", array_area)
-    monkeypatch.setattr(sizing, "ptat_area", ptat_area)
-    allocation = split_allocation()
-    units, factor, pnp, ratio_room = sizing.split(facts, sky130, allocation)
-
-    assert drawn == list(range(8, 41, 2))
-    assert units == cheap
-    assert factor == factors[cheap]
-    assert pnp == sizing.pnp_term(facts, cheap)
-    room = allocation["random"] ** 2 - 0.15 ** 2 - 0.1 ** 2 - 0.05 ** 2
-    assert pnp ** 2 + ratio_room ** 2 == pytest.approx(room, rel=1e-12)
-    assert factor == pytest.approx(max(sizing.RATIO_AREA_FLOOR, (sizing.ratio_term(facts, 1.0) / ratio_room) ** 2))
+def fake_entry(total, area, beta=0.1):
+    return {"predicted": {"total_c": [total, total / 2, total / 3], "beta_c": [beta, 0.0, beta / 2],
+                          "random_c": [total - beta, 0.1, 0.1], "supply_300k_a": 4e-6},
+            "design": {"kit": "sky130"}, "area_target": area}
 
 
-def test_split_skips_a_pnp_term_past_the_random_allocation(facts, monkeypatch):
-    monkeypatch.setattr(sizing, "pnp_array_area", lambda kit, units: float(units))
-    monkeypatch.setattr(sizing, "ptat_area", lambda facts, kit, factor: 0.0)
-    fixed = 0.15 ** 2 + 0.1 ** 2 + 0.05 ** 2
-    # 20 units a side fit by a hair, and 18 do not
-    random = math.sqrt(sizing.pnp_term(facts, 20) ** 2 * (1 + 1e-6) + fixed)
-    allocation = dict(split_allocation(), random=random)
-    assert sizing.pnp_term(facts, 18) ** 2 > random ** 2 - fixed
-    assert sizing.split(facts, sky130, allocation)[0] == 20
+def search(facts, spec, monkeypatch, entries, refused=None):
+    """size() over made-up sizings: entries maps (units, unit) to a fake table or an error."""
+    monkeypatch.setattr(sizing, "candidates", lambda facts: (list(entries), refused or {}))
 
-    allocation = dict(split_allocation(), random=math.sqrt(fixed))
-    with pytest.raises(sizing.SizingError, match="residual, loop and leakage"):
-        sizing.split(facts, sky130, allocation)
+    def size_with(facts, row, units, name, allocation, *rest):
+        entry = entries[units, name]
+        if isinstance(entry, Exception):
+            raise entry
+        return copy.deepcopy(entry)
+
+    monkeypatch.setattr(sizing, "_size_with", size_with)
+    monkeypatch.setattr(sizing, "area_sum", lambda tables, kit: {
+        sizing.AFE_CELL: {"devices_um2": 0.0, "target_um2": tables["area_target"]}})
+    monkeypatch.setattr(sizing, "compensation", lambda tables, kit: {})
+    return sizing.size(facts, spec, sky130, "binding")
+
+
+@pytest.mark.parametrize("small, large", [("unit_a", "unit_b"), ("unit_b", "unit_a")])
+def test_size_picks_the_least_area_that_holds_the_row(facts, spec, monkeypatch, small, large):
+    entries = {(4, small): fake_entry(0.9, 30000.0), (4, large): fake_entry(0.8, 40000.0),
+               (6, small): fake_entry(1.2, 20000.0)}
+    tables = search(facts, spec, monkeypatch, entries)
+    assert tables["area_target"] == 30000.0
+    assert any("over the row's total" in step for step in tables["traded"]["steps"])
+
+
+@pytest.mark.parametrize("beta_first", [True, False])
+def test_size_refuses_a_beta_shift_past_its_share(facts, spec, monkeypatch, beta_first):
+    shifted, plain = fake_entry(0.9, 20000.0, beta=0.26), fake_entry(0.95, 30000.0, beta=0.24)
+    entries = {(4, "unit_a"): shifted, (6, "unit_a"): plain} if beta_first else \
+        {(6, "unit_a"): plain, (4, "unit_a"): shifted}
+    assert search(facts, spec, monkeypatch, entries)["area_target"] == 30000.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_size_writes_the_least_total_when_none_holds(facts, spec, monkeypatch, order):
+    entries = dict(list({(4, "unit_a"): fake_entry(1.3, 20000.0), (6, "unit_a"): fake_entry(1.1, 30000.0),
+                         (8, "unit_a"): sizing.SizingError("no trim unit")}.items())[::order])
+    tables = search(facts, spec, monkeypatch, entries)
+    assert tables["area_target"] == 30000.0
+    steps = tables["traded"]["steps"]
+    assert any("no pair holds the binding row's total" in step for step in steps)
+    assert any("8 units a side with unit_a: not sized, no trim unit" in step for step in steps)
+
+
+def test_size_fails_when_nothing_can_be_sized(facts, spec, monkeypatch):
+    entries = {(4, "unit_a"): sizing.SizingError("no trim unit"), (6, "unit_a"): budget.BudgetError("no facts")}
+    with pytest.raises(sizing.SizingError, match="6 units, unit_a: no facts"):
+        search(facts, spec, monkeypatch, entries)
+
+
+def headroom_facts(facts, vsg, share):
+    edited = copy.deepcopy(facts)
+    table = edited["unit_headroom"]["unit_084_16x3"]
+    table["vsg_v"] = [[vsg] * 3] * 3
+    table["current_share"] = [[[0.9, share, 1.0]] * 3] * 3
+    return edited
+
+
+def test_unit_headroom_at_each_limit(facts):
+    gate = sizing.FOLD_NODE_V + sizing.OUTPUT_SWING_V
+    vsg = budget.Design().vdd - gate
+    assert sizing.unit_headroom(headroom_facts(facts, vsg - 1e-6, sizing.UNIT_CURRENT_KEPT + 1e-6),
+                                "unit_084_16x3") is None
+    assert "gate line falls" in sizing.unit_headroom(headroom_facts(facts, vsg + 1e-6, 1.0), "unit_084_16x3")
+    assert "keeps 0.930 of its current" in sizing.unit_headroom(
+        headroom_facts(facts, vsg - 0.1, sizing.UNIT_CURRENT_KEPT - 1e-4), "unit_084_16x3")
+
+
+def test_candidates_refuse_every_unit_without_headroom(facts):
+    edited = copy.deepcopy(facts)
+    for table in edited["unit_headroom"].values():
+        table["vsg_v"] = [[1.7] * 3] * 3
+    with pytest.raises(sizing.SizingError, match="no characterised gate-line unit has the headroom"):
+        sizing.candidates(edited)
+
+
+@pytest.mark.parametrize("current, unit, count", [(200e-9, 50e-9, 4), (100e-9, 25e-9, 4), (200e-9, 100e-9, 2)])
+def test_unit_count_of_whole_units(current, unit, count):
+    assert sizing.unit_count(current, unit, "a copy") == count
+
+
+@pytest.mark.parametrize("current", [75e-9, 20e-9, 0.0])
+def test_unit_count_refuses_a_share_of_a_unit(current):
+    with pytest.raises(sizing.SizingError, match="not a whole number of 50.0 nA units"):
+        sizing.unit_count(current, 50e-9, "a copy")
 
 
 # trim temperature with the most room
@@ -294,30 +343,6 @@ def test_trim_width_by_hand():
     assert sizing.trim_width(facts, budget.Design())["w_um"] == 0.5
 
 
-# area target against the row
-
-@pytest.mark.parametrize("over_um2, calls", [(1.0, 2), (-1.0, 1)])
-def test_area_over_the_row_widens_the_random_allocation(facts, spec, committed, monkeypatch, over_um2, calls):
-    row_um2 = sizing.spec_limits(spec)["area_um2"]
-    targets = iter([sizing.AREA_USE * row_um2 + over_um2, sizing.AREA_USE * row_um2 - 1.0])
-    stub = {name: value for name, value in committed["binding"].items() if name not in sizing.READING_TABLES}
-    randoms = []
-
-    def split(facts, kit, allocation):
-        randoms.append(allocation["random"])
-        return 26, 0.75, 0.25, 0.6
-
-    monkeypatch.setattr(sizing, "split", split)
-    monkeypatch.setattr(sizing, "_size_with", lambda *args: copy.deepcopy(stub))
-    monkeypatch.setattr(sizing, "area_sum", lambda design, kit: {
-        sizing.AFE_CELL: {"devices_um2": 0.0, "target_um2": next(targets)}})
-    tables = sizing.size(facts, spec, sky130, "binding")
-
-    start = budget.ALLOCATIONS["binding"]["random"]
-    assert randoms == pytest.approx([start, start + sizing.RANDOM_STEP][:calls])
-    assert len(tables["traded"]["steps"]) == calls - 1
-
-
 # hand calculations
 
 def small_cell(pmos_kind):
@@ -328,18 +353,15 @@ def small_cell(pmos_kind):
     return cell
 
 
-@pytest.mark.parametrize("pmos_kind, rings_um", [("pfet", 8.0), ("nfet", 4.0)])
-def test_cell_area_by_hand(pmos_kind, rings_um):
+@pytest.mark.parametrize("pmos_kind", ["pfet", "nfet"])
+def test_cell_area_by_hand(pmos_kind):
     # fingers of 2 um with 0.45 um ends, gates of 1 um with 0.5 um strips: 2.9 * 2 * 2
     # one 1 um gate with 0.45 um ends over 0.5 um: 1.9 * 1.5
     # resistor 1.41 um with 1.2 um space, 10 um with 2 um heads: 2.61 * 14
     devices = 11.6 + 2.85 + 36.54
-    # 20 % routing, and a 2 um ring a side: p-tap always, n-tap where PMOS sit
-    target = (math.sqrt(devices * 1.2) + rings_um) ** 2
     area = sizing.cell_area(small_cell(pmos_kind), pnp_pitch=10.0)
     assert area["devices_um2"] == pytest.approx(50.99, rel=1e-12)
-    assert area["target_um2"] == pytest.approx(target, rel=1e-12)
-    assert area["target_um2"] == pytest.approx({8.0: 250.3444, 4.0: 139.7662}[rings_um], rel=1e-6)
+    assert area["target_um2"] == pytest.approx(devices * 1.6, rel=1e-12)
 
 
 def committed_plan(facts, design, method="output"):
@@ -523,3 +545,22 @@ def same(fresh, kept, where):
 def test_size_reproduces_the_committed_design(sized, committed, row):
     kept = {name: value for name, value in committed[row].items() if name not in sizing.READING_TABLES}
     same(sized[row], kept, DESIGNS[row])
+
+
+# one device on the gate line (design review T3)
+
+@pytest.mark.parametrize("key, value", [("w", 9.04), ("stack", 4), ("l", 18.15)])
+def test_load_text_refuses_two_devices_on_the_gate_line(design_text, key, value):
+    data = sizing.load_text(design_text)
+    unit = dict(data["ptat"]["unit"], **{key: value})
+    assert unit != data["bias"]["sub"]
+    text = re.sub(r"(?m)^(\[ptat\][^\[]*?)^unit = \{[^\n]*\}", lambda match: match.group(1) + "unit = { "
+                  + ", ".join(f"{name} = {number}" for name, number in unit.items()) + " }", design_text)
+    with pytest.raises(sizing.SizingError, match="two devices on the gate line"):
+        sizing.load_text(text)
+
+
+def test_sizing_builds_every_gate_line_source_from_one_unit(committed):
+    design = committed["binding"]
+    assert design["ptat"]["unit"] == design["bias"]["sub"]
+    assert design["ptat"]["unit_sources"] * design["budget"]["r"] >= 1
