@@ -95,6 +95,33 @@ group is steered between the sensing PNP and its dummy. The sizing's sum of bran
 branch, whose wide sources carry about 45 nA each where the sum takes 100 nA
 (0.50 µA over nine sources).
 
+PTAT unit current
+-----------------
+
+``benches/ptat_current.sp`` wires ``tsense_bias``, ``tsense_ptat``, ``tsense_trim`` and the
+PNP array as ``tsense_afe`` does, with the trim at the design file's nominal code (26), and
+reads the two PTAT outputs through 0 V sources placed between ``tsense_ptat`` and the PNP
+array. It prints the current of the single unit on the low side (``ip_na``) and the high
+side's current divided by r (``ip_high_na``). The own row ``own_ptat_unit_current`` holds
+``ip_na`` to the design file's I_P at 27 °C within 2 % (98.05 to 102.05 nA) at tt and
+27 °C only, because I_P is PTAT and set by the bias resistor.
+
+.. list-table:: PTAT unit current at tt and 27 °C (row: 98.05 to 102.05 nA)
+   :header-rows: 1
+
+   * - ip_na
+     - ip_high_na
+   * - 44.81 nA
+     - 44.81 nA
+
+These come from ``signoff sim signoff/tsense.toml ptat_current --schematic --samples 0``
+on the design of df3a8b8, where each unit is a stack of four 9.04/18.15 µm devices. The
+unit carries 45 % of the 100.05 nA asked, so the row fails. The shortfall comes from the
+stack of four, which at the same W/L does not carry twice what a stack of two carries, and
+the row can pass only once every source on the gate line is built from one unit device.
+The 0 V sources leave the operating point as it is. Run without them, ``tsense_afe``
+itself sits at the same gate line and PTAT output voltages to within 1 nV.
+
 Start-up
 --------
 
