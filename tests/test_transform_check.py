@@ -8,8 +8,10 @@ PTAT = """.subckt tsense_afe VDD VSS VBE VPH VPL
 XPTAT VDD VSS VGP VCP VPH VPL tsense_ptat
 .ends
 .subckt tsense_ptat VDD VSS VGP VCP VPH VPL
-XMU0_0 MU0_s1 VGP VDD VDD sky130_fd_pr__pfet_01v8 L=18.15 W=9.04 nf=1
-XMU0_1 PU0 VGP MU0_s1 VDD sky130_fd_pr__pfet_01v8 L=18.15 W=9.04 nf=1
+XMU0_0_0 MU0_0_s1 VGP VDD VDD sky130_fd_pr__pfet_01v8 L=18.15 W=9.04 nf=1
+XMU0_0_1 PU0 VGP MU0_0_s1 VDD sky130_fd_pr__pfet_01v8 L=18.15 W=9.04 nf=1
+XMU0_1_0 MU0_1_s1 VGP VDD VDD sky130_fd_pr__pfet_01v8 L=18.15 W=9.04 nf=1
+XMU0_1_1 PU0 VGP MU0_1_s1 VDD sky130_fd_pr__pfet_01v8 L=18.15 W=9.04 nf=1
 XMU0C VPL VCP PU0 VDD sky130_fd_pr__pfet_01v8 L=18.15 W=2.26 nf=1
 XMU1_0 MU1_s1 VGP VDD VDD sky130_fd_pr__pfet_01v8 L=18.15 W=9.04 nf=1
 XMU1_1 PU1 VGP MU1_s1 VDD sky130_fd_pr__pfet_01v8 L=18.15 W=9.04 nf=1
@@ -28,12 +30,13 @@ def printout(figures):
 
 def test_moved_netlist_scales_the_ip_unit_alone():
     text = check.measured(PTAT, 0.005)
-    assert text.count("W=8.99502488 ") == 2
+    # both sources of the I_P unit, each a stack of two, and none of the r unit's
+    assert text.count("W=8.99502488 ") == 4
     assert text.count("W=9.04 ") == 2
     assert "XMU0C VPL_MEAS VCP PU0" in text and "XMU1C VPH_MEAS VCP PU1" in text
     body = text.split(".subckt tsense_ptat")[1]
     assert "vmeasl VPL_MEAS VPL 0" in body and "vmeash VPH_MEAS VPH 0" in body
-    assert check.measured(PTAT).count("W=9.04 ") == 4
+    assert check.measured(PTAT).count("W=9.04 ") == 6
 
 
 @pytest.mark.parametrize("netlist, message", [

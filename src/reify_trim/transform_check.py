@@ -45,7 +45,7 @@ def measured(netlist, step=0.0):
     lines[high_line] = lines[high_line].replace(" VPH ", " VPH_MEAS ", 1)
     scaled = 0
     for index in range(start, end):
-        if re.match(rf"^XMU{low_unit}_\d+ ", lines[index]):
+        if re.match(rf"^XMU{low_unit}_[\d_]+ ", lines[index]):
             width = re.search(r" W=([\d.]+) ", lines[index])
             if width is None:
                 raise TransformError(f"the I_P unit's device '{lines[index].split()[0]}' has no W")
