@@ -92,6 +92,7 @@ pytest: all
 	for cell in $(DRAWN); do $(TOOL) check-guard-ring build/gds/$$cell.gds $$cell || exit 1; done
 	$(TOOL) budget --thesis --check --design $(DESIGN)
 	$(TOOL) check-transform --design $(DESIGN)
+	$(TOOL) check-corner-shift --design $(DESIGN)
 
 # The offset row's Monte Carlo sigma against the budget's prediction, from the report just written
 signoff: all

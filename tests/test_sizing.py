@@ -72,7 +72,7 @@ def supply_of_1ua(spec):
 
 
 @pytest.mark.parametrize("edit, message", [
-    pytest.param(error_of_0p3, r"random allocation", id="error"),
+    pytest.param(error_of_0p3, r"binding row cannot be met by sizing: .*total is", id="error"),
     pytest.param(asymmetric_error, r"not symmetric \(-1\.2 to 1\.5 C\)", id="asymmetric"),
     pytest.param(range_from_5, r"5 spare codes", id="range"),
     pytest.param(no_area_row, r"row area", id="no_area"),
@@ -267,7 +267,7 @@ def test_choose_trim_picks_the_most_room(facts, monkeypatch, best):
 
     monkeypatch.setattr(sizing, "offset_room", room)
     knobs = sizing.Knobs(ptat_units=26, ratio_area_factor=0.75, offset_sigma_v=1e-3, trim_temp_c=60)
-    assert sizing.choose_trim(facts, knobs, split_allocation()) == (best, 2e-3)
+    assert sizing.choose_trim(facts, knobs, dict(budget.ALLOCATIONS["binding"])) == (best, 2e-3)
     assert asked == list(range(-35, 121, 5))
 
 

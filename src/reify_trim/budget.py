@@ -1,5 +1,6 @@
 """Error budget: the equations of "Integrated temperature sensor bipolar core" and the SKY130 allocation."""
 
+import copy
 import math
 from dataclasses import dataclass
 
@@ -171,8 +172,11 @@ TERM_NAMES = {
 
 # 3-sigma reading errors in C; each term's figure is its largest over temperature
 ALLOCATIONS = {
+    # The row holds the total. Random takes 0.70 C: at -40 C, where the total peaks, the sized
+    # beta shift, curvature and tc1 spread come to about 0.3 C, so 0.70 C keeps the sum at 1.0 C,
+    # and the beta share caps the shift (the budget document, the beta term).
     "binding": {"limit": 1.5, "pnp": 0.35, "ratio": 0.53, "residual": 0.15, "loop": 0.1,
-                "leakage": 0.05, "random": 0.66, "curvature": 0.15, "tc1": 0.15, "beta": 0.25, "total": 1.0},
+                "leakage": 0.05, "random": 0.70, "curvature": 0.15, "tc1": 0.15, "beta": 0.25, "total": 1.0},
     # Our own split for +-0.6 C: random at most 0.45 C beside 0.15 C of curvature, with
     # the PNP and r terms taking what the three fixed terms leave.
     "stretch": {"limit": 0.6, "pnp": 0.25, "ratio": 0.32, "residual": 0.15, "loop": 0.1,
@@ -316,12 +320,19 @@ def nominal(facts):
     if temps != sorted(temps) or min(temps) > min(TEMPERATURES_C) or max(temps) < max(TEMPERATURES_C):
         raise BudgetError(f"kit facts nominal table must rise from {min(TEMPERATURES_C)} to "
                           f"{max(TEMPERATURES_C)} C or beyond")
-    try:
-        fitted = fit(temps, vbe, dvbe)
-    except FitError as error:
-        raise BudgetError(f"kit facts nominal table: {error}") from None
-    fitted.update(temp_c=list(temps), vbe_v=list(vbe), dvbe_v=list(dvbe))
-    return fitted
+    # the sizing evaluates thousands of designs on one table, so each table is fitted once
+    key = (tuple(temps), tuple(vbe), tuple(dvbe))
+    if key not in _FITTED:
+        try:
+            fitted = fit(temps, vbe, dvbe)
+        except FitError as error:
+            raise BudgetError(f"kit facts nominal table: {error}") from None
+        fitted.update(temp_c=list(temps), vbe_v=list(vbe), dvbe_v=list(dvbe))
+        _FITTED[key] = fitted
+    return copy.deepcopy(_FITTED[key])
+
+
+_FITTED = {}
 
 
 def _at(series, temps, temp_c):

@@ -188,6 +188,18 @@ def _check_transform(args):
     return _verdict("transform check", "output-trim transform", run, transform_check.TransformError)
 
 
+def _check_corner_shift(args):
+    from reify_trim import corner_check
+
+    kit = kits.load(args.kit)
+
+    def run():
+        summary, problems = corner_check.check(kit, args.design, args.netlists, args.facts, args.limits, args.build)
+        return f"corner shift: {summary}", problems
+
+    return _verdict("corner-shift check", "corner shift", run, corner_check.CornerError)
+
+
 def _check_guard_ring(args):
     from reify_trim import guard_ring
 
@@ -329,6 +341,14 @@ def main(argv=None):
     transform.add_argument("--netlists", default="build/netlist", help="folder of the xschem netlists")
     transform.add_argument("--build", default="build/transform_check", help="folder of the ngspice runs")
     transform.set_defaults(run=_check_transform)
+    shift = commands.add_parser("check-corner-shift",
+                                help="the budget's trimmed nominal error at ss_cold, -40 C, against the schematic")
+    shift.add_argument("--design", default="design/tsense.toml", help="design file with the reading constants")
+    shift.add_argument("--netlists", default="build/netlist", help="folder of the xschem netlists")
+    shift.add_argument("--facts", default="design/kit_sky130.toml", help="kit facts with the corner beta shifts")
+    shift.add_argument("--limits", default="signoff/tsense.limits.toml", help="limits file with the corners")
+    shift.add_argument("--build", default="build/corner_check", help="folder of the ngspice runs")
+    shift.set_defaults(run=_check_corner_shift)
 
     ring = commands.add_parser("check-guard-ring", help="check the p-tap VSS ring around the devices and the n-tap VDD rings around the PMOS")
     ring.add_argument("gds")

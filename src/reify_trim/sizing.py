@@ -516,6 +516,8 @@ def _size_with(facts, row, units, unit_name, allocation, gain_db=budget.OPAMP_GA
     # current so they sit nearer strong inversion
     sink_dev = matched_stack(NMOS_DENSITY * mirror["w_um"] / mirror["l_um"] * branch / 200e-9, sink_area / 2, l_max)
     load_dev = on_line(density * branch, l_unit, load_area)
+    # The load's cascode takes the load's width, so the series chain the opamp layout draws has
+    # one width; being wider than its bias diode, it only lowers its own VSG.
 
     # bias loop
     vt27 = budget.thermal_voltage(27 + ZERO_CELSIUS)
@@ -561,7 +563,7 @@ def _size_with(facts, row, units, unit_name, allocation, gain_db=budget.OPAMP_GA
             "tail_a": tail, "branch_a": branch, "sink_a": sink, "tail_subs": subs(tail),
             "pair": asdict(pair), "pair_sigma_v": parts["pair_v"], "sink": asdict(sink_dev), "sinks_each": 2,
             "sink_area_um2": sink_area, "load": asdict(load_dev), "load_area_um2": load_area,
-            "ncascode": asdict(Mos(*NMOS_CASCODE)), "pcascode": asdict(cascode(branch)),
+            "ncascode": asdict(Mos(*NMOS_CASCODE)), "pcascode": asdict(Mos(w=load_dev.w, l=load_dev.l)),
             "bias_subs": subs(branch), "bias_cascode": asdict(cascode(branch)),
             "fold_v": FOLD_NODE_V, "r_fold": asdict(r_fold),
         },
@@ -866,19 +868,16 @@ def size(facts, spec, kit, row="binding"):
     # the PNP and r terms share the random allocation as the pair sets them
     allocation.update(pnp=allocation["random"], ratio=allocation["random"])
     pairs, refused = candidates(facts)
-    tried = []
-    for units, name in pairs:
-        try:
-            tables = _size_with(facts, row, units, name, allocation, limits["gain_db"], res_tc(kit))
-        except (SizingError, budget.BudgetError) as error:
-            tried.append({"units": units, "unit": name, "failed": str(error)})
-            continue
-        areas = area_sum(tables, kit)
-        predicted_ = tables["predicted"]
-        tried.append({"units": units, "unit": name, "tables": tables, "areas": areas,
-                      "area": areas[AFE_CELL]["target_um2"], "total": _worst_total(tables),
-                      "random": max(predicted_["random_c"]), "beta": max(predicted_["beta_c"]),
-                      "holds": not budget_flags(tables, allocation)})
+    tried = _size_pairs(facts, row, pairs, allocation, limits, kit)
+    fallback = ""
+    if row != "binding" and not any("tables" in entry for entry in tried):
+        # No pair reaches this row's shares, so each is sized to the binding row's shares and
+        # the least total is written, with the row unmet.
+        binding = _working_allocation("binding", spec_limits(spec, "binding"))
+        binding.update(pnp=binding["random"], ratio=binding["random"])
+        fallback = (f"no pair can be sized to the {row} row's shares; each was sized to the binding row's "
+                    f"shares and is judged by the {row} row's total of {allocation['total']:.2f} C")
+        tried = _size_pairs(facts, row, pairs, binding, limits, kit, judged=allocation)
     sized = [entry for entry in tried if "tables" in entry]
     if not sized:
         raise SizingError(f"the {row} row cannot be met by sizing: " + " | ".join(
@@ -889,6 +888,9 @@ def size(facts, spec, kit, row="binding"):
     else:
         chosen = min(sized, key=lambda entry: (entry["total"], entry["area"]))
     tables, areas, block = chosen["tables"], chosen["areas"], chosen["area"]
+    if fallback:
+        # the written shares are the row's own, so the budget of the file shows what is over
+        tables["allocation"] = {key: round(value, 4) for key, value in allocation.items()}
 
     traded = [f"{entry['units']} units a side with {entry['unit']}: "
               + (f"random {entry['random']:.3f} C, beta shift {entry['beta']:.3f} C, total {entry['total']:.3f} C, "
@@ -896,6 +898,8 @@ def size(facts, spec, kit, row="binding"):
                  if "tables" in entry else f"not sized, {entry['failed']}")
               for entry in tried]
     traded += [f"unit {name} refused: {why}" for name, why in refused.items()]
+    if fallback:
+        traded.append(fallback)
     if not holding:
         traded.append(f"no pair holds the {row} row's total of {allocation['total']:.2f} C; the least total is written")
     if block > AREA_USE * limits["area_um2"]:
@@ -913,6 +917,26 @@ def size(facts, spec, kit, row="binding"):
     tables["predicted"].update(area_um2=block, supply_worst_a=worst, area_row_um2=limits["area_um2"])
     tables["traded"] = {"steps": traded}
     return tables
+
+
+def _size_pairs(facts, row, pairs, allocation, limits, kit, judged=None):
+    """Each pair sized in full to allocation, or the reason it cannot be, judged against the
+    judged allocation (allocation itself unless given)."""
+    judged = judged or allocation
+    tried = []
+    for units, name in pairs:
+        try:
+            tables = _size_with(facts, row, units, name, allocation, limits["gain_db"], res_tc(kit))
+        except (SizingError, budget.BudgetError) as error:
+            tried.append({"units": units, "unit": name, "failed": str(error)})
+            continue
+        areas = area_sum(tables, kit)
+        predicted_ = tables["predicted"]
+        tried.append({"units": units, "unit": name, "tables": tables, "areas": areas,
+                      "area": areas[AFE_CELL]["target_um2"], "total": _worst_total(tables),
+                      "random": max(predicted_["random_c"]), "beta": max(predicted_["beta_c"]),
+                      "holds": not budget_flags(tables, judged)})
+    return tried
 
 
 def budget_flags(tables, allocation):

@@ -357,6 +357,9 @@ class Floor:
         return cell, terminals, bbox
 
     def _unit(self, name):
+        # a device the sizing stacked is named NAME_0, NAME_1 and so on, and draws as one column
+        if name not in self.units and f"{name}_0" in self.units:
+            name = f"{name}_0"
         if name not in self.units:
             raise FloorError(f"the placement plan names {name}, which the schematic of {self.top.name} lacks")
         return self.units[name]
