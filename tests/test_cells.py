@@ -75,21 +75,23 @@ def test_trim_cell_holds_every_unit_of_the_trim_size(design, built):
         assert {device.pins["D"] for device in group} == {f"US{bit}"}
 
 
-def test_ptat_cell_has_r_plus_one_unit_stacks(design, built):
+def test_ptat_cell_has_r_plus_one_units_of_gate_line_copies(design, built):
     ptat = built[cells.PTAT]
     unit = design["ptat"]["unit"]
-    pattern = r"(MU\d+)_\d+" if unit["stack"] > 1 else r"(MU\d+)"
+    pattern = r"(MU\d+)_(\d+)_\d+" if unit["stack"] > 1 else r"(MU\d+)_(\d+)"
     found = {}
     for device in ptat.devices:
         matched = re.fullmatch(pattern, device.name)
         if matched:
             assert (device.kind, device.w, device.l) == ("pfet", unit["w"], unit["l"])
-            found.setdefault(matched.group(1), []).append(device)
-    assert sorted(found) == [f"MU{index}" for index in range(design["ptat"]["r"] + 1)]
-    for name, devices in found.items():
-        assert len(devices) == unit["stack"]
-        assert devices[0].pins["S"] == "VDD" and devices[-1].pins["D"] == f"PU{name[2:]}"
-        assert {device.pins["G"] for device in devices} == {"VGP"}
+            found.setdefault(matched.group(1), {}).setdefault(matched.group(2), []).append(device)
+    assert sorted(found) == sorted(f"MU{index}" for index in range(design["ptat"]["r"] + 1))
+    for name, sources in found.items():
+        assert len(sources) == design["ptat"]["unit_sources"]
+        for devices in sources.values():
+            assert len(devices) == unit["stack"]
+            assert devices[0].pins["S"] == "VDD" and devices[-1].pins["D"] == f"PU{name[2:]}"
+            assert {device.pins["G"] for device in devices} == {"VGP"}
 
     outputs = [device.pins["D"] for device in ptat.devices if re.fullmatch(r"MU\d+C(_\d+)?", device.name)]
     assert outputs.count("VPL") == 1

@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from reify_trim import arrays, cli, kit as kits
+from reify_trim import arrays, cli, sizing, kit as kits
 from reify_trim.layout import pnp_array
 from reify_trim.layout.pnp import PnpUnit
 from reify_trim.layout.primitives import Canvas
@@ -87,11 +87,15 @@ def test_layout_cli_refuses_unknown_kit(tmp_path, capsys):
 def test_layout_cli_refuses_an_input_pair_off_the_grid(tmp_path, capsys):
     design = tmp_path / "design.toml"
     text = open("design/tsense.toml").read()
-    assert "pair = { w = 72.52," in text
-    design.write_text(text.replace("pair = { w = 72.52,", "pair = { w = 72.5,"))
+    pair = sizing.load("design/tsense.toml")["opamp"]["pair"]
+    written = f"pair = {{ w = {pair['w']:g},"
+    assert written in text
+    # 0.02 um narrower puts each finger off the 5 nm grid
+    narrower = round(pair["w"] - 0.02, 6)
+    design.write_text(text.replace(written, f"pair = {{ w = {narrower:g},"))
     out = tmp_path / "gds"
     assert cli.main(["layout", "--out", str(out), "--design", str(design)]) == 1
     error = capsys.readouterr().err
     assert "tsense_opamp cannot be drawn" in error and "pfet_01v8_lvt" in error
-    assert "W = 9.0625 um is off the 0.005 um manufacturing grid" in error
+    assert f"W = {narrower / pair['nf']:g} um is off the 0.005 um manufacturing grid" in error
     assert not (out / "tsense_opamp.gds").exists()
