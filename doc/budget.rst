@@ -10,15 +10,17 @@ is sky130A's own behaviour at −40, 27 and 125 °C, measured by
 3σ) and the stretch row (±0.6 °C), every term at the three temperatures, the DNL
 term, the trim range and step count and the loop gain the bias loop needs.
 
-Every figure below was printed by ``reify-trim budget --thesis`` (and, where a trim
-at 85 °C is named, ``reify-trim budget --trim-temp 85``) on the committed
+The budget figures below were printed by ``reify-trim budget --design
+design/tsense.toml`` (the design), ``reify-trim budget`` (the starting values) and, where
+a trim at 85 °C is named, ``reify-trim budget --trim-temp 85``, and the thesis figures
+by ``reify-trim budget --thesis``. All of them read the committed
 ``design/kit_sky130.toml``, which ``reify-trim characterise --out
-design/kit_sky130.toml`` wrote (base seed 1, 67 ngspice runs, 432 s on 4 cores). A few
-figures the command does not print, the VBE-trim totals and the parts of the trim
-range, come from ``budget.evaluate`` and ``budget.trim_plan`` on the same file, and
-each is named where it appears. ``make budget`` prints the budget of
-``design/tsense.toml``, and ``make test`` prints it in CI with ``--check``, which fails
-when the binding row's predicted total passes 1.0 °C.
+design/kit_sky130.toml`` wrote on 2026-12-24 with I_P at 200 nA at 300 K (base seed 1,
+93 ngspice runs, 509 s with five jobs). A few figures the command does not print, the
+VBE-trim totals and the parts of the trim range, come from ``budget.evaluate`` and
+``budget.trim_plan`` on the same file, and each is named where it appears. ``make
+budget`` prints the budget of ``design/tsense.toml``, and ``make test`` runs it with
+``--check``, which fails when the binding row's predicted total passes 1.0 °C.
 
 The thesis recomputed
 ---------------------
@@ -53,14 +55,14 @@ How the budget is computed
 
 The reading is T = A·μ + B with μ = α·ΔVBE/(VBE + α·ΔVBE). α is chosen for the
 most linear μ over the nominal table (tt, no mismatch, −40 to 125 °C every 5 °C,
-the sensing PNP at 200 nA·T/300 K and a 12 + 12 pair at 100 nA·T/300 K and r = 8),
-and A and B are fitted by least squares. This gives α = 12.350, A = 626.2 K and
-B = −295.08 °C with a largest residual of 0.038 °C.
+the sensing PNP at 200 nA·T/300 K and a 12 + 12 pair at 200 nA·T/300 K and r = 8),
+and A and B are fitted by least squares. This gives α = 12.295, A = 624.5 K and
+B = −293.23 °C with a largest residual of 0.043 °C.
 
-Because B is not −273.15 °C, the thesis's step μ = T/A is 6 % off at −40 °C. The
-budget therefore uses eqs. 2.15 and 2.16 in the form before that step,
-S_VBE = −A·α·ΔVBE/VREF² and S_ΔVBE = A·α·VBE/VREF². At −40 °C, S_ΔVBE is
-3,545 K/V.
+Because B is not −273.15 °C, the thesis's step μ = T/A does not hold. At −40 °C it
+would put S_ΔVBE 5 % high and S_VBE 8 % low in magnitude. The budget therefore uses
+eqs. 2.15 and 2.16 in the form before that step, S_VBE = −A·α·ΔVBE/VREF² and
+S_ΔVBE = A·α·VBE/VREF². At −40 °C, S_ΔVBE is 3,543 K/V.
 
 The untrimmed pass picks the code whose reading at the trim temperature is closest to
 the trim temperature, the output trim of the thesis (§3.3.4, Fig. 3.10). A code moves
@@ -84,10 +86,13 @@ The terms, each 3σ and in °C:
   temperature's draw is taken linearly between the two characterised temperatures
   around it.
 - **ΔVBE from r mismatch** is S_ΔVBE·VT·3σ(δr), with σ(δr) = σ_unit·√(1 + 1/r)
-  for r unit sources on one side and one on the other (eq. 3.24). A source's mismatch
-  is one draw whose σ changes with temperature, so the same draw is taken at every
-  temperature, with σ_unit linear between the characterised ones, and the trim takes
-  off k(T) times its error at the trim temperature.
+  for r unit sources on one side and one on the other (eq. 3.24). An r unit is
+  ``ratio_units`` copies of one characterised source in parallel, each at the current
+  it was characterised at (four ``unit_100_18x3`` in the design, two ``r_unit`` at the
+  starting values), so σ_unit is that source's σ over √ratio_units. A source's
+  mismatch is one draw whose σ changes with temperature, so the same draw is taken at
+  every temperature, with σ_unit linear between the characterised ones, and the trim
+  takes off k(T) times its error at the trim temperature.
 - **VBE residual at the trim temperature** is half the local VBE step, widened by
   the 3σ DNL of the 31-to-32 step. It is taken at the least I_sense that a trimmed
   part uses, where the step is largest, and it grows as T/T_trim, since a current
@@ -99,7 +104,7 @@ The terms, each 3σ and in °C:
   trims. σ(V_os) is the characterised ``pfet_01v8_lvt`` 20/8 pair at 150 nA (1.12 mV
   at ss, its worst corner) times √2, which stands for the sinks and loads referred to
   the input until the opamp is sized. That factor is an assumption, not a
-  measurement.
+  measurement. A sized design gives its own σ(V_os), 0.756 mV for the design.
 - **Leakage** is an allowance of 0.05 °C at 125 °C, not a computed figure, so it
   can never be flagged.
 
@@ -109,19 +114,29 @@ The terms, each 3σ and in °C:
   S_VBE. It is systematic and adds linearly, with an allocation of its own of 0.15 °C.
   The kit simulates no tc1 spread (the trim document, Resistor temperature
   coefficient), so this is an allowance for silicon.
+- **β shift of the PTAT pair at a corner** is the ΔVBE shift of the nominal pair at
+  the two corners of the rows besides tt, ss_cold and ff_hot, against tt (the nom
+  corner of ``[pnp_beta]``, whose ``shift_ss_cold_v`` and ``shift_ff_hot_v`` hold it),
+  times S_ΔVBE, after the trim. The shift s(T) is not PTAT, so the output trim cancels
+  it at the trim temperature only and leaves S_ΔVBE(T)·s(T) − k(T)·S_ΔVBE(T_trim)·s(T_trim).
+  The VBE trim leaves all of it. For a unit count between two characterised pairs the
+  shift is taken linearly in the log of the count. The term is the larger magnitude of
+  the two corners, and it has an allocation of 0.25 °C.
 
-Random terms add in quadrature and the curvature and the tc1 spread add linearly. The
-curvature is the
-nominal fit's residual e(T) after the trim, e(T) − k(T)·e(T_trim), and e(T) as it
-stands for the VBE trim. The shift of the curvature at the process corners, which its
-0.15 °C allocation also holds, is not computed, and neither is the β-spread half of
-the bias-loop row, which the base resistor cancels to first order (thesis §3.2.7).
-The β shift of the PTAT pair at the res corners and the nominal resistor TC widen the
-trim range below, but the reading error they leave after the trim is not in the total;
-the nominal TC is taken off by the second set of reading constants for silicon. The
-trim temperature is the one of the least worst total, in steps of 5 °C, unless it is
-given. The trim plan is worked out for every candidate temperature, because the
-output trim's share and the TC depend on it.
+Random terms add in quadrature, and the curvature, the tc1 spread and the β shift add
+linearly to that: total = random + curvature + tc1 + β. The curvature is the nominal
+fit's residual e(T) after the trim, e(T) − k(T)·e(T_trim), and e(T) as it stands for
+the VBE trim. Its shift at the process corners beyond the β shift is not computed,
+and its 0.15 °C allocation holds it. The β-spread half of the bias-loop row is not
+computed either, because the base resistor cancels it to first order (thesis §3.2.7).
+The nominal resistor
+TC widens the trim range below, but the reading error it leaves after the trim is not
+in the total, because the second set of reading constants for silicon takes it off.
+The binding row gives the random terms 0.70 °C. At −40 °C, where the total peaks, the
+β shift, the curvature and the tc1 spread of the design come to about 0.3 °C, so
+0.70 °C keeps the sum at 1.0 °C. The trim temperature is the one of the least worst
+total, in steps of 5 °C, unless it is given. The trim plan is worked out for every
+candidate temperature, because the output trim's share and the TC depend on it.
 
 The trim range comes from independent worst cases. R_bias is taken ±15 % (res
 corners), IS as its VBE shift at the res corners (+3.8 and −4.4 mV at 27 °C and
@@ -133,10 +148,12 @@ shares widen it, as finding T1 of the "Design review of the front-end plan" asks
 - **The output trim's share.** Holding the reading at the trim temperature holds
   VBE/ΔVBE, so a ΔVBE error δ there moves VBE by (VBE/ΔVBE)·δ, about nine times δ,
   and I_sense by exp((VBE/ΔVBE)·δ/VT). δ is 3σ of the PNP and r mismatch in ΔVBE in
-  quadrature, plus the β shift of the PTAT pair at the res corner of the same sign
-  (``shift_high_v`` and ``shift_low_v`` of ``[pnp_beta]`` for the design's unit
-  count, linear in the log of the count between the characterised pairs). The share
-  is added at both ends. The VBE trim has none.
+  quadrature, plus the β shift of the PTAT pair at the res corner of the same sign at
+  the trim temperature (``shift_high_v`` and ``shift_low_v`` of ``[pnp_beta]``, res
+  high and low at MOS tt, for the design's unit count, linear in the log of the count
+  between the characterised pairs). The range takes these res-corner shifts, not the
+  ss_cold and ff_hot ones of the β term. The share is added at both ends. The VBE trim
+  has none.
 - **The resistor TC that sign-off's models drop.** On silicon R_bias at the trim
   temperature is its 27 °C value times 1 + tc1·ΔT + tc2·ΔT², with tc1 = −1.47e-3 and
   tc2 = 2.7e-6 from 27 °C and tc1 spread by ±1.5e-4 over the res corners (``RES_TC``
@@ -155,20 +172,16 @@ the input error is what is left of the loop allocation beside the offset, in
 quadrature, at its worst temperature. The budget also gives the gain for an even
 split of the allocation between offset and gain.
 
-The budget at the starting values
----------------------------------
+The budget of the design
+------------------------
 
-The design point is the starting values of the front-end architecture (I_bias
-200 nA, m = 4, r = 8, I_P 100 nA, 12 + 12 PNPs, r units of five 11.7/18.8 µm
-devices in series, 8/20 µm trim units). The sizing step replaces them. The table is
-the output trim, the command's default. With the opamp not yet sized, the loop offset
-is large, and the least worst total trims at 60 °C. The table also gives the totals
-for an output trim at 85 °C, the trim temperature of the starting values, and for a
-VBE trim at 60 °C, which ``budget.evaluate`` gives for
-``Design(trim_method="vbe", trim_temp_c=60)`` with the kit module's ``RES_TC`` (the
-command has no option for the method).
+The design in ``design/tsense.toml`` has 12 + 12 PNP units, r units of four
+``unit_100_18x3`` stacks in parallel (three 1.0/18 µm devices in series at
+50 nA·T/300 K each), trim units of half the 8/20 µm area, a loop offset σ of 0.756 mV
+and the output trim at 65 °C. It carries the allocation that ``reify-trim size`` wrote
+with it. ``reify-trim budget --design design/tsense.toml`` prints:
 
-.. list-table:: Binding row, 3σ in °C, output trim at 60 °C
+.. list-table:: The design, binding row, 3σ in °C, output trim at 65 °C
    :header-rows: 1
 
    * - term
@@ -177,24 +190,24 @@ command has no option for the method).
      - 125 °C
      - allocation
    * - ΔVBE from PNP mismatch
-     - 0.345
-     - 0.109
-     - 0.162
-     - 0.35
+     - 0.352
+     - 0.121
+     - 0.143
+     - 0.70
    * - ΔVBE from r mismatch
-     - 0.359
-     - 0.120
-     - 0.280
-     - 0.53
+     - 0.551
+     - 0.198
+     - 0.364
+     - 0.70
    * - VBE residual at the trim temperature
-     - 0.088
-     - 0.141
-     - 0.240
-     - 0.15
+     - 0.084
+     - 0.134
+     - 0.229
+     - 0.24
    * - bias-loop offset
-     - 0.203
-     - 0.083
-     - 0.211
+     - 0.100
+     - 0.045
+     - 0.091
      - 0.10
    * - leakage (allowance)
      - 0
@@ -202,77 +215,198 @@ command has no option for the method).
      - 0.050
      - 0.05
    * - random total
-     - 0.545
-     - 0.231
-     - 0.457
-     - 0.66
+     - 0.667
+     - 0.272
+     - 0.465
+     - 0.70
    * - curvature (nominal fit, after the trim)
-     - 0.030
-     - 0.023
-     - 0.058
+     - 0.033
+     - 0.027
+     - 0.068
      - 0.15
    * - spread of the resistor tc1
-     - 0.057
-     - 0.033
-     - 0.123
+     - 0.060
+     - 0.038
+     - 0.114
      - 0.15
+   * - β shift of the PTAT pair at a corner
+     - 0.231
+     - 0.072
+     - 0.102
+     - 0.25
    * - total
-     - 0.632
-     - 0.286
-     - 0.638
-     - 1.00
-   * - total, output trim at 85 °C
-     - 0.708
-     - 0.402
-     - 0.465
-     - 1.00
-   * - total, VBE trim at 60 °C
-     - 0.816
-     - 0.594
-     - 0.692
+     - 0.990
+     - 0.410
+     - 0.749
      - 1.00
 
-The total stays under 1.0 °C at every temperature, and the PNP, r and tc1 terms are
-inside their allocations. Under the VBE trim at 60 °C the same evaluation gives the PNP
-and r terms as 0.371 and 0.582 °C at −40 °C, over 0.35 and 0.53 °C, because S_ΔVBE at
-−40 °C is 3,545 K/V rather than the 3,440 K/V the allocation was set with, and σ(δr)
-of the r unit is 0.272 % (one source's 0.257 % times √(9/8)) rather than 0.26 %. The output trim
-removes most of the r term, which is one draw at every temperature, and of the PNP
-term only the part that the draw at 60 °C shares with the one at T. It removes the
-least of the PNP term at −40 °C, because the one-unit pair's draw there correlates at
-0.75 with the one at 27 °C and at −0.11 with the one at 125 °C.
+Nothing is flagged. The total peaks at −40 °C, where the β term takes 0.231 °C at
+ss_cold (ff_hot gives −0.226 °C). σ(δr) there is 0.394 % (the unit's 0.743 % over √4, times √(9/8)), so the
+r term is the largest random one. The loop needs 74.0 dB beside this offset, under the
+80 dB row. The trim range is I_sense 0.571 to 1.655 I_bias, with I_0 0.534 I_bias, an
+LSB of 1.838 % of I_bias and the nominal code 25, and eqs. 4.3 to 4.5 ask 42.4 steps,
+56.7 with the 3σ DNL of 0.112 LSB, where 59 codes are usable.
+
+A second simulation checks the β term. ``reify-trim check-corner-shift``, which ``make
+test`` runs, trims the nominal schematic of ``tsense_afe`` (no mismatch) at tt,
+ss_cold and ff_hot with the output trim at 65 °C and compares the trimmed error at
+−40 °C with ``budget.nominal_errors``. That prediction is the curvature of the design's
+own reading after the trim, with the β term's corner shift added at ss_cold and ff_hot.
+The check fails when the simulated error at ss_cold is not within 20 % of the
+prediction. Its run on the committed design gave:
+
+.. list-table:: Trimmed nominal error at −40 °C, output trim at 65 °C
+   :header-rows: 1
+
+   * - corner
+     - simulated
+     - budget
+   * - tt
+     - −0.0309 °C
+     - −0.0309 °C
+   * - ss_cold
+     - +0.2031 °C
+     - +0.1997 °C (ratio 1.017)
+   * - ff_hot
+     - −0.2556 °C
+     - −0.2569 °C
+
+At tt the two agree exactly, because the prediction there is the curvature of the same
+nominal reading. At the two other corners the simulation differs from the budget by 0.0034 and
+0.0013 °C, which bounds the corner shift of the curvature that the budget does not
+compute at −40 °C. The budget column is what ``budget.nominal_errors`` gives on the
+committed files. The simulated column is from that run, which was not repeated for
+this document.
+
+The budget at the starting values
+---------------------------------
+
+The starting values are those of the front-end architecture with I_P at the
+characterised 200 nA: I_bias 200 nA, m = 4, r = 8, 12 + 12 PNPs, r units of two
+``r_unit`` stacks in parallel (five 11.7/18.8 µm devices in series at 100 nA·T/300 K
+each) and 8/20 µm trim units. The sizing step replaces them. ``reify-trim budget``
+prints the table below for the output trim, its default. With the opamp not yet sized
+the loop offset is large, and the least worst total trims at 55 °C. The table also
+gives the totals for an output trim at 85 °C, the trim temperature of the starting
+values (``reify-trim budget --trim-temp 85``), and for a VBE trim at 55 °C, which
+``budget.evaluate`` gives for ``Design(trim_method="vbe", trim_temp_c=55)`` with the
+kit module's ``RES_TC`` (the command has no option for the method).
+
+.. list-table:: Binding row, 3σ in °C, output trim at 55 °C
+   :header-rows: 1
+
+   * - term
+     - −40 °C
+     - 27 °C
+     - 125 °C
+     - allocation
+   * - ΔVBE from PNP mismatch
+     - 0.337
+     - 0.097
+     - 0.183
+     - 0.35
+   * - ΔVBE from r mismatch
+     - 0.247
+     - 0.073
+     - 0.218
+     - 0.53
+   * - VBE residual at the trim temperature
+     - 0.083
+     - 0.133
+     - 0.227
+     - 0.15
+   * - bias-loop offset
+     - 0.195
+     - 0.072
+     - 0.230
+     - 0.10
+   * - leakage (allowance)
+     - 0
+     - 0
+     - 0.050
+     - 0.05
+   * - random total
+     - 0.468
+     - 0.194
+     - 0.433
+     - 0.70
+   * - curvature (nominal fit, after the trim)
+     - 0.036
+     - 0.022
+     - 0.060
+     - 0.15
+   * - spread of the resistor tc1
+     - 0.053
+     - 0.028
+     - 0.132
+     - 0.15
+   * - β shift of the PTAT pair at a corner
+     - 0.221
+     - 0.057
+     - 0.128
+     - 0.25
+   * - total
+     - 0.779
+     - 0.301
+     - 0.753
+     - 1.00
+   * - total, output trim at 85 °C
+     - 0.886
+     - 0.469
+     - 0.505
+     - 1.00
+   * - total, VBE trim at 55 °C
+     - 0.986
+     - 0.656
+     - 0.747
+     - 1.00
+
+The total stays under 1.0 °C at every temperature, and the PNP, r, tc1 and β terms are
+inside their allocations. The VBE trim at 55 °C comes within 0.014 °C of the limit.
+Its PNP term is 0.371 °C at −40 °C, over 0.35 °C, because S_ΔVBE at −40 °C is
+3,543 K/V rather than the 3,440 K/V the allocation was set with. It leaves the β shift
+whole, 0.300 °C at −40 °C, over 0.25 °C. Its r term is 0.411 °C, inside 0.53 °C,
+because σ(δr) of the r unit is 0.192 % (one stack's 0.257 % over √2, times √(9/8)).
+The output trim takes the r term, which is one draw at every temperature, from 0.411
+to 0.247 °C at −40 °C and from 0.336 to 0.073 °C at 27 °C. Of the PNP term it removes
+only the part that the draw at 55 °C shares with the one at T, and least at −40 °C
+(0.371 to 0.337 °C), because the one-unit pair's draw there correlates at 0.75 with the
+one at 27 °C and at −0.11 with the one at 125 °C.
 
 The loop offset, the loop gain, the residual and the step count are flagged:
 
-- The loop offset term is 0.211 °C at 125 °C for a trim at 60 °C and 0.236 °C at
+- The loop offset term is 0.230 °C at 125 °C for a trim at 55 °C and 0.235 °C at
   −40 °C for a trim at 85 °C, against 0.10 °C. The offset is σ(V_os) = 1.58 mV, and
-  a trim at 60 °C needs 0.752 mV, 4.44 times the input-referred area (0.671 mV and
-  5.57 times at 85 °C). Beside this offset no opamp gain keeps the loop within its
-  allocation. With offset and gain sharing it evenly, the loop needs 54.1 dB (trim at
-  60 °C) or 55.1 dB (trim at 85 °C), so the 80 dB row leaves 24.9 dB or more.
+  a trim at 55 °C needs 0.688 mV, 5.29 times the input-referred area (0.674 mV and
+  5.52 times at 85 °C). Beside this offset no opamp gain keeps the loop within its
+  allocation. With offset and gain sharing it evenly, the loop needs 54.9 dB (trim at
+  55 °C) or 55.1 dB (trim at 85 °C), so the 80 dB row leaves 24.9 dB or more.
 - With this offset, 3σ of the untrimmed VBE is 3.90 mV. The output trim's share at
-  60 °C multiplies the high end by 1.092 and the low end by 0.916 (VBE/ΔVBE of 9.43,
-  0.203 mV of PNP and r mismatch in ΔVBE at 3σ, and a β shift of ±65 µV for 12 + 12),
-  and the resistor TC multiplies the low end by 0.949. These factors are the
-  ``output`` and ``tc`` entries of the plan of ``budget.trim_plan``. The range is
-  then I_sense 0.549 to 1.733 I_bias, with I_0 0.509 I_bias, an LSB of 2.007 % of
-  I_bias and the nominal code 24. The VBE trim at 60 °C needs 0.600 to 1.587 I_bias.
-  At the low end the VBE step is then too coarse for the residual allocation
-  (0.240 °C at 125 °C against 0.15 °C), and eqs. 4.3 to 4.5 ask 76.7 steps, 95.0
-  with the 3σ DNL, where 59 codes are usable.
+  55 °C multiplies the high end by 1.075 and the low end by 0.930 (VBE/ΔVBE of 9.76,
+  0.161 mV of PNP and r mismatch in ΔVBE at 3σ, and a β shift of +49.9 and −49.5 µV
+  at res high and low for 12 + 12), and the resistor TC multiplies the low end by
+  0.957. These factors are the ``output`` and ``tc`` entries of the plan of
+  ``budget.trim_plan``. The range is then I_sense 0.562 to 1.707 I_bias, with I_0
+  0.523 I_bias, an LSB of 1.940 % of I_bias and the nominal code 25. The VBE trim at
+  55 °C needs 0.604 to 1.587 I_bias. At the low end the VBE step is then too coarse
+  for the residual allocation (0.227 °C at 125 °C against 0.15 °C), and eqs. 4.3 to
+  4.5 ask 72.4 steps, 89.6 with the 3σ DNL, where 59 codes are usable.
 
 The DNL term is met: the 31-to-32 step of 63 units of 8/20 µm, each with σ =
 1.00 % at ss and −40 °C and 2.2 nA, has σ = 0.080 LSB against 0.13 LSB. The
-design's LSB at ss and −40 °C is 2.71 nA, 1.23 times the 2.20 nA the unit was
-characterised at, which is just inside the 0.8 to 1.25 times the term accepts.
+LSB at ss and −40 °C is 2.62 nA, 1.19 times the 2.20 nA the unit was
+characterised at, inside the 0.8 to 1.25 times the term accepts.
 
-For the stretch row the same design reaches 0.638 °C at 125 °C, over the row's
-0.6 °C total, and its random total of 0.545 °C at −40 °C is over the row's 0.45 °C.
-The PNP, r, residual and loop terms are over their own shares as well. With every
-other term kept, the r term that brings the total to 0.6 °C is 0.213 °C at 125 °C,
-1.73 times today's r-array area. Of the two, the random total is the further over, so
-the stretch sizing is still set by the random share, and it must shrink the PNP, r,
-residual and loop terms together (second review, S2, in the design review).
+For the stretch row the starting values reach 0.779 °C at −40 °C, over the row's
+0.6 °C total, and the random total of 0.468 °C there is over the row's 0.45 °C. The
+PNP, residual and loop terms are over their own shares as well. No r term brings the
+total to 0.6 °C. At −40 °C the curvature, the tc1 spread and the β shift take
+0.310 °C, and the PNP, residual and loop terms alone come to 0.398 °C in quadrature,
+more than the 0.290 °C left. The stretch sizing is therefore set by the total, with
+the β term in it, rather than by the random share, and it must shrink the PNP,
+residual and loop terms together (the "Design review", section "S2. Stretch sizing
+against ±0.6 °C"). More PNP units do not help the β term, whose shift grows with the
+count (+84.6 µV for 12 + 12 and +94.1 µV for 16 + 16 at ss_cold and −40 °C).
 
 Kit characterisation
 --------------------
@@ -282,8 +416,9 @@ because every instance draws its own mismatch. The runs use one thread each, a
 folder each under ``build/characterise`` and fixed seeds listed in the file's
 header. Every mismatch figure is measured at tt and at the corners that can move
 it (res high and low for the PNPs, ss and ff for the PMOS) and the largest is
-kept. The corners barely matter for mismatch: under 0.5 % for the PNP pairs and
-about 2 % for the PMOS sources.
+kept. The corners barely matter for mismatch: under 0.5 % for the PNP pairs and at
+most 2.7 % for the PMOS sources, except the narrow ``unit_042_16x3``, which spreads up
+to 10 % more at ff than at tt. The PNP pair figures are at I_P = 200 nA.
 
 .. list-table:: Against the kit facts of the front-end architecture
    :header-rows: 1
@@ -300,21 +435,21 @@ about 2 % for the PMOS sources.
    * - VBE shift at res high and low, 27 °C
      - +3.8, −4.4 mV
      - +3.78, −4.44 mV
-   * - β term of the PTAT pair, 16 + 16 at tt, −40 °C
+   * - β term of the PTAT pair, 16 + 16 at nom, −40 °C
      - 0.94 mV
-     - 0.677 mV (−28 %)
+     - 0.513 mV (−45 %)
    * - ΔVBE shift at res high and low, 16 + 16, −40 °C
      - +0.17, −0.17 mV
-     - +0.107, −0.107 mV (−37 %)
+     - +0.082, −0.082 mV (−52 %)
    * - σ(ΔVBE), 1 + 1 at 27 °C
      - 85 µV
-     - 97.0 µV (+14 %)
+     - 97.1 µV (+14 %)
    * - σ(ΔVBE), 4 + 4
      - 59, 50, 94 µV
-     - 60.0, 48.5, 90.7 µV
+     - 59.8, 48.5, 90.7 µV
    * - σ(ΔVBE), 12 + 12
      - 34, 27, 51 µV
-     - 34.5, 27.6, 53.6 µV
+     - 34.2, 27.5, 53.5 µV
    * - σ(δr), five 11.7/18.8 in series
      - 0.26, 0.20, 0.16 %
      - 0.292, 0.230, 0.179 % (+12 to +15 %)
@@ -341,7 +476,7 @@ about 2 % for the PMOS sources.
      - 20.19 µm (20.2 µm finds no model)
    * - ngspice start, op, ``.dc`` point
      - 3.2, 0.36, 0.02 to 0.03 s
-     - 0.90, 0.055, 0.021 s
+     - 0.68, 0.069, 0.021 s
 
 Three more entries vary one thing at a time. σ(ΔI/I) in % at −40, 27 and
 125 °C, at the worst corner:
@@ -353,7 +488,7 @@ Three more entries vary one thing at a time. σ(ΔI/I) in % at −40, 27 and
      - −40 °C
      - 27 °C
      - 125 °C
-   * - five 11.7/18.8 in series, 100 nA·T/300 K (the r unit)
+   * - five 11.7/18.8 in series, 100 nA·T/300 K (``r_unit``)
      - 0.257
      - 0.202
      - 0.157
@@ -380,42 +515,114 @@ runs deeper in inversion with about 1.55 times less gm/I, and 2.24 × 1.55 cover
 most of the difference. The 8/20 unit's spread hardly moves from 2.2 to 22 nA,
 where it stays in weak inversion.
 
-The ``pfet_01v8_lvt`` 20/8 pair at 150 nA a side has σ(V_os) of 1.114, 1.114 and
-1.114 mV at tt and 1.120, 1.119 and 1.119 mV at ss, its worst corner, at −40, 27
-and 125 °C. The architecture gives no figure for it.
-
-The PTAT pair runs at a few nA a unit, where β rolls off, so ΔVBE carries the β
-term VT·ln[(1 + 1/β_L)/(1 + 1/β_H)]. The ``[pnp_beta]`` table holds ΔVBE and both
-β of nominal pairs of 1 to 48 units a side, swept from −40 to 125 °C in 5 °C steps
-at the res corners nom, high and low. At high and low the feed is scaled by
-1/(1 + spread) of the 27 °C resistor, because I_P follows 1/R_bias. For 16 units a
-side at −40 °C, β_L is 5.85 and β_H is 7.57 at nom. The shift against nom, which the
-VBE trim leaves whole and the output trim cancels at the trim temperature only, is:
+The gate-line unit candidates are short stacks of one narrow ``pfet_01v8``, each at a
+share of I_bias (PTAT from 300 K), named by W × 100, L and stack: ``unit_100_18x3`` is
+three 1.0/18 µm devices in series. σ comes from 900 copies at the worst corner, which is
+ff for all of them. The ``[unit_headroom.<name>]`` tables run each candidate as a diode
+at its current at tt, ss and ff, with copies held at 0.2, 0.3 and 0.9 V source to
+drain. The table gives VSG at ss and −40 °C and the current the 0.3 V copy keeps
+against the 0.9 V one at 125 °C, where it is least (at ss for each).
 
 .. list-table::
    :header-rows: 1
 
-   * - 16 + 16
+   * - unit
+     - current at 300 K
+     - σ(ΔI/I) at −40, 27, 125 °C
+     - VSG, ss, −40 °C
+     - kept at 0.3 V, ss, 125 °C
+   * - ``unit_042_16x3``
+     - 25 nA
+     - 1.250, 0.983, 0.753 %
+     - 1.206 V
+     - 0.948
+   * - ``unit_084_16x3``
+     - 50 nA
+     - 0.855, 0.650, 0.476 %
+     - 1.317 V
+     - 0.939
+   * - ``unit_084_18x4``
+     - 50 nA
+     - 0.589, 0.447, 0.327 %
+     - 1.373 V
+     - 0.876
+   * - ``unit_100_18x3``
+     - 50 nA
+     - 0.743, 0.565, 0.414 %
+     - 1.320 V
+     - 0.944
+   * - ``unit_126_18x3``
+     - 50 nA
+     - 0.758, 0.582, 0.434 %
+     - 1.302 V
+     - 0.970
+   * - ``unit_168_16x3``
+     - 100 nA
+     - 0.594, 0.461, 0.349 %
+     - 1.346 V
+     - 0.948
+
+At 0.2 V the copies keep only 0.69 to 0.83 of the current at the same corner. The
+sizing takes a candidate only if it keeps 0.93 at 0.3 V at every corner and
+temperature, which leaves out ``unit_084_18x4``.
+
+The ``pfet_01v8_lvt`` 20/8 pair at 150 nA a side has σ(V_os) of 1.114, 1.114 and
+1.114 mV at tt and 1.120, 1.119 and 1.119 mV at ss, its worst corner, at −40, 27
+and 125 °C. The architecture gives no figure for it.
+
+The PTAT pair runs at 13 to 104 nA a unit at −40 °C for 12 + 12, where β rolls off,
+so ΔVBE carries the β term VT·ln[(1 + 1/β_L)/(1 + 1/β_H)]. The ``[pnp_beta]`` table
+holds ΔVBE and both β of nominal pairs of 1 to 48 units a side, swept from −40 to
+125 °C in 5 °C steps at five corners: nom, high and low (the res corners, MOS at tt),
+ss_cold (MOS ss with res high) and ff_hot (MOS ff with res low). The feed is scaled by
+1/(1 + spread) of the 27 °C resistor, 0.870 at high and ss_cold and 1.176 at low and
+ff_hot, because I_P follows 1/R_bias. For 12 units a side at −40 °C, β_L is 6.74 and
+β_H is 8.16 at nom. The shift against nom, which the VBE trim leaves whole and the
+output trim cancels at the trim temperature only, is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - 12 + 12
      - −40 °C
      - 25 °C
      - 65 °C
      - 125 °C
    * - res high
-     - +107.0 µV
-     - +82.7 µV
-     - +71.6 µV
-     - +58.4 µV
+     - +73.2 µV
+     - +56.0 µV
+     - +48.1 µV
+     - +38.5 µV
    * - res low
-     - −107.3 µV
-     - −82.7 µV
-     - −71.5 µV
-     - −58.2 µV
+     - −73.2 µV
+     - −55.7 µV
+     - −47.7 µV
+     - −37.8 µV
+   * - ss_cold
+     - +84.6 µV
+     - +64.3 µV
+     - +55.5 µV
+     - +45.1 µV
+   * - ff_hot
+     - −83.0 µV
+     - −63.5 µV
+     - −54.8 µV
+     - −44.3 µV
 
-Nearly all of the shift is the change of the β term, which is 0.784 mV at high and
-0.570 mV at low against 0.677 mV at nom. The front-end architecture gives ±0.17 mV for
-this shift at −40 °C, and 16 + 16 came out ±0.107 mV. The trim range takes the shift
-at the trim temperature (the 65 °C column for 16 + 16), and for a count between two
-characterised pairs it is taken linearly in the log of the count.
+Nearly all of the shift is the change of the β term, which at −40 °C is 0.530 mV at
+high, 0.383 mV at low, 0.542 mV at ss_cold and 0.374 mV at ff_hot against 0.457 mV at
+nom. The front-end architecture gives ±0.17 mV for the res-corner shift of 16 + 16 at
+−40 °C, which came out +0.082 and −0.082 mV. The trim range takes the res high and low
+shifts at the trim temperature (the 65 °C column for the design), and the β term takes
+ss_cold and ff_hot. For a count between two characterised pairs both are taken
+linearly in the log of the count.
+
+The ``[pnp_beta_current]`` table gives β of one unit against its current, 1 nA to
+2 µA, at −40, 27 and 125 °C, at tt, ss_cold and ff_hot. At −40 °C β is 6.52 at 10 nA
+and 8.14 at 100 nA at tt, 7.34 and 9.75 at ss_cold, and 5.82 and 6.92 at ff_hot. At
+ss_cold β is higher but climbs faster with current, so the two sides of the pair differ
+more, and the shift comes out larger than at res high with the same feed (+84.6
+against +73.2 µV at −40 °C). At ff_hot it is the other way round.
 
 ``correlation_tt`` in ``[pnp_pair]`` gives the correlation of each pair's ΔVBE between
 the three temperatures at tt. It is close to the same for 1, 4 and 12 units a side,
@@ -425,19 +632,22 @@ the three temperatures at tt. It is close to the same for 1, 4 and 12 units a si
 
 The differences past 10 % have these causes, as far as we can tell:
 
-- The 1 + 1 pair follows 1/√n from our own 4 + 4 and 12 + 12 figures (97.0 µV is
-  twice 48.5 µV). The architecture's 85 µV does not fit its own 50 µV for 4 + 4.
-- σ(δr) of the r unit, measured from 200 groups of nine copies, is 0.292 % at
+- The 1 + 1 pair follows 1/√n from our own 4 + 4 and 12 + 12 figures (97.1 µV
+  against twice 48.5 µV). The architecture's 85 µV does not fit its own 50 µV for
+  4 + 4.
+- σ(δr) of ``r_unit``, measured from 200 groups of nine copies, is 0.292 % at
   −40 °C, and the same groups with each copy in turn as the single one give
   0.274 %. The 1,800 single copies predict 0.272 %. We take the difference from
   0.26 % as real and the rest as sampling noise. The budget uses the single-copy
   figure and a test holds the grouped figure to it within a factor of 1.33.
 - The res pair matches the model's own mismatch coefficient (0.553 %).
-- The architecture's 0.94 mV is the whole excess of ΔVBE over VT·ln r, which we
-  measure as 0.933 mV for 16 + 16 at −40 °C. The β term is 0.677 mV of it. Most of
-  the rest is the model's reverse Early voltage (VAR = 4.3 V), which gives about
-  0.24 mV because the two sides sit 43 mV apart in VBE, and NF = 1.0009 adds
-  0.04 mV.
+- The architecture's 0.94 mV is the whole excess of ΔVBE over VT·ln r. At −40 °C
+  we measure it as 0.771 mV for 16 + 16 and 0.716 mV for 12 + 12, of which the β
+  term is 0.513 and 0.457 mV. The earlier characterisation at I_P = 100 nA gave
+  0.933 mV for 16 + 16 with a β term of 0.677 mV, so the higher current cut the β
+  term and left the rest. Most of the rest is the model's reverse Early voltage
+  (VAR = 4.3 V), which gives about 0.24 mV because the two sides sit 43 mV apart in
+  VBE, and NF = 1.0009 adds 0.04 mV.
 - The architecture's run costs were taken through ``.lib sky130.lib.spice tt``,
   which takes 5.1 s to load here, while the characterisation includes the model
   files directly.

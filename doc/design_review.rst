@@ -194,11 +194,9 @@ that the front-end architecture now carries.
        31-to-32 step σ of 0.080 LSB for 8/20 units. ``tests/test_budget.py``
        tries 0.1299 and 0.1301 LSB. The sizing scales the unit by Pelgrom's law
        to the narrowest that keeps the step at 0.9 × 0.13 LSB and fits the trim
-       steps, 4/20 µm (0.112 LSB). ``reify-trim size`` sums the sized arrays with
-       dummies, rings and routing into an area target of 50,379 µm², over the
-       50,000 µm² row even at the largest random allocation of 0.84 °C. The
-       design is written all the same, with the miss in its ``traded`` table
-       (the sizing document, Area sum). The dnl bench comes with
+       steps, 4/20 µm (0.112 LSB). After the re-size for area ``reify-trim size``
+       gives an area target of 45,852 µm² at 1.6 times the device footprint,
+       under the 50,000 µm² row (the sizing document, Area). The dnl bench comes with
        ``unbuilt:cell:tsense_trim`` and ``unbuilt:fault:mis_sized_trim_lsb``.
    * - R11
      - The random total at −40 °C (0.66 °C) already exceeds the ±0.6 °C stretch
@@ -217,12 +215,12 @@ that the front-end architecture now carries.
        rows print unmet.
 
 
-Findings T1, T2 and T4
-----------------------
+Findings T1 to T5 and B1
+------------------------
 
-These came from the review of the plan's changes for the output trim, the β shift,
-the resistor TC and the area. T3 and T5 belong to the re-size for area and the β
-term of the budget, which are not built yet.
+T1 to T5 came from the review of the plan's changes for the output trim, the β shift,
+the resistor TC and the area. B1 is the finding of the probe runs on the trim bench
+that led to the re-size for area and the β term of the budget.
 
 .. list-table::
    :header-rows: 1
@@ -265,6 +263,23 @@ term of the budget, which are not built yet.
        with the planned dnl bench (270 runs at about 47 core-seconds each) and
        both faults, far past the 45 minutes. The dnl runs must get cheaper, as
        the README says.
+   * - T3
+     - The re-size reaches about 46,700 µm² at the 1.6 layout factor, and sources
+       of different widths or stacks on the gate line do not hold their ratio.
+     - serious
+     - Every source on the gate line is built from one unit device, with ratios by
+       count. The sizing picks the unit and the PNP count for the least area that
+       holds the total, and the sizing document gives the trade of the random share
+       against area at the 1.6 factor.
+     - ``tests/test_sizing.py::test_load_text_refuses_two_devices_on_the_gate_line``
+       refuses a design with a second width, length or stack on VGP, and
+       ``test_sizing_builds_every_gate_line_source_from_one_unit`` holds the
+       committed design to one unit. The own row ``own_ptat_unit_current`` reads
+       201.83 nA at tt and 27 °C against 200.1 nA from the design file, checked
+       by hand in ``tests/test_ptat_current.py`` (``signoff sim signoff/tsense.toml
+       ptat_current --schematic`` on 1537621). The area target is 45,852 µm²
+       against the 42,000 µm² aimed at, a miss recorded with three attempts in the
+       sizing document (Area) and in the pending area row.
    * - T4
      - With the reading constants fitted on sign-off's flat resistors, the kit's
        TC-aware models read +0.76/−0.91 °C off, and the tc1 spread is never
@@ -284,6 +299,37 @@ term of the budget, which are not built yet.
        tc1 spread of ±1.5e-4 in the trim range and as a systematic term (0.060,
        0.038 and 0.114 °C). The pending row ``tool:res_xhigh_po_tc`` holds what
        sign-off cannot show. The trim document gives the figures.
+
+   * - T5
+     - A corner shift of ±0.25 °C beside today's random term of about 0.83 °C
+       predicts 1.11 °C, over the 1.0 °C total the tool must show.
+     - serious
+     - The budget's total holds the random terms after the output trim plus the
+       β shift, the curvature and the tc1 spread, at most 1.0 °C at every
+       temperature, and the β shift has a share of 0.25 °C.
+     - ``tests/test_budget.py::test_a_quarter_degree_shift_beside_todays_random_term_breaks_the_total``
+       builds a design whose random term is over 0.7 °C and shows that a β shift
+       just past what the total leaves breaks 1.0 °C, and one just under keeps it.
+       The committed design predicts 0.991 °C at −40 °C with a β term of 0.231 °C
+       (``reify-trim budget --design design/tsense.toml``).
+   * - B1
+     - Without mismatch the trimmed reading was +0.57 °C off at ss_cold and
+       −0.60 °C at ff_hot at −40 °C. The β of the PTAT pair's low side rolls off
+       at a few nA a unit, and its term VT·ln[(1 + 1/β_L)/(1 + 1/β_H)] moves with
+       the corner. The PTAT sources gave 43.6 nA a unit against 100 nA.
+     - serious
+     - The PTAT current rises to 200 nA at 300 K, every gate-line source is one
+       unit device (which brings the unit current to the design figure), the
+       characterisation measures the shift at ss_cold and ff_hot against tt, and
+       the budget carries it as a term after the trim that sets the PNP count.
+     - ``reify-trim check-corner-shift`` (run by ``make test``) holds the trimmed
+       nominal error at ss_cold and −40 °C within 20 % of the budget: +0.2031 °C
+       simulated against +0.1997 °C on 1537621, with ff_hot at −0.2556 against
+       −0.2569 °C. Against tt (−0.0309 °C) the corners shift by +0.234 and
+       −0.225 °C. With 30 samples a corner the output trim gives 3σ errors of
+       +0.398/−0.479, +0.612/−0.341 and +0.533/−0.757 °C at tt, ss_cold and ff_hot
+       (``signoff sim signoff/tsense.toml trim --schematic --samples 30`` on
+       1537621, all 90 runs ended), inside the ±1.2 °C the re-size aimed at.
 
 Second review, S1 to S3
 -----------------------

@@ -59,23 +59,31 @@ for one device of a series stack.
      - count
    * - input pair MP1, MP2
      - ``pfet_01v8_lvt``
-     - 72.52 / 8, 8 fingers of 9.065
+     - 71.52 / 8, 8 fingers of 8.94
      - 2
    * - tail MT
      - ``pfet_01v8``
-     - 1.13 / 18.15, stack of 2
-     - 16 in parallel
+     - 1 / 18, stack of 3 (the gate-line unit)
+     - 8 in parallel
    * - bias branches MB1, MB2
      - ``pfet_01v8``
-     - 1.13 / 18.15, stack of 2
-     - 8 in parallel each
-   * - PMOS loads MP3, MP4, cascodes MP5, MP6, bias cascodes MB1C, MB2C
+     - 1 / 18, stack of 3 (the gate-line unit)
+     - 4 in parallel each
+   * - PMOS loads MP3, MP4
      - ``pfet_01v8``
-     - 4.52 / 18.15
-     - 6
+     - 2.67 / 18, stack of 2
+     - 2
+   * - load cascodes MP5, MP6
+     - ``pfet_01v8``
+     - 2.67 / 18
+     - 2
+   * - bias cascodes MB1C, MB2C
+     - ``pfet_01v8``
+     - 1.34 / 18
+     - 2
    * - folding sinks MN1, MN2 and their diode MN5
      - ``nfet_01v8``
-     - 3.15 / 15.71, stack of 2
+     - 3.12 / 15.57, stack of 2
      - 2, 2 and 1
    * - NMOS cascodes MN3, MN4 and the cascode diode MN6
      - ``nfet_01v8``
@@ -119,9 +127,14 @@ above, and the channels carry nets on met2. A net that leaves its channel runs o
 met1 trunk in a spine right of the blocks, where the ports are labelled. A p-tap guard
 ring on VSS surrounds the cell.
 
-The drawn cell is 16,905 µm² (sign-off's figure), against the sizing's target of
-9,096 µm² for the cell. The lanes and channels cost the most: the mirror row's 1.13 µm
-columns stand 2.2 µm apart, and the NMOS row uses half the width of the PMOS row.
+Each load cascode takes the width of its load, so a load and its cascode form one column
+of one width.
+
+The drawn cell's bounding box is 18,329 µm² (``reify-trim layout`` on 0006e0b), against
+the sizing's target of 8,799 µm², which is 1.6 times the device footprint. On the earlier
+sizing it was 16,905 µm² (sign-off's figure) against 9,096 µm². The lanes and channels
+cost the most: the mirror row's narrow columns stand 2.2 µm apart, and the NMOS row uses
+half the width of the PMOS row.
 
 Figures
 -------

@@ -103,24 +103,36 @@ PNP array as ``tsense_afe`` does, with the trim at the design file's nominal cod
 reads the two PTAT outputs through 0 V sources placed between ``tsense_ptat`` and the PNP
 array. It prints the current of the single unit on the low side (``ip_na``) and the high
 side's current divided by r (``ip_high_na``). The own row ``own_ptat_unit_current`` holds
-``ip_na`` to the design file's I_P at 27 °C within 2 % (98.05 to 102.05 nA) at tt and
+``ip_na`` to the design file's I_P at 27 °C within 2 % (196.10 to 204.10 nA) at tt and
 27 °C only, because I_P is PTAT and set by the bias resistor.
 
-.. list-table:: PTAT unit current at tt and 27 °C (row: 98.05 to 102.05 nA)
+.. list-table:: PTAT unit current at tt and 27 °C (row: 196.10 to 204.10 nA)
    :header-rows: 1
 
-   * - ip_na
+   * - design
+     - unit
+     - ip_na
      - ip_high_na
-   * - 44.81 nA
+   * - df3a8b8
+     - stack of four 9.04/18.15 µm, I_P 100 nA
      - 44.81 nA
+     - 44.81 nA
+   * - 1537621
+     - four copies of the gate-line unit (1.0/18 µm, three in series), I_P 200 nA
+     - 201.83 nA
+     - 201.82 nA
 
-These come from ``signoff sim signoff/tsense.toml ptat_current --schematic --samples 0``
-on the design of df3a8b8, where each unit is a stack of four 9.04/18.15 µm devices. The
-unit carries 45 % of the 100.05 nA asked, so the row fails. The shortfall comes from the
-stack of four, which at the same W/L does not carry twice what a stack of two carries, and
-the row can pass only once every source on the gate line is built from one unit device.
-The 0 V sources leave the operating point as it is. Run without them, ``tsense_afe``
-itself sits at the same gate line and PTAT output voltages to within 1 nV.
+Both come from ``signoff sim signoff/tsense.toml ptat_current --schematic`` at tt. On
+df3a8b8 the unit carried 45 % of the 100.05 nA then asked, because a stack of four at the
+same W/L does not carry twice what a stack of two carries, while the bias sub-units were
+stacks of two. Since every source on the gate line is built from one unit device, the unit
+on 1537621 carries 0.9 % more than the 200.1 nA of the design file (I_P at 300 K times
+300.15/300), inside the row. The hand figure is that product of the design file, which
+``tests/test_ptat_current.py`` holds the row's limits to.
+
+The 0 V sources leave the operating point as it is. On df3a8b8, ``tsense_afe`` run without
+them sat at the same gate line and PTAT output voltages to within 1 nV. That comparison was
+not repeated on 1537621.
 
 Start-up
 --------

@@ -3,8 +3,6 @@
 import concurrent.futures
 import math
 import os
-import re
-import tomllib
 
 from reify_trim import budget, characterise, reading_sim, sizing, transform_check, trim
 
@@ -16,8 +14,6 @@ TOLERANCE = 0.20
 CHECK_C = transform_check.CHECK_C
 TIMEOUT_S = 600
 FIGURES = ("reading_below_c", "reading_above_c", "vbe_lo_v", "dvbe_lo_v", "vbe_hi_v", "dvbe_hi_v")
-_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-_FLOAT = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
 class CornerError(ValueError):
@@ -104,51 +100,16 @@ def deck(kit, values, netlist_path, corner, settings):
         header = kit.spice_header(process, res, cap, mismatch=False)
     except (ValueError, RuntimeError, OSError) as error:
         raise CornerError(f"corner {corner}: {error}") from None
-    ports = ["VDD", "0", "VBE", "VPH", "VPL"] + [f"TRIM{bit}" for bit in range(trim.BITS)]
-    lines = [f"* corner-shift check of {CELL}, {corner} ({process}, res {res}, cap {cap}), no mismatch",
-             header.rstrip("\n"),
-             f".include {os.path.abspath(netlist_path)}",
-             "vdd VDD 0 1.8",
-             f"vcode trim_code 0 {values['code']}",
-             *(trim._bit_driver(bit).replace("{vdd}", "1.8") for bit in range(trim.BITS)),
-             f"xdut {' '.join(ports)} {CELL}",
-             "btemp sim_temp 0 v = temper",
-             ".control",
-             f"option noopiter gminfactor={trim.GMIN_FACTOR:g} itl1=500 itl2=500 rshunt=1e14",
-             *trim._search(values, "output"),
-             "print reading_below_c reading_above_c"]
-    index = trim.grid().index(CHECK_C)
-    for side, code in (("lo", "$low"), ("hi", "$high")):
-        lines += [f"alter vcode dc = {code}",
-                  f"set temp = {trim.SWEEP_LOW_C}",
-                  *trim._solve(f"dc temp {trim.SWEEP_LOW_C} {trim.SWEEP_HIGH_C} {trim.SWEEP_STEP_C}",
-                               "vecmax(abs(i(vdd)))", "a point of the temperature sweep"),
-                  f"let vbe_{side}_v = v(vbe)[{index}]",
-                  f"let dvbe_{side}_v = v(vph)[{index}] - v(vpl)[{index}]",
-                  f"print vbe_{side}_v dvbe_{side}_v"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return transform_check.trim_deck(
+        f"corner-shift check of {CELL}, {corner} ({process}, res {res}, cap {cap}), no mismatch",
+        header, netlist_path, values, printed=["print reading_below_c reading_above_c"])
 
 
 # the printout and the comparison
 
 def read(text):
     """Every figure of one run, or CornerError when one is missing, repeated or not a number."""
-    found = {}
-    for line in text.splitlines():
-        match = _LINE.match(line)
-        if match is None or match.group(1).lower() not in FIGURES:
-            continue
-        name, value = match.group(1).lower(), match.group(2)
-        if name in found:
-            raise CornerError(f"figure {name} is printed more than once")
-        if not _FLOAT.fullmatch(value):
-            raise CornerError(f"figure {name} is printed as '{value}', not a number")
-        found[name] = float(value)
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise CornerError(f"figure {', '.join(missing)} is missing from the printout")
-    return found
+    return transform_check.read(text, FIGURES, CornerError)
 
 
 def trimmed_error(figures, values):

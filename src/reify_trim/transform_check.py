@@ -58,12 +58,13 @@ def measured(netlist, step=0.0):
     return "\n".join(lines) + "\n"
 
 
-def deck(kit, values, netlist_path):
+def trim_deck(title, header, netlist_path, values, printed=(), at_low=()):
     """The output trim of the nominal circuit at the trim temperature, then a temperature sweep
-    at each of the two codes around it."""
+    at each of the two codes around it. printed follows the trim search, at_low the low code's
+    sweep."""
     ports = ["VDD", "0", "VBE", "VPH", "VPL"] + [f"TRIM{bit}" for bit in range(trim.BITS)]
-    lines = [f"* output-trim transform check of {CELL}, tt, no mismatch",
-             kit.spice_header("tt", mismatch=False).rstrip("\n"),
+    lines = [f"* {title}",
+             header.rstrip("\n"),
              f".include {os.path.abspath(netlist_path)}",
              "vdd VDD 0 1.8",
              f"vcode trim_code 0 {values['code']}",
@@ -73,9 +74,7 @@ def deck(kit, values, netlist_path):
              ".control",
              f"option noopiter gminfactor={trim.GMIN_FACTOR:g} itl1=500 itl2=500 rshunt=1e14",
              *trim._search(values, "output"),
-             f"let il_trim_a = {{$below}}.i(v.xdut.xptat.vmeasl)",
-             f"let ih_trim_a = {{$below}}.i(v.xdut.xptat.vmeash)",
-             "print reading_below_c reading_above_c il_trim_a ih_trim_a"]
+             *printed]
     index = trim.grid().index(CHECK_C)
     for side, code in (("lo", "$low"), ("hi", "$high")):
         lines += [f"alter vcode dc = {code}",
@@ -85,32 +84,42 @@ def deck(kit, values, netlist_path):
                   f"let vbe_{side}_v = v(vbe)[{index}]",
                   f"let dvbe_{side}_v = v(vph)[{index}] - v(vpl)[{index}]"]
         if side == "lo":
-            lines += [f"let il_check_a = i(v.xdut.xptat.vmeasl)[{index}]",
-                      f"let ih_check_a = i(v.xdut.xptat.vmeash)[{index}]",
-                      "print il_check_a ih_check_a"]
+            lines += [line.format(index=index) for line in at_low]
         lines.append(f"print vbe_{side}_v dvbe_{side}_v")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def deck(kit, values, netlist_path):
+    """The trim deck at tt with the PTAT unit currents read at the trim and at CHECK_C."""
+    return trim_deck(f"output-trim transform check of {CELL}, tt, no mismatch",
+                     kit.spice_header("tt", mismatch=False), netlist_path, values,
+                     printed=["let il_trim_a = {$below}.i(v.xdut.xptat.vmeasl)",
+                              "let ih_trim_a = {$below}.i(v.xdut.xptat.vmeash)",
+                              "print reading_below_c reading_above_c il_trim_a ih_trim_a"],
+                     at_low=["let il_check_a = i(v.xdut.xptat.vmeasl)[{index}]",
+                             "let ih_check_a = i(v.xdut.xptat.vmeash)[{index}]",
+                             "print il_check_a ih_check_a"])
+
+
 # the printout and the comparison
 
-def read(text):
-    """Every figure of one run, or TransformError when one is missing, repeated or not a number."""
+def read(text, figures=FIGURES, error=TransformError):
+    """Every figure of one run, or error when one is missing, repeated or not a number."""
     found = {}
     for line in text.splitlines():
         match = _LINE.match(line)
-        if match is None or match.group(1).lower() not in FIGURES:
+        if match is None or match.group(1).lower() not in figures:
             continue
         name, value = match.group(1).lower(), match.group(2)
         if name in found:
-            raise TransformError(f"figure {name} is printed more than once")
+            raise error(f"figure {name} is printed more than once")
         if not _FLOAT.fullmatch(value):
-            raise TransformError(f"figure {name} is printed as '{value}', not a number")
+            raise error(f"figure {name} is printed as '{value}', not a number")
         found[name] = float(value)
-    missing = [name for name in FIGURES if name not in found]
+    missing = [name for name in figures if name not in found]
     if missing:
-        raise TransformError(f"figure {', '.join(missing)} is missing from the printout")
+        raise error(f"figure {', '.join(missing)} is missing from the printout")
     return found
 
 

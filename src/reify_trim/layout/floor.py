@@ -107,9 +107,8 @@ def columns_of(cell, kit):
                             "+".join(member.name for member, _ in chain))
         for member, _ in chain:
             units[member.name] = column
-        prefix = _common_prefix([member.name for member, _ in chain])
-        if prefix:
-            units.setdefault(prefix, column)
+        for stem in _stack_stems([member.name for member, _ in chain]):
+            units.setdefault(stem, column)
     return units
 
 
@@ -151,11 +150,12 @@ def _ends(chain):
     return first.pins[low], last.pins["D" if last_low == "S" else "S"]
 
 
-def _common_prefix(names):
-    if len(names) < 2:
-        return None
-    stems = {name.rsplit("_", 1)[0] for name in names}
-    return stems.pop() if len(stems) == 1 else None
+def _stack_stems(names):
+    """The names of the stacks in a chain: NAME for NAME_0, NAME_1 and so on, so a placement
+    plan can name a stacked device as one (MT_0 for MT_0_0 to MT_0_2, MP3 for MP3_0 and MP3_1
+    below the cascode MP5)."""
+    stems = [name.rsplit("_", 1)[0] for name in names if "_" in name]
+    return sorted({stem for stem in stems if stems.count(stem) > 1})
 
 
 # drawing
@@ -357,9 +357,6 @@ class Floor:
         return cell, terminals, bbox
 
     def _unit(self, name):
-        # a device the sizing stacked is named NAME_0, NAME_1 and so on, and draws as one column
-        if name not in self.units and f"{name}_0" in self.units:
-            name = f"{name}_0"
         if name not in self.units:
             raise FloorError(f"the placement plan names {name}, which the schematic of {self.top.name} lacks")
         return self.units[name]

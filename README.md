@@ -14,7 +14,7 @@ fault and step not yet built, are listed in `signoff/pending`.
 
 | cell | state | what it holds |
 |---|---|---|
-| `tsense_pnp_array` | drawn, DRC, LVS and extraction pass | the PTAT pair (16 units a side in the sizing), the sensing PNP and its steering dummy in one common-centroid array, a ring of dummies, a p-tap guard ring on VSS |
+| `tsense_pnp_array` | drawn, DRC, LVS and extraction pass | the PTAT pair (12 units a side in the sizing), the sensing PNP and its steering dummy in one common-centroid array, a ring of dummies, a p-tap guard ring on VSS |
 | `tsense_opamp` | drawn, DRC, LVS and extraction pass | folded cascode with a `pfet_01v8_lvt` input pair, biased from the gate line, its dummies, n-tap rings on VDD and a p-tap guard ring on VSS |
 | `tsense_bias` | schematic | the 1:m sources, R_bias, Q1 and Q2, the loop opamp, the cascode gate line and the start-up |
 | `tsense_ptat` | schematic | the r + 1 sources of the PTAT pair |
@@ -55,7 +55,9 @@ sky130A under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Then:
 schematic, netlist and layout from source into `build/`.
 `make test` runs the tests, our guard-ring check on every drawn cell, prints the
 error budget, checks the budget's output-trim transform against a second simulation
-(`reify-trim check-transform`), runs the resistor TC study with its own check (`make
+(`reify-trim check-transform`), checks the budget's β shift at the corners against the
+nominal schematic trimmed at tt, ss_cold and ff_hot (`reify-trim check-corner-shift`),
+runs the resistor TC study with its own check (`make
 tc-study`, about 105 s on one core), and then runs `signoff run signoff/tsense.toml` on what was just built,
 followed by `reify-trim check-offset-prediction` on the report it writes. A failed
 offset check fails `make test`. Only a last line of `SIGNOFF PASS` from `signoff run`
@@ -69,10 +71,11 @@ copies equal to the ones `make` writes.
 
 | command | what it does |
 |---|---|
-| `reify-trim size` | sizes the block from the budget, the kit facts and the specification into `design/tsense.toml` (binding rows) and `design/tsense_stretch.toml` (`make size`, a few seconds) |
+| `reify-trim size` | sizes the block from the budget, the kit facts and the specification into `design/tsense.toml` (binding rows) and `design/tsense_stretch.toml` (`make size`, about 35 s a row on one core) |
 | `reify-trim trim` | writes the two-pass trim bench `benches/trim.sp` with the reading constants of `design/tsense.toml`; with `--study`, the study deck that runs the output trim and the VBE trim on each sample |
 | `reify-trim trim-study FOLDER` | reads a `signoff sim` of the study deck (`make trim-study`, about 90 runs) and prints both methods at every corner and sweep temperature beside the budget's prediction |
 | `reify-trim check-transform` | fails unless the budget's output-trim transform of a ratio error matches, within 10 % at −40 °C, a second simulation of the nominal schematic with r moved by 0.5 % |
+| `reify-trim check-corner-shift` | fails unless the trimmed nominal error at ss_cold and −40 °C, simulated with the output trim at the trim temperature, lies within 20 % of the budget's prediction from the characterised β shift; tt and ff_hot are printed beside it |
 | `reify-trim reading` | fits α, A and B and the trim target on the nominal `tsense_afe` netlist and writes them into `design/tsense.toml`, as `[reading]` on sign-off's models and as `[reading_silicon]` on the kit's TC-aware models (`make reading`, about 90 s with two ngspice processes) |
 | `reify-trim tc-study` | the output trim and trimmed error of the nominal `tsense_afe` on sign-off's models with `[reading]` and on the TC-aware models with either set, the supply, an R_bias segment on both model sets and the lines of the resistor card that set its TC, into `build/tc_study`, then the check below (`make tc-study`). `--res-corners` adds tc1 and tc2 fitted at the high and low res corners |
 | `reify-trim check-tc REPORT` | fails unless case b minus case a of a TC study's report at −40 °C is 0.75 to 1.5 times the hand figure of the VBE shift that the resistor TC causes after the trim |
@@ -128,8 +131,8 @@ trim. The earlier run of 6041c52 (VBE trim) is kept for comparison.
 | whole `.ci/run` | 1123 s | 1917 s |
 
 Sign-off runs its checks in parallel, so the steps add up to more than the total. The
-characterisation is not part of CI. It took 432 s on 4 cores when it wrote the committed
-`design/kit_sky130.toml`.
+characterisation is not part of CI. The committed `design/kit_sky130.toml` was written
+with five jobs on 2026-12-24 in under ten minutes; that run was not timed exactly.
 
 ### Time per run and the projection
 
