@@ -24,7 +24,12 @@ rvt vt 0 1e9
 op
 let vbe_dc = v(VBE)
 
-tran 0.1u 300u 0 0.5u uic
+* At the configuration's reltol of 1e-5 the step of the re-sized block collapsed to about 10 ns
+* after 267 us at tt and 125 C, with no node moving, and a run took over 20 minutes. The
+* transient runs at reltol 1e-4, which moves VBE by some 40 uV against the 0.34 mV band
+* at 125 C, and takes about 30 s.
+option reltol=1e-4
+tran 0.1u 300u 0 0.2u uic
 
 * Q_S is diode-connected and fed from a copy of I_bias, so I_bias within 1 % of its DC value
 * puts VBE within VT ln(1.01) of its own. A run that never settles reads 300 us.

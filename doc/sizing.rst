@@ -136,8 +136,8 @@ three 1.0/18 µm ``pfet_01v8`` in series that carry 50 nA at 300 K.
 In the earlier sizing the PTAT sources were stacks of four 9.04/18.15 µm devices while
 the bias sub-units were stacks of two 1.13/18.15 µm. On the design of df3a8b8 the PTAT
 unit current bench read 44.81 nA where 100 nA was asked (the schematic checks document,
-PTAT unit current). At one gate voltage it was the stack count, not the width bin, that
-set the current. A single-device probe outside the benches at tt and 27 °C, with the
+PTAT unit current). At one gate voltage the stack count, more than the width, set the
+current. A single-device probe outside the benches at tt and 27 °C, with the
 gate at the loop's VGP of 0.6856 V, gave these currents. The first three sources have
 the same W over total L, and the last a quarter of it.
 
@@ -155,8 +155,10 @@ the same W over total L, and the last a quarter of it.
    * - one stack of four 2.26/18.15 µm
      - 16.8 nA
 
-The width hardly matters, while a stack of four carries 44 % of what a stack of two
-carries at the same W/L. The current per µm of width also changes with the width (1.12
+At a stack of two the width hardly matters (1.13 and 4.52 µm agree within 0.2 %), while
+a stack of four at the same W/L carries 44 %. The probe tried no stack of four at 4.52 µm,
+so a share of the width bin of the 9.04 µm device is not ruled out. The probe deck is not
+committed. The current per µm of width also changes with the width (1.12
 times from 8.57 to 5.48 µm at −40 °C and 1.04 times at 125 °C), so copies of scaled
 width would not hold their ratio over temperature either. Copies of one unit share its
 bin and its stack. ``cells.check_gate_line`` refuses a design whose bias unit and PTAT

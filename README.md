@@ -132,7 +132,7 @@ trim. The earlier run of 6041c52 (VBE trim) is kept for comparison.
 
 Sign-off runs its checks in parallel, so the steps add up to more than the total. The
 characterisation is not part of CI. The committed `design/kit_sky130.toml` was written
-with five jobs on 2026-12-24 in under ten minutes; that run was not timed exactly.
+with five jobs on 2026-12-24 in 509 s (its `wall_s`).
 
 ### Time per run and the projection
 
