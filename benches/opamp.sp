@@ -22,6 +22,10 @@ eofs fb inn vgp cm 1
 cac inn 0 1
 
 .control
+* The trim bench's recipe for the operating point. Without it the op of the re-sized loop
+* diverged to NaN at tt and 27 C and in samples 9 and 30, and each failed run took about
+* 9 minutes. The 1e-14 S shunt on every node moves the offset by about 0.01 uV there.
+option noopiter gminfactor=3 itl1=500 itl2=500 rshunt=1e14
 op
 let out_v = v(out)
 let gate_v = v(vgp)

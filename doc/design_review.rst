@@ -275,9 +275,9 @@ that led to the re-size for area and the β term of the budget.
        refuses a design with a second width, length or stack on VGP, and
        ``test_sizing_builds_every_gate_line_source_from_one_unit`` holds the
        committed design to one unit. The own row ``own_ptat_unit_current`` reads
-       201.83 nA at tt and 27 °C against 200.1 nA from the design file, checked
-       by hand in ``tests/test_ptat_current.py`` (``signoff sim signoff/tsense.toml
-       ptat_current --schematic`` on 1537621). The area target is 45,852 µm²
+       201.83 nA at tt and 27 °C against 200.1 nA from the design file, the hand
+       figure that ``tests/test_ptat_current.py`` holds the row's limits to
+       (``signoff sim signoff/tsense.toml ptat_current --schematic`` on 1537621). The area target is 45,852 µm²
        against the 42,000 µm² aimed at, a miss recorded with three attempts in the
        sizing document (Area) and in the pending area row.
    * - T4

@@ -143,6 +143,14 @@ value, which is where I_bias is within 1 % of its own (own row ``own_startup``).
 ``benches/startup_high.sp`` holds the gate line at 0 V instead, the high-current start
 (own row ``own_startup_high``).
 
+The figures below come from ``signoff sim signoff/tsense.toml startup --schematic`` and
+``startup_high --schematic`` on 6597b72, the re-sized block. Both benches run their
+transient at reltol 1e-4 rather than the configuration's 1e-5. At 1e-5 the step of the
+re-sized block collapsed to about 10 ns after 267 µs at tt and 125 °C with no node moving,
+and one run took over 20 minutes in CI. At 1e-4 it takes about 30 s, and VBE moves by some
+40 µV against the 0.34 mV band at 125 °C. On the earlier sizing the start-up took 108 to
+153 µs.
+
 .. list-table:: startup_us (row: at most 200 µs)
    :header-rows: 1
 
@@ -151,17 +159,17 @@ value, which is where I_bias is within 1 % of its own (own row ``own_startup``).
      - 27 °C
      - 125 °C
    * - tt
-     - 137.5
-     - 127.4
-     - 117.4
+     - 97.4
+     - 97.7
+     - 102.9
    * - ss_cold
-     - 152.7
-     - 139.0
-     - 127.0
+     - 108.7
+     - 105.9
+     - 107.7
    * - ff_hot
-     - 122.9
-     - 116.4
-     - 108.0
+     - 88.6
+     - 91.1
+     - 102.2
 
 .. list-table:: ibias_err_pct at 200 µs from the gate line at 0 V (row: within ±1 %)
    :header-rows: 1
@@ -171,20 +179,20 @@ value, which is where I_bias is within 1 % of its own (own row ``own_startup``).
      - 27 °C
      - 125 °C
    * - tt
-     - 0.096
-     - 0.044
-     - 0.018
+     - −0.013
+     - 0.008
+     - −0.011
    * - ss_cold
-     - 0.210
-     - 0.089
-     - 0.033
+     - 0.022
+     - 0.016
+     - 0.011
    * - ff_hot
-     - 0.038
-     - 0.015
-     - −0.003
+     - 0.005
+     - −0.014
+     - −0.055
 
-After 250 µs the start-up pull-down's gate is at most 0.31 mV (ff_hot, 125 °C), where
-the device carried 0.04 nA (row ``own_startup_pulldown``, at most 20 mV).
+After 250 µs the start-up pull-down's gate is at most 1.40 mV (ff_hot, 27 °C; row
+``own_startup_pulldown``, at most 20 mV).
 
 Two earlier versions of the schematic failed here, and the present one was changed
 because of them. With the opamp's tail at I_bias, the loop settled in 212 to 272 µs at

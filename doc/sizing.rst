@@ -178,8 +178,8 @@ How the sizes follow from the budget
 ------------------------------------
 
 I_bias (200 nA at 300 K) and m = 4 are the architecture's starting values. I_P (200 nA
-at 300 K) and r = 8 are set by hand from the analysis below. The sizing takes all four
-as given, and the trim unit keeps the characterised length of 20 µm.
+at 300 K) and r = 8 are constants of the budget, taken from the analysis below. The
+sizing takes all four as given, and the trim unit keeps the characterised length of 20 µm.
 
 We raised I_P from 100 to 200 nA. At 100 nA, with r units built of gate-line units, no
 pair of PNP count and unit held the 1.0 °C total, because the r term after the output
