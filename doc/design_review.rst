@@ -2,10 +2,10 @@ Design review
 =============
 
 The PNP array ``tsense_pnp_array`` and the loop opamp ``tsense_opamp`` are drawn so
-far. The opamp passed DRC, LVS (99 devices and 7 ports match after merging) and
-extraction with parasitics rc in ``signoff run signoff/tsense.toml --only drc,lvs,pex``
-on 2026-12-23, and its own offset row ``own_opamp_offset`` is missed (the loop opamp
-datasheet, Offset). The error budget, the kit characterisation at −40, 27 and 125 °C,
+far. Redrawn at the re-sized design, the opamp passed DRC, LVS (94 devices and 7 ports
+match) and extraction with parasitics rc in the clean-clone CI of 6597b72, and the PNP
+array of 12 units a side passed with 55 devices and 5 ports. The opamp's own offset row
+``own_opamp_offset`` is missed (the loop opamp datasheet, Figures and Offset). The error budget, the kit characterisation at −40, 27 and 125 °C,
 the sizing and the schematics of every cell exist (see the budget document and the
 sizing document), and the schematics have been simulated on the opamp, supply and
 start-up benches (the schematic checks document). The two-pass trim bench uses the

@@ -139,6 +139,36 @@ half the width of the PMOS row.
 Figures
 -------
 
+The re-sized opamp (the sizes above) was run on 72fb8c8 with ``signoff sim
+signoff/tsense.toml opamp --samples 30`` on the extracted tsense_opamp beside the
+tsense_bias schematic. Its op now uses the trim bench's recipe (gmin stepping first, a
+gmin factor of 3 and a 1e-14 S shunt on every node), because without it the re-sized
+loop's op diverged at tt and 27 °C and in two of the 30 samples. The gain is:
+
+.. list-table:: DC gain of the re-sized opamp, extracted (row opamp_gain: at least 80 dB)
+   :header-rows: 1
+
+   * - corner
+     - −40 °C
+     - 27 °C
+     - 125 °C
+   * - tt
+     - 86.41 dB
+     - 87.12 dB
+     - 85.14 dB
+   * - ss_cold
+     - 86.50 dB
+     - 87.73 dB
+     - 86.98 dB
+   * - ff_hot
+     - 86.06 dB
+     - 85.99 dB
+     - 81.61 dB
+
+Over the 30 samples at tt and 27 °C the offset has σ 0.811 mV and a 3σ range of −2.80 to
++2.07 mV, against the row's ±2.267 mV, so ``own_opamp_offset`` is still missed. The sizing
+predicts 0.728 mV for the opamp. The figures below are those of the earlier sizing.
+
 Every figure comes from the opamp bench, where the opamp sits beside the tsense_bias
 loop at the loop's own operating point (design review, R9). The inputs sit at the loop's
 common mode, the bias lines are the loop's, and a DC source in series with the feedback
