@@ -39,8 +39,6 @@ PHASE_MARGIN_DEG = 60
 SPLIT_UNITS = (2, 24)
 # share of the area row the block's target may use; the sum's own allowances are its margin
 AREA_USE = 1.0
-# step of the random allocation when area forces it up, C
-RANDOM_STEP = 0.02
 # the sinks and loads of the opamp may add this share of the pair's offset variance each
 LOAD_VARIANCE_SHARE = 0.25
 # slope factor of the weak-inversion input pair
@@ -58,7 +56,6 @@ FOLD_NODE_V = 0.25
 # against 100 nA at tt and 27 C). The unit is one of the characterised unit candidates.
 UNIT_PREFIX = "unit_"
 BIAS_ROWS = 2
-MIN_W = 0.42
 # share of I_bias the trim reference copies
 REFERENCE_SHARE = 0.25
 # A unit must keep this share of its current at 0.9 V with the cascodes' SOURCE_HEADROOM_V
