@@ -114,21 +114,29 @@ segments from `src/reify_trim/layout/resistor.py`.
 ## CI time
 
 `.ci/run` prints the time of `make install`, `make` and `make test` together. A clean
-clone of commit 8f3e28d with an empty HOME, held to 2 cores with taskset, took
-1123 s for the whole of `.ci/run` on 2026-12-23, with the PNP array and the loop opamp
-drawn, every other cell as a schematic, and the benches of the opamp (on the extracted opamp
-beside the tsense_bias schematic), supply, start-up and the two-pass trim with the output
-trim. The earlier run of 6041c52 (VBE trim) is kept for comparison.
+clone of commit 72fb8c8 with an empty HOME, held to 2 cores with taskset, took 2178 s
+for the whole of `.ci/run` on 2026-12-24, with the re-sized block: the PNP array and the
+loop opamp drawn, every other cell as a schematic, and the benches of the opamp (on the
+extracted opamp beside the tsense_bias schematic), supply, start-up, PNP pair, PTAT unit
+current and the two-pass trim. The earlier runs of 8f3e28d and 6041c52 are kept for
+comparison. Two runs before 72fb8c8 on the re-sized block were stopped or failed on time:
+the start-up benches at reltol 1e-5 and the opamp bench's diverging operating points took
+over 20 minutes of a core each, so the start-up benches now run their transient at reltol
+1e-4 and the opamp bench uses the trim bench's operating-point recipe (see the schematic
+checks document and the loop opamp datasheet).
 
-| step | 8f3e28d, time on 2 cores | 6041c52 |
-|---|---|---|
-| pytest | 48 s (587 tests) | 75 s (461 tests) |
-| budget, transform check and TC study | not timed apart in this run; alone on this machine the transform check took 23 s and the TC study 67 s | under 1 s (budget alone) |
-| sign-off DRC (KLayout deck and Magic) | 9 s | 13 s |
-| sign-off LVS | 3 s | 3 s |
-| sign-off extraction | 7 s | 14 s |
-| sign-off spec rows | 974 s | 1826 s |
-| whole `.ci/run` | 1123 s | 1917 s |
+| step | 72fb8c8, time on 2 cores | 8f3e28d | 6041c52 |
+|---|---|---|---|
+| pytest | 302 s (657 tests) | 48 s (587 tests) | 75 s (461 tests) |
+| budget, transform check, corner-shift check and TC study | not timed apart; the TC study's runs took 133 s | not timed apart | under 1 s (budget alone) |
+| sign-off DRC (KLayout deck and Magic) | 9 s | 9 s | 13 s |
+| sign-off LVS | 3 s | 3 s | 3 s |
+| sign-off extraction | 8 s | 7 s | 14 s |
+| sign-off spec rows | 1577 s | 974 s | 1826 s |
+| whole `.ci/run` | 2178 s | 1123 s | 1917 s |
+
+Most of pytest's time goes to `tests/test_sizing.py`, which runs the whole sizing of both
+rows and the refused specifications (about 35 s each on one core).
 
 Sign-off runs its checks in parallel, so the steps add up to more than the total. The
 characterisation is not part of CI. The committed `design/kit_sky130.toml` was written
