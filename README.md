@@ -119,11 +119,12 @@ for the whole of `.ci/run` on 2026-12-24, with the re-sized block: the PNP array
 loop opamp drawn, every other cell as a schematic, and the benches of the opamp (on the
 extracted opamp beside the tsense_bias schematic), supply, start-up, PNP pair, PTAT unit
 current and the two-pass trim. The earlier runs of 8f3e28d and 6041c52 are kept for
-comparison. Two runs before 72fb8c8 on the re-sized block were stopped or failed on time:
-the start-up benches at reltol 1e-5 and the opamp bench's diverging operating points took
-over 20 minutes of a core each, so the start-up benches now run their transient at reltol
-1e-4 and the opamp bench uses the trim bench's operating-point recipe (see the schematic
-checks document and the loop opamp datasheet).
+comparison. The first run on the re-sized block (0006e0b) was stopped past 60 minutes, because a
+start-up run at reltol 1e-5 went on for over 20 minutes. The second (6597b72) failed after
+about 58 minutes on a row not yet in the pending list, and there the opamp bench's
+diverging operating points took about 18 minutes of a core each. The start-up benches now
+run their transient at reltol 1e-4, and the opamp bench uses the trim bench's
+operating-point recipe (see the schematic checks document and the loop opamp datasheet).
 
 | step | 72fb8c8, time on 2 cores | 8f3e28d | 6041c52 |
 |---|---|---|---|
