@@ -1,4 +1,5 @@
-"""Rows of device columns with a routing channel below and above each, rings, and a spine of trunks."""
+"""Rows of device columns routed over the devices: met2 tracks inside each row, met3 trunks
+between rows, rings around blocks."""
 
 from dataclasses import dataclass, field
 
@@ -9,15 +10,20 @@ from reify_trim.layout.primitives import nm
 
 TRACK_PITCH = 0.5
 STUB = 0.32
-CHANNEL_GAP = 0.3
 COLUMN_SPACE = 0.35
+# implants and lvtn of neighbouring rows keep their 0.38 um space
+ROW_GAP = 0.75
 # the longest stretch of diffusion between body taps in a row (latch-up rules ask for a
 # tap within 15 um of every diffusion)
 TAP_EVERY = 24.0
-RING_MARGIN = 0.6
-BLOCK_SPACE = 2.0
-TRUNK_PITCH = 0.6
-SPINE_MARGIN = 1.0
+RING_MARGIN = 0.75
+BLOCK_SPACE = 1.0
+# met3 trunks: a via2 pad (0.33 um) beside a trunk keeps the 0.3 um met3 space
+TRUNK_PITCH = 0.65
+TRUNK_WIDTH = 0.33
+# a bottom contact's stub stops this far below its column's top pad
+STUB_CLEARANCE = 0.3
+GUARD_GAP = 1.0
 
 
 class FloorError(ValueError):
@@ -52,19 +58,35 @@ class Block:
 
 
 @dataclass
+class Macro:
+    """A cell drawn elsewhere in the same layout, placed as a row; its terminals are
+    (net, met1 pad) on its top edge, and a band of tracks above it reaches them."""
+    cell: db.Cell
+    terminals: list
+    bbox: db.Box
+
+
+@dataclass
 class Terminal:
     net: str
     x: int
     pad: db.Box
-    down: bool
-    row: int = 0
+    # bottom or top contact of a column, gate, tap strip, or macro pin
+    kind: str
+    # a bottom contact's track must stay under this y (its column's top pad)
+    limit: int | None = None
 
 
 # columns from the schematic
 
-def columns_of(cell, kit):
+def columns_of(cell, kit, split=None):
     """Unit name -> Column or Resistor. Series chains of one kind through nets that nothing
-    else touches become one column; a device of nf fingers gives NAME#0 to NAME#nf-1."""
+    else touches become one column; a device of nf fingers gives NAME#0 to NAME#nf-1.
+
+    split maps a stack's stem to the most gates in one column: the stack then becomes
+    columns that turn back and forth, named STEM@0, STEM@1 and so on, and STEM names them
+    all in a placement plan."""
+    split = dict(split or {})
     devices = {device.name: device for device in cell.devices}
     touches = {}
     for device in cell.devices:
@@ -103,13 +125,44 @@ def columns_of(cell, kit):
         widths = {member.w for member, _ in chain}
         if len(widths) > 1:
             raise FloorError(f"{cell.name}: the series chain {'+'.join(m.name for m, _ in chain)} mixes widths")
-        column = mos.Column(device.kind, widths.pop(), gates, ends[0], ends[1],
+        width = widths.pop()
+        stems = _stack_stems([member.name for member, _ in chain])
+        folded = next((stem for stem in stems if stem in split), None)
+        if folded is not None:
+            pieces = _fold(device.kind, width, chain, split.pop(folded), folded)
+            for index, piece in enumerate(pieces):
+                units[f"{folded}@{index}"] = piece
+            units[folded] = [f"{folded}@{index}" for index in range(len(pieces))]
+            continue
+        column = mos.Column(device.kind, width, gates, ends[0], ends[1],
                             "+".join(member.name for member, _ in chain))
         for member, _ in chain:
             units[member.name] = column
-        for stem in _stack_stems([member.name for member, _ in chain]):
+        for stem in stems:
             units.setdefault(stem, column)
+    if split:
+        raise FloorError(f"{cell.name}: no stack named {', '.join(sorted(split))} to fold")
     return units
+
+
+def _fold(kind, width, chain, most, stem):
+    """Columns of at most `most` gates along a chain, every other one upside down, so that
+    each link sits at the same end of two neighbouring columns."""
+    if not isinstance(most, int) or isinstance(most, bool) or most < 1:
+        raise FloorError(f"{stem}: a column holds a whole number of gates, not {most!r}")
+    nodes = [chain[0][0].pins[chain[0][1]]]
+    for member, low in chain:
+        nodes.append(member.pins["D" if low == "S" else "S"])
+    gates = [(member.l, member.pins["G"]) for member, _ in chain]
+    pieces = []
+    for index, start in enumerate(range(0, len(chain), most)):
+        stop = min(start + most, len(chain))
+        part = gates[start:stop]
+        bottom, top = nodes[start], nodes[stop]
+        if index % 2:
+            part, bottom, top = part[::-1], top, bottom
+        pieces.append(mos.Column(kind, width, part, bottom, top, f"{stem}@{index}"))
+    return pieces
 
 
 def _chain(start, devices, touches, inner):
@@ -161,10 +214,10 @@ def _stack_stems(names):
 # drawing
 
 class Floor:
-    """Bottom contacts and left-lane gates drop on met1 to the channel below a row, top contacts
-    and right-lane gates rise to the channel above, always at the column's own x, so no two
-    stubs cross. A net that leaves its channel runs on met2 through the rings to a met1 trunk
-    right of every block, with a via where it crosses a ring of its own net."""
+    """Blocks stacked from the bottom, rows stacked inside each block. A row keeps its own nets
+    on met2 tracks over its devices: bottom contacts rise to tracks in the lower part of the
+    row, top contacts drop to tracks in the upper part, and gates and taps join either. A net
+    with more than one track, a ring net and a port run on met3 trunks over the rows."""
 
     def __init__(self, canvas, top, units, ports):
         self.canvas = canvas
@@ -172,160 +225,193 @@ class Floor:
         self.top = top
         self.units = units
         self.ports = list(ports)
+        self.trunks = {}
 
-    def draw(self, blocks):
+    def draw(self, blocks, guard=None, reach=()):
+        """Draw the blocks; guard names the net of a p-tap ring around everything, and every
+        net in reach gets a trunk from the bottom of the drawing to its top."""
         placed = [[self._row(block_index, row_index, row) for row_index, row in enumerate(block.rows)]
                   for block_index, block in enumerate(blocks)]
 
-        # nets that leave their channel, and the ring nets, run to trunks
-        channels = {}
-        for block_index, rows in enumerate(placed):
-            for row_index, (_, terminals, _) in enumerate(rows):
-                for terminal in terminals:
-                    key = (block_index, row_index, terminal.down)
-                    channels.setdefault(key, {}).setdefault(terminal.net, []).append(terminal)
-        homes = {}
-        for key, nets in channels.items():
-            for net in nets:
-                homes.setdefault(net, set()).add(key)
-        trunk_nets = {net for net, keys in homes.items() if len(keys) > 1}
-        trunk_nets |= set(self.ports)
-        for block in blocks:
-            trunk_nets |= {net for _, net in block.rings}
-
-        # every ring net gets a track in its block's first channel
-        for block_index, block in enumerate(blocks):
-            first = (block_index, 0, True)
-            for _, net in block.rings:
-                channels.setdefault(first, {}).setdefault(net, [])
-
-        # stack blocks from the bottom, rows inside them with their channels
+        # blocks and rows from the bottom up
         y = 0
+        bands = []
         block_boxes = []
-        tracks = {}
-        row_places = {}
         for block_index, (block, rows) in enumerate(zip(blocks, placed)):
-            ring_space = self._ring_space(block)
-            y += ring_space
+            y += self._ring_space(block)
             bottom = y
-            for row_index, (row_cell, terminals, bbox) in enumerate(rows):
-                below = channels.get((block_index, row_index, True), {})
-                assigned, count = self._pack(below, trunk_nets)
-                top_of_channel = y + count * nm(TRACK_PITCH)
-                shift = top_of_channel + nm(CHANNEL_GAP) - bbox.bottom
-                for net, track in assigned.items():
-                    tracks.setdefault(net, []).append((block_index, y + nm(TRACK_PITCH) // 2 + track * nm(TRACK_PITCH),
-                                                       below[net]))
-                row_places[(block_index, row_index)] = shift
-                y = bbox.top + shift + nm(CHANNEL_GAP)
-                above = channels.get((block_index, row_index, False), {})
-                assigned, count = self._pack(above, trunk_nets)
-                for net, track in assigned.items():
-                    tracks.setdefault(net, []).append((block_index, y + nm(TRACK_PITCH) // 2 + track * nm(TRACK_PITCH),
-                                                       above[net]))
-                y += count * nm(TRACK_PITCH)
-            left = min(bbox.left for _, _, bbox in rows)
-            right = max(bbox.right for _, _, bbox in rows)
+            for row_index, (row_cell, terminals, bbox, macro) in enumerate(rows):
+                if row_index:
+                    y += nm(ROW_GAP)
+                shift = y - bbox.bottom
+                self.top.insert(db.CellInstArray(row_cell.cell_index(), db.Trans(0, shift)))
+                moved = [Terminal(t.net, t.x, t.pad.moved(db.Vector(0, shift)), t.kind,
+                                  None if t.limit is None else t.limit + shift) for t in terminals]
+                y = bbox.top + shift
+                if macro:
+                    count = len({terminal.net for terminal in moved})
+                    first = y + nm(ROW_GAP) + nm(TRACK_PITCH) // 2
+                    y = first + count * nm(TRACK_PITCH)
+                    bands.append(_Band(moved, bbox.moved(db.Vector(0, shift)), first, None))
+                else:
+                    bands.append(_Band(moved, bbox.moved(db.Vector(0, shift)), None, None))
+            left = min(bbox.left for _, _, bbox, _ in rows)
+            right = max(bbox.right for _, _, bbox, _ in rows)
             inner = db.Box(left, bottom, right, y).enlarged(nm(RING_MARGIN), nm(RING_MARGIN))
             block_boxes.append(inner)
-            y = inner.top + ring_space + nm(BLOCK_SPACE)
+            y = inner.top + self._ring_space(block) + nm(BLOCK_SPACE)
 
-        # rows into place
-        for (block_index, row_index), shift in row_places.items():
-            row_cell = placed[block_index][row_index][0]
-            self.top.insert(db.CellInstArray(row_cell.cell_index(), db.Trans(0, shift)))
-
-        # rings, wells and the spine's place
-        ring_sides = {}
-        outer_right = 0
+        rings = []
         for block, inner in zip(blocks, block_boxes):
-            sides, outer = self._rings(block, inner)
-            for net, x in sides:
-                ring_sides.setdefault(net, []).append((inner, x))
-            outer_right = max(outer_right, outer.right)
-        spine = outer_right + nm(SPINE_MARGIN)
-        trunk_x = {net: spine + index * nm(TRUNK_PITCH) for index, net in enumerate(sorted(trunk_nets))}
+            rings += self._rings(block, inner)
+        guard_box = None
+        if guard:
+            guard_box = self.top.bbox().enlarged(nm(GUARD_GAP), nm(GUARD_GAP))
+            tap = nm(self.kit.RULES["licon_size"]) + 2 * nm(self.kit.RULES["difftap_enclose_licon"])
+            rings.append(_Ring(guard, guard_box.bottom - tap // 2, guard_box.left, guard_box.right))
 
-        # stubs, tracks and trunks
-        half = nm(STUB) // 2
-        trunk_ys = {}
-        for net, entries in tracks.items():
-            for block_index, track_y, terminals in entries:
-                xs = []
-                for terminal in terminals:
-                    shift = row_places[(block_index, terminal.row)]
-                    pad = terminal.pad.moved(db.Vector(0, shift))
-                    centre = pad.center().y
-                    low, high = (track_y, centre) if terminal.down else (centre, track_y)
-                    self.canvas.box(self.top, "met1", terminal.x - half, low - half, terminal.x + half, high + half)
-                    self.canvas.via1(self.top, terminal.x, track_y)
-                    xs.append(terminal.x)
-                inner = block_boxes[block_index]
-                if net in trunk_x:
-                    xs.append(trunk_x[net])
-                    self.canvas.via1(self.top, trunk_x[net], track_y)
-                    trunk_ys.setdefault(net, []).append(track_y)
-                    for ring_inner, x in ring_sides.get(net, []):
-                        if ring_inner == inner:
-                            self.canvas.via1(self.top, x, track_y)
-                            xs.append(x)
-                if len(xs) < 2:
-                    raise FloorError(f"net {net} has a single terminal and nowhere to go")
-                self.canvas.box(self.top, "met2", min(xs) - half, track_y - half, max(xs) + half, track_y + half)
+        for band in bands:
+            band.split()
+        trunk_nets = self._trunk_nets(bands, rings, reach)
+        low = min(band.bbox.bottom for band in bands)
+        high = max(band.top() for band in bands)
+        spans = {}
+        for band in bands:
+            for net in band.nets():
+                if net in trunk_nets:
+                    extent = spans.setdefault(net, [band.bbox.bottom, band.top()])
+                    extent[0], extent[1] = min(extent[0], band.bbox.bottom), max(extent[1], band.top())
+        for ring in rings:
+            extent = spans.setdefault(ring.net, [ring.y, ring.y])
+            extent[0], extent[1] = min(extent[0], ring.y), max(extent[1], ring.y)
+        for net in reach:
+            extent = spans.setdefault(net, [low, high])
+            extent[0], extent[1] = min(extent[0], low), max(extent[1], high)
+        trunk_x = self._place_trunks(spans, bands, rings)
 
-        for net, ys in trunk_ys.items():
-            x = trunk_x[net]
-            self.canvas.box(self.top, "met1", x - half, min(ys) - half, x + half, max(ys) + half)
-        missing = [net for net in self.ports if net not in trunk_ys]
+        for band in bands:
+            band.pack(trunk_x, self.kit)
+        self._wire(bands, trunk_x)
+        for ring in rings:
+            if ring.net not in trunk_x:
+                raise FloorError(f"the ring on {ring.net} has no trunk to join")
+            self.canvas.via1(self.top, trunk_x[ring.net], ring.y)
+            self.canvas.via2(self.top, trunk_x[ring.net], ring.y)
+        half = nm(TRUNK_WIDTH) // 2
+        for net, x in trunk_x.items():
+            ys = [track.y for band in bands for track in band.tracks if track.net == net]
+            ys += [ring.y for ring in rings if ring.net == net]
+            if net in reach:
+                ys += [low, high]
+            self.trunks[net] = (x, min(ys), max(ys))
+            self.canvas.box(self.top, "met3", x - half, min(ys) - half, x + half, max(ys) + half)
+        if guard_box is not None:
+            self.canvas.guard_ring(self.top, guard_box, "p")
+        missing = [net for net in self.ports if net not in self.trunks]
         if missing:
             raise FloorError(f"ports {', '.join(missing)} touch no device")
-        self.trunk_x, self.trunk_ys = trunk_x, trunk_ys
-        return trunk_x, trunk_ys
-
-    def guard(self, net):
-        """A p-tap guard ring around everything drawn, its met1 reached by the net's trunk."""
-        box = self.top.bbox().enlarged(nm(1.0), nm(1.0))
-        metal = self.canvas.guard_ring(self.top, box, "p")
-        half = nm(STUB) // 2
-        x = self.trunk_x[net]
-        self.canvas.box(self.top, "met1", x - half, metal.bottom, x + half, max(self.trunk_ys[net]) + half)
-        return metal
+        return self.trunks
 
     def label_ports(self):
         for net in self.ports:
-            ys = self.trunk_ys[net]
-            self.canvas.label(self.top, "met1_label", net, self.trunk_x[net], (min(ys) + max(ys)) // 2)
+            x, low, high = self.trunks[net]
+            self.canvas.label(self.top, "met3_label", net, x, (low + high) // 2)
+
+    # trunks
+
+    def _trunk_nets(self, bands, rings, reach):
+        count = {}
+        for band in bands:
+            for track in band.tracks:
+                count[track.net] = count.get(track.net, 0) + 1
+        nets = {net for net, tracks in count.items() if tracks > 1}
+        nets |= set(self.ports) & set(count)
+        nets |= {ring.net for ring in rings}
+        nets |= set(reach)
+        return nets
+
+    def _place_trunks(self, spans, bands, rings):
+        """A met3 x for every trunk: the free slot nearest the middle of its terminals, where
+        no other trunk of that slot overlaps it in y."""
+        left = min(band.bbox.left for band in bands)
+        right = max(band.bbox.right for band in bands)
+        pitch = nm(TRUNK_PITCH)
+        slots = [left + pitch // 2 + index * pitch for index in range((right - left) // pitch)]
+        slots = [slot - slot % 5 for slot in slots]
+        taken = {slot: [] for slot in slots}
+        clearance = nm(1.0)
+        placed = {}
+        for net in sorted(spans, key=lambda net: (spans[net][0] - spans[net][1], net)):
+            low, high = spans[net]
+            xs = sorted(terminal.x for band in bands for terminal in band.terminals if terminal.net == net)
+            wanted = xs[len(xs) // 2] if xs else (left + right) // 2
+            allowed = [(ring.left + pitch, ring.right - pitch) for ring in rings if ring.net == net]
+            choices = sorted(slots, key=lambda slot: (abs(slot - wanted), slot))
+            for slot in choices:
+                if any(not lo <= slot <= hi for lo, hi in allowed):
+                    continue
+                if all(high + clearance < other_low or low - clearance > other_high
+                       for other_low, other_high in taken[slot]):
+                    taken[slot].append((low, high))
+                    placed[net] = slot
+                    break
+            else:
+                raise FloorError(f"no room for the trunk of {net}")
+        return placed
+
+    def _wire(self, bands, trunk_x):
+        half = nm(STUB) // 2
+        for band in bands:
+            for track in band.tracks:
+                xs = [terminal.x for terminal in track.terminals]
+                if track.net in trunk_x:
+                    xs.append(trunk_x[track.net])
+                    self.canvas.via2(self.top, trunk_x[track.net], track.y)
+                if len(xs) < 2 and track.net not in trunk_x:
+                    raise FloorError(f"net {track.net} has a single terminal and nowhere to go")
+                for terminal in track.terminals:
+                    if terminal.kind != "tap":
+                        centre = terminal.pad.center().y
+                        low, high = sorted((centre, track.y))
+                        self.canvas.box(self.top, "met1", terminal.x - half, low - half, terminal.x + half,
+                                        high + half)
+                    self.canvas.via1(self.top, terminal.x, track.y)
+                self.canvas.box(self.top, "met2", min(xs) - half, track.y - half, max(xs) + half, track.y + half)
 
     # rows
 
     def _row(self, block_index, row_index, row):
-        cell = self.canvas.cell(f"{self.top.name}_row{block_index}{row_index}")
+        if isinstance(row, Macro):
+            cell = self.canvas.cell(f"{self.top.name}_row{block_index}_{row_index}")
+            cell.insert(db.CellInstArray(row.cell.cell_index(), db.Trans()))
+            terminals = [Terminal(net, pad.center().x, pad, "macro") for net, pad in row.terminals]
+            return cell, terminals, row.bbox, True
+        cell = self.canvas.cell(f"{self.top.name}_row{block_index}_{row_index}")
         items = self._with_taps(row)
         x = 0
         terminals = []
         boxes = []
-        flip_next = False
         previous = None
         for item in items:
             if item == "tap":
                 left, right = mos.tap_extent(self.kit)
                 x -= left
                 pins = mos.draw_tap_column(self.canvas, cell, row.tap, self._row_height(row), x, 0)
-                terminals += [Terminal(row.body, pins.bottom.center().x, pins.bottom, True),
-                              Terminal(row.body, pins.top.center().x, pins.top, False)]
+                strip = db.Box(pins.bottom.left, pins.bottom.bottom, pins.top.right, pins.top.top)
+                terminals.append(Terminal(row.body, strip.center().x, strip, "tap"))
                 boxes.append(pins.bbox)
                 x += right + nm(COLUMN_SPACE)
                 continue
-            unit = self._unit(item)
+            unit = self.units[item]
             if isinstance(unit, Resistor):
-                # a chain of resistors meets in one channel: the net shared with the last
-                # resistor goes to the same end
+                # a chain of resistors meets at one end of two neighbours
                 bottom, top = unit.bottom, unit.top
                 if previous is not None and (bottom == previous[1] or top == previous[0]):
                     bottom, top = top, bottom
                 pins = resistor.draw_xhigh_po(self.canvas, cell, unit.w, unit.l, x, 0)
-                terminals += [Terminal(bottom, pins.ends[0].center().x, pins.ends[0], True),
-                              Terminal(top, pins.ends[1].center().x, pins.ends[1], False)]
+                low, high = pins.ends
+                terminals += [Terminal(bottom, low.center().x, low, "bottom", high.bottom - nm(STUB_CLEARANCE)),
+                              Terminal(top, high.center().x, high, "top")]
                 previous = (bottom, top)
                 boxes.append(pins.bbox)
                 x = pins.bbox.right + max(nm(COLUMN_SPACE), nm(self.kit.RES_RULES["urpm_space"]))
@@ -343,75 +429,48 @@ class Floor:
                 grow = nm(self.kit.MOS_RULES["lvtn_enclose_diff"])
                 diff = pins.diff
                 self.canvas.box(cell, "lvtn", diff.left - grow, diff.bottom - grow, diff.right + grow, diff.top + grow)
-            terminals += [Terminal(unit.bottom, pins.bottom.center().x, pins.bottom, True),
-                          Terminal(unit.top, pins.top.center().x, pins.top, False)]
-            for net, side, pad in pins.gates:
-                terminals.append(Terminal(net, pad.center().x, pad, side == "left"))
+            terminals += [Terminal(unit.bottom, pins.bottom.center().x, pins.bottom, "bottom",
+                                   pins.top.bottom - nm(STUB_CLEARANCE)),
+                          Terminal(unit.top, pins.top.center().x, pins.top, "top")]
+            for net, _, pad in pins.gates:
+                terminals.append(Terminal(net, pad.center().x, pad, "gate"))
             boxes.append(pins.bbox)
             x += right + nm(COLUMN_SPACE)
         bbox = db.Box()
         for box in boxes:
             bbox += box
-        for terminal in terminals:
-            terminal.row = row_index
-        return cell, terminals, bbox
+        return cell, terminals, bbox, False
 
-    def _unit(self, name):
-        if name not in self.units:
-            raise FloorError(f"the placement plan names {name}, which the schematic of {self.top.name} lacks")
-        return self.units[name]
+    def _items(self, row):
+        items = []
+        for name in row.units:
+            if name not in self.units:
+                raise FloorError(f"the placement plan names {name}, which the schematic of {self.top.name} lacks")
+            unit = self.units[name]
+            items += unit if isinstance(unit, list) else [name]
+        return items
 
     def _row_height(self, row):
-        heights = []
-        for item in row.units:
-            unit = self._unit(item)
-            if isinstance(unit, mos.Column):
-                heights.append(mos.column_height(self.kit, unit))
+        heights = [mos.column_height(self.kit, self.units[item]) for item in self._items(row)
+                   if isinstance(self.units[item], mos.Column)]
         return max(heights)
 
     def _with_taps(self, row):
+        items = self._items(row)
         if not row.tap:
-            return list(row.units)
-        items = ["tap"]
+            return items
+        spaced = ["tap"]
         run = 0
-        for item in row.units:
-            unit = self._unit(item)
+        for item in items:
+            unit = self.units[item]
             width = nm(unit.w) + 2 * nm(0.6) + nm(COLUMN_SPACE)
             if run + width > nm(TAP_EVERY):
-                items.append("tap")
+                spaced.append("tap")
                 run = 0
-            items.append(item)
+            spaced.append(item)
             run += width
-        items.append("tap")
-        return items
-
-    # channels
-
-    def _pack(self, nets, trunk_nets):
-        """Track index of each net in a channel, sharing tracks between nets whose spans
-        do not meet. Nets bound for a trunk run on to the right edge."""
-        spans = []
-        for net, terminals in nets.items():
-            xs = [terminal.x for terminal in terminals]
-            low = min(xs) if xs else None
-            high = float("inf") if net in trunk_nets else max(xs)
-            if low is None:
-                low = -1
-            spans.append((low, high, net))
-        spans.sort(key=lambda span: (span[0], span[2]))
-        ends = []
-        assigned = {}
-        clearance = nm(STUB) + nm(self.kit.RULES["met2_space"])
-        for low, high, net in spans:
-            for index, end in enumerate(ends):
-                if end + clearance <= low:
-                    ends[index] = high
-                    assigned[net] = index
-                    break
-            else:
-                assigned[net] = len(ends)
-                ends.append(high)
-        return assigned, len(ends)
+        spaced.append("tap")
+        return spaced
 
     # rings and wells
 
@@ -419,27 +478,130 @@ class Floor:
         """Room between the block's contents and its outermost edge, below or above."""
         tap = nm(self.kit.RULES["licon_size"]) + 2 * nm(self.kit.RULES["difftap_enclose_licon"])
         space = 0
-        for index, (kind, _) in enumerate(block.rings):
+        for index, _ in enumerate(block.rings):
             space += tap + nm(1.0)
             if index + 1 < len(block.rings):
                 space += nm(self.kit.RULES["nwell_space"]) + nm(1.0)
         return space + nm(1.0)
 
     def _rings(self, block, inner):
-        """Draw the block's rings and wells; returns ((net, x of the ring's right met1), ...)
-        and the outer box."""
-        sides = []
+        """Draw the block's rings and wells; returns each ring's net, the y of its lower
+        side's metal and its x extent."""
+        rings = []
         box = inner
         well_grow = nm(1.0)
+        tap = nm(self.kit.RULES["licon_size"]) + 2 * nm(self.kit.RULES["difftap_enclose_licon"])
         for index, (kind, net) in enumerate(block.rings):
             if index == 0 and block.well:
                 self.canvas.box(self.top, "nwell", box.left - well_grow // 2, box.bottom - well_grow // 2,
                                 box.right + well_grow // 2, box.top + well_grow // 2)
             metal = self.canvas.guard_ring(self.top, box, kind)
-            tap = nm(self.kit.RULES["licon_size"]) + 2 * nm(self.kit.RULES["difftap_enclose_licon"])
-            sides.append((net, box.right + tap // 2))
+            rings.append(_Ring(net, box.bottom - tap // 2, box.left, box.right))
             box = metal
             if index + 1 < len(block.rings):
                 # a second n-tap ring in a well of its own, clear of the first well
                 box = box.enlarged(nm(self.kit.RULES["nwell_space"]) + nm(1.0), nm(self.kit.RULES["nwell_space"]) + nm(1.0))
-        return sides, box
+        return rings
+
+
+@dataclass
+class _Ring:
+    net: str
+    y: int
+    left: int
+    right: int
+
+
+@dataclass
+class _Track:
+    net: str
+    zone: str
+    terminals: list
+    limit: int | None = None
+    y: int = 0
+
+
+class _Band:
+    """The tracks of one row: low ones for bottom contacts, high ones for top contacts."""
+
+    def __init__(self, terminals, bbox, first, _):
+        self.terminals = terminals
+        self.bbox = bbox
+        # a macro's band lies above it, from `first`
+        self.first = first
+        self.tracks = []
+
+    def top(self):
+        if self.first is None:
+            return self.bbox.top
+        return self.first + len(self.tracks) * nm(TRACK_PITCH)
+
+    def nets(self):
+        return {track.net for track in self.tracks}
+
+    def split(self):
+        by_net = {}
+        for terminal in self.terminals:
+            by_net.setdefault(terminal.net, []).append(terminal)
+        for net, terminals in sorted(by_net.items()):
+            bottoms = [t for t in terminals if t.kind in ("bottom", "macro")]
+            tops = [t for t in terminals if t.kind == "top"]
+            others = [t for t in terminals if t.kind in ("gate", "tap")]
+            if bottoms or not tops:
+                limits = [t.limit for t in bottoms if t.limit is not None]
+                self.tracks.append(_Track(net, "low", bottoms + (others if bottoms or not tops else []),
+                                          min(limits) if limits else None))
+            if tops:
+                self.tracks.append(_Track(net, "high", tops + ([] if bottoms else others)))
+
+    def pack(self, trunk_x, kit):
+        """Track y of every net: tracks share a height where their spans leave room."""
+        pitch = nm(TRACK_PITCH)
+        clearance = nm(STUB) + nm(kit.RULES["met2_space"]) + nm(0.1)
+
+        def span(track):
+            xs = [terminal.x for terminal in track.terminals]
+            if track.net in trunk_x:
+                xs.append(trunk_x[track.net])
+            return min(xs), max(xs)
+
+        def assign(tracks):
+            levels = []
+            index_of = {}
+            order = sorted(tracks, key=lambda track: (track.limit if track.limit is not None else float("inf"),
+                                                      span(track)[0], track.net))
+            for track in order:
+                low, high = span(track)
+                for index, level in enumerate(levels):
+                    if all(high + clearance < other_low or low - clearance > other_high for other_low, other_high in level):
+                        level.append((low, high))
+                        index_of[id(track)] = index
+                        break
+                else:
+                    index_of[id(track)] = len(levels)
+                    levels.append([(low, high)])
+            return index_of, len(levels)
+
+        lows = [track for track in self.tracks if track.zone == "low"]
+        highs = [track for track in self.tracks if track.zone == "high"]
+        if self.first is not None:
+            index_of, _ = assign(lows)
+            for track in lows:
+                track.y = self.first + index_of[id(track)] * pitch
+            return
+        pads = [t.pad.center().y for t in self.terminals if t.kind == "bottom"]
+        base = min(pads) if pads else self.bbox.bottom + pitch
+        tops = [t.pad.center().y for t in self.terminals if t.kind == "top"]
+        ceiling = max(tops) if tops else self.bbox.top - pitch
+        index_of, count = assign(lows)
+        for track in lows:
+            track.y = base + index_of[id(track)] * pitch
+            if track.limit is not None and track.y > track.limit:
+                raise FloorError(f"the row at y {self.bbox.bottom / 1000:g} um has too many tracks under "
+                                 f"the top of its shortest column for {track.net}")
+        index_of, high_count = assign(highs)
+        for track in highs:
+            track.y = ceiling - index_of[id(track)] * pitch
+        if lows and highs and base + (count - 1) * pitch + pitch > ceiling - (high_count - 1) * pitch:
+            raise FloorError(f"the row at y {self.bbox.bottom / 1000:g} um is too short for its "
+                             f"{count + high_count} tracks")

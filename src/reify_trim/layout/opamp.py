@@ -20,8 +20,8 @@ def draw(kit, design, canvas=None):
               rings=[("n", "TAIL"), ("n", "VDD")], well="TAIL"),
         Block(rows=[Row(plan.pmos, tap="n", body="VDD", implant="psdm")], rings=[("n", "VDD")], well="VDD"),
     ]
-    floor.draw(blocks)
-    floor.guard("VSS")
+    # every port runs the whole height, so a cell above can reach it anywhere
+    floor.draw(blocks, guard="VSS", reach=schematic.ports)
     floor.label_ports()
     # Magic derives device layers cell by cell when it reads GDS, and the wells lie in the
     # top cell, so the rows are flattened into it

@@ -85,6 +85,24 @@ class Canvas:
             grow = self.rule(enclose)
             self.box(cell, metal, left - grow, bottom - grow, left + size + grow, bottom + size + grow)
 
+    def via2(self, cell, x, y):
+        """One via2 centred on (x, y), with the enclosing met2 and met3 squares."""
+        self._via(cell, "via2", x, y, (("met2", "met2_enclose_via2"), ("met3", "met3_enclose_via2")))
+
+    def via3(self, cell, x, y):
+        """One via3 centred on (x, y), with the enclosing met3 and met4 squares."""
+        self._via(cell, "via3", x, y, (("met3", "met3_enclose_via3"), ("met4", "met4_enclose_via3")))
+
+    def _via(self, cell, cut, x, y, metals):
+        size = self.rule(f"{cut}_size")
+        half = size // 2
+        half -= half % 5
+        left, bottom = x - half, y - half
+        self.box(cell, cut, left, bottom, left + size, bottom + size)
+        for metal, enclose in metals:
+            grow = self.rule(enclose)
+            self.box(cell, metal, left - grow, bottom - grow, left + size + grow, bottom + size + grow)
+
     # rings
 
     def ring_region(self, inner, width):
