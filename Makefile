@@ -3,7 +3,7 @@
 PYTHON ?= python3
 DESIGN := design/tsense.toml
 CELLS := tsense_pnp_array tsense_opamp tsense_bias tsense_ptat tsense_trim tsense_afe
-DRAWN := tsense_pnp_array tsense_opamp
+DRAWN := tsense_pnp_array tsense_opamp tsense_bias
 
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 BUILT_SCHEMATICS := $(CELLS:%=build/xschem/%.sch)

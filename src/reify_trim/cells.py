@@ -12,6 +12,13 @@ PNP_ARRAY = arrays.PNP_ARRAY_CELL
 
 TRIM_PORTS = [f"TRIM{bit}" for bit in range(6)]
 
+# rows of the input pair's common-centroid grid, four so that a row is as wide as the
+# opamp's other rows
+PAIR_ROWS = 4
+
+# dummy units beside Q1 and Q2 in their array of the bias layout
+BIAS_PNP_DUMMIES = 2
+
 
 class Sizes(dict):
     """A table of the design file that knows its own name, for messages."""
@@ -84,12 +91,22 @@ def _subs(cell, name, design, count, bottom, gate="VGP"):
 
 
 def _dummies(cell, prefix, kind, table, key):
-    """One end device of the array's size at both ends of every row, off and tied to VDD."""
-    w, l, _, _ = _size(table, key)
+    """One end device of the array's size and stack at both ends of every row, off and tied
+    to VDD."""
+    w, l, devices, _ = _size(table, key)
     for row in range(_whole(table.get("rows", 1), f"{getattr(table, 'name', 'design')}.rows")):
         for end in ("L", "R"):
-            cell.add(Device(f"{prefix}{end}{row}", kind, {"D": "VDD", "G": "VDD", "S": "VDD", "B": "VDD"},
-                            w=w, l=l))
+            _dummy(cell, f"{prefix}{end}{row}", kind, "VDD", [(w, l)] * devices)
+
+
+def _resistor_dummies(cell, prefix, table, key):
+    """A segment of the resistor's size at both ends of its row, both ends on VSS."""
+    try:
+        w, l = float(table[key]["w"]), float(table[key]["l"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise CircuitError(f"the design file has no usable resistor {key}: {error}") from None
+    for end in ("L", "R"):
+        cell.add(Device(f"{prefix}{end}", "res", {"P": "VSS", "M": "VSS", "B": "VSS"}, w=w, l=l))
 
 
 def opamp(design):
@@ -145,7 +162,7 @@ def opamp_plan(design):
     _, _, _, fingers = _size(sizes, "pair")
     resistors = _whole(sizes["r_fold"]["segments"], "opamp.r_fold.segments") if "r_fold" in sizes else 0
     return arrays.opamp_plan(_count(sizes, "tail_subs"), _count(sizes, "bias_subs"), fingers,
-                             resistors=resistors)
+                             pair_rows=PAIR_ROWS, resistors=resistors)
 
 
 def _dummy(cell, name, kind, rail, devices):
@@ -176,6 +193,9 @@ def bias(design):
     cell.add(Device("Q1", "pnp", {"collector": "VSS", "base": "VSS", "emitter": "E1"}))
     cell.add(Device("Q2", "pnp", {"collector": "VSS", "base": "QB", "emitter": "B"}))
     _resistor(cell, "RQ", sizes, "r_base", "QB", "VSS")
+    for index in range(BIAS_PNP_DUMMIES):
+        cell.add(Device(f"QD{index}", "pnp", {"collector": "VSS", "base": "VSS", "emitter": "VSS"}))
+    _resistor_dummies(cell, "RBD", sizes, "r_bias")
     cell.add(Device("XOP", "cell", {"VDD": "VDD", "VSS": "VSS", "INP": "A", "INN": "B", "OUT": "VGP",
                                     "VB": "VGP", "VC": "VCP"}, cell=OPAMP))
 
@@ -186,6 +206,7 @@ def bias(design):
     _mos(cell, "MCN1", "nfet", sizes, "nmos", "NB", "VSS", "NB", "VSS")
     _mos(cell, "MCN2", "nfet", sizes, "nmos", "VCP", "VSS", "NB", "VSS")
     _resistor(cell, "RH", sizes, "r_headroom", "VDD", "HR")
+    _resistor_dummies(cell, "RHD", sizes, "r_headroom")
     _mos(cell, "MCD", "pfet", sizes, "headroom_diode", "HR", "VCP", "VCP", "VDD")
 
     # Start-up: a fixed current from an always-on PMOS stack pulls node X up, and a copy of

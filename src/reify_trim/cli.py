@@ -10,7 +10,7 @@ from reify_trim import kit as kits
 def _layout(args):
     from reify_trim import sizing
     from reify_trim.circuit import CircuitError
-    from reify_trim.layout import opamp, pnp_array
+    from reify_trim.layout import bias, opamp, pnp_array
     from reify_trim.layout.floor import FloorError
     from reify_trim.layout.mos import LayoutError
 
@@ -22,13 +22,14 @@ def _layout(args):
     if args.ptat_units is not None:
         return 0
 
-    path = os.path.join(args.out, f"{opamp.CELL}.gds")
-    try:
-        opamp.write(kit, sizing.load(args.design), path)
-    except (CircuitError, FloorError, LayoutError, ValueError) as error:
-        print(f"error: {opamp.CELL} cannot be drawn from {args.design}: {error}", file=sys.stderr)
-        return 1
-    print(path)
+    for module in (opamp, bias):
+        path = os.path.join(args.out, f"{module.CELL}.gds")
+        try:
+            module.write(kit, sizing.load(args.design), path)
+        except (CircuitError, FloorError, LayoutError, ValueError) as error:
+            print(f"error: {module.CELL} cannot be drawn from {args.design}: {error}", file=sys.stderr)
+            return 1
+        print(path)
     return 0
 
 

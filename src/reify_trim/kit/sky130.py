@@ -79,6 +79,7 @@ RULES = {
     "met3_space": 0.3,
     "via3_size": 0.2,
     "met3_enclose_via3": 0.09,
+    "met3_enclose_via3_side": 0.06,
     "met4_enclose_via3": 0.065,
     "met4_width": 0.3,
     "met4_space": 0.3,

@@ -11,8 +11,8 @@ from reify_trim.layout.primitives import nm
 TRACK_PITCH = 0.5
 STUB = 0.32
 COLUMN_SPACE = 0.35
-# implants and lvtn of neighbouring rows keep their 0.38 um space
-ROW_GAP = 0.75
+# implants and lvtn of neighbouring rows keep their 0.38 um space, resistor implants 0.84 um
+ROW_GAP = 0.85
 # the longest stretch of diffusion between body taps in a row (latch-up rules ask for a
 # tap within 15 um of every diffusion)
 TAP_EVERY = 24.0
@@ -23,7 +23,10 @@ TRUNK_PITCH = 0.65
 TRUNK_WIDTH = 0.33
 # a bottom contact's stub stops this far below its column's top pad
 STUB_CLEARANCE = 0.3
-GUARD_GAP = 1.0
+GUARD_GAP = 0.6
+# beyond the n-well space between the wells of two nested n-tap rings: each well reaches
+# 0.215 um past its tap, and the metal ends 0.06 um inside the tap
+WELL_GAP = 0.55
 
 
 class FloorError(ValueError):
@@ -60,7 +63,8 @@ class Block:
 @dataclass
 class Macro:
     """A cell drawn elsewhere in the same layout, placed as a row; its terminals are
-    (net, met1 pad) on its top edge, and a band of tracks above it reaches them."""
+    (net, met1 pad, down) on its top edge or, with down true, its lower edge, and a band of
+    tracks above or below it reaches them."""
     cell: db.Cell
     terminals: list
     bbox: db.Box
@@ -79,13 +83,13 @@ class Terminal:
 
 # columns from the schematic
 
-def columns_of(cell, kit, split=None):
+def columns_of(cell, kit, split=None, elsewhere=()):
     """Unit name -> Column or Resistor. Series chains of one kind through nets that nothing
     else touches become one column; a device of nf fingers gives NAME#0 to NAME#nf-1.
 
     split maps a stack's stem to the most gates in one column: the stack then becomes
     columns that turn back and forth, named STEM@0, STEM@1 and so on, and STEM names them
-    all in a placement plan."""
+    all in a placement plan. Devices named in elsewhere are drawn by a macro."""
     split = dict(split or {})
     devices = {device.name: device for device in cell.devices}
     touches = {}
@@ -102,7 +106,7 @@ def columns_of(cell, kit, split=None):
     units = {}
     seen = set()
     for device in cell.devices:
-        if device.name in seen:
+        if device.name in seen or device.name in elsewhere:
             continue
         if device.kind == "res":
             units[device.name] = Resistor(device.w, device.l, device.pins["P"], device.pins["M"], device.name)
@@ -238,28 +242,36 @@ class Floor:
         bands = []
         block_boxes = []
         for block_index, (block, rows) in enumerate(zip(blocks, placed)):
-            y += self._ring_space(block)
+            y += self.ring_space(block)
             bottom = y
             for row_index, (row_cell, terminals, bbox, macro) in enumerate(rows):
                 if row_index:
                     y += nm(ROW_GAP)
+                below = [t for t in terminals if t.kind == "macro down"]
+                if below:
+                    # a band under the macro for the pins on its lower edge
+                    first = y + nm(TRACK_PITCH) // 2
+                    y = first + len({t.net for t in below}) * nm(TRACK_PITCH) + nm(ROW_GAP)
                 shift = y - bbox.bottom
                 self.top.insert(db.CellInstArray(row_cell.cell_index(), db.Trans(0, shift)))
                 moved = [Terminal(t.net, t.x, t.pad.moved(db.Vector(0, shift)), t.kind,
                                   None if t.limit is None else t.limit + shift) for t in terminals]
                 y = bbox.top + shift
+                placed_box = bbox.moved(db.Vector(0, shift))
+                if below:
+                    bands.append(_Band([t for t in moved if t.kind == "macro down"], placed_box, first, "down"))
                 if macro:
-                    count = len({terminal.net for terminal in moved})
+                    above = [t for t in moved if t.kind == "macro"]
                     first = y + nm(ROW_GAP) + nm(TRACK_PITCH) // 2
-                    y = first + count * nm(TRACK_PITCH)
-                    bands.append(_Band(moved, bbox.moved(db.Vector(0, shift)), first, None))
+                    y = first + len({t.net for t in above}) * nm(TRACK_PITCH)
+                    bands.append(_Band(above, placed_box, first, "up"))
                 else:
-                    bands.append(_Band(moved, bbox.moved(db.Vector(0, shift)), None, None))
+                    bands.append(_Band(moved, placed_box, None, None))
             left = min(bbox.left for _, _, bbox, _ in rows)
             right = max(bbox.right for _, _, bbox, _ in rows)
             inner = db.Box(left, bottom, right, y).enlarged(nm(RING_MARGIN), nm(RING_MARGIN))
             block_boxes.append(inner)
-            y = inner.top + self._ring_space(block) + nm(BLOCK_SPACE)
+            y = inner.top + self.ring_space(block) + nm(BLOCK_SPACE)
 
         rings = []
         for block, inner in zip(blocks, block_boxes):
@@ -384,7 +396,8 @@ class Floor:
         if isinstance(row, Macro):
             cell = self.canvas.cell(f"{self.top.name}_row{block_index}_{row_index}")
             cell.insert(db.CellInstArray(row.cell.cell_index(), db.Trans()))
-            terminals = [Terminal(net, pad.center().x, pad, "macro") for net, pad in row.terminals]
+            terminals = [Terminal(net, pad.center().x, pad, "macro down" if down else "macro")
+                         for net, pad, down in row.terminals]
             return cell, terminals, row.bbox, True
         cell = self.canvas.cell(f"{self.top.name}_row{block_index}_{row_index}")
         items = self._with_taps(row)
@@ -474,14 +487,14 @@ class Floor:
 
     # rings and wells
 
-    def _ring_space(self, block):
+    def ring_space(self, block):
         """Room between the block's contents and its outermost edge, below or above."""
         tap = nm(self.kit.RULES["licon_size"]) + 2 * nm(self.kit.RULES["difftap_enclose_licon"])
         space = 0
         for index, _ in enumerate(block.rings):
             space += tap + nm(1.0)
             if index + 1 < len(block.rings):
-                space += nm(self.kit.RULES["nwell_space"]) + nm(1.0)
+                space += nm(self.kit.RULES["nwell_space"]) + nm(WELL_GAP)
         return space + nm(1.0)
 
     def _rings(self, block, inner):
@@ -500,7 +513,8 @@ class Floor:
             box = metal
             if index + 1 < len(block.rings):
                 # a second n-tap ring in a well of its own, clear of the first well
-                box = box.enlarged(nm(self.kit.RULES["nwell_space"]) + nm(1.0), nm(self.kit.RULES["nwell_space"]) + nm(1.0))
+                grow = nm(self.kit.RULES["nwell_space"]) + nm(WELL_GAP)
+                box = box.enlarged(grow, grow)
         return rings
 
 
@@ -524,17 +538,20 @@ class _Track:
 class _Band:
     """The tracks of one row: low ones for bottom contacts, high ones for top contacts."""
 
-    def __init__(self, terminals, bbox, first, _):
+    def __init__(self, terminals, bbox, first, side):
         self.terminals = terminals
-        self.bbox = bbox
-        # a macro's band lies above it, from `first`
+        # a macro's band lies above or below it, from `first` up
         self.first = first
+        self.side = side
+        if side == "up":
+            bbox = db.Box(bbox.left, bbox.top, bbox.right, first + len({t.net for t in terminals}) * nm(TRACK_PITCH))
+        elif side == "down":
+            bbox = db.Box(bbox.left, first - nm(TRACK_PITCH), bbox.right, bbox.bottom)
+        self.bbox = bbox
         self.tracks = []
 
     def top(self):
-        if self.first is None:
-            return self.bbox.top
-        return self.first + len(self.tracks) * nm(TRACK_PITCH)
+        return self.bbox.top
 
     def nets(self):
         return {track.net for track in self.tracks}
@@ -544,7 +561,7 @@ class _Band:
         for terminal in self.terminals:
             by_net.setdefault(terminal.net, []).append(terminal)
         for net, terminals in sorted(by_net.items()):
-            bottoms = [t for t in terminals if t.kind in ("bottom", "macro")]
+            bottoms = [t for t in terminals if t.kind in ("bottom", "macro", "macro down")]
             tops = [t for t in terminals if t.kind == "top"]
             others = [t for t in terminals if t.kind in ("gate", "tap")]
             if bottoms or not tops:

@@ -73,6 +73,8 @@ class Geometry:
         self.end = max(nm(rule["diff_past_poly"]),
                        self.diff_enclose + self.licon + nm(rule["licon_space_gate"]))
         self.end += (-self.end) % 10
+        self.met1_space = nm(rule["met1_space"])
+        self.li_space = nm(rule["li_space"])
         # uncontacted diffusion between two gates of a stack
         self.between = self.poly_space + 90
         # gate licon's inner edge from the diffusion: clear of the diffusion and of its implant
@@ -85,7 +87,17 @@ class Geometry:
 def column_height(kit, column):
     geometry = Geometry(kit)
     lengths = [nm(length) for length, _ in column.gates]
-    return 2 * geometry.end + sum(lengths) + geometry.between * (len(lengths) - 1)
+    return 2 * end_length(geometry, column) + sum(lengths) + geometry.between * (len(lengths) - 1)
+
+
+def end_length(geometry, column):
+    """Diffusion past the outer gates: the contacted end, or more on a short device, so that
+    its two met1 pads keep their space."""
+    gates = sum(nm(length) for length, _ in column.gates) + geometry.between * (len(column.gates) - 1)
+    apart = max(geometry.pad + geometry.met1_space, geometry.licon + 2 * geometry.li_enclose + geometry.li_space)
+    apart += 2 * geometry.diff_enclose + geometry.licon
+    end = max(geometry.end, (apart - gates + 1) // 2)
+    return end + (-end) % 5
 
 
 def gate_sides(column):
@@ -127,7 +139,7 @@ def draw_column(canvas, cell, column, x, y):
     top = _end_contacts(canvas, cell, geometry, x, width, y + height - geometry.diff_enclose - geometry.licon)
 
     gates = []
-    gate_y = y + geometry.end
+    gate_y = y + end_length(geometry, column)
     for (length, net), side in zip(column.gates, sides):
         length = nm(length)
         gates.append((net, side, _gate(canvas, cell, geometry, diff, gate_y, length, side)))

@@ -10,23 +10,30 @@ CELL = cells.OPAMP
 
 def draw(kit, design, canvas=None):
     canvas = canvas or Canvas(kit)
-    schematic = cells.opamp(design)
-    plan = cells.opamp_plan(design)
-    top = canvas.cell(CELL)
-    floor = Floor(canvas, top, columns_of(schematic, kit), schematic.ports)
-    blocks = [
-        Block(rows=[Row(plan.nmos, tap="p", body="VSS", implant="nsdm")]),
-        Block(rows=[Row(units, implant="psdm", lvt=True) for units in plan.pair],
-              rings=[("n", "TAIL"), ("n", "VDD")], well="TAIL"),
-        Block(rows=[Row(plan.pmos, tap="n", body="VDD", implant="psdm")], rings=[("n", "VDD")], well="VDD"),
-    ]
-    # every port runs the whole height, so a cell above can reach it anywhere
-    floor.draw(blocks, guard="VSS", reach=schematic.ports)
+    top, floor = build(canvas, design)
     floor.label_ports()
     # Magic derives device layers cell by cell when it reads GDS, and the wells lie in the
     # top cell, so the rows are flattened into it
     top.flatten(True)
     return canvas.layout, top
+
+
+def build(canvas, design, name=CELL):
+    """The opamp drawn into cell `name` without labels; returns the cell and its floor."""
+    kit = canvas.kit
+    schematic = cells.opamp(design)
+    plan = cells.opamp_plan(design)
+    top = canvas.cell(name)
+    floor = Floor(canvas, top, columns_of(schematic, kit), schematic.ports)
+    blocks = [
+        Block(rows=[Row(plan.nmos, tap="p", body="VSS", implant="nsdm")]),
+        Block(rows=[Row(units, tap="n", body="TAIL", implant="psdm", lvt=True) for units in plan.pair],
+              rings=[("n", "TAIL"), ("n", "VDD")], well="TAIL"),
+        Block(rows=[Row(plan.pmos, tap="n", body="VDD", implant="psdm")], rings=[("n", "VDD")], well="VDD"),
+    ]
+    # every port runs the whole height, so a cell beside it can reach the port anywhere
+    floor.draw(blocks, guard="VSS", reach=schematic.ports)
+    return top, floor
 
 
 def write(kit, design, path):

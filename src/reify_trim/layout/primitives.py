@@ -90,8 +90,10 @@ class Canvas:
         self._via(cell, "via2", x, y, (("met2", "met2_enclose_via2"), ("met3", "met3_enclose_via2")))
 
     def via3(self, cell, x, y):
-        """One via3 centred on (x, y), with the enclosing met3 and met4 squares."""
-        self._via(cell, "via3", x, y, (("met3", "met3_enclose_via3"), ("met4", "met4_enclose_via3")))
+        """One via3 centred on (x, y) on a vertical met3 wire, with the enclosing met3 and met4.
+        The met3 takes the wider enclosure along the wire, so it is no wider than a trunk."""
+        self._via(cell, "via3", x, y, (("met3", "met3_enclose_via3_side", "met3_enclose_via3"),
+                                       ("met4", "met4_enclose_via3", "met4_enclose_via3")))
 
     def _via(self, cell, cut, x, y, metals):
         size = self.rule(f"{cut}_size")
@@ -99,9 +101,9 @@ class Canvas:
         half -= half % 5
         left, bottom = x - half, y - half
         self.box(cell, cut, left, bottom, left + size, bottom + size)
-        for metal, enclose in metals:
-            grow = self.rule(enclose)
-            self.box(cell, metal, left - grow, bottom - grow, left + size + grow, bottom + size + grow)
+        for metal, *enclose in metals:
+            across, along = (self.rule(name) for name in (enclose * 2)[:2])
+            self.box(cell, metal, left - across, bottom - along, left + size + across, bottom + size + along)
 
     # rings
 
