@@ -34,6 +34,8 @@ class PnpUnit:
         licon_span = self._licon_span()
         self.emitter_metal = licon_span + li_grow
         self.base_metal_inner = self.base_inner + rule("difftap_enclose_licon") - li_grow
+        # centre line of the base ring's contacts
+        self.base_track = self.base_inner + self.tap_width // 2
         self.collector_metal_outer = (self.collector_inner + (self.tap_width + rule("mcon_size")) // 2
                                       + rule("met1_enclose_mcon"))
         self.strap = nm(STRAP)
@@ -49,7 +51,9 @@ class PnpUnit:
     def square(self, half):
         return db.Box(-half, -half, half, half)
 
-    def draw(self, cell):
+    def draw(self, cell, join_base=True):
+        """Draw the unit. With join_base False the base ring keeps a met1 ring of its own,
+        apart from the collector's, for a base on a net other than the substrate's."""
         canvas = self.canvas
         e = self.emitter
 
@@ -77,9 +81,12 @@ class PnpUnit:
         canvas.tap_ring(cell, self.square(self.collector_inner))
         canvas.region(cell, "psdm", db.Region(self.square(self.half)) - db.Region(self.square(boundary)))
 
-        # base and collector join on one met1 annulus, strapped to the neighbours
-        canvas.region(cell, "met1", db.Region(self.square(self.collector_metal_outer))
-                      - db.Region(self.square(self.base_metal_inner)))
+        # base and collector join on one met1 annulus
+        if join_base:
+            canvas.region(cell, "met1", db.Region(self.square(self.collector_metal_outer))
+                          - db.Region(self.square(self.base_metal_inner)))
+
+        # collector straps to the neighbours
         s = self.strap // 2
         h = self.half
         inner = self.collector_metal_outer - nm(0.01)
