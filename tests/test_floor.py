@@ -84,9 +84,9 @@ def drawn(design):
     return layout, top
 
 
-def test_opamp_ports_labelled_once_on_met1(drawn, design):
+def test_opamp_ports_labelled_once_on_met3(drawn, design):
     layout, top = drawn
-    metal = db.Region(top.begin_shapes_rec(layout.layer(*KIT.LAYERS["met1"]))).merged()
+    metal = db.Region(top.begin_shapes_rec(layout.layer(*KIT.LAYERS["met3"]))).merged()
     labels = []
     for index in layout.layer_indexes():
         for shape in top.shapes(index).each():
@@ -96,7 +96,7 @@ def test_opamp_ports_labelled_once_on_met1(drawn, design):
     assert Counter(name for name, _, _ in labels if name in ports) == {port: 1 for port in ports}
     for name, index, point in labels:
         if name in ports:
-            assert index == layout.layer(*KIT.LAYERS["met1_label"])
+            assert index == layout.layer(*KIT.LAYERS["met3_label"])
             assert not (metal & db.Region(db.Box(point, point).enlarged(1, 1))).is_empty()
 
 
@@ -110,4 +110,39 @@ def test_opamp_extracts_every_schematic_device(drawn, design, tmp_path):
     wanted = Counter()
     for device in cells.opamp(design).devices:
         wanted[models[device.kind]] += device.nf
+    assert found == wanted
+
+
+# folded stacks
+
+def test_fold_turns_every_other_column():
+    cell = Cell("T", ["VDD", "OUT", "G"])
+    stack(cell, "MS", "pfet", "VDD", "OUT", "G", "VDD", 0.5, 20.0, 5)
+    units = columns_of(cell, KIT, split={"MS": 2})
+    assert units["MS"] == ["MS@0", "MS@1", "MS@2"]
+    ends = [(units[name].bottom, units[name].top) for name in units["MS"]]
+    # the links meet at the top of the first pair and at the bottom of the second
+    assert ends == [("VDD", "MS_s2"), ("MS_s4", "MS_s2"), ("MS_s4", "OUT")]
+    assert [len(units[name].gates) for name in units["MS"]] == [2, 2, 1]
+
+
+def test_fold_refuses_a_stack_the_schematic_lacks():
+    cell = Cell("T", ["VDD", "OUT", "G"], [pfet("MA", "VDD", "OUT", "G")])
+    with pytest.raises(FloorError, match="no stack named MZ to fold"):
+        columns_of(cell, KIT, split={"MZ": 2})
+
+
+# the drawn loop
+
+def test_bias_extracts_every_schematic_device(design, tmp_path):
+    from reify_trim.layout import bias
+    layout, top = bias.draw(KIT, design)
+    layout.write(os.path.join(tmp_path, f"{top.name}.gds"))
+    found = Counter(KIT.RES_MODEL if model.startswith(KIT.RES_MODEL) else model
+                    for _, model, _ in extract_devices(KIT, str(tmp_path), top.name))
+    models = {**KIT.MOS_MODELS, "res": KIT.RES_MODEL, "pnp": KIT.PNP_MODEL}
+    wanted = Counter()
+    for device in cells.opamp(design).devices + cells.bias(design).devices:
+        if device.kind != "cell":
+            wanted[models[device.kind]] += device.nf
     assert found == wanted

@@ -134,7 +134,7 @@ def test_missing_vss_label_fails(built, tmp_path):
         vss.delete()
 
     path = edit(built, tmp_path / "unlabelled.gds", delete)
-    assert guard_ring.check(str(path), CELL, KIT) == [f"no VSS label on li, met1 or met2 in cell {CELL}"]
+    assert guard_ring.check(str(path), CELL, KIT) == [f"no VSS label on li, met1, met2 or met3 in cell {CELL}"]
 
 
 # unreadable input
@@ -403,7 +403,7 @@ def test_deleted_ntap_ring_fails(tmp_path):
 
 def test_missing_vdd_label_fails(tmp_path):
     canvas, cell, _ = ringed_pmos(net=None)
-    assert finish(canvas, cell, tmp_path / "mos.gds") == [f"no VDD label on li, met1 or met2 in cell {MOS}"]
+    assert finish(canvas, cell, tmp_path / "mos.gds") == [f"no VDD label on li, met1, met2 or met3 in cell {MOS}"]
 
 
 def test_vdd_label_off_metal_fails(tmp_path):
@@ -491,3 +491,36 @@ def test_pair_well_joined_to_vdd_ring_fails(tmp_path):
     rings = "(-9.410, -3.410)-(-2.590, 3.410) and (-11.910, -5.910)-(-0.090, 5.910)"
     assert problems[0] == (f"the nwell at (-12.125, -6.125)-(0.125, 6.125) joins the n-tap rings {rings}, "
                            "which are on different nets")
+
+
+def met3_vdd(canvas, cell, x, y, bridge=False):
+    """A VDD label on a met3 trunk that reaches the ring's met1 at (x, y) through via2 and
+    via1, or with bridge through a met4 jumper to a second trunk 3 um to the right."""
+    canvas.via1(cell, x, y)
+    canvas.via2(cell, x, y)
+    canvas.box(cell, "met3", x - 165, y - 165, x + 165, y + 2000)
+    label_x = x
+    if bridge:
+        canvas.via3(cell, x, y + 1800)
+        canvas.via3(cell, x + 3000, y + 1800)
+        canvas.box(cell, "met4", x - 165, y + 1635, x + 3165, y + 1965)
+        canvas.box(cell, "met3", x + 2835, y + 1600, x + 3165, y + 2600)
+        label_x = x + 3000
+    canvas.label(cell, "met3_label", "VDD", label_x, y + 1900 if not bridge else y + 2400)
+
+
+@pytest.mark.parametrize("bridge", [False, True])
+def test_vdd_label_on_met3_reaches_the_ring(tmp_path, bridge):
+    canvas, cell, _ = ringed_pmos(net=None)
+    ring_y = -3000 - 205
+    met3_vdd(canvas, cell, 0, ring_y, bridge=bridge)
+    assert finish(canvas, cell, tmp_path / "mos.gds") == []
+
+
+def test_vdd_label_on_met3_without_via2_fails(tmp_path):
+    canvas, cell, diff = ringed_pmos(net=None)
+    ring_y = -3000 - 205
+    met3_vdd(canvas, cell, 0, ring_y)
+    vias = cell.shapes(canvas.layer("via2"))
+    vias.clear()
+    assert finish(canvas, cell, tmp_path / "mos.gds") == [bare(diff)]

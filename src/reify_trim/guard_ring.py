@@ -16,9 +16,10 @@ CONTACT_REACH = 2.0
 # every GDS stream opens with a HEADER record
 GDS_HEADER = b"\x00\x06\x00\x02"
 
-LABELS = {"li_label": "li", "met1_label": "met1", "met2_label": "met2"}
-CONDUCTORS = ("li", "mcon", "met1", "via1", "met2")
-CONNECTIONS = (("li", "mcon"), ("mcon", "met1"), ("met1", "via1"), ("via1", "met2"))
+LABELS = {"li_label": "li", "met1_label": "met1", "met2_label": "met2", "met3_label": "met3"}
+CONDUCTORS = ("li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4")
+CONNECTIONS = (("li", "mcon"), ("mcon", "met1"), ("met1", "via1"), ("via1", "met2"), ("met2", "via2"),
+               ("via2", "met3"), ("met3", "via3"), ("via3", "met4"))
 
 
 def check(gds_path, cell_name, kit):
@@ -33,7 +34,7 @@ def check(gds_path, cell_name, kit):
 
     labels = {net: net_labels(layout, cell, kit, net) for net in (GROUND, SUPPLY)}
     if not labels[GROUND]:
-        problems.append(f"no {GROUND} label on li, met1 or met2 in cell {cell_name}")
+        problems.append(f"no {GROUND} label on li, met1, met2 or met3 in cell {cell_name}")
 
     # devices
     nwell, diff, psdm = layers["nwell"], layers["diff"], layers["psdm"]
@@ -76,7 +77,7 @@ def check(gds_path, cell_name, kit):
 
     if not pmos.is_empty():
         if not labels[SUPPLY]:
-            problems.append(f"no {SUPPLY} label on li, met1 or met2 in cell {cell_name}")
+            problems.append(f"no {SUPPLY} label on li, met1, met2 or met3 in cell {cell_name}")
         problems += supply_rings(pmos, labels[SUPPLY], layers, nets)
     return problems
 
