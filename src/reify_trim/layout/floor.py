@@ -17,7 +17,9 @@ ROW_GAP = 0.85
 # tap within 15 um of every diffusion)
 TAP_EVERY = 24.0
 RING_MARGIN = 0.75
-BLOCK_SPACE = 1.0
+# past a block's outermost ring: its well's 0.215 um, and the n-well space to the next block
+RING_OUTSIDE = 0.25
+BLOCK_SPACE = 1.3
 # met3 trunks: a via2 pad (0.33 um) beside a trunk keeps the 0.3 um met3 space
 TRUNK_PITCH = 0.65
 TRUNK_WIDTH = 0.33
@@ -242,7 +244,7 @@ class Floor:
         bands = []
         block_boxes = []
         for block_index, (block, rows) in enumerate(zip(blocks, placed)):
-            y += self.ring_space(block)
+            y += self.ring_space(block) + nm(RING_MARGIN)
             bottom = y
             for row_index, (row_cell, terminals, bbox, macro) in enumerate(rows):
                 if row_index:
@@ -492,10 +494,10 @@ class Floor:
         tap = nm(self.kit.RULES["licon_size"]) + 2 * nm(self.kit.RULES["difftap_enclose_licon"])
         space = 0
         for index, _ in enumerate(block.rings):
-            space += tap + nm(1.0)
+            space += tap
             if index + 1 < len(block.rings):
                 space += nm(self.kit.RULES["nwell_space"]) + nm(WELL_GAP)
-        return space + nm(1.0)
+        return space + nm(RING_OUTSIDE)
 
     def _rings(self, block, inner):
         """Draw the block's rings and wells; returns each ring's net, the y of its lower
