@@ -55,7 +55,7 @@ def draw(kit, design, canvas=None):
     units = columns_of(schematic, kit, split={"MSF": 1}, elsewhere=PNPS + ["XOP"])
     floor = Floor(canvas, top, units, schematic.ports)
     blocks = [
-        Block(rows=[Macro(pnp_cell, pins.terminals, pins.bbox), Row(rows["loop"]), Row(rows["headroom"]),
+        Block(rows=[Macro(pnp_cell, pins.terminals, pins.bbox), Row(rows["loop"] + rows["headroom"]),
                     Row(rows["nmos"], tap="p", body="VSS", implant="nsdm")]),
         Block(rows=[Row(rows["pmos"], tap="n", body="VDD", implant="psdm"),
                     Row(rows["sources"], tap="n", body="VDD", implant="psdm")],
