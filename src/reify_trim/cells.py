@@ -16,6 +16,9 @@ TRIM_PORTS = [f"TRIM{bit}" for bit in range(6)]
 # opamp's other rows
 PAIR_ROWS = 4
 
+# width of the narrow dummies beside wide devices, um
+DUMMY_W = 1.0
+
 # dummy units beside Q1 and Q2 in their array of the bias layout
 BIAS_PNP_DUMMIES = 2
 
@@ -141,14 +144,16 @@ def opamp(design):
     _mos(cell, "MN6", "nfet", sizes, "ncascode", "CN", "RF", "CN", "VSS")
     _resistor(cell, "RF", sizes, "r_fold", "RF", "VSS")
 
-    # dummies of the placement plan, each a copy of its neighbour with every pin on the rail
+    # Dummies of the placement plan, every pin on the rail. Each has its neighbour's length and
+    # stack, so the end device sees the same gate and diffusion edges; the wide pair fingers and
+    # sinks get narrow dummies, as the edge is all a dummy is there for.
     sub_w, sub_l, sub_stack, _ = _size(_tables(design, "bias")[0], "sub")
-    pair_w, pair_l, _, fingers = _size(sizes, "pair")
-    sink_w, sink_l, sink_stack, _ = _size(sizes, "sink")
+    _, pair_l, _, _ = _size(sizes, "pair")
+    _, sink_l, sink_stack, _ = _size(sizes, "sink")
     templates = {
         "MT_0": ("pfet", "VDD", [(sub_w, sub_l)] * sub_stack),
-        "MP1#0": ("pfet_lvt", "TAIL", [(round(pair_w / fingers, 6), pair_l)]),
-        "MN1a": ("nfet", "VSS", [(sink_w, sink_l)] * sink_stack),
+        "MP1#0": ("pfet_lvt", "TAIL", [(DUMMY_W, pair_l)]),
+        "MN1a": ("nfet", "VSS", [(DUMMY_W, sink_l)] * sink_stack),
         "MN3": ("nfet", "VSS", [_size(sizes, "ncascode")[:2]]),
     }
     for name, template in opamp_plan(design).dummies.items():

@@ -415,7 +415,8 @@ class Floor:
                 strip = db.Box(pins.bottom.left, pins.bottom.bottom, pins.top.right, pins.top.top)
                 terminals.append(Terminal(row.body, strip.center().x, strip, "tap"))
                 boxes.append(pins.bbox)
-                x += right + nm(COLUMN_SPACE)
+                x += right + max(nm(COLUMN_SPACE), nm(self.kit.RES_RULES["urpm_space"]))
+                previous = None
                 continue
             unit = self.units[item]
             if isinstance(unit, Resistor):
@@ -423,11 +424,17 @@ class Floor:
                 bottom, top = unit.bottom, unit.top
                 if previous is not None and (bottom == previous[1] or top == previous[0]):
                     bottom, top = top, bottom
+                if previous is not None and previous[2] == unit.w:
+                    # bodies of one width share their urpm, at the poly space apart
+                    x = previous[3] + nm(self.kit.RES_RULES["poly_space"]) - resistor.body_offset(self.kit, unit.w)
                 pins = resistor.draw_xhigh_po(self.canvas, cell, unit.w, unit.l, x, 0)
+                if previous is not None and previous[2] == unit.w:
+                    resistor.bridge(self.canvas, cell, unit.w, unit.l, previous[3],
+                                    x + resistor.body_offset(self.kit, unit.w), 0)
                 low, high = pins.ends
                 terminals += [Terminal(bottom, low.center().x, low, "bottom", high.bottom - nm(STUB_CLEARANCE)),
                               Terminal(top, high.center().x, high, "top")]
-                previous = (bottom, top)
+                previous = (bottom, top, unit.w, x + resistor.body_offset(self.kit, unit.w) + nm(unit.w))
                 boxes.append(pins.bbox)
                 x = pins.bbox.right + max(nm(COLUMN_SPACE), nm(self.kit.RES_RULES["urpm_space"]))
                 continue

@@ -38,6 +38,23 @@ def _check(kit, w_um, l_um, x, y):
         raise ValueError(f"{device}: corner ({x}, {y}) nm is off the {kit.RULES['grid']:g} um grid (x.1b)")
 
 
+def body_offset(kit, w_um):
+    """x of the body's left edge past the left edge of the resistor's bbox, in DBU."""
+    urpm_width = max(nm(kit.RES_RULES["urpm_width"]), nm(w_um) + 2 * nm(kit.RES_RULES["urpm_enclose_poly"]))
+    return (urpm_width - nm(w_um)) // 10 * 5
+
+
+def bridge(canvas, cell, w_um, l_um, body_right, body_left, y):
+    """psdm, npc and urpm across the gap between two bodies at the poly space, whose own
+    layers would stand closer than their spacing rules allow; y is the resistors' bbox bottom."""
+    rule = {name: nm(value) for name, value in canvas.kit.RES_RULES.items()}
+    bottom = y + rule["urpm_enclose_poly"]
+    top = bottom + 2 * (rule["slot_length"] + rule["poly_enclose_slot"]) + nm(l_um)
+    for layer in ("psdm", "npc", "urpm"):
+        enclose = rule[f"{layer}_enclose_poly"]
+        canvas.box(cell, layer, body_right, bottom - enclose, body_left, top + enclose)
+
+
 def draw_xhigh_po(canvas, cell, w_um, l_um, x, y):
     """Draw one resistor with (x, y) as the lower-left corner of its bbox, in DBU."""
     kit = canvas.kit
