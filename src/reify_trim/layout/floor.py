@@ -239,13 +239,15 @@ class Floor:
         placed = [[self._row(block_index, row_index, row) for row_index, row in enumerate(block.rows)]
                   for block_index, block in enumerate(blocks)]
 
-        # blocks and rows from the bottom up
+        # blocks and rows from the bottom up, every row centred on one axis
+        axis = max(bbox.width() for rows in placed for _, _, bbox, _ in rows) // 2
         y = 0
         bands = []
         block_boxes = []
         for block_index, (block, rows) in enumerate(zip(blocks, placed)):
             y += self.ring_space(block) + nm(RING_MARGIN)
             bottom = y
+            boxes = []
             for row_index, (row_cell, terminals, bbox, macro) in enumerate(rows):
                 if row_index:
                     y += nm(ROW_GAP)
@@ -255,11 +257,15 @@ class Floor:
                     first = y + nm(TRACK_PITCH) // 2
                     y = first + len({t.net for t in below}) * nm(TRACK_PITCH) + nm(ROW_GAP)
                 shift = y - bbox.bottom
-                self.top.insert(db.CellInstArray(row_cell.cell_index(), db.Trans(0, shift)))
-                moved = [Terminal(t.net, t.x, t.pad.moved(db.Vector(0, shift)), t.kind,
+                offset = axis - bbox.center().x
+                offset -= offset % 5
+                move = db.Vector(offset, shift)
+                self.top.insert(db.CellInstArray(row_cell.cell_index(), db.Trans(move)))
+                moved = [Terminal(t.net, t.x + offset, t.pad.moved(move), t.kind,
                                   None if t.limit is None else t.limit + shift) for t in terminals]
                 y = bbox.top + shift
-                placed_box = bbox.moved(db.Vector(0, shift))
+                placed_box = bbox.moved(move)
+                boxes.append(placed_box)
                 if below:
                     bands.append(_Band([t for t in moved if t.kind == "macro down"], placed_box, first, "down"))
                 if macro:
@@ -269,8 +275,8 @@ class Floor:
                     bands.append(_Band(above, placed_box, first, "up"))
                 else:
                     bands.append(_Band(moved, placed_box, None, None))
-            left = min(bbox.left for _, _, bbox, _ in rows)
-            right = max(bbox.right for _, _, bbox, _ in rows)
+            left = min(box.left for box in boxes)
+            right = max(box.right for box in boxes)
             inner = db.Box(left, bottom, right, y).enlarged(nm(RING_MARGIN), nm(RING_MARGIN))
             block_boxes.append(inner)
             y = inner.top + self.ring_space(block) + nm(BLOCK_SPACE)
