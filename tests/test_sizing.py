@@ -439,6 +439,41 @@ def test_supply_current_by_hand(committed):
     assert design["predicted"]["supply_300k_a"] == pytest.approx(hand, rel=1e-6)
 
 
+def test_loop_supply_current_by_hand(committed):
+    design = committed["binding"]
+    bias = design["bias"]
+    assert bias["m"] == 4
+    ibias = bias["ibias_300k_a"]
+
+    hand = 5 * ibias  # 1:4 loop
+    hand += 2 * ibias / 2  # cascode line's copy and its mirror
+    hand += 6 * ibias  # opamp: tail 2 I_bias, loads and bias branches I_bias each
+    hand += 50e-9  # start-up stack
+    assert sizing.loop_supply_current(design) == pytest.approx(hand, rel=1e-9)
+    assert hand == pytest.approx(2.45e-6, rel=1e-9)
+
+    # the whole block is the loop plus the PTAT and trim branches
+    rest = sizing.supply_current(design) - sizing.loop_supply_current(design)
+    trim = design["trim"]
+    assert rest == pytest.approx(9 * design["ptat"]["ip_300k_a"] + trim["i0_300k_a"] + 63 * trim["lsb_300k_a"]
+                                 + trim["reference_subs"] / bias["subunits"] * ibias + trim["reference_a"], rel=1e-9)
+
+
+@pytest.mark.parametrize("table, key", [("bias", "m"), ("bias", "copy_a"), ("opamp", "tail_a"), ("opamp", "branch_a")])
+def test_loop_supply_current_names_a_missing_key(committed, table, key):
+    design = copy.deepcopy(committed["binding"])
+    del design[table][key]
+    with pytest.raises(sizing.SizingError, match=rf"^the design file has no {table}\.{key}$"):
+        sizing.loop_supply_current(design)
+
+
+def test_loop_supply_current_names_a_missing_table(committed):
+    design = copy.deepcopy(committed["binding"])
+    del design["opamp"]
+    with pytest.raises(sizing.SizingError, match=r"^the design file has no table \[opamp\]$"):
+        sizing.loop_supply_current(design)
+
+
 # design file
 
 def remove_table(text, name):

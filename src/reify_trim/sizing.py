@@ -603,18 +603,32 @@ def predicted(result, parts):
     return out
 
 
+def _entry(tables, table, key):
+    if not isinstance(tables.get(table), dict):
+        raise SizingError(f"the design file has no table [{table}]")
+    if key not in tables[table]:
+        raise SizingError(f"the design file has no {table}.{key}")
+    return tables[table][key]
+
+
+def loop_supply_current(tables):
+    """Current from VDD at 300 K of tsense_bias alone, its opamp and start-up included."""
+    ibias = _entry(tables, "bias", "ibias_300k_a")
+    branch = _entry(tables, "opamp", "branch_a")
+    total = (1 + _entry(tables, "bias", "m")) * ibias  # loop
+    total += 2 * _entry(tables, "bias", "copy_a")  # cascode bias copy and its sink
+    total += _entry(tables, "opamp", "tail_a") + 2 * branch + 2 * branch  # tail, two folded branches, two bias copies
+    total += STARTUP_FIXED_A
+    return total
+
+
 def supply_current(tables):
     """Current from VDD at 300 K with the top code: every branch on the gate line."""
-    bias, opamp, ptat, trim = tables["bias"], tables["opamp"], tables["ptat"], tables["trim"]
-    ibias = bias["ibias_300k_a"]
-    branch = opamp["branch_a"]
-    total = (1 + bias["m"]) * ibias  # loop
-    total += 2 * bias["copy_a"]  # cascode bias copy and its sink
-    total += opamp["tail_a"] + 2 * branch + 2 * branch  # tail, two folded branches, two bias copies
+    bias, ptat, trim = tables["bias"], tables["ptat"], tables["trim"]
+    total = loop_supply_current(tables)
     total += (1 + ptat["r"]) * ptat["ip_300k_a"]
     total += trim["i0_300k_a"] + (2 ** trim["bits"] - 1) * trim["lsb_300k_a"]
-    total += trim["reference_subs"] / bias["subunits"] * ibias + trim["reference_a"]
-    total += STARTUP_FIXED_A
+    total += trim["reference_subs"] / bias["subunits"] * bias["ibias_300k_a"] + trim["reference_a"]
     return total
 
 

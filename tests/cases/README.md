@@ -28,3 +28,9 @@ are that report with the −40 °C error of case b edited so that case b minus c
 0.76, 1.49 or 1.51 times the hand figure, and `tc_sign_swapped.toml` so that it is −1 times
 it. `tc_missing.toml` lacks the `err_c` line of case b, and `tc_garbled.toml` has a garbled
 `err_hi_c` of case a.
+
+`bias_supply_tt_27.txt` is the run.log of the loop's supply bench `benches/bias_supply.sp`
+at tt and 27 °C, kept as ngspice printed it, from `signoff sim signoff/tsense.toml bias_supply
+--schematic -j 2 --at temp=-40,27,125 --out build/bs` on 41e200f. `tests/test_bias_supply.py`
+holds its `idd_ua` to the sizing's branch sum, and makes the missing and garbled cases from it
+in memory.
