@@ -17,7 +17,7 @@ let drop_dc = v(xdut.a) - v(xdut.e1)
 * At the configuration's reltol of 1e-5 the step of the re-sized block collapsed to about 10 ns
 * after 267 us at tt and 125 C, with no node moving, and a run took over 20 minutes. The
 * transient runs at reltol 1e-4, which leaves the drop up to 0.25 % off its DC value at the end,
-* against the 1 % band, and takes under 10 s.
+* against the 1 % band, and takes about 10 s.
 option reltol=1e-4
 tran 0.1u 300u 0 0.2u uic
 
