@@ -1,0 +1,283 @@
+Bias loop
+=========
+
+``tsense_bias`` sets the PTAT bias current I_bias of the whole front-end and drives the
+two PMOS gate lines that every source of the block shares. Two cascoded PMOS sources in
+the ratio 1:m (m = 4) feed Q1 through R_bias and Q2 directly. The loop opamp
+``tsense_opamp`` compares the top of R_bias (node A) with the emitter of Q2 (node B) and
+drives the gate line VGP until the two are equal. Q2 has R_bias/m in its base, and its
+base current drops I_bias·R_bias/(β + 1) there, so the loop settles at
+I_bias·R_bias·β/(β + 1) = VT·ln m. I_bias is then the emitter current whose collector
+current is VT·ln m / R_bias for any β, which is what the sensing PNP needs. The design
+file sets I_bias to 200 nA at 300 K.
+
+The cascode gate line VCP is a PMOS diode below a 3 MΩ resistor from VDD, fed with
+I_bias/2 by a copy of two gate-line units and an NMOS mirror, so the drain of every
+cascoded source sits I·R = 0.3 V below VDD at 300 K. The opamp takes its tail and bias
+currents from VGP and its PMOS cascodes from VCP, so it follows the PTAT bias too.
+
+The start-up compares a fixed current against the loop's own. A stack of twelve 0.5/20 µm
+PMOS with their gates at VSS sources 45 to 58 nA into node X, and two NMOS units on the
+cascode-bias diode pull X down with about twice that diode's current. With no loop
+current X is high, two inverters drive the pull-down's gate SUO high, the pull-down takes
+VGP towards 0 V and the loop starts. Once the loop conducts, X is low and the pull-down is
+off. The branch that would limit the high-current state is not built, because the loop
+comes back from VGP at 0 V without it (see Start-up).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - VDD
+     - supply
+     - 1.8 V
+   * - VSS
+     - supply
+     - ground, substrate and the PNP collectors
+   * - VGP
+     - out
+     - PMOS gate line, the opamp's output; gate of every gate-line unit of the block
+   * - VCP
+     - out
+     - PMOS cascode gate line
+
+Devices
+-------
+
+Sizes come from ``reify-trim size`` (design/tsense.toml). Widths are totals, lengths are
+for one device of a series stack. The gate-line unit is three 1/18 µm ``pfet_01v8`` in
+series, which carry 50 nA at 300 K.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - model
+     - W / L (µm)
+     - count
+   * - I_bias source M1
+     - ``pfet_01v8``
+     - 1 / 18, stack of 3 (the gate-line unit)
+     - 4 in parallel
+   * - m·I_bias sources M2_0 to M2_3
+     - ``pfet_01v8``
+     - 1 / 18, stack of 3 (the gate-line unit)
+     - 4 in parallel each, 16 in all
+   * - cascodes M1C, M2C_0 to M2C_3
+     - ``pfet_01v8``
+     - 1.34 / 18
+     - 5
+   * - R_bias RB
+     - ``res_xhigh_po``
+     - 1.41 / 21.69
+     - 6 in series, 192.5 kΩ
+   * - base resistor RQ
+     - ``res_xhigh_po``
+     - 1.41 / 16.26
+     - 2 in series, 48.1 kΩ
+   * - Q1, Q2
+     - ``pnp_05v5_W3p40L3p40``
+     - emitter 3.4 / 3.4
+     - 1 each
+   * - cascode-bias copy MC1
+     - ``pfet_01v8``
+     - 1 / 18, stack of 3 (the gate-line unit)
+     - 2 in parallel
+   * - NMOS diode MCN1 and mirror MCN2
+     - ``nfet_01v8``
+     - 1 / 4
+     - 2
+   * - headroom resistor RH
+     - ``res_xhigh_po``
+     - 0.35 / 23.955
+     - 17 in series, 3 MΩ
+   * - cascode diode MCD
+     - ``pfet_01v8``
+     - 0.67 / 18
+     - 1
+   * - start-up fixed stack MSF
+     - ``pfet_01v8``
+     - 0.5 / 20, stack of 12
+     - 1
+   * - start-up sinks MSK0, MSK1
+     - ``nfet_01v8``
+     - 1 / 4
+     - 2
+   * - inverters MSIP0, MSIP1 and MSIN0, MSIN1
+     - ``pfet_01v8`` and ``nfet_01v8``
+     - 0.84 / 0.15 and 0.42 / 0.15
+     - 2 each
+   * - pull-down MSPD
+     - ``nfet_01v8``
+     - 2 / 0.5
+     - 1
+   * - dummies MDL0, MDR0, MDL1, MDR1
+     - ``pfet_01v8``
+     - 1 / 18, every pin on VDD
+     - 4
+   * - loop opamp XOP
+     - ``tsense_opamp``
+     - see the loop opamp datasheet
+     - 1
+
+Floorplan
+---------
+
+The cell is not drawn yet. The benches probe the inner nets A, E1 and SUO of
+``tsense_bias``, so its layout must label them in its top cell, beside the ports.
+
+Area
+----
+
+Not yet drawn. The sizing's target for the cell without its opamp is 7,234 µm², 1.6 times
+its device footprint of 4,521 µm² (design/tsense.toml, [area]). The opamp's own target is
+8,799 µm², and its drawn bounding box is 18,329 µm² (the loop opamp datasheet, Layout).
+
+Start-up
+--------
+
+The start-up benches instantiate ``tsense_bias`` alone. Each ramps the supply from 0 V in
+10 µs while a switch holds VGP, and lets it go when the ramp ends. ``startup`` holds VGP
+at VDD (the zero-current state) and ``startup_high`` at 0 V (the high-current state). Both
+read I_bias from the drop across R_bias, v(A) − v(E1), so the resistor value cancels, and
+compare it with the operating point of the same run. The transient runs at reltol 1e-4.
+
+The figures below are on the schematic, from ``signoff sim signoff/tsense.toml startup
+--schematic -j 2 --out build/st`` and the same command for ``startup_high`` (``--out
+build/sth``), both on 41e200f. A start-up run took 7 to 11 s of one core, and the nine
+runs of ``startup`` took 49 s on 2 cores. The operating point that the runs compare with
+is the intended one and not the high-current state. At tt and 27 °C it puts 38.84 mV
+across R_bias, 0.8 % above VT·ln 4·(β + 1)/β = 38.52 mV with the design file's β of 13.47.
+
+.. list-table:: Last time I_bias is outside 1 % of its DC value, gate line at VDD (row own_startup: at most 200 µs)
+   :header-rows: 1
+
+   * - corner
+     - −40 °C
+     - 27 °C
+     - 125 °C
+   * - tt
+     - 53.1 µs
+     - 49.8 µs
+     - 52.1 µs
+   * - ss_cold
+     - 56.5 µs
+     - 54.2 µs
+     - 53.9 µs
+   * - ff_hot
+     - 46.5 µs
+     - 46.2 µs
+     - 51.2 µs
+
+.. list-table:: Gate of the pull-down from 250 to 300 µs (row own_startup_pulldown: at most 20 mV)
+   :header-rows: 1
+
+   * - corner
+     - −40 °C
+     - 27 °C
+     - 125 °C
+   * - tt
+     - 2.60 mV
+     - 1.00 mV
+     - 0.22 mV
+   * - ss_cold
+     - 0.24 mV
+     - 0.17 mV
+     - 0.03 mV
+   * - ff_hot
+     - 0.96 mV
+     - 0.46 mV
+     - 0.32 mV
+
+.. list-table:: I_bias at 200 µs against its DC value, gate line at 0 V (row own_startup_high: within ±1 %)
+   :header-rows: 1
+
+   * - corner
+     - −40 °C
+     - 27 °C
+     - 125 °C
+   * - tt
+     - +0.025 %
+     - +0.009 %
+     - +0.003 %
+   * - ss_cold
+     - −0.065 %
+     - −0.003 %
+     - +0.007 %
+   * - ff_hot
+     - +0.065 %
+     - +0.024 %
+     - −0.002 %
+
+In the whole block the gate line also carries the PTAT and trim sources. They add
+2,106 µm² of gate area to the loop's own 2,052 µm² (the bias cell and the opamp's tail and
+bias copies), and the block takes about twice as long as the loop alone to start. The benches
+``startup_afe`` and ``startup_high_afe`` keep the earlier decks on ``tsense_afe`` under
+their own rows, because the rule of S1 in the design review asks for the start-up of the
+loop and of the whole block. On the schematic VBE settles within VT·ln 1.01 by 88.6 to
+108.7 µs from VGP at VDD, and I_bias is within 0.06 % at 200 µs from VGP at 0 V, at every
+corner and at −40, 27 and 125 °C (``signoff sim signoff/tsense.toml startup_afe
+--schematic -j 2 --out build/sta`` and the same for ``startup_high_afe``, on 41e200f). A
+run of ``startup_afe`` took 18 to 32 s.
+
+The extracted figures are not yet run.
+
+Loop gain and phase margin
+--------------------------
+
+Not yet run. No bench measures the loop gain. The sizing predicts a loop unity-gain
+frequency of 118 kHz and a phase margin of 86° for the whole block's gate line of
+4,158 µm² at a quarter of the oxide capacitance, and 89° at the full oxide capacitance
+(design/tsense.toml, [compensation]). The loop alone carries about half of that
+capacitance, so on its own it would cross unity about twice as high.
+
+Opamp gain
+----------
+
+The opamp bench runs the extracted ``tsense_opamp`` beside the ``tsense_bias`` schematic
+at the loop's own operating point. Its DC gain at tt, ss_cold and ff_hot from −40 to
+125 °C is least at ff_hot and 125 °C, 81.61 dB against the 80 dB of row opamp_gain
+(``signoff sim signoff/tsense.toml opamp --samples 30`` on 72fb8c8; the loop opamp
+datasheet, Figures, has the table). The figures with the extracted loop are not yet run.
+
+Supply
+------
+
+The ``bias_supply`` bench takes the supply current of ``tsense_bias`` alone from an
+operating point. It has no row. The figures are on the schematic, from ``signoff sim
+signoff/tsense.toml bias_supply --schematic -j 2 --at temp=-40,27,125 --out build/bs``
+on 41e200f.
+
+.. list-table:: Supply current of tsense_bias
+   :header-rows: 1
+
+   * - corner
+     - −40 °C
+     - 27 °C
+     - 125 °C
+   * - tt
+     - 1.997 µA
+     - 2.465 µA
+     - 3.200 µA
+   * - ss_cold
+     - 1.708 µA
+     - 2.119 µA
+     - 2.749 µA
+   * - ff_hot
+     - 2.391 µA
+     - 2.937 µA
+     - 3.875 µA
+
+The sizing's branch sum (``sizing.loop_supply_current``) is 2.45 µA at 300 K. The 1:m
+sources draw 5·I_bias, the cascode-bias copy and its mirror I_bias, the opamp 6·I_bias (its
+tail 2·I_bias, each load and each bias branch I_bias), and the start-up's fixed stack
+50 nA. The bench gives 2.465 µA at tt and 27 °C, 0.6 % more, and
+``tests/test_bias_supply.py`` holds the two within 10 % from the run's log in
+``tests/cases``. The current follows I_bias, which is PTAT and inverse to R_bias, so it
+is least at ss_cold (high resistors) and greatest at ff_hot (low
+resistors). The extracted figures are not yet run.

@@ -35,8 +35,9 @@ Ports of `tsense_pnp_array`:
 | VBE | emitter of the sensing PNP |
 | VBD | emitter of the steering dummy PNP |
 
-The array is described in the PNP array document, and the opamp with its ports,
-layout and figures in the loop opamp datasheet. The error budget and the kit
+The array is described in the PNP array document, the opamp with its ports,
+layout and figures in the loop opamp datasheet, and the bias loop with its ports,
+devices, start-up and supply figures in the bias loop datasheet. The error budget and the kit
 characterisation that the sizing stands on are described in the error budget document,
 the sizing, its cells and their area targets in the sizing document, the two-pass
 trim, the output trim against the VBE trim and the resistor TC in the trim document, the first
