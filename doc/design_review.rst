@@ -48,8 +48,10 @@ that the front-end architecture now carries.
        document). The pull-down's gate stays under 0.31 mV afterwards, which
        the row reads in place of its current. No separate limit on the
        high-current state is built, because the loop came back from the line
-       at 0 V without one. The rows stay pending until ``tsense_afe`` is laid
-       out.
+       at 0 V without one. The rows now hold ``tsense_bias`` alone and stay
+       pending until it is laid out, and ``own_startup_afe`` and
+       ``own_startup_high_afe`` hold the whole block until ``tsense_afe`` is
+       (the bias loop datasheet, Start-up).
    * - R2
      - With the default reltol an op and a sweep point of the same sample differ
        by 25 µV in VBE, so a 1 µV same-sample limit voids every trim run.
@@ -383,7 +385,8 @@ it can itself settle in the high-current state. A planted fault that
 disconnects the limiter must break this row.
 
 **Covered by.** Nothing yet. The bench comes with ``unbuilt:cell:tsense_bias``,
-and the row is carried as ``tsense:spec:own_startup_high``.
+and the row is carried as ``tsense:spec:own_startup_high`` for the loop and as
+``tsense:spec:own_startup_high_afe`` for the whole block.
 
 S2. Stretch sizing against ±0.6 °C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -515,7 +518,8 @@ A status of holds means that the case applies to the plan as written.
      - holds
      - the start-up rule for the bias loop (line at VDD and at 0 V, every corner
        and −40 °C for each process, 1 % of the intended point by 200 µs)
-     - ``tsense:spec:own_startup_high``
+     - ``tsense:spec:own_startup_high`` and
+       ``tsense:spec:own_startup_high_afe``
    * - S2
      - holds
      - the stretch sizing rule (random total plus curvature at most 0.6 °C, PNP

@@ -137,6 +137,11 @@ not repeated on 1537621.
 Start-up
 --------
 
+The decks of this section now run as ``benches/startup_afe.sp``, without the pull-down's
+figure, and ``benches/startup_high_afe.sp`` (own rows ``own_startup_afe`` and
+``own_startup_high_afe``). The benches ``startup`` and ``startup_high`` hold
+``tsense_bias`` alone since 79cae9b (the bias loop datasheet, Start-up).
+
 ``benches/startup.sp`` ramps the supply from 0 V in 10 µs with the gate line tied to
 VDD until the ramp ends, and reads the last time VBE is outside VT·ln(1.01) of its DC
 value, which is where I_bias is within 1 % of its own (own row ``own_startup``).
