@@ -1,5 +1,5 @@
 """Cell tsense_bias: the loop opamp on the left and the loop's own rows on the right, joined on
-met4, inside one p-tap guard ring on VSS."""
+met4, inside one p-tap guard ring on VSS that stands for the opamp's own."""
 
 import klayout.db as db
 
@@ -12,7 +12,8 @@ CELL = cells.BIAS
 # the opamp's ports and the loop's nets they join
 OPAMP_NETS = {"VDD": "VDD", "VSS": "VSS", "INP": "A", "INN": "B", "OUT": "VGP", "VB": "VGP", "VC": "VCP"}
 BRIDGE_PITCH = 1.0
-BETWEEN = 2.0
+# the opamp's VDD well stands the n-well space clear of the loop's VDD ring well
+BETWEEN = 1.3
 PNPS = ["Q1", "Q2"] + [f"QD{index}" for index in range(cells.BIAS_PNP_DUMMIES)]
 
 
@@ -47,7 +48,7 @@ def draw(kit, design, canvas=None):
     schematic = cells.bias(design)
     rows = plan(design)
 
-    amplifier, amplifier_floor = opamp.build(canvas, design, name=f"{CELL}_opamp")
+    amplifier, amplifier_floor = opamp.build(canvas, design, name=f"{CELL}_opamp", guard=False)
     pnp_cell = canvas.cell(f"{CELL}_pnp")
     pins = pnp_pair.draw(canvas, pnp_cell)
 
@@ -55,8 +56,8 @@ def draw(kit, design, canvas=None):
     units = columns_of(schematic, kit, split={"MSF": 1}, elsewhere=PNPS + ["XOP"])
     floor = Floor(canvas, top, units, schematic.ports)
     blocks = [
-        Block(rows=[Macro(pnp_cell, pins.terminals, pins.bbox), Row(rows["loop"] + rows["headroom"]),
-                    Row(rows["nmos"], tap="p", body="VSS", implant="nsdm")]),
+        Block(rows=[Macro(pnp_cell, pins.terminals, pins.bbox),
+                    Row(rows["loop"] + rows["headroom"]), Row(rows["nmos"], tap="p", body="VSS", implant="nsdm")]),
         Block(rows=[Row(rows["pmos"], tap="n", body="VDD", implant="psdm"),
                     Row(rows["sources"], tap="n", body="VDD", implant="psdm")],
               rings=[("n", "VDD")], well="VDD"),

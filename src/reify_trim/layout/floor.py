@@ -1,7 +1,7 @@
 """Rows of device columns routed over the devices: met2 tracks inside each row, met3 trunks
 between rows, rings around blocks."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import klayout.db as db
 
@@ -413,6 +413,10 @@ class Floor:
         terminals = []
         boxes = []
         previous = None
+        lane = None
+        last_diff = 0
+        bare_edge = False
+        last_gap = 0
         for item in items:
             if item == "tap":
                 left, right = mos.tap_extent(self.kit)
@@ -423,6 +427,8 @@ class Floor:
                 boxes.append(pins.bbox)
                 x += right + max(nm(COLUMN_SPACE), nm(self.kit.RES_RULES["urpm_space"]))
                 previous = None
+                lane = None
+                bare_edge = False
                 continue
             unit = self.units[item]
             if isinstance(unit, Resistor):
@@ -443,11 +449,30 @@ class Floor:
                 previous = (bottom, top, unit.w, x + resistor.body_offset(self.kit, unit.w) + nm(unit.w))
                 boxes.append(pins.bbox)
                 x = pins.bbox.right + max(nm(COLUMN_SPACE), nm(self.kit.RES_RULES["urpm_space"]))
+                lane = None
+                bare_edge = False
                 continue
             previous = None
-            left, right = mos.extent(self.kit, unit)
-            x -= left
+            nets = {net for _, net in unit.gates}
+            signature = (nets.pop(), tuple(length for length, _ in unit.gates)) if len(nets) == 1 else None
+            if signature is not None and lane == signature:
+                # this column's gates meet the last one's in its lane
+                x = last_diff + mos.shared_lane(self.kit)
+                lane = None
+            else:
+                if signature is not None:
+                    unit = replace(unit, mirror=True)
+                lane = signature
+                left, right = mos.extent(self.kit, unit)
+                x -= left
+                if bare_edge and "left" not in mos.gate_sides(unit):
+                    # two diffusions with no lane between keep their implants apart
+                    x += max(0, self._edge_gap(row) - last_gap)
             pins = mos.draw_column(self.canvas, cell, unit, x, 0)
+            last_diff = pins.diff.right
+            left, right = mos.extent(self.kit, unit)
+            bare_edge = "right" not in mos.gate_sides(unit)
+            last_gap = right - nm(unit.w) + nm(COLUMN_SPACE) + mos.Geometry(self.kit).endcap
             if row.implant:
                 grow = nm(self.kit.RULES["implant_enclose_difftap"])
                 diff = pins.diff
@@ -469,6 +494,14 @@ class Floor:
             bbox += box
         return cell, terminals, bbox, False
 
+    def _edge_gap(self, row):
+        """Least gap between two diffusions of a row that face with no gate lane between."""
+        rules = {**self.kit.RULES, **self.kit.MOS_RULES}
+        gap = nm(rules["implant_space"]) + 2 * nm(rules["implant_enclose_difftap"])
+        if row.lvt:
+            gap = max(gap, nm(rules["implant_space"]) + 2 * nm(rules["lvtn_enclose_diff"]))
+        return gap
+
     def _items(self, row):
         items = []
         for name in row.units:
@@ -484,20 +517,24 @@ class Floor:
         return max(heights)
 
     def _with_taps(self, row):
+        """The row's items with body taps before its first MOS column, after its last, and
+        between so that no run of MOS diffusion is longer than TAP_EVERY."""
         items = self._items(row)
         if not row.tap:
             return items
-        spaced = ["tap"]
-        run = 0
+        spaced = []
+        run = None
         for item in items:
             unit = self.units[item]
-            width = nm(unit.w) + 2 * nm(0.6) + nm(COLUMN_SPACE)
-            if run + width > nm(TAP_EVERY):
-                spaced.append("tap")
-                run = 0
+            if isinstance(unit, mos.Column):
+                width = nm(unit.w) + 2 * nm(0.6) + nm(COLUMN_SPACE)
+                if run is None or run + width > nm(TAP_EVERY):
+                    spaced.append("tap")
+                    run = 0
+                run += width
             spaced.append(item)
-            run += width
-        spaced.append("tap")
+        if run is not None:
+            spaced.append("tap")
         return spaced
 
     # rings and wells

@@ -21,6 +21,8 @@ class Column:
     bottom: str
     top: str
     name: str = ""
+    # gate contacts on the other side, so that two neighbours can share one lane
+    mirror: bool = False
 
 
 @dataclass
@@ -106,7 +108,16 @@ def gate_sides(column):
     others = sorted({net for net in nets if net != nets[0]})
     if len(others) > 1:
         raise LayoutError(f"{column.name}: a column can contact gates of two nets, not {len(others) + 1}")
-    return ["left" if net == nets[0] else "right" for net in nets]
+    sides = ["left" if net == nets[0] else "right" for net in nets]
+    if column.mirror:
+        sides = ["right" if side == "left" else "left" for side in sides]
+    return sides
+
+
+def shared_lane(kit):
+    """Distance between the diffusions of two columns whose gates meet in one lane, in DBU."""
+    geometry = Geometry(kit)
+    return 2 * geometry.lane_inner + geometry.licon
 
 
 def extent(kit, column):

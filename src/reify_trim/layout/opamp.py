@@ -18,8 +18,9 @@ def draw(kit, design, canvas=None):
     return canvas.layout, top
 
 
-def build(canvas, design, name=CELL):
-    """The opamp drawn into cell `name` without labels; returns the cell and its floor."""
+def build(canvas, design, name=CELL, guard=True):
+    """The opamp drawn into cell `name` without labels; returns the cell and its floor. A cell
+    that places it inside a guard ring of its own leaves out the opamp's."""
     kit = canvas.kit
     schematic = cells.opamp(design)
     plan = cells.opamp_plan(design)
@@ -32,7 +33,7 @@ def build(canvas, design, name=CELL):
         Block(rows=[Row(plan.pmos, tap="n", body="VDD", implant="psdm")], rings=[("n", "VDD")], well="VDD"),
     ]
     # every port runs the whole height, so a cell beside it can reach the port anywhere
-    floor.draw(blocks, guard="VSS", reach=schematic.ports)
+    floor.draw(blocks, guard="VSS" if guard else None, reach=schematic.ports)
     return top, floor
 
 
