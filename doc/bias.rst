@@ -128,15 +128,39 @@ series, which carry 50 nA at 300 K.
 Floorplan
 ---------
 
-The cell is not drawn yet. The benches probe the inner nets A, E1 and SUO of
-``tsense_bias``, so its layout must label them in its top cell, beside the ports.
+The cell is drawn by ``reify_trim.layout.bias`` with the floor of the loop opamp (the loop
+opamp datasheet, Layout, describes the rows, tracks and trunks). The opamp's rows and
+routing sit on the left, drawn without the opamp's own guard ring, and the loop's rows
+stand in one stack on the right, from the bottom:
+
+* Q1 and Q2 between two dummy PNPs in a row of four, in a p-tap guard ring of their own
+  (``reify_trim.layout.pnp_pair``). Q2's base ring has its own met1, so its base reaches
+  RQ. Each of Q1 and Q2 has a dummy on its outer side and the other device on its inner
+  side;
+* the resistors in one row: a dummy segment, R_bias and the base resistor, a dummy, then
+  a dummy, the 17 segments of the headroom resistor and a dummy. Segments of one width
+  share their urpm at the poly space, and a chain turns at each segment so that every
+  link sits at one end of two neighbours. Every dummy has both ends on VSS;
+* the NMOS: the cascode-bias diode and mirror, the start-up sinks, the inverters' NMOS and
+  the pull-down, between p-tap columns;
+* the VDD block in an n-tap ring on VDD: a row with the four cascodes (M1C in the middle),
+  the cascode diode, the inverters' PMOS and the start-up's fixed stack folded into
+  twelve columns, and above it the 22 gate-line units of M1, M2 and MC1 interdigitated
+  mirror-symmetrically between two dummies at each end.
+
+The opamp's ports run on met3 trunks over its whole height, and met4 bridges join them to
+the loop's trunks of A, B, VGP, VCP, VDD and VSS. One p-tap guard ring on VSS surrounds
+the cell. The inner nets A, E1 and SUO that the benches probe keep their schematic names
+in the extracted netlist, so the cell labels only its four ports.
 
 Area
 ----
 
-Not yet drawn. The sizing's target for the cell without its opamp is 7,234 µm², 1.6 times
-its device footprint of 4,521 µm² (design/tsense.toml, [area]). The opamp's own target is
-8,799 µm², and its drawn bounding box is 18,329 µm² (the loop opamp datasheet, Layout).
+The drawn cell, opamp included, is 15,985 µm² (sign-off's ``tsense_bias.area_um2``, the
+run named under Opamp gain), 1.56 times the device footprint of 10,277 µm² (the loop's
+5,136 µm² and the opamp's 5,141 µm² in design/tsense.toml, [area]). Row own_bias_area
+holds it to 1.6 times, 16,443 µm². The stack on the right is about 54 µm wide and is set by
+the row of gate-line units, and the opamp sets the height of 140 µm.
 
 Start-up
 --------

@@ -105,36 +105,67 @@ The cell is drawn by ``reify_trim.layout.opamp`` from the placement plan in
 ``reify_trim.arrays.opamp_plan``, the same plan that adds the dummies to the schematic.
 Every device is a column with its channel running up the column and a contact at each
 end. A series stack is one column with a gate for each device, and a finger is one
-column of its own. Gates are contacted in a lane beside the diffusion.
+column of its own. Gates are contacted in a lane beside the diffusion, and two
+neighbouring columns whose gates are all on one net share that lane, one drawn as the
+mirror of the other.
 
-There are three blocks, stacked from the bottom:
+There are three blocks, stacked from the bottom and centred on one axis:
 
 * the NMOS row, with the sinks in the order MN2a MN1a MN5 MN1b MN2b, the cascodes as
   MN3 MN6 MN4, a dummy at both ends of each group, p-tap columns at most 24 µm apart,
-  and the seven resistor segments;
-* the input pair in two rows of ABBA fingers, the upper row the mirror of the lower, so
+  and the seven resistor segments side by side in one urpm, at the poly space;
+* the input pair in four rows of ABBA fingers, each row the mirror of the one below, so
   both devices have their centroid at the centre of the array. Each row has a dummy at
-  both ends. The pair's well is tied to its common source by an n-tap ring on TAIL, and
-  that well sits inside an n-tap guard ring on VDD with a well of its own;
+  both ends and n-tap columns on TAIL, which ties the pair's well to its common source.
+  An n-tap ring on TAIL runs round the rows, and an n-tap guard ring on VDD with a well
+  of its own round that;
 * the VDD-well PMOS row: the tail and bias sub-units interdigitated mirror-symmetrically
   (every group's centroid at the row's centre) with a dummy at both ends, then the loads
   between the two bias cascodes, with n-tap columns at most 24 µm apart and an n-tap
   ring on VDD around the row.
 
-Each row has a routing channel below and above it. Bottom contacts and left-lane gates
-drop to the channel below on met1, top contacts and right-lane gates rise to the channel
-above, and the channels carry nets on met2. A net that leaves its channel runs on to a
-met1 trunk in a spine right of the blocks, where the ports are labelled. A p-tap guard
+The dummies beside the pair fingers and the sinks are 1 µm wide with the neighbour's
+length and stack. A dummy is there for the edge that the end finger sees, and that edge
+is the same for a narrow one.
+
+The routing lies over the devices. Each row keeps its nets on met2 tracks inside its own
+height: bottom contacts rise on met1 to tracks in the lower part of the row, top contacts
+drop to tracks in the upper part, and gates and taps join either. A net with more than
+one track, a ring net and every port run on a met3 trunk placed over the rows near the
+middle of the net's contacts. The ports are labelled on their trunks, which run the full
+height of the cell, so that ``tsense_bias`` can join them anywhere on met4. A p-tap guard
 ring on VSS surrounds the cell.
 
 Each load cascode takes the width of its load, so a load and its cascode form one column
 of one width.
 
-The drawn cell's bounding box is 18,329 µm² (``reify-trim layout`` on 0006e0b), against
-the sizing's target of 8,799 µm², which is 1.6 times the device footprint. On the earlier
-sizing it was 16,905 µm² (sign-off's figure) against 9,096 µm². The lanes and channels
-cost the most: the mirror row's narrow columns stand 2.2 µm apart, and the NMOS row uses
-half the width of the PMOS row.
+.. list-table:: Drawn area against the device footprint (design/tsense.toml, [area])
+   :header-rows: 1
+
+   * - floor
+     - bounding box
+     - times the footprint
+   * - channels below and above each row, met1 trunks in a side spine (0006e0b)
+     - 18,329 µm²
+     - 3.33
+   * - tracks over the devices, met3 trunks, the pair in four rows with well taps
+     - 10,902 µm²
+     - 1.98
+   * - rings packed to the n-well space
+     - 10,462 µm²
+     - 1.90
+   * - resistors sharing one urpm, narrow dummies, rows centred
+     - 8,741 µm²
+     - 1.59
+   * - neighbouring columns sharing a gate lane (as drawn)
+     - 8,181 µm²
+     - 1.59
+
+The footprint is 5,141 µm² for the drawn cell's schematic, and 5,499 µm² before the
+narrow dummies. Each of the first four rows of the table is a bounding box from
+``reify-trim layout`` of this issue's tree, read against 5,499 µm², and the last is
+sign-off's ``tsense_opamp.area_um2`` of the commit the Figures name, read against
+5,141 µm². The row own_opamp_area holds the cell to 1.6 times the footprint, 8,226 µm².
 
 Figures
 -------
