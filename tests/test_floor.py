@@ -146,3 +146,57 @@ def test_bias_extracts_every_schematic_device(design, tmp_path):
         if device.kind != "cell":
             wanted[models[device.kind]] += device.nf
     assert found == wanted
+
+
+# rows
+
+def diffusions(canvas, cell):
+    region = db.Region(cell.begin_shapes_rec(canvas.layer("diff"))).merged()
+    return sorted((box.left, box.right) for box in (polygon.bbox() for polygon in region.each()))
+
+
+def one_row(devices, units, ports, **row):
+    cell = Cell("T", ports, devices)
+    canvas = Canvas(KIT)
+    floor = Floor(canvas, canvas.cell("T"), columns_of(cell, KIT), cell.ports)
+    drawn, _, bbox, _ = floor._row(0, 0, Row(units, **row))
+    return canvas, drawn, bbox
+
+
+def test_columns_of_one_gate_net_share_a_lane():
+    devices = [pfet("MA", "VDD", "A", "G", w=1.0), pfet("MB", "VDD", "B", "G", w=1.0)]
+    canvas, drawn, _ = one_row(devices, ["MA", "MB"], ["VDD", "A", "B", "G"])
+    (_, first), (second, _) = diffusions(canvas, drawn)
+    from reify_trim.layout import mos
+    assert second - first == mos.shared_lane(KIT)
+    # one lane between them, so one gate licon column for both
+    licons = db.Region(drawn.begin_shapes_rec(canvas.layer("licon")))
+    lanes = {box.left for box in (polygon.bbox() for polygon in licons.each()) if first < box.left < second}
+    assert len(lanes) == 1
+
+
+def test_columns_of_two_gate_nets_keep_their_lanes():
+    devices = [pfet("MA", "VDD", "A", "G", w=1.0), pfet("MB", "VDD", "B", "H", w=1.0)]
+    canvas, drawn, _ = one_row(devices, ["MA", "MB"], ["VDD", "A", "B", "G", "H"])
+    (_, first), (second, _) = diffusions(canvas, drawn)
+    from reify_trim.layout import mos
+    assert second - first > mos.shared_lane(KIT)
+
+
+def test_taps_stand_only_beside_mos_columns():
+    devices = [Device("R1", "res", {"P": "A", "M": "B", "B": "VSS"}, w=0.35, l=5.0),
+               Device("MN", "nfet", {"D": "B", "G": "G", "S": "VSS", "B": "VSS"}, w=1.0, l=1.0)]
+    cell = Cell("T", ["A", "B", "G", "VSS"], devices)
+    canvas = Canvas(KIT)
+    floor = Floor(canvas, canvas.cell("T"), columns_of(cell, KIT), cell.ports)
+    assert floor._with_taps(Row(["R1", "MN"], tap="p", body="VSS")) == ["R1", "tap", "MN", "tap"]
+
+
+def test_resistors_of_one_width_share_their_urpm():
+    devices = [Device("R1", "res", {"P": "A", "M": "B", "B": "VSS"}, w=0.35, l=5.0),
+               Device("R2", "res", {"P": "B", "M": "C", "B": "VSS"}, w=0.35, l=5.0)]
+    canvas, drawn, _ = one_row(devices, ["R1", "R2"], ["A", "C", "VSS"])
+    bodies = db.Region(drawn.begin_shapes_rec(canvas.layer("poly_res"))).merged()
+    (_, first), (second, _) = sorted((box.left, box.right) for box in (p.bbox() for p in bodies.each()))
+    assert second - first == 480
+    assert db.Region(drawn.begin_shapes_rec(canvas.layer("urpm"))).merged().count() == 1

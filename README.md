@@ -16,7 +16,7 @@ fault and step not yet built, are listed in `signoff/pending`.
 |---|---|---|
 | `tsense_pnp_array` | drawn, DRC, LVS and extraction pass | the PTAT pair (12 units a side in the sizing), the sensing PNP and its steering dummy in one common-centroid array, a ring of dummies, a p-tap guard ring on VSS |
 | `tsense_opamp` | drawn, DRC, LVS and extraction pass | folded cascode with a `pfet_01v8_lvt` input pair, biased from the gate line, its dummies, n-tap rings on VDD and a p-tap guard ring on VSS |
-| `tsense_bias` | schematic | the 1:m sources, R_bias, Q1 and Q2, the loop opamp, the cascode gate line and the start-up |
+| `tsense_bias` | drawn, DRC, LVS and extraction pass | the 1:m sources, R_bias, Q1 and Q2 in a PNP row of their own, the loop opamp, the cascode gate line and the start-up, with their dummies, an n-tap ring on VDD and one p-tap guard ring on VSS |
 | `tsense_ptat` | schematic | the r + 1 sources of the PTAT pair |
 | `tsense_trim` | schematic | I_0, the 6-bit DAC with its switches and inverters, and its reference |
 | `tsense_afe` | schematic | the whole front-end |
@@ -80,7 +80,7 @@ copies equal to the ones `make` writes.
 | `reify-trim reading` | fits α, A and B and the trim target on the nominal `tsense_afe` netlist and writes them into `design/tsense.toml`, as `[reading]` on sign-off's models and as `[reading_silicon]` on the kit's TC-aware models (`make reading`, about 90 s with two ngspice processes) |
 | `reify-trim tc-study` | the output trim and trimmed error of the nominal `tsense_afe` on sign-off's models with `[reading]` and on the TC-aware models with either set, the supply, an R_bias segment on both model sets and the lines of the resistor card that set its TC, into `build/tc_study`, then the check below (`make tc-study`). `--res-corners` adds tc1 and tc2 fitted at the high and low res corners |
 | `reify-trim check-tc REPORT` | fails unless case b minus case a of a TC study's report at −40 °C is 0.75 to 1.5 times the hand figure of the VBE shift that the resistor TC causes after the trim |
-| `reify-trim layout` | draws every drawn cell (`tsense_pnp_array` and `tsense_opamp`) into `build/gds` |
+| `reify-trim layout` | draws every drawn cell (`tsense_pnp_array`, `tsense_opamp` and `tsense_bias`) into `build/gds` |
 | `reify-trim schematic` | writes the xschem schematics and symbols of every cell from `design/tsense.toml` |
 | `reify-trim check-guard-ring GDS CELL` | fails unless a closed p-tap ring with contacts and met1, on VSS, encloses every device of the cell, and every PMOS sits in a closed n-tap ring on VDD |
 | `reify-trim check-offset-prediction REPORT` | fails unless the opamp's Monte Carlo offset sigma in a sign-off report.json lies within a factor of 1.5 of the sizing's prediction |
@@ -108,9 +108,12 @@ a model file or a device model.
 
 The opamp is drawn by `src/reify_trim/layout/opamp.py` from the placement plan
 `opamp_plan` in `src/reify_trim/arrays.py`, which also puts the dummies into its
-schematic. The MOS columns come from `src/reify_trim/layout/mos.py`, the rows, routing
-channels and spine from `src/reify_trim/layout/floor.py`, and the `res_xhigh_po`
-segments from `src/reify_trim/layout/resistor.py`.
+schematic, and the loop by `src/reify_trim/layout/bias.py`, which places the opamp's rows
+beside its own. The MOS columns come from `src/reify_trim/layout/mos.py`, the rows, the
+tracks over them, the met3 trunks and the rings from `src/reify_trim/layout/floor.py`,
+the `res_xhigh_po` segments from `src/reify_trim/layout/resistor.py`, and the loop's Q1
+and Q2 from `src/reify_trim/layout/pnp_pair.py`. Every drawn cell is held to 1.6 times
+its device footprint by an own row.
 
 ## CI time
 
