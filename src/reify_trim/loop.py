@@ -27,9 +27,10 @@ AC_POINTS_PER_DECADE = 40
 DC_STEP_V = 5e-3
 
 # A crossing is a non-zero-current state when the R_bias drop on either side of it is more
-# than 1 % of the closed loop's drop. Both the zero-current state's mirror leakage and the
-# start-up's trip point sit below that share at every corner (see the bench's comment in
-# signoff/tsense.toml for the figures).
+# than 1 % of the closed loop's drop. With the gate line at VDD the mirrors carry only their
+# leakage, at most 1.1e-4 of the op's drop over tt, ss_cold and ff_hot from -40 to 125 C,
+# and the start-up pulls the returned line below the driven one whenever the current is under
+# 10 to 25 % of the op's (signoff sim of 129acb0). The 1 % line sits between the two.
 ZERO_CURRENT_SHARE = 0.01
 
 RETURN_NET = "loop_return"
@@ -451,6 +452,54 @@ def crossing_figures(table, op_drop):
     figures = {"crossings": len(found), "crossings_nonzero": len(nonzero),
                "stable_nonzero": sum(1 for detail in nonzero if detail[2])}
     return figures, details
+
+
+# hand check
+
+def hand_unity(design, facts):
+    """Unity-gain frequency of the bias loop at tt and 27 C from the design file and the kit
+    facts, with its parts, for the loop bench's cell alone (tsense_bias with its opamp).
+
+    The loop is an integrator on the gate line: T = gm_pair k / (s C). A change dI of the unit
+    current moves A by dI (R_bias + r_e) and B by m dI (r_e / m + R_base / (beta + 1)), and
+    R_base is R_bias / m, so the feedback factor k = d(A - B) / dV_GP is gm_unit R_bias
+    beta / (beta + 1). The input pair is taken in weak inversion at the sizing's slope factor.
+    The mirror units run in strong inversion, so gm_unit is 2 I / V_ov, with V_ov the unit's
+    VSG less the threshold where the square laws of the unit and of the 2/8 um device meet.
+    The line is the bias cell's share of [compensation] gate_line_pf, at full oxide
+    capacitance for the triode devices of each stack and two thirds for the saturated one."""
+    from reify_trim import budget, cells, sizing
+
+    try:
+        bias, opamp = design["bias"], design["opamp"]
+        sub = bias["sub"]
+        unit = facts["unit_headroom"][f"unit_{round(sub['w'] * 100):03d}_{round(sub['l'])}x{sub['stack']}"]
+        reference = facts["pfet_vsg"]
+        vsg_unit = unit["vsg_v"][unit["corners"].index("tt")][1]
+        density_unit = unit["current_a"][1] * unit["l_um"] * unit["stack"] / unit["w_um"]
+        vsg_reference = reference["vsg_v"][reference["corners"].index("tt")][1]
+        density_reference = reference["current_a"] * reference["l_um"] / reference["w_um"]
+        line_pf = design["compensation"]["gate_line_pf"]
+        beta, drop = bias["beta_27c"], bias["ibias_300k_a"] * bias["r_bias_ohm"]
+        gm_pair = opamp["tail_a"] / 2 / (sizing.SLOPE_FACTOR * budget.thermal_voltage(300))
+    except (KeyError, TypeError, ValueError, IndexError) as error:
+        raise LoopError(f"the design file or kit facts lack what the hand figure needs: {error!r}") from None
+
+    ratio = math.sqrt(density_unit / density_reference)
+    threshold = (ratio * vsg_reference - vsg_unit) / (ratio - 1)
+    overdrive = vsg_unit - threshold
+    feedback = 2 * drop / overdrive * beta / (beta + 1)
+
+    built = cells.build(design)
+    own = sum(device.w * device.l for device in built[cells.BIAS].devices
+              if device.kind in ("pfet", "pfet_lvt") and device.pins.get("G") == "VGP")
+    own += sum(device.w * device.l for device in built[cells.OPAMP].devices
+               if device.kind in ("pfet", "pfet_lvt") and device.pins.get("G") == "VB")
+    share = own / sizing.gate_line_area(design)
+    region = (sub["stack"] - 1 / 3) / sub["stack"]
+    line_f = line_pf * 1e-12 * share * region
+    return {"unity_hz": gm_pair * feedback / (2 * math.pi * line_f), "gm_pair_s": gm_pair,
+            "overdrive_v": overdrive, "feedback": feedback, "line_share": share, "line_pf": line_f * 1e12}
 
 
 # command

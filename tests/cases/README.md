@@ -28,3 +28,9 @@ are that report with the −40 °C error of case b edited so that case b minus c
 0.76, 1.49 or 1.51 times the hand figure, and `tc_sign_swapped.toml` so that it is −1 times
 it. `tc_missing.toml` lacks the `err_c` line of case b, and `tc_garbled.toml` has a garbled
 `err_hi_c` of case a.
+
+`loop_tt_27.toml` holds the figures of the loop bench at tt and 27 °C on the schematic of
+`tsense_bias`, copied from the `signoff sim` it names. `tests/test_loop.py` holds its
+`unity_hz` within a factor of 1.5 of the hand figure of `reify_trim.loop.hand_unity` and of
+the design file's `[compensation] unity_hz`. The second comparison is kept as an expected
+failure, because the sizing's figure is 7.8 times the simulated one.
