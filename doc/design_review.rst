@@ -384,6 +384,13 @@ disconnects the limiter must break this row.
 
 **Covered by.** Nothing yet. The bench comes with ``unbuilt:cell:tsense_bias``,
 and the row is carried as ``tsense:spec:own_startup_high``.
+The loop bench adds a DC view of the same question. It cuts the loop at the gate
+line, drives the line from 0 V to VDD in 5 mV steps with the opamp output loaded by
+the current the line draws, and counts where the returned voltage crosses the driven
+one. The row ``own_loop_crossings`` allows one crossing that carries current. On the
+schematic there is exactly one, at the operating point, at tt, ss_cold and ff_hot from
+−40 to 125 °C, and with the line at 0 V the opamp returns it at 1.77 V or more, so no
+high-current state exists there.
 
 S2. Stretch sizing against ±0.6 °C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
