@@ -34,3 +34,9 @@ at tt and 27 °C, kept as ngspice printed it, from `signoff sim signoff/tsense.t
 --schematic -j 2 --at temp=-40,27,125 --out build/bs` on 41e200f. `tests/test_bias_supply.py`
 holds its `idd_ua` to the sizing's branch sum, and makes the missing and garbled cases from it
 in memory.
+
+`loop_tt_27.toml` holds the figures of the loop bench at tt and 27 °C on the schematic of
+`tsense_bias`, copied from the `signoff sim` it names. `tests/test_loop.py` holds its
+`unity_hz` within a factor of 1.5 of the hand figure of `reify_trim.loop.hand_unity` and of
+the design file's `[compensation] unity_hz`. The second comparison is kept as an expected
+failure, because the sizing's figure is 7.8 times the simulated one.
