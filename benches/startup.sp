@@ -18,7 +18,7 @@ let drop_dc = v(xdut.a) - v(xdut.e1)
 * after 267 us at tt and 125 C, with no node moving, and a run took over 20 minutes. The
 * transient runs at reltol 1e-4, which leaves the drop up to 0.25 % off its DC value at the end,
 * against the 1 % band, and takes about 10 s.
-option reltol=1e-4
+option reltol=1e-4 klu
 tran 0.1u 300u 0 0.2u uic
 
 * I_bias from the drop across R_bias, so the resistor value cancels in the ratio. A run that
