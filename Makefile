@@ -14,7 +14,7 @@ SOURCES := $(shell find src -name '*.py')
 TOOL := $(PYTHON) -m reify_trim.cli
 INSTALLED := build/.installed
 
-.PHONY: all install schematics benches characterise budget size reading tc-study test pytest signoff clean trim-study trim-seed
+.PHONY: all install schematics benches characterise budget size reading tc-study test pytest signoff bias-rc clean trim-study trim-seed
 
 BUILT_BENCHES := build/benches/trim.sp
 
@@ -85,7 +85,7 @@ reading: $(NETLISTS)
 tc-study: $(NETLISTS)
 	$(TOOL) tc-study --design $(DESIGN) --netlists build/netlist --out build/tc_study
 
-test: pytest tc-study signoff
+test: pytest tc-study signoff bias-rc
 
 pytest: all
 	$(PYTHON) -m pytest -q
@@ -98,6 +98,15 @@ pytest: all
 signoff: all
 	signoff run signoff/tsense.toml
 	$(TOOL) check-offset-prediction build/signoff/tsense/report.json --design $(DESIGN)
+
+# Sign-off simulates tsense_bias on its capacitance-only netlist, because its rc netlist is too
+# slow for CI (signoff/pending, tool:bias_rc_netlist). In its place the opamp bench runs once on
+# the rc netlist, at tt and 27 C, against the gain row and the 20 mV output check.
+bias-rc: all
+	sed 's/^name = "tsense_bias"$$/&\nparasitics = "rc"/' signoff/tsense.toml > build/tsense_rc.toml
+	grep -q '^parasitics = "rc"$$' build/tsense_rc.toml
+	signoff sim build/tsense_rc.toml opamp --corner tt --at temp=27 --samples 0 --out build/bias_rc
+	$(TOOL) check-rc-loop build/bias_rc/spec/opamp/tt_temp_27.0/run.log
 
 clean:
 	rm -rf build

@@ -223,3 +223,50 @@ def test_design_without_a_part_fails(tmp_path):
     path.write_text(re.sub(r"(?m)^offset_sink_v = .*\n", "", text))
     with pytest.raises(opamp_check.CheckError, match="offset_sink_v"):
         opamp_check.predicted_sigma_mv(str(path))
+
+
+# the rc stand-in of the loop
+
+def rc_log(gain="8.7121550337e+01", out="5.4040658418e-01", gate="5.4040964823e-01"):
+    lines = []
+    if out is not None:
+        lines.append(f"out_v = {out}")
+    if gate is not None:
+        lines.append(f"gate_v = {gate}")
+    if gain is not None:
+        lines.append(f"gain_db = {gain}")
+    return "\n".join(lines) + "\n"
+
+
+def test_rc_stand_in_passes_just_over_the_gain_row():
+    assert opamp_check.rc_problems(rc_log(gain="80.01")) == []
+
+
+def test_rc_stand_in_fails_just_under_the_gain_row():
+    assert opamp_check.rc_problems(rc_log(gain="79.99")) == ["the gain is 79.9900 dB, under 80 dB"]
+
+
+def test_rc_stand_in_keeps_the_output_check():
+    problems = opamp_check.rc_problems(rc_log(out="0.561", gate="0.540"))
+    assert len(problems) == 1 and "more than 20 mV" in problems[0]
+
+
+@pytest.mark.parametrize("log, problem", [
+    (rc_log(gain=None), "gain_db is missing from the printout"),
+    (rc_log(gain="nan dB"), "gain_db is printed as 'nan dB', not a number"),
+    (rc_log() + "gain_db = 85\n", "gain_db is printed more than once"),
+])
+def test_rc_stand_in_fails_on_a_missing_or_garbled_gain(log, problem):
+    assert problem in opamp_check.rc_problems(log)
+
+
+def test_rc_stand_in_gain_limit_is_the_specification_row():
+    import tomllib
+    with open("signoff/tsense.limits.toml", "rb") as stream:
+        rows = [row for row in tomllib.load(stream)["spec"] if row["name"] == "opamp_gain"]
+    assert rows[0]["min"] == opamp_check.GAIN_LIMIT_DB
+
+
+def test_rc_stand_in_fails_on_a_missing_log(tmp_path):
+    with pytest.raises(opamp_check.CheckError, match="cannot read the run's log"):
+        opamp_check.check_rc(str(tmp_path / "run.log"))

@@ -222,6 +222,12 @@ def _check_offset_prediction(args):
                     lambda: opamp_check.check_prediction(args.report, args.design), opamp_check.CheckError)
 
 
+def _check_rc_loop(args):
+    from reify_trim import opamp_check
+
+    return _verdict("rc stand-in", "rc stand-in", lambda: opamp_check.check_rc(args.run_log), opamp_check.CheckError)
+
+
 def _tc_study(args):
     from reify_trim import sizing, tc_study
 
@@ -355,6 +361,12 @@ def main(argv=None):
     ring.add_argument("gds")
     ring.add_argument("cell")
     ring.set_defaults(run=_check_guard_ring)
+
+    rc_loop = commands.add_parser("check-rc-loop",
+                                  help="check one opamp-bench run on the rc netlist of tsense_bias: the gain row and "
+                                       "the 20 mV output check, in place of sign-off's rc extraction of the loop")
+    rc_loop.add_argument("run_log", help="run.log of the opamp bench at tt and 27 C")
+    rc_loop.set_defaults(run=_check_rc_loop)
 
     offset = commands.add_parser("check-offset-prediction",
                                  help="compare the opamp offset sigma of a sign-off report with the sizing's")

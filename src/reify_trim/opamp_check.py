@@ -8,6 +8,8 @@ import tomllib
 
 OUTPUT_LIMIT_MV = 20.0
 OUTPUT_FIGURES = ("out_v", "gate_v")
+# row opamp_gain of the specification
+GAIN_LIMIT_DB = 80.0
 PREDICTION_FACTOR = 1.5
 OFFSET_SIGMA_ROW = "own_opamp_offset_sigma"
 OFFSET_PARTS = ("pair", "sink", "load")
@@ -22,12 +24,12 @@ class CheckError(Exception):
 
 # output against the gate line
 
-def read_output(text):
-    """out_v and gate_v of one run's log, and the problems that keep either from being read."""
+def read_output(text, names=OUTPUT_FIGURES):
+    """The named figures of one run's log, and the problems that keep any from being read."""
     found, problems = {}, []
     for line in text.splitlines():
         match = _LINE.match(line)
-        if match is None or match.group(1).lower() not in OUTPUT_FIGURES:
+        if match is None or match.group(1).lower() not in names:
             continue
         name, value = match.group(1).lower(), match.group(2)
         if name in found:
@@ -37,7 +39,7 @@ def read_output(text):
             found[name] = None
         else:
             found[name] = float(value)
-    for name in OUTPUT_FIGURES:
+    for name in names:
         if name not in found:
             problems.append(f"{name} is missing from the printout")
     return found, problems
@@ -53,6 +55,35 @@ def output_problems(text):
         return [f"the output is {apart_mv:+.4f} mV from the gate line (out_v {found['out_v']:.7g} V, gate_v "
                 f"{found['gate_v']:.7g} V), more than {OUTPUT_LIMIT_MV:g} mV"]
     return []
+
+
+def rc_problems(text):
+    """Empty when one run of the opamp bench on the loop's rc netlist keeps the gain row and the
+    20 mV output check. It stands in for sign-off's rc extraction of tsense_bias, whose netlist
+    the start-up and loop benches cannot run in CI's time."""
+    found, problems = read_output(text, OUTPUT_FIGURES + ("gain_db",))
+    if problems:
+        return problems
+    problems = output_problems(text)
+    if not found["gain_db"] >= GAIN_LIMIT_DB:
+        problems.append(f"the gain is {found['gain_db']:.4f} dB, under {GAIN_LIMIT_DB:g} dB")
+    return problems
+
+
+def check_rc(run_log):
+    """(summary, problems) of the rc stand-in from one run's log."""
+    try:
+        with open(run_log, errors="replace") as stream:
+            text = stream.read()
+    except OSError as error:
+        raise CheckError(f"cannot read the run's log {run_log}: {error.strerror}") from None
+    problems = rc_problems(text)
+    found, _ = read_output(text, OUTPUT_FIGURES + ("gain_db",))
+    if problems:
+        return f"loop opamp on the rc netlist of tsense_bias ({run_log})", problems
+    return (f"loop opamp on the rc netlist of tsense_bias: gain {found['gain_db']:.3f} dB (at least "
+            f"{GAIN_LIMIT_DB:g}), output {(found['out_v'] - found['gate_v']) * 1e3:+.4f} mV from the gate "
+            f"line"), []
 
 
 def main(argv=None):
