@@ -21,8 +21,10 @@ PMOS with their gates at VSS sources 45 to 58 nA into node X, and two NMOS units
 cascode-bias diode pull X down with about twice that diode's current. With no loop
 current X is high, two inverters drive the pull-down's gate SUO high, the pull-down takes
 VGP towards 0 V and the loop starts. Once the loop conducts, X is low and the pull-down is
-off. The branch that would limit the high-current state is not built, because the loop
-comes back from VGP at 0 V without it (see Start-up).
+off. No branch limits a high-current state, because the loop has none. Cut at the gate
+line and swept from 0 V to VDD, it crosses the driven line once with current flowing, at
+the operating point (see Loop gain and phase margin), and it comes back from VGP at 0 V
+(see Start-up).
 
 Ports
 -----

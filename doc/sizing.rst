@@ -81,7 +81,10 @@ with about twice that diode's current. With no loop current X is high, two
 inverters turn on the pull-down on VGP, and the loop starts. Once the loop conducts,
 X is low and the pull-down is off. This meets the finding R1 of the design review
 (the pull-down can take VGP to 0 V at every corner). The second branch that the
-architecture asks for, which limits the high-current state, is not built.
+architecture asks for, which would limit a high-current state, is not built, because the
+loop has no such state: cut at the gate line and swept from 0 V to VDD, the loop returns
+the line across it only once with current flowing, at the operating point (design review,
+S1).
 
 The opamp's folding nodes sit at I·R = 0.25 V at 300 K, set by an NMOS diode with a
 resistor under it, so the sinks keep their drain voltage at ss and −40 °C and the pair

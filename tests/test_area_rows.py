@@ -1,24 +1,8 @@
-import pathlib
-import tomllib
-
 import pytest
 
 from reify_trim.sizing import LAYOUT_FACTOR
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-DESIGN = ROOT / "design" / "tsense.toml"
-CONFIG = ROOT / "signoff" / "tsense.toml"
-
-
-def toml(path):
-    with open(path, "rb") as stream:
-        return tomllib.load(stream)
-
-
-def row(name):
-    found = [entry for entry in toml(CONFIG)["spec"] if entry["name"] == name]
-    assert len(found) == 1, f"signoff/tsense.toml has {len(found)} rows named {name}"
-    return found[0]
+from signoff_rows import DESIGN, row, toml
 
 
 @pytest.mark.parametrize("name, cells", [

@@ -10,6 +10,8 @@ import pytest
 
 from reify_trim import cli, opamp_check
 
+from signoff_rows import row, toml
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 DESIGN = ROOT / "design" / "tsense.toml"
@@ -22,15 +24,6 @@ def case(name):
     return (CASES / f"opamp_{name}.txt").read_text()
 
 
-def toml(path):
-    with open(path, "rb") as stream:
-        return tomllib.load(stream)
-
-
-def row(name):
-    found = [entry for entry in toml(CONFIG)["spec"] if entry["name"] == name]
-    assert len(found) == 1, f"signoff/tsense.toml has {len(found)} rows named {name}"
-    return found[0]
 
 
 def bench():
