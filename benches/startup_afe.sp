@@ -28,7 +28,7 @@ let vbe_dc = v(VBE)
 * after 267 us at tt and 125 C, with no node moving, and a run took over 20 minutes. The
 * transient runs at reltol 1e-4, which moves VBE by some 40 uV against the 0.34 mV band
 * at 125 C, and takes about 30 s.
-option reltol=1e-4
+option reltol=1e-4 klu
 tran 0.1u 300u 0 0.2u uic
 
 * Q_S is diode-connected and fed from a copy of I_bias, so I_bias within 1 % of its DC value

@@ -23,7 +23,7 @@ let drop_dc = v(xdut.xbias.a) - v(xdut.xbias.e1)
 * At the configuration's reltol of 1e-5 a run of the re-sized block at tt or ff and 125 C went
 * on for minutes, as in the start-up bench. The transient runs at reltol 1e-4, which moves
 * the 50 mV drop by some 5 uV against the 1 % band, and takes about 15 s.
-option reltol=1e-4
+option reltol=1e-4 klu
 tran 0.1u 200u 0 0.2u uic
 
 * I_bias from the drop across R_bias, so the resistor value cancels in the ratio

@@ -18,13 +18,15 @@ from pathlib import Path
 # the operating-point recipe of the opamp and trim benches
 OP_OPTIONS = "option noopiter gminfactor=3 itl1=500 itl2=500 rshunt=1e14"
 # The sweep drops noopiter, because with it every one of its 1801 points went through gmin
-# stepping (0.1 V of sweep took 18 s instead of 2 s at tt and 27 C).
-SWEEP_OPTIONS = "option gminfactor=3 itl1=500 itl2=500 rshunt=1e14"
+# stepping (0.1 V of sweep took 18 s instead of 2 s at tt and 27 C). KLU factors the extracted
+# loop about four times faster than ngspice's default solver.
+SWEEP_OPTIONS = "option gminfactor=3 itl1=500 itl2=500 rshunt=1e14 klu"
 
 AC_START_HZ = 1e-3
 AC_STOP_HZ = 1e9
 AC_POINTS_PER_DECADE = 40
-DC_STEP_V = 5e-3
+# 10 mV steps, 181 points: a second state of the loop would stand far more than a step away
+DC_STEP_V = 10e-3
 
 # A crossing is a non-zero-current state when the R_bias drop on either side of it is more
 # than 1 % of the closed loop's drop. With the gate line at VDD the mirrors carry only their
