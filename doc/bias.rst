@@ -120,8 +120,16 @@ series, which carry 50 nA at 300 K.
      - 1
    * - dummies MDL0, MDR0, MDL1, MDR1
      - ``pfet_01v8``
-     - 1 / 18, every pin on VDD
+     - 1 / 18, stack of 3, every pin on VDD
      - 4
+   * - resistor dummies RBDL, RBDR and RHDL, RHDR
+     - ``res_xhigh_po``
+     - 1.41 / 21.69 and 0.35 / 23.955, both ends on VSS
+     - 2 each
+   * - PNP dummies QD0, QD1
+     - ``pnp_05v5_W3p40L3p40``
+     - every terminal on VSS
+     - 2
    * - loop opamp XOP
      - ``tsense_opamp``
      - see the loop opamp datasheet
@@ -169,16 +177,14 @@ Start-up
 
 The start-up benches instantiate ``tsense_bias`` alone. Each ramps the supply from 0 V in
 10 µs while a switch holds VGP, and lets it go when the ramp ends. ``startup`` holds VGP
-at VDD (the zero-current state) and ``startup_high`` at 0 V (the high-current state). Both
-read I_bias from the drop across R_bias, v(A) − v(E1), so the resistor value cancels, and
-compare it with the operating point of the same run. The transient runs at reltol 1e-4.
+at VDD (the zero-current state) and ``startup_high`` at 0 V. Both read I_bias from the
+drop across R_bias, v(A) − v(E1), so the resistor value cancels, and compare it with the
+operating point of the same run. The transient runs at reltol 1e-4 on KLU.
 
-The figures below are on the schematic, from ``signoff sim signoff/tsense.toml startup
---schematic -j 2 --out build/st`` and the same command for ``startup_high`` (``--out
-build/sth``), both on 41e200f. A start-up run took 7 to 11 s of one core, and the nine
-runs of ``startup`` took 49 s on 2 cores. The operating point that the runs compare with
-is the intended one and not the high-current state. At tt and 27 °C it puts 38.84 mV
-across R_bias, 0.8 % above VT·ln 4·(β + 1)/β = 38.52 mV with the design file's β of 13.47.
+The figures below are on the extracted loop, from ``signoff run signoff/tsense.toml`` on 59dbc6a. The operating point that the runs
+compare with is the intended one. At tt and 27 °C it puts 38.84 mV across R_bias, 0.8 %
+above VT·ln 4·(β + 1)/β = 38.52 mV with the design file's β of 13.47. On the schematic the
+same benches gave 46 to 57 µs, within 0.07 % and at most 2.6 mV (41e200f).
 
 .. list-table:: Last time I_bias is outside 1 % of its DC value, gate line at VDD (row own_startup: at most 200 µs)
    :header-rows: 1
@@ -188,17 +194,17 @@ across R_bias, 0.8 % above VT·ln 4·(β + 1)/β = 38.52 mV with the design file
      - 27 °C
      - 125 °C
    * - tt
-     - 53.1 µs
-     - 49.8 µs
-     - 52.1 µs
+     - 52.5 µs
+     - 51.6 µs
+     - 53.4 µs
    * - ss_cold
-     - 56.5 µs
-     - 54.2 µs
-     - 53.9 µs
+     - 58.0 µs
+     - 56.2 µs
+     - 55.6 µs
    * - ff_hot
-     - 46.5 µs
-     - 46.2 µs
-     - 51.2 µs
+     - 47.5 µs
+     - 47.7 µs
+     - 53.3 µs
 
 .. list-table:: Gate of the pull-down from 250 to 300 µs (row own_startup_pulldown: at most 20 mV)
    :header-rows: 1
@@ -208,17 +214,17 @@ across R_bias, 0.8 % above VT·ln 4·(β + 1)/β = 38.52 mV with the design file
      - 27 °C
      - 125 °C
    * - tt
-     - 2.60 mV
-     - 1.00 mV
-     - 0.22 mV
+     - 0.0005 mV
+     - 0.088 mV
+     - 0.066 mV
    * - ss_cold
-     - 0.24 mV
-     - 0.17 mV
-     - 0.03 mV
+     - 0.013 mV
+     - 0.001 mV
+     - 0.023 mV
    * - ff_hot
-     - 0.96 mV
-     - 0.46 mV
-     - 0.32 mV
+     - 0.011 mV
+     - 0.010 mV
+     - 0.26 mV
 
 .. list-table:: I_bias at 200 µs against its DC value, gate line at 0 V (row own_startup_high: within ±1 %)
    :header-rows: 1
@@ -228,56 +234,140 @@ across R_bias, 0.8 % above VT·ln 4·(β + 1)/β = 38.52 mV with the design file
      - 27 °C
      - 125 °C
    * - tt
-     - +0.025 %
-     - +0.009 %
-     - +0.003 %
+     - +0.0022 %
+     - +0.0029 %
+     - +0.0000 %
    * - ss_cold
-     - −0.065 %
-     - −0.003 %
-     - +0.007 %
+     - +0.0027 %
+     - +0.0023 %
+     - +0.0016 %
    * - ff_hot
-     - +0.065 %
-     - +0.024 %
-     - −0.002 %
+     - −0.0044 %
+     - −0.0009 %
+     - −0.0009 %
 
 In the whole block the gate line also carries the PTAT and trim sources. They add
 2,106 µm² of gate area to the loop's own 2,052 µm² (the bias cell and the opamp's tail and
 bias copies), and the block takes about twice as long as the loop alone to start. The benches
 ``startup_afe`` and ``startup_high_afe`` keep the earlier decks on ``tsense_afe`` under
 their own rows, because the rule of S1 in the design review asks for the start-up of the
-loop and of the whole block. On the schematic VBE settles within VT·ln 1.01 by 88.6 to
-108.7 µs from VGP at VDD, and I_bias is within 0.06 % at 200 µs from VGP at 0 V, at every
-corner and at −40, 27 and 125 °C (``signoff sim signoff/tsense.toml startup_afe
---schematic -j 2 --out build/sta`` and the same for ``startup_high_afe``, on 41e200f). A
-run of ``startup_afe`` took 18 to 32 s.
+loop and of the whole block. ``tsense_afe`` has no layout, so they run on its schematic.
+There VBE settles within VT·ln 1.01 by 87.6 to 108.8 µs from VGP at VDD, and I_bias is
+within 0.06 % at 200 µs from VGP at 0 V, at every corner and at −40, 27 and 125 °C
+(the same run). A run of ``startup_afe`` took up to 11 minutes of a core at ff_hot and
+125 °C.
 
-The extracted figures are not yet run.
+Sign-off simulates the loop on its capacitance-only netlist. On its rc netlist a start-up
+run took 881 s at tt and 125 °C and did not end in 18 minutes at ff_hot and 125 °C, where
+the capacitance-only netlist takes 73 s (``signoff/pending``, ``tool:bias_rc_netlist``).
+``make bias-rc`` runs the opamp bench once on the rc netlist in its place.
 
 Loop gain and phase margin
 --------------------------
 
-Not yet run. No bench measures the loop gain. The sizing predicts a loop unity-gain
-frequency of 118 kHz and a phase margin of 86° for the whole block's gate line of
-4,158 µm² at a quarter of the oxide capacitance, and 89° at the full oxide capacitance
-(design/tsense.toml, [compensation]). The loop alone carries about half of that
-capacitance, so on its own it would cross unity about twice as high.
+The ``loop`` bench cuts the loop at the gate line, between the opamp's two output
+devices and every gate on VGP, and takes the return ratio T by Tian's method: a series
+voltage injection and a shunt current injection at the cut, in two AC runs about the
+closed loop's operating point. Row own_loop_phase_margin reads the phase margin at the
+first unity crossing of T, at least 45°. On the extracted loop (``signoff run signoff/tsense.toml`` on 59dbc6a):
+
+.. list-table:: Phase margin of the loop cut at the gate line (row own_loop_phase_margin: at least 45°)
+   :header-rows: 1
+
+   * - corner
+     - −40 °C
+     - 27 °C
+     - 125 °C
+   * - tt
+     - 73.5°
+     - 73.1°
+     - 73.4°
+   * - ss_cold
+     - 74.3°
+     - 74.3°
+     - 74.5°
+   * - ff_hot
+     - 72.2°
+     - 71.7°
+     - 73.5°
+
+.. list-table:: Unity-gain frequency of T
+   :header-rows: 1
+
+   * - corner
+     - −40 °C
+     - 27 °C
+     - 125 °C
+   * - tt
+     - 13.7 kHz
+     - 14.7 kHz
+     - 15.6 kHz
+   * - ss_cold
+     - 12.3 kHz
+     - 13.3 kHz
+     - 14.5 kHz
+   * - ff_hot
+     - 15.5 kHz
+     - 16.3 kHz
+     - 16.5 kHz
+
+The DC loop gain is 68.6 dB (ff_hot, 125 °C) to 76.0 dB (ss_cold, 27 °C). The least
+margin is 71.7° at ff_hot and 27 °C.
+
+The loop is an integrator on the gate line, T = gm_pair·k/(s·C). ``loop.hand_unity`` takes
+gm of the pair in weak inversion (5.95 µS), the feedback k = gm_unit·R_bias·β/(β + 1) with
+the mirror units in strong inversion (0.295), and the loop's own share of the gate line
+(14.96 pF), and gives 18.65 kHz at tt and 27 °C. The schematic reads 15.25 kHz (ratio
+1.22) and the extracted loop 14.69 kHz. ``tests/test_loop.py`` holds the schematic's figure
+within a factor of 1.5 of the hand figure. The sizing's ``[compensation]`` figure is 118 kHz
+for the whole block's gate line, 7.8 times the simulated one, because it takes the mirror
+units in weak inversion (gm·R_bias = ln m / n = 1.07 against 0.25) and the gate at a
+quarter of the oxide capacitance. That comparison stays in the tests as an expected failure.
+With the PTAT and trim sources on the line, the whole block's unity is lower and its margin
+higher than the loop's alone.
+
+The same bench sweeps the cut gate line from 0 V to VDD in 10 mV steps, with the opamp's
+output loaded by a copy of the current the line draws, and counts where the returned
+voltage crosses the driven one. A crossing counts as a state with current when the drop
+across R_bias beside it is over 1 % of the closed loop's. Row own_loop_crossings allows one.
+Every corner and temperature has exactly one, at the operating point (0.49 to 0.63 V),
+so the loop has no high-current state and no branch limits one. With the line at 0 V the
+opamp returns it near VDD, and with the line at VDD the pull-down side returns it low.
 
 Opamp gain
 ----------
 
-The opamp bench runs the extracted ``tsense_opamp`` beside the ``tsense_bias`` schematic
-at the loop's own operating point. Its DC gain at tt, ss_cold and ff_hot from −40 to
-125 °C is least at ff_hot and 125 °C, 81.61 dB against the 80 dB of row opamp_gain
-(``signoff sim signoff/tsense.toml opamp --samples 30`` on 72fb8c8; the loop opamp
-datasheet, Figures, has the table). The figures with the extracted loop are not yet run.
+The opamp bench runs the extracted ``tsense_opamp`` beside the extracted ``tsense_bias``,
+whose operating point it takes. Its DC gain is least at ff_hot and 125 °C, 81.63 dB
+against the 80 dB of row opamp_gain, a margin of 1.63 dB (``signoff run signoff/tsense.toml`` on 59dbc6a).
+
+.. list-table:: DC gain of the opamp at the loop's operating point (row opamp_gain: at least 80 dB)
+   :header-rows: 1
+
+   * - corner
+     - −40 °C
+     - 27 °C
+     - 125 °C
+   * - tt
+     - 86.41 dB
+     - 87.12 dB
+     - 85.14 dB
+   * - ss_cold
+     - 86.50 dB
+     - 87.74 dB
+     - 86.98 dB
+   * - ff_hot
+     - 86.06 dB
+     - 85.99 dB
+     - 81.63 dB
 
 Supply
 ------
 
 The ``bias_supply`` bench takes the supply current of ``tsense_bias`` alone from an
-operating point. It has no row. The figures are on the schematic, from ``signoff sim
-signoff/tsense.toml bias_supply --schematic -j 2 --at temp=-40,27,125 --out build/bs``
-on 41e200f.
+operating point. It has no row. The figures are on the extracted loop, from ``signoff sim
+signoff/tsense.toml bias_supply --at temp=-40,27,125 -j 2`` on the tree of 59dbc6a, and
+agree with the schematic's of 41e200f to four digits.
 
 .. list-table:: Supply current of tsense_bias
    :header-rows: 1
@@ -295,7 +385,7 @@ on 41e200f.
      - 2.119 µA
      - 2.749 µA
    * - ff_hot
-     - 2.391 µA
+     - 2.392 µA
      - 2.937 µA
      - 3.875 µA
 
@@ -305,5 +395,4 @@ tail 2·I_bias, each load and each bias branch I_bias), and the start-up's fixed
 50 nA. The bench gives 2.465 µA at tt and 27 °C, 0.6 % more, and
 ``tests/test_bias_supply.py`` holds the two within 10 % from the run's log in
 ``tests/cases``. The current follows I_bias, which is PTAT and inverse to R_bias, so it
-is least at ss_cold (high resistors) and greatest at ff_hot (low
-resistors). The extracted figures are not yet run.
+is least at ss_cold (high resistors) and greatest at ff_hot (low resistors).

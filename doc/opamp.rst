@@ -95,8 +95,8 @@ for one device of a series stack.
      - 7 in series, 1.25 MΩ
    * - dummies
      - as their neighbours
-     - every pin on VDD, TAIL or VSS
-     - 2 mirror, 4 pair, 2 sink, 2 cascode
+     - every pin on VDD, TAIL or VSS; the pair and sink dummies 1 µm wide
+     - 2 mirror, 8 pair, 2 sink, 2 cascode
 
 Layout
 ------
@@ -163,20 +163,20 @@ of one width.
 
 The footprint is 5,141 µm² for the drawn cell's schematic, and 5,499 µm² before the
 narrow dummies. Each of the first four rows of the table is a bounding box from
-``reify-trim layout`` of this issue's tree, read against 5,499 µm², and the last is
-sign-off's ``tsense_opamp.area_um2`` of the commit the Figures name, read against
+``reify-trim layout`` on the commits before that run, read against 5,499 µm², and the last is
+sign-off's ``tsense_opamp.area_um2`` of the run the Figures name, read against
 5,141 µm². The row own_opamp_area holds the cell to 1.6 times the footprint, 8,226 µm².
 
 Figures
 -------
 
-The re-sized opamp (the sizes above) was run on 72fb8c8 with ``signoff sim
-signoff/tsense.toml opamp --samples 30`` on the extracted tsense_opamp beside the
-tsense_bias schematic. Its op now uses the trim bench's recipe (gmin stepping first, a
-gmin factor of 3 and a 1e-14 S shunt on every node), because without it the re-sized
-loop's op diverged at tt and 27 °C and in two of the 30 samples. The gain is:
+With the loop laid out, the opamp bench runs the extracted tsense_opamp (parasitics rc)
+beside the extracted tsense_bias, which sets its operating point. The figures come from
+``signoff run signoff/tsense.toml`` on 59dbc6a. The op uses the trim bench's recipe (gmin
+stepping first, a gmin factor of 3 and a 1e-14 S shunt on every node), because without it
+the re-sized loop's op diverged at tt and 27 °C and in two of the 30 samples. The gain is:
 
-.. list-table:: DC gain of the re-sized opamp, extracted (row opamp_gain: at least 80 dB)
+.. list-table:: DC gain of the re-sized opamp, opamp and loop extracted (row opamp_gain: at least 80 dB)
    :header-rows: 1
 
    * - corner
@@ -189,16 +189,17 @@ loop's op diverged at tt and 27 °C and in two of the 30 samples. The gain is:
      - 85.14 dB
    * - ss_cold
      - 86.50 dB
-     - 87.73 dB
+     - 87.74 dB
      - 86.98 dB
    * - ff_hot
      - 86.06 dB
      - 85.99 dB
-     - 81.61 dB
+     - 81.63 dB
 
-Over the 30 samples at tt and 27 °C the offset has σ 0.811 mV and a 3σ range of −2.80 to
-+2.07 mV, against the row's ±2.267 mV, so ``own_opamp_offset`` is still missed. The sizing
-predicts 0.728 mV for the opamp. The figures below are those of the earlier sizing.
+Over the 30 samples at tt and 27 °C the offset has σ 0.920 mV and a 3σ range of −2.98 to
++2.54 mV, against the row's ±2.267 mV, so ``own_opamp_offset`` is still missed. The sizing
+predicts 0.728 mV for the opamp (ratio 1.26). The figures below are those of the earlier
+sizing.
 
 Every figure comes from the opamp bench, where the opamp sits beside the tsense_bias
 loop at the loop's own operating point (design review, R9). The inputs sit at the loop's
