@@ -60,8 +60,11 @@ error budget, checks the budget's output-trim transform against a second simulat
 nominal schematic trimmed at tt, ss_cold and ff_hot (`reify-trim check-corner-shift`),
 runs the resistor TC study with its own check (`make
 tc-study`, about 105 s on one core), and then runs `signoff run signoff/tsense.toml` on what was just built,
-followed by `reify-trim check-offset-prediction` on the report it writes. A failed
-offset check fails `make test`. Only a last line of `SIGNOFF PASS` from `signoff run`
+followed by `reify-trim check-offset-prediction` on the report it writes. Last,
+`make bias-rc` runs the opamp bench once on the rc netlist of `tsense_bias`, which
+sign-off signs off on capacitance only (`tool:bias_rc_netlist` in `signoff/pending`), and
+`reify-trim check-rc-loop` holds it to the gain row and the 20 mV output check. A failed
+offset or rc check fails `make test`. Only a last line of `SIGNOFF PASS` from `signoff run`
 is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 The schematics in `xschem/` are written by `reify-trim schematic` and committed.
@@ -84,6 +87,7 @@ copies equal to the ones `make` writes.
 | `reify-trim schematic` | writes the xschem schematics and symbols of every cell from `design/tsense.toml` |
 | `reify-trim check-guard-ring GDS CELL` | fails unless a closed p-tap ring with contacts and met1, on VSS, encloses every device of the cell, and every PMOS sits in a closed n-tap ring on VDD |
 | `reify-trim check-offset-prediction REPORT` | fails unless the opamp's Monte Carlo offset sigma in a sign-off report.json lies within a factor of 1.5 of the sizing's prediction |
+| `reify-trim check-rc-loop RUN_LOG` | fails unless one opamp-bench run on the rc netlist of `tsense_bias` keeps the gain row (80 dB) and the 20 mV output check (`make bias-rc`) |
 | `reify-trim characterise` | measures the kit facts of the budget with ngspice at −40, 27 and 125 °C into `design/kit_sky130.toml` (`make characterise`, about 6 minutes on 6 cores) |
 | `reify-trim budget` | prints the error budget of the binding and stretch rows at −40, 27 and 125 °C from those facts, and with `--thesis` the thesis's results recomputed (`make budget`) |
 
@@ -118,27 +122,28 @@ its device footprint by an own row.
 ## CI time
 
 `.ci/run` prints the time of `make install`, `make` and `make test` together. A clean
-clone of commit 72fb8c8 with an empty HOME, held to 2 cores with taskset, took 2178 s
-for the whole of `.ci/run` on 2026-12-24, with the re-sized block: the PNP array and the
-loop opamp drawn, every other cell as a schematic, and the benches of the opamp (on the
-extracted opamp beside the tsense_bias schematic), supply, start-up, PNP pair, PTAT unit
-current and the two-pass trim. The earlier runs of 8f3e28d and 6041c52 are kept for
-comparison. The first run on the re-sized block (0006e0b) was stopped past 60 minutes, because a
-start-up run at reltol 1e-5 went on for over 20 minutes. The second (6597b72) failed after
-about 58 minutes on a row not yet in the pending list, and there the opamp bench's
-diverging operating points took about 18 minutes of a core each. The start-up benches now
-run their transient at reltol 1e-4, and the opamp bench uses the trim bench's
-operating-point recipe (see the schematic checks document and the loop opamp datasheet).
+clone of commit 8285456 with an empty HOME, held to 2 cores with taskset, took 2423 s
+for the whole of `.ci/run` on 2026-12-24, with the PNP array, the loop opamp and the bias
+loop drawn and every other cell as a schematic. Its benches are the opamp (the opamp and
+the loop both extracted), supply, the loop's start-up from the line at VDD and at 0 V, the
+whole block's start-up on its schematic, the loop's phase margin and crossing count, PNP
+pair, PTAT unit current and the two-pass trim, and `make bias-rc` runs the opamp bench once
+on the loop's rc netlist. The whole-block start-up decks are the slowest per run (up to
+11 minutes of a core at ff_hot and 125 °C), and the loop bench's sweep takes about 2
+minutes of a core a point. The earlier runs are kept for comparison. The first run on the
+re-sized block (0006e0b) was stopped past 60 minutes, because a start-up run at reltol 1e-5
+went on for over 20 minutes, and the second (6597b72) failed after about 58 minutes on a
+row not yet in the pending list.
 
-| step | 72fb8c8, time on 2 cores | 8f3e28d | 6041c52 |
-|---|---|---|---|
-| pytest | 302 s (657 tests) | 48 s (587 tests) | 75 s (461 tests) |
-| budget, transform check, corner-shift check and TC study | not timed apart; the TC study's runs took 133 s | not timed apart | under 1 s (budget alone) |
-| sign-off DRC (KLayout deck and Magic) | 9 s | 9 s | 13 s |
-| sign-off LVS | 3 s | 3 s | 3 s |
-| sign-off extraction | 8 s | 7 s | 14 s |
-| sign-off spec rows | 1577 s | 974 s | 1826 s |
-| whole `.ci/run` | 2178 s | 1123 s | 1917 s |
+| step | 8285456, time on 2 cores | 72fb8c8 | 8f3e28d | 6041c52 |
+|---|---|---|---|---|
+| pytest | 285 s (748 tests, 1 expected failure) | 302 s (657 tests) | 48 s (587 tests) | 75 s (461 tests) |
+| budget, transform check, corner-shift check and TC study | not timed apart | not timed apart; the TC study's runs took 133 s | not timed apart | under 1 s (budget alone) |
+| sign-off DRC (KLayout deck and Magic) | 9 s | 9 s | 9 s | 13 s |
+| sign-off LVS | 3 s | 3 s | 3 s | 3 s |
+| sign-off extraction | 5 s | 8 s | 7 s | 14 s |
+| sign-off spec rows | 1904 s | 1577 s | 974 s | 1826 s |
+| whole `.ci/run` | 2423 s | 2178 s | 1123 s | 1917 s |
 
 Most of pytest's time goes to `tests/test_sizing.py`, which runs the whole sizing of both
 rows and the refused specifications (about 35 s each on one core).
