@@ -151,6 +151,12 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 # corners, but no instance of the card uses that model, so the kit simulates the same tc1 at
 # every corner; tc1_spread keeps it as an allowance for silicon.
 RES_TC = {"tc1": -1.47e-3, "tc2": 2.7e-6, "tc1_spread": 1.5e-4}
+# The same card's TC of the two heads, and the elements of the combined card's res_xhigh_po
+# that the TC-aware card puts tc1 and tc2 on
+RES_HEAD_TC = {"tc1": -4.3e-4, "tc2": -1.3e-5}
+RES_BODY_ELEMENT = "rbody"
+RES_HEAD_ELEMENTS = ("rend1", "rend2")
+RES_MODEL_FILE = "models_resistors.spice"
 
 # gate capacitance of the 1.8 V devices, from toxe of 4.15 to 4.23 nm in the models
 GATE_CAP_F_PER_UM2 = 8.2e-15
