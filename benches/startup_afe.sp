@@ -21,6 +21,10 @@ bvt vt 0 v = 8.617333262e-5 * (temper + 273.15)
 rvt vt 0 1e9
 
 .control
+* The trim bench's recipe for the operating point. A direct Newton start of the extracted loop
+* at ss_cold and 27 C stepped a res_xhigh_po body past 1e217 V, an ngspice error that voids
+* the run, before gmin stepping found the regulating state.
+option noopiter gminfactor=3 itl1=500 itl2=500 rshunt=1e14
 op
 let vbe_dc = v(VBE)
 

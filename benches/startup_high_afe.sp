@@ -17,6 +17,10 @@ shold VSS xdut.vgp hold 0 swhold
 .model swhold sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
 .control
+* The trim bench's recipe for the operating point. A direct Newton start of the extracted loop
+* at ss_cold and 27 C stepped a res_xhigh_po body past 1e217 V, an ngspice error that voids
+* the run, before gmin stepping found the regulating state.
+option noopiter gminfactor=3 itl1=500 itl2=500 rshunt=1e14
 op
 let drop_dc = v(xdut.xbias.a) - v(xdut.xbias.e1)
 

@@ -68,7 +68,7 @@ while $high - $low > 1
     echo Error: the code search did not run at 65 C
     quit 1
   end
-  if 623.9912 * 12.26767 * (v(vph) - v(vpl)) / ((v(vbe)) + 12.26767 * (v(vph) - v(vpl))) + (-292.3664) > 65
+  if 623.9906 * 12.26773 * (v(vph) - v(vpl)) / ((v(vbe)) + 12.26773 * (v(vph) - v(vpl))) + (-292.3669) > 65
     set low = $middle
   else
     set high = $middle
@@ -155,8 +155,8 @@ let vbe_above_v = {$above}.v(vbe)
 let dvbe_above_v = {$above}.v(vph) - {$above}.v(vpl)
 let code_below = $low
 let code = $low
-let reading_below_c = 623.9912 * 12.26767 * (dvbe_below_v) / ((vbe_below_v) + 12.26767 * (dvbe_below_v)) + (-292.3664)
-let reading_above_c = 623.9912 * 12.26767 * (dvbe_above_v) / ((vbe_above_v) + 12.26767 * (dvbe_above_v)) + (-292.3664)
+let reading_below_c = 623.9906 * 12.26773 * (dvbe_below_v) / ((vbe_below_v) + 12.26773 * (dvbe_below_v)) + (-292.3669)
+let reading_above_c = 623.9906 * 12.26773 * (dvbe_above_v) / ((vbe_above_v) + 12.26773 * (dvbe_above_v)) + (-292.3669)
 if abs(reading_above_c - 65) < abs(reading_below_c - 65)
   let code = $high
 end
@@ -260,9 +260,9 @@ end
 
 * output trim: figures
 let trim_temp_c = 65
-let alpha = 12.26767
-let a_k = 623.9912
-let b_c = -292.3664
+let alpha = 12.26773
+let a_k = 623.9906
+let b_c = -292.3669
 let code = {$codes}.code
 let code_below = {$codes}.code_below
 let vbe_untrimmed_v = {$codes}.vbe_untrimmed_v
@@ -301,29 +301,29 @@ let dvbe_at_110_v = {$sweep}.v(vph)[10] - {$sweep}.v(vpl)[10]
 let vbe_at_125_v = {$sweep}.v(vbe)[11]
 let dvbe_at_125_v = {$sweep}.v(vph)[11] - {$sweep}.v(vpl)[11]
 let errors = vector(12)
-let err_at_m40_c = 623.9912 * 12.26767 * (dvbe_at_m40_v) / ((vbe_at_m40_v) + 12.26767 * (dvbe_at_m40_v)) + (-292.3664) - (-40)
+let err_at_m40_c = 623.9906 * 12.26773 * (dvbe_at_m40_v) / ((vbe_at_m40_v) + 12.26773 * (dvbe_at_m40_v)) + (-292.3669) - (-40)
 let errors[0] = err_at_m40_c
-let err_at_m25_c = 623.9912 * 12.26767 * (dvbe_at_m25_v) / ((vbe_at_m25_v) + 12.26767 * (dvbe_at_m25_v)) + (-292.3664) - (-25)
+let err_at_m25_c = 623.9906 * 12.26773 * (dvbe_at_m25_v) / ((vbe_at_m25_v) + 12.26773 * (dvbe_at_m25_v)) + (-292.3669) - (-25)
 let errors[1] = err_at_m25_c
-let err_at_m10_c = 623.9912 * 12.26767 * (dvbe_at_m10_v) / ((vbe_at_m10_v) + 12.26767 * (dvbe_at_m10_v)) + (-292.3664) - (-10)
+let err_at_m10_c = 623.9906 * 12.26773 * (dvbe_at_m10_v) / ((vbe_at_m10_v) + 12.26773 * (dvbe_at_m10_v)) + (-292.3669) - (-10)
 let errors[2] = err_at_m10_c
-let err_at_5_c = 623.9912 * 12.26767 * (dvbe_at_5_v) / ((vbe_at_5_v) + 12.26767 * (dvbe_at_5_v)) + (-292.3664) - (5)
+let err_at_5_c = 623.9906 * 12.26773 * (dvbe_at_5_v) / ((vbe_at_5_v) + 12.26773 * (dvbe_at_5_v)) + (-292.3669) - (5)
 let errors[3] = err_at_5_c
-let err_at_20_c = 623.9912 * 12.26767 * (dvbe_at_20_v) / ((vbe_at_20_v) + 12.26767 * (dvbe_at_20_v)) + (-292.3664) - (20)
+let err_at_20_c = 623.9906 * 12.26773 * (dvbe_at_20_v) / ((vbe_at_20_v) + 12.26773 * (dvbe_at_20_v)) + (-292.3669) - (20)
 let errors[4] = err_at_20_c
-let err_at_35_c = 623.9912 * 12.26767 * (dvbe_at_35_v) / ((vbe_at_35_v) + 12.26767 * (dvbe_at_35_v)) + (-292.3664) - (35)
+let err_at_35_c = 623.9906 * 12.26773 * (dvbe_at_35_v) / ((vbe_at_35_v) + 12.26773 * (dvbe_at_35_v)) + (-292.3669) - (35)
 let errors[5] = err_at_35_c
-let err_at_50_c = 623.9912 * 12.26767 * (dvbe_at_50_v) / ((vbe_at_50_v) + 12.26767 * (dvbe_at_50_v)) + (-292.3664) - (50)
+let err_at_50_c = 623.9906 * 12.26773 * (dvbe_at_50_v) / ((vbe_at_50_v) + 12.26773 * (dvbe_at_50_v)) + (-292.3669) - (50)
 let errors[6] = err_at_50_c
-let err_at_65_c = 623.9912 * 12.26767 * (dvbe_at_65_v) / ((vbe_at_65_v) + 12.26767 * (dvbe_at_65_v)) + (-292.3664) - (65)
+let err_at_65_c = 623.9906 * 12.26773 * (dvbe_at_65_v) / ((vbe_at_65_v) + 12.26773 * (dvbe_at_65_v)) + (-292.3669) - (65)
 let errors[7] = err_at_65_c
-let err_at_80_c = 623.9912 * 12.26767 * (dvbe_at_80_v) / ((vbe_at_80_v) + 12.26767 * (dvbe_at_80_v)) + (-292.3664) - (80)
+let err_at_80_c = 623.9906 * 12.26773 * (dvbe_at_80_v) / ((vbe_at_80_v) + 12.26773 * (dvbe_at_80_v)) + (-292.3669) - (80)
 let errors[8] = err_at_80_c
-let err_at_95_c = 623.9912 * 12.26767 * (dvbe_at_95_v) / ((vbe_at_95_v) + 12.26767 * (dvbe_at_95_v)) + (-292.3664) - (95)
+let err_at_95_c = 623.9906 * 12.26773 * (dvbe_at_95_v) / ((vbe_at_95_v) + 12.26773 * (dvbe_at_95_v)) + (-292.3669) - (95)
 let errors[9] = err_at_95_c
-let err_at_110_c = 623.9912 * 12.26767 * (dvbe_at_110_v) / ((vbe_at_110_v) + 12.26767 * (dvbe_at_110_v)) + (-292.3664) - (110)
+let err_at_110_c = 623.9906 * 12.26773 * (dvbe_at_110_v) / ((vbe_at_110_v) + 12.26773 * (dvbe_at_110_v)) + (-292.3669) - (110)
 let errors[10] = err_at_110_c
-let err_at_125_c = 623.9912 * 12.26767 * (dvbe_at_125_v) / ((vbe_at_125_v) + 12.26767 * (dvbe_at_125_v)) + (-292.3664) - (125)
+let err_at_125_c = 623.9906 * 12.26773 * (dvbe_at_125_v) / ((vbe_at_125_v) + 12.26773 * (dvbe_at_125_v)) + (-292.3669) - (125)
 let errors[11] = err_at_125_c
 let err_hi_c = vecmax(errors)
 let err_lo_c = vecmin(errors)

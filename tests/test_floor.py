@@ -63,6 +63,20 @@ def test_fingers_are_columns():
         assert column == Column("nfet", 1.05, [(1.0, "G")], "S", "D", name)
 
 
+@pytest.mark.parametrize("fingers, links, top", [(2, ["D"], "S"), (3, ["D", "S"], "D")])
+def test_stacked_fingers_are_one_column(fingers, links, top):
+    device = Device("MC", "nfet", {"D": "D", "G": "G", "S": "S", "B": "VSS"}, w=8.0, l=8.0, nf=fingers)
+    units = columns_of(Cell("T", ["D", "G", "S", "VSS"], [device]), KIT, stacked=["MC"])
+    assert units == {"MC": Column("nfet", round(8.0 / fingers, 6), [(8.0, "G")] * fingers, "S", top, "MC",
+                                  links=links)}
+
+
+def test_stacking_refuses_a_device_the_schematic_lacks():
+    cell = Cell("T", ["VDD", "OUT", "G"], [pfet("MA", "VDD", "OUT", "G")])
+    with pytest.raises(FloorError, match="no device named MZ to stack its fingers"):
+        columns_of(cell, KIT, stacked=["MZ"])
+
+
 def test_floor_refuses_a_unit_the_schematic_lacks():
     cell = Cell("T", ["VDD", "OUT", "G"], [pfet("MA", "VDD", "OUT", "G")])
     canvas = Canvas(KIT)

@@ -1,5 +1,6 @@
 import os
 import re
+from dataclasses import replace
 
 import pytest
 
@@ -29,6 +30,8 @@ STACKS = [
     Column("nfet", 3.15, [(15.71, "GC"), (15.71, "GC")], "SS2", "DS2", "MS2"),
 ]
 FINGERED = Device("MF", "nfet", {"D": "D", "G": "G", "S": "S", "B": "VSS"}, w=4.2, l=1.0, nf=4)
+# two fingers one above the other, their shared diffusion contacted in a lane of its own
+UPRIGHT = Column("nfet", 4.0, [(8.0, "GV"), (8.0, "GV")], "SV", "TV", "MV", links=["DV"])
 
 
 def draw_with_implants(canvas, cell, column, x, label=True):
@@ -55,6 +58,8 @@ def draw_with_implants(canvas, cell, column, x, label=True):
         for net, _, pad in pins.gates:
             if nets.count(net) == 1:
                 canvas.label(cell, "met1_label", net, pad.center().x, pad.center().y)
+        for net, pad in pins.links:
+            canvas.label(cell, "met1_label", net, pad.center().x, pad.center().y)
     return x + right
 
 
@@ -64,7 +69,7 @@ def extracted(tmp_path_factory):
     canvas = Canvas(KIT)
     cell = canvas.cell(TOP)
     x = 0
-    for column in SINGLES + STACKS:
+    for column in SINGLES + STACKS + [UPRIGHT]:
         x = draw_with_implants(canvas, cell, column, x) + nm(GAP)
     holder = Cell("FINGERS", ["D", "G", "S", "VSS"], [FINGERED])
     for column in columns_of(holder, KIT).values():
@@ -87,7 +92,7 @@ def assert_size(device, kind, w, l):
 # Magic extraction
 
 def test_every_device_is_extracted(extracted):
-    assert len(extracted) == len(SINGLES) + 2 * len(STACKS) + FINGERED.nf
+    assert len(extracted) == len(SINGLES) + 2 * len(STACKS) + FINGERED.nf + 2
 
 
 @pytest.mark.parametrize("column", SINGLES, ids=lambda column: column.name)
@@ -111,6 +116,29 @@ def test_stack_is_two_devices_in_series(extracted, column):
         assert_size(device, column.kind, column.w, length)
         if column.gates.count((length, gate)) == 1:
             assert device[0][1] == gate
+
+
+def test_upright_fingers_share_their_contacted_link(extracted):
+    (lower,), (upper,) = touching(extracted, "SV"), touching(extracted, "TV")
+    assert {lower[0][0], lower[0][2]} == {"SV", "DV"} and {upper[0][0], upper[0][2]} == {"DV", "TV"}
+    # GV has a contact for each gate, which only a row's tracks join, so it is labelled nowhere
+    assert {lower[0][1], upper[0][1]}.isdisjoint({"SV", "DV", "TV"})
+    for device in (lower, upper):
+        assert_size(device, "nfet", 4.0, 8.0)
+    assert len(touching(extracted, "DV")) == 2
+
+
+def test_upright_link_pad_stands_in_the_lane_away_from_the_gates():
+    canvas = Canvas(KIT)
+    pins = draw_column(canvas, canvas.cell("x"), UPRIGHT, 0, 0)
+    (net, pad), = pins.links
+    assert net == "DV" and pad.left > pins.diff.right
+    assert all(side == "left" and gate.right < pins.diff.left for _, side, gate in pins.gates)
+    assert pins.gates[0][2].top < pad.bottom < pad.top < pins.gates[1][2].bottom
+    left, right = extent(KIT, UPRIGHT)
+    assert pins.bbox.left - pins.diff.left == left and pins.bbox.right - pins.diff.left == right
+    mirrored = draw_column(canvas, canvas.cell("y"), replace(UPRIGHT, mirror=True), 0, 0)
+    assert mirrored.links[0][1].right < mirrored.diff.left
 
 
 def test_fingers_are_devices_of_a_finger_width(extracted):
@@ -146,6 +174,20 @@ def test_accepts_size_at_the_limit(kind, w, l):
     canvas = Canvas(KIT)
     pins = draw_column(canvas, canvas.cell("x"), Column(kind, w, [(l, "G")], "S", "D", "MX"), 0, 0)
     assert pins.diff.width() == nm(w)
+
+
+def test_refuses_links_that_do_not_fit_the_gates():
+    canvas = Canvas(KIT)
+    column = replace(UPRIGHT, links=["DV", "SV"])
+    with pytest.raises(LayoutError, match=r"^MV: 2 gates have 1 links, not 2"):
+        draw_column(canvas, canvas.cell("x"), column, 0, 0)
+
+
+def test_refuses_a_link_with_gates_on_both_sides():
+    canvas = Canvas(KIT)
+    column = replace(UPRIGHT, gates=[(8.0, "GA"), (8.0, "GB")])
+    with pytest.raises(LayoutError, match=r"^MV: gates on both sides leave no lane for its contacted links"):
+        draw_column(canvas, canvas.cell("x"), column, 0, 0)
 
 
 def test_refuses_three_gate_nets():

@@ -145,16 +145,18 @@ def opamp(design):
     _resistor(cell, "RF", sizes, "r_fold", "RF", "VSS")
 
     # Dummies of the placement plan, every pin on the rail. Each has its neighbour's length and
-    # stack, so the end device sees the same gate and diffusion edges; the wide pair fingers and
-    # sinks get narrow dummies, as the edge is all a dummy is there for.
+    # stack, so the end device sees the same gate and diffusion edges; the wide pair fingers,
+    # sinks and cascodes get narrow dummies, as the edge is all a dummy is there for.
     sub_w, sub_l, sub_stack, _ = _size(_tables(design, "bias")[0], "sub")
     _, pair_l, _, _ = _size(sizes, "pair")
     _, sink_l, sink_stack, _ = _size(sizes, "sink")
+    # the cascodes' fingers stand one above the other, so their dummies are stacks as tall
+    _, cascode_l, _, cascode_fingers = _size(sizes, "ncascode")
     templates = {
         "MT_0": ("pfet", "VDD", [(sub_w, sub_l)] * sub_stack),
         "MP1#0": ("pfet_lvt", "TAIL", [(DUMMY_W, pair_l)]),
         "MN1a": ("nfet", "VSS", [(DUMMY_W, sink_l)] * sink_stack),
-        "MN3": ("nfet", "VSS", [_size(sizes, "ncascode")[:2]]),
+        "MN3": ("nfet", "VSS", [(DUMMY_W, cascode_l)] * cascode_fingers),
     }
     for name, template in opamp_plan(design).dummies.items():
         kind, rail, devices = templates[template]

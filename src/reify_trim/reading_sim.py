@@ -32,10 +32,11 @@ TIMEOUT_S = 600
 # settled, while 1e-11 and 2e-11 S reach the regulating state almost everywhere. So each point
 # is tried in turn with the attempts below, and a pair of raised gmin values is extrapolated
 # linearly to the default. Where the default op also regulates, the first pair agreed with it
-# within 0.3 uV in VBE and 0.2 uV in dVBE.
+# within 0.3 uV in VBE and 0.2 uV in dVBE. With the 8/8 opamp cascodes the op at 55 C fell to a
+# transient op at 2e-11 and 3e-11 S alone, so a pair between them comes before the default.
 DEFAULT_GMIN = 1e-12
 ATTEMPTS = {"signoff": ((DEFAULT_GMIN,), (1e-11, 2e-11), (2e-11, 3e-11)),
-            "tc_aware": ((1e-11, 2e-11), (2e-11, 3e-11), (DEFAULT_GMIN,))}
+            "tc_aware": ((1e-11, 2e-11), (2e-11, 3e-11), (1.5e-11, 2.5e-11), (DEFAULT_GMIN,))}
 
 
 class SimulationFailed(RuntimeError):

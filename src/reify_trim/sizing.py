@@ -74,6 +74,12 @@ STARTUP_FIXED_A = 50e-9
 
 # fixed devices, W and L in um
 NMOS_CASCODE = (1.0, 4.0)
+# The opamp's NMOS cascodes sit between the folding node, held at a PTAT 0.33 V at 125 C by
+# I*R, and the output on the gate line, which falls to 0.52 V at ss with low resistors, 125 C
+# and the resistor TC, where they carry 350 nA. At 8/8 they stay near weak inversion there
+# (vdsat about 0.1 V), where 1/4 left 0.05 V above vdsat and the gain fell to 72 dB. Two
+# fingers, which the layout stands one above the other.
+OPAMP_NMOS_CASCODE = (8.0, 8.0, 1, 2)
 # Trim cascodes carry the units' low current density, so they sit about 140 mV nearer weak
 # inversion than the VCP diode and leave the units more drain voltage. One per group, as
 # wide as its units together.
@@ -560,7 +566,7 @@ def _size_with(facts, row, units, unit_name, allocation, gain_db=budget.OPAMP_GA
             "tail_a": tail, "branch_a": branch, "sink_a": sink, "tail_subs": subs(tail),
             "pair": asdict(pair), "pair_sigma_v": parts["pair_v"], "sink": asdict(sink_dev), "sinks_each": 2,
             "sink_area_um2": sink_area, "load": asdict(load_dev), "load_area_um2": load_area,
-            "ncascode": asdict(Mos(*NMOS_CASCODE)), "pcascode": asdict(Mos(w=load_dev.w, l=load_dev.l)),
+            "ncascode": asdict(Mos(*OPAMP_NMOS_CASCODE)), "pcascode": asdict(Mos(w=load_dev.w, l=load_dev.l)),
             "bias_subs": subs(branch), "bias_cascode": asdict(cascode(branch)),
             "fold_v": FOLD_NODE_V, "r_fold": asdict(r_fold),
         },
@@ -992,7 +998,9 @@ def compensation(design, kit):
     load = opamp["load"]
     mirror_cap = 2 * load["w"] * load["l"] * load["stack"] * kit.GATE_CAP_F_PER_UM2 * WEAK_INVERSION_CAP
     sink = opamp["sink"]
-    fold_cap = opamp["sinks_each"] * sink["w"] * DRAIN_CAP_F_PER_UM + opamp["pair"]["w"] * DRAIN_CAP_F_PER_UM
+    cascode = opamp["ncascode"]
+    fold_cap = (opamp["sinks_each"] * sink["w"] * DRAIN_CAP_F_PER_UM + opamp["pair"]["w"] * DRAIN_CAP_F_PER_UM
+                + cascode["w"] * cascode["l"] * kit.GATE_CAP_F_PER_UM2 * WEAK_INVERSION_CAP)
     bias_node_cap = design["bias"]["cascode"]["w"] * DRAIN_CAP_F_PER_UM + PNP_EMITTER_CAP_F
     poles = {"mirror_hz": gm_branch / (2 * math.pi * mirror_cap),
              "fold_hz": gm_branch / (2 * math.pi * fold_cap),

@@ -77,7 +77,7 @@ class Terminal:
     net: str
     x: int
     pad: db.Box
-    # bottom or top contact of a column, gate, tap strip, or macro pin
+    # bottom or top contact of a column, gate, contacted link, tap strip, or macro pin
     kind: str
     # a bottom contact's track must stay under this y (its column's top pad)
     limit: int | None = None
@@ -85,14 +85,17 @@ class Terminal:
 
 # columns from the schematic
 
-def columns_of(cell, kit, split=None, elsewhere=()):
+def columns_of(cell, kit, split=None, elsewhere=(), stacked=()):
     """Unit name -> Column or Resistor. Series chains of one kind through nets that nothing
     else touches become one column; a device of nf fingers gives NAME#0 to NAME#nf-1.
 
     split maps a stack's stem to the most gates in one column: the stack then becomes
     columns that turn back and forth, named STEM@0, STEM@1 and so on, and STEM names them
-    all in a placement plan. Devices named in elsewhere are drawn by a macro."""
+    all in a placement plan. A device named in stacked has its fingers one above another in
+    one column NAME, source at the bottom and drain and source in turn up the column. Devices
+    named in elsewhere are drawn by a macro."""
     split = dict(split or {})
+    stacked = set(stacked)
     devices = {device.name: device for device in cell.devices}
     touches = {}
     for device in cell.devices:
@@ -116,6 +119,14 @@ def columns_of(cell, kit, split=None, elsewhere=()):
             continue
         if device.kind not in ("pfet", "pfet_lvt", "nfet"):
             raise FloorError(f"{cell.name}: {device.name} of kind {device.kind} has no column drawing")
+        if device.name in stacked:
+            stacked.discard(device.name)
+            width = round(device.w / device.nf, 6)
+            ends = [device.pins["S"] if index % 2 == 0 else device.pins["D"] for index in range(device.nf + 1)]
+            units[device.name] = mos.Column(device.kind, width, [(device.l, device.pins["G"])] * device.nf,
+                                            ends[0], ends[-1], device.name, links=ends[1:-1])
+            seen.add(device.name)
+            continue
         if device.nf > 1:
             width = round(device.w / device.nf, 6)
             for finger in range(device.nf):
@@ -148,6 +159,8 @@ def columns_of(cell, kit, split=None, elsewhere=()):
             units.setdefault(stem, column)
     if split:
         raise FloorError(f"{cell.name}: no stack named {', '.join(sorted(split))} to fold")
+    if stacked:
+        raise FloorError(f"{cell.name}: no device named {', '.join(sorted(stacked))} to stack its fingers")
     return units
 
 
@@ -465,13 +478,13 @@ class Floor:
                 lane = signature
                 left, right = mos.extent(self.kit, unit)
                 x -= left
-                if bare_edge and "left" not in mos.gate_sides(unit):
+                if bare_edge and "left" not in mos.lane_sides(unit):
                     # two diffusions with no lane between keep their implants apart
                     x += max(0, self._edge_gap(row) - last_gap)
             pins = mos.draw_column(self.canvas, cell, unit, x, 0)
             last_diff = pins.diff.right
             left, right = mos.extent(self.kit, unit)
-            bare_edge = "right" not in mos.gate_sides(unit)
+            bare_edge = "right" not in mos.lane_sides(unit)
             last_gap = right - nm(unit.w) + nm(COLUMN_SPACE) + mos.Geometry(self.kit).endcap
             if row.implant:
                 grow = nm(self.kit.RULES["implant_enclose_difftap"])
@@ -487,6 +500,8 @@ class Floor:
                           Terminal(unit.top, pins.top.center().x, pins.top, "top")]
             for net, _, pad in pins.gates:
                 terminals.append(Terminal(net, pad.center().x, pad, "gate"))
+            for net, pad in pins.links:
+                terminals.append(Terminal(net, pad.center().x, pad, "link"))
             boxes.append(pins.bbox)
             x += right + nm(COLUMN_SPACE)
         bbox = db.Box()
@@ -615,7 +630,7 @@ class _Band:
         for net, terminals in sorted(by_net.items()):
             bottoms = [t for t in terminals if t.kind in ("bottom", "macro", "macro down")]
             tops = [t for t in terminals if t.kind == "top"]
-            others = [t for t in terminals if t.kind in ("gate", "tap")]
+            others = [t for t in terminals if t.kind in ("gate", "link", "tap")]
             if bottoms or not tops:
                 limits = [t.limit for t in bottoms if t.limit is not None]
                 self.tracks.append(_Track(net, "low", bottoms + (others if bottoms or not tops else []),

@@ -1,4 +1,5 @@
-"""MOS devices drawn as columns, one finger or one series stack each, and body-tap columns."""
+"""MOS devices drawn as columns, one finger, one series stack or fingers one above another
+each, and body-tap columns."""
 
 from dataclasses import dataclass, field
 
@@ -23,6 +24,10 @@ class Column:
     name: str = ""
     # gate contacts on the other side, so that two neighbours can share one lane
     mirror: bool = False
+    # net of the diffusion between each gate and the next, bottom up: None for a stack's
+    # uncontacted link, a net for a contacted strip, whose pad stands in a lane on the side
+    # away from the gates; empty for a column of uncontacted links
+    links: list = field(default_factory=list)
 
 
 @dataclass
@@ -33,6 +38,8 @@ class ColumnPins:
     top: db.Box
     # (net, side, met1 pad) of each gate contact, side "left" or "right"
     gates: list = field(default_factory=list)
+    # (net, met1 pad) of each contacted link
+    links: list = field(default_factory=list)
 
 
 def check_size(kit, kind, w, l, name=""):
@@ -77,8 +84,9 @@ class Geometry:
         self.end += (-self.end) % 10
         self.met1_space = nm(rule["met1_space"])
         self.li_space = nm(rule["li_space"])
-        # uncontacted diffusion between two gates of a stack
+        # uncontacted diffusion between two gates of a stack, and a contacted strip
         self.between = self.poly_space + 90
+        self.contacted = self.licon + 2 * nm(rule["licon_space_gate"]) + 20
         # gate licon's inner edge from the diffusion: clear of the diffusion and of its implant
         self.lane_inner = max(nm(rule["poly_licon_space_diff"]),
                               nm(rule["implant_enclose_difftap"]) + 110) + 65
@@ -86,16 +94,29 @@ class Geometry:
         self.implant = nm(rule["implant_enclose_difftap"])
 
 
+def links_of(column):
+    """The link of each pair of neighbouring gates, None where it is not contacted."""
+    links = list(column.links) or [None] * (len(column.gates) - 1)
+    if len(links) != len(column.gates) - 1:
+        raise LayoutError(f"{column.name}: {len(column.gates)} gates have {len(column.gates) - 1} links, "
+                          f"not {len(links)}")
+    return links
+
+
+def gaps(geometry, column):
+    return [geometry.between if link is None else geometry.contacted for link in links_of(column)]
+
+
 def column_height(kit, column):
     geometry = Geometry(kit)
     lengths = [nm(length) for length, _ in column.gates]
-    return 2 * end_length(geometry, column) + sum(lengths) + geometry.between * (len(lengths) - 1)
+    return 2 * end_length(geometry, column) + sum(lengths) + sum(gaps(geometry, column))
 
 
 def end_length(geometry, column):
     """Diffusion past the outer gates: the contacted end, or more on a short device, so that
     its two met1 pads keep their space."""
-    gates = sum(nm(length) for length, _ in column.gates) + geometry.between * (len(column.gates) - 1)
+    gates = sum(nm(length) for length, _ in column.gates) + sum(gaps(geometry, column))
     apart = max(geometry.pad + geometry.met1_space, geometry.licon + 2 * geometry.li_enclose + geometry.li_space)
     apart += 2 * geometry.diff_enclose + geometry.licon
     end = max(geometry.end, (apart - gates + 1) // 2)
@@ -114,6 +135,21 @@ def gate_sides(column):
     return sides
 
 
+def link_side(column):
+    """The side of a column's contacted links, away from its gates; None without any."""
+    if not any(link is not None for link in links_of(column)):
+        return None
+    sides = set(gate_sides(column))
+    if len(sides) > 1:
+        raise LayoutError(f"{column.name}: gates on both sides leave no lane for its contacted links")
+    return "right" if sides == {"left"} else "left"
+
+
+def lane_sides(column):
+    """The sides of a column that hold a lane, of gate contacts or of link pads."""
+    return set(gate_sides(column)) | ({link_side(column)} - {None})
+
+
 def shared_lane(kit):
     """Distance between the diffusions of two columns whose gates meet in one lane, in DBU."""
     geometry = Geometry(kit)
@@ -123,7 +159,7 @@ def shared_lane(kit):
 def extent(kit, column):
     """(left, right) of the column's drawing about its diffusion's left edge, in DBU."""
     geometry = Geometry(kit)
-    sides = gate_sides(column)
+    sides = lane_sides(column)
     width = nm(column.w)
     left = geometry.lane if "left" in sides else geometry.endcap
     right = geometry.lane if "right" in sides else geometry.endcap
@@ -149,18 +185,52 @@ def draw_column(canvas, cell, column, x, y):
     bottom = _end_contacts(canvas, cell, geometry, x, width, y + geometry.diff_enclose)
     top = _end_contacts(canvas, cell, geometry, x, width, y + height - geometry.diff_enclose - geometry.licon)
 
-    gates = []
+    gates, links = [], []
+    link_lane = link_side(column)
     gate_y = y + end_length(geometry, column)
-    for (length, net), side in zip(column.gates, sides):
+    for index, ((length, net), side) in enumerate(zip(column.gates, sides)):
         length = nm(length)
         gates.append((net, side, _gate(canvas, cell, geometry, diff, gate_y, length, side)))
-        gate_y += length + geometry.between
+        gate_y += length
+        if index + 1 < len(column.gates):
+            gap = gaps(geometry, column)[index]
+            link = links_of(column)[index]
+            if link is not None:
+                links.append((link, _link(canvas, cell, geometry, diff, gate_y + (gap - geometry.licon) // 2,
+                                          link_lane)))
+            gate_y += gap
 
     left, right = extent(kit, column)
-    pads = [bottom, top] + [pad for _, _, pad in gates]
+    pads = [bottom, top] + [pad for _, _, pad in gates] + [pad for _, pad in links]
     bbox = db.Box(x + left, min(pad.bottom for pad in pads + [diff]), x + right,
                   max(pad.top for pad in pads + [diff]))
-    return ColumnPins(bbox=bbox, diff=diff, bottom=bottom, top=top, gates=gates)
+    return ColumnPins(bbox=bbox, diff=diff, bottom=bottom, top=top, gates=gates, links=links)
+
+
+def _link(canvas, cell, geometry, diff, licon_bottom, side):
+    """Licons across the diffusion between two gates, li out to the lane on `side`, and an
+    mcon and met1 pad there, where the gates of the other side leave the lane free."""
+    licon_bottom -= licon_bottom % 5
+    inner = diff.width() - 2 * geometry.diff_enclose
+    if inner < geometry.licon:
+        raise LayoutError(f"diffusion {diff.width() / 1000:g} um wide cannot hold a {geometry.licon / 1000:g} um licon")
+    canvas.cuts(cell, "licon", geometry.licon, geometry.licon_space, diff.left + geometry.diff_enclose,
+                licon_bottom, diff.right - geometry.diff_enclose, licon_bottom + geometry.licon)
+    licon = geometry.licon
+    if side == "right":
+        lane_left = diff.right + geometry.lane_inner
+    else:
+        lane_left = diff.left - geometry.lane_inner - licon
+    li = geometry.li_enclose
+    canvas.box(cell, "li", min(lane_left, diff.left + geometry.diff_enclose) - li, licon_bottom - li,
+               max(lane_left + licon, diff.right - geometry.diff_enclose) + li, licon_bottom + licon + li)
+    canvas.box(cell, "mcon", lane_left, licon_bottom, lane_left + licon, licon_bottom + licon)
+    centre_x = lane_left + licon // 2
+    centre_x -= centre_x % 5
+    half = geometry.pad // 2
+    pad = db.Box(centre_x - half, licon_bottom + licon // 2 - half, centre_x + half, licon_bottom + licon // 2 + half)
+    canvas.box(cell, "met1", pad.left, pad.bottom, pad.right, pad.top)
+    return pad
 
 
 def _end_contacts(canvas, cell, geometry, x, width, licon_bottom):

@@ -6,6 +6,9 @@ from reify_trim.layout.floor import Block, Floor, Row, columns_of
 from reify_trim.layout.primitives import Canvas
 
 CELL = cells.OPAMP
+# The NMOS cascodes' fingers stand one above the other with the drain between them, in the
+# height that the sink stacks give the row
+STACKED = ("MN3", "MN6", "MN4")
 
 
 def draw(kit, design, canvas=None):
@@ -25,7 +28,8 @@ def build(canvas, design, name=CELL, guard=True):
     schematic = cells.opamp(design)
     plan = cells.opamp_plan(design)
     top = canvas.cell(name)
-    floor = Floor(canvas, top, columns_of(schematic, kit), schematic.ports)
+    stacked = [device.name for device in schematic.devices if device.name in STACKED and device.nf > 1]
+    floor = Floor(canvas, top, columns_of(schematic, kit, stacked=stacked), schematic.ports)
     blocks = [
         Block(rows=[Row(plan.nmos, tap="p", body="VSS", implant="nsdm")]),
         Block(rows=[Row(units, tap="n", body="TAIL", implant="psdm", lvt=True) for units in plan.pair],

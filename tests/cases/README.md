@@ -40,3 +40,8 @@ in memory.
 `unity_hz` within a factor of 1.5 of the hand figure of `reify_trim.loop.hand_unity` and of
 the design file's `[compensation] unity_hz`. The second comparison is kept as an expected
 failure, because the sizing's figure is 7.8 times the simulated one.
+
+`opamp_tc_log.txt` is the log of the resistor-TC deck that `reify_trim.opamp_tc` ran at tt
+and 27 °C in a `signoff sim signoff/tsense.toml opamp_tc` of the extracted cells, before the
+opamp's NMOS cascodes were widened, with ngspice's repeated SCALE notes taken out.
+`tests/test_opamp_tc.py` makes its missing, garbled and 20 mV cases by editing one line in memory.
