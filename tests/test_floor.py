@@ -206,6 +206,29 @@ def test_taps_stand_only_beside_mos_columns():
     assert floor._with_taps(Row(["R1", "MN"], tap="p", body="VSS")) == ["R1", "tap", "MN", "tap"]
 
 
+@pytest.mark.parametrize("tap_every, order", [
+    (24.0, ["tap", "MA", "MB", "MC", "tap"]),
+    (3.0, ["tap", "MA", "tap", "MB", "tap", "MC", "tap"]),
+])
+def test_a_row_takes_its_own_tap_spacing(tap_every, order):
+    devices = [Device(name, "nfet", {"D": name, "G": "G", "S": "VSS", "B": "VSS"}, w=1.0, l=4.0)
+               for name in ("MA", "MB", "MC")]
+    cell = Cell("T", ["MA", "MB", "MC", "G", "VSS"], devices)
+    canvas = Canvas(KIT)
+    floor = Floor(canvas, canvas.cell("T"), columns_of(cell, KIT), cell.ports)
+    assert floor._with_taps(Row(["MA", "MB", "MC"], tap="p", body="VSS", tap_every=tap_every)) == order
+
+
+def test_bias_nmos_row_has_a_tap_beside_every_device(design):
+    from reify_trim.layout import bias
+    units = columns_of(cells.bias(design), KIT, split={"MSF": 1}, elsewhere=bias.PNPS + ["XOP"])
+    canvas = Canvas(KIT)
+    floor = Floor(canvas, canvas.cell("T"), units, ["VDD", "VSS", "VGP", "VCP"])
+    items = floor._with_taps(Row(bias.plan(design)["nmos"], tap="p", body="VSS", tap_every=bias.NMOS_TAP_EVERY))
+    assert items[0] == items[-1] == "tap"
+    assert all("tap" in (items[index - 1], items[index + 1]) for index, item in enumerate(items) if item != "tap")
+
+
 def test_resistors_of_one_width_share_their_urpm():
     devices = [Device("R1", "res", {"P": "A", "M": "B", "B": "VSS"}, w=0.35, l=5.0),
                Device("R2", "res", {"P": "B", "M": "C", "B": "VSS"}, w=0.35, l=5.0)]

@@ -14,6 +14,11 @@ OPAMP_NETS = {"VDD": "VDD", "VSS": "VSS", "INP": "A", "INN": "B", "OUT": "VGP", 
 BRIDGE_PITCH = 1.0
 # the opamp's VDD well stands the n-well space clear of the loop's VDD ring well
 BETWEEN = 1.3
+# A p-tap between every two devices of the NMOS row. With a tap only every 24 um, Magic's
+# resistance extraction left the body of the row's second device on a node of its own, off
+# VSS, once the opamp beside the row was redrawn (make bias-rc on c2edff9), while the
+# capacitance extraction put it on VSS.
+NMOS_TAP_EVERY = 3.0
 PNPS = ["Q1", "Q2"] + [f"QD{index}" for index in range(cells.BIAS_PNP_DUMMIES)]
 
 
@@ -57,7 +62,7 @@ def draw(kit, design, canvas=None):
     floor = Floor(canvas, top, units, schematic.ports)
     blocks = [
         Block(rows=[Macro(pnp_cell, pins.terminals, pins.bbox),
-                    Row(rows["loop"] + rows["headroom"]), Row(rows["nmos"], tap="p", body="VSS", implant="nsdm")]),
+                    Row(rows["loop"] + rows["headroom"]), Row(rows["nmos"], tap="p", body="VSS", implant="nsdm", tap_every=NMOS_TAP_EVERY)]),
         Block(rows=[Row(rows["pmos"], tap="n", body="VDD", implant="psdm"),
                     Row(rows["sources"], tap="n", body="VDD", implant="psdm")],
               rings=[("n", "VDD")], well="VDD"),

@@ -51,6 +51,8 @@ class Row:
     body: str | None = None     # the taps' net
     implant: str | None = None  # psdm or nsdm over the device columns
     lvt: bool = False
+    # most MOS diffusion between body taps, um
+    tap_every: float = TAP_EVERY
 
 
 @dataclass
@@ -533,7 +535,7 @@ class Floor:
 
     def _with_taps(self, row):
         """The row's items with body taps before its first MOS column, after its last, and
-        between so that no run of MOS diffusion is longer than TAP_EVERY."""
+        between so that no run of MOS diffusion is longer than the row's tap_every."""
         items = self._items(row)
         if not row.tap:
             return items
@@ -543,7 +545,7 @@ class Floor:
             unit = self.units[item]
             if isinstance(unit, mos.Column):
                 width = nm(unit.w) + 2 * nm(0.6) + nm(COLUMN_SPACE)
-                if run is None or run + width > nm(TAP_EVERY):
+                if run is None or run + width > nm(row.tap_every):
                     spaced.append("tap")
                     run = 0
                 run += width
