@@ -152,7 +152,10 @@ stand in one stack on the right, from the bottom:
   share their urpm at the poly space, and a chain turns at each segment so that every
   link sits at one end of two neighbours. Every dummy has both ends on VSS;
 * the NMOS: the cascode-bias diode and mirror, the start-up sinks, the inverters' NMOS and
-  the pull-down, between p-tap columns;
+  the pull-down, with a p-tap column between every two devices. With taps only every
+  24 µm, Magic's resistance extraction left the body of the row's second device on a node
+  of its own once the opamp beside it was redrawn, which the capacitance extraction and
+  LVS did not show;
 * the VDD block in an n-tap ring on VDD: a row with the four cascodes (M1C in the middle),
   the cascode diode, the inverters' PMOS and the start-up's fixed stack folded into
   twelve columns, and above it the 22 gate-line units of M1, M2 and MC1 interdigitated
@@ -166,10 +169,10 @@ in the extracted netlist, so the cell labels only its four ports.
 Area
 ----
 
-The drawn cell, opamp included, is 15,985 µm² (sign-off's ``tsense_bias.area_um2``, the
-run named under Opamp gain), 1.56 times the device footprint of 10,277 µm² (the loop's
-5,136 µm² and the opamp's 5,141 µm² in design/tsense.toml, [area]). Row own_bias_area
-holds it to 1.6 times, 16,443 µm². The stack on the right is about 54 µm wide and is set by
+The drawn cell, opamp included, is 16,113 µm² (sign-off's ``tsense_bias.area_um2``, the
+run named under Opamp gain), 1.53 times the device footprint of 10,562 µm² (the loop's
+5,136 µm² and the opamp's 5,427 µm² in design/tsense.toml, [area]). Row own_bias_area
+holds it to 1.6 times, 16,900 µm². The stack on the right is about 54 µm wide and is set by
 the row of gate-line units, and the opamp sets the height of 140 µm.
 
 Start-up
@@ -181,8 +184,11 @@ at VDD (the zero-current state) and ``startup_high`` at 0 V. Both read I_bias fr
 drop across R_bias, v(A) − v(E1), so the resistor value cancels, and compare it with the
 operating point of the same run. The transient runs at reltol 1e-4 on KLU.
 
-The figures below are on the extracted loop, from ``signoff run signoff/tsense.toml`` on 59dbc6a. The operating point that the runs
-compare with is the intended one. At tt and 27 °C it puts 38.84 mV across R_bias, 0.8 %
+The figures below are on the extracted loop, from ``signoff run signoff/tsense.toml`` on
+the tree of f06dbe9. The operating point comes from the trim bench's recipe, gmin stepping
+first, because a direct Newton start of the extracted loop at ss_cold and 27 °C stepped a
+resistor body out of range, an ngspice error that voids the run. The operating point that
+the runs compare with is the intended one. At tt and 27 °C it puts 38.84 mV across R_bias, 0.8 %
 above VT·ln 4·(β + 1)/β = 38.52 mV with the design file's β of 13.47. On the schematic the
 same benches gave 46 to 57 µs, within 0.07 % and at most 2.6 mV (41e200f).
 
@@ -194,17 +200,17 @@ same benches gave 46 to 57 µs, within 0.07 % and at most 2.6 mV (41e200f).
      - 27 °C
      - 125 °C
    * - tt
-     - 52.5 µs
-     - 51.6 µs
-     - 53.4 µs
+     - 50.7 µs
+     - 51.2 µs
+     - 53.9 µs
    * - ss_cold
-     - 58.0 µs
-     - 56.2 µs
-     - 55.6 µs
+     - 55.5 µs
+     - 55.0 µs
+     - 55.9 µs
    * - ff_hot
-     - 47.5 µs
-     - 47.7 µs
-     - 53.3 µs
+     - 46.4 µs
+     - 48.2 µs
+     - 53.7 µs
 
 .. list-table:: Gate of the pull-down from 250 to 300 µs (row own_startup_pulldown: at most 20 mV)
    :header-rows: 1
@@ -214,17 +220,17 @@ same benches gave 46 to 57 µs, within 0.07 % and at most 2.6 mV (41e200f).
      - 27 °C
      - 125 °C
    * - tt
-     - 0.0005 mV
-     - 0.088 mV
-     - 0.066 mV
+     - 0.005 mV
+     - 0.10 mV
+     - 0.069 mV
    * - ss_cold
-     - 0.013 mV
-     - 0.001 mV
-     - 0.023 mV
+     - 0.002 mV
+     - 0.003 mV
+     - 0.019 mV
    * - ff_hot
-     - 0.011 mV
-     - 0.010 mV
-     - 0.26 mV
+     - 0.019 mV
+     - 0.006 mV
+     - 0.27 mV
 
 .. list-table:: I_bias at 200 µs against its DC value, gate line at 0 V (row own_startup_high: within ±1 %)
    :header-rows: 1
@@ -234,17 +240,17 @@ same benches gave 46 to 57 µs, within 0.07 % and at most 2.6 mV (41e200f).
      - 27 °C
      - 125 °C
    * - tt
-     - +0.0022 %
-     - +0.0029 %
-     - +0.0000 %
+     - +0.0018 %
+     - −0.0008 %
+     - +0.0009 %
    * - ss_cold
-     - +0.0027 %
-     - +0.0023 %
-     - +0.0016 %
+     - −0.0032 %
+     - −0.0012 %
+     - −0.0004 %
    * - ff_hot
-     - −0.0044 %
-     - −0.0009 %
-     - −0.0009 %
+     - +0.0007 %
+     - +0.0004 %
+     - +0.0003 %
 
 In the whole block the gate line also carries the PTAT and trim sources. They add
 2,106 µm² of gate area to the loop's own 2,052 µm² (the bias cell and the opamp's tail and
@@ -252,10 +258,14 @@ bias copies), and the block takes about twice as long as the loop alone to start
 ``startup_afe`` and ``startup_high_afe`` keep the earlier decks on ``tsense_afe`` under
 their own rows, because the rule of S1 in the design review asks for the start-up of the
 loop and of the whole block. ``tsense_afe`` has no layout, so they run on its schematic.
-There VBE settles within VT·ln 1.01 by 87.6 to 108.8 µs from VGP at VDD, and I_bias is
-within 0.06 % at 200 µs from VGP at 0 V, at every corner and at −40, 27 and 125 °C
-(the same run). A run of ``startup_afe`` took up to 11 minutes of a core at ff_hot and
-125 °C.
+There, at trim code 0, VBE settles within VT·ln 1.01 by 88.0 to 108.8 µs from VGP at
+VDD, and I_bias is within 0.06 % at 200 µs from VGP at 0 V, at every corner and at −40, 27
+and 125 °C (the same run). At a trimmed code VBE settles later, because the trim DAC's gate
+line VGT is pulled down from VDD by its reference current alone. At code 26 it fails the
+200 µs of own_startup_afe at tt, ss_cold and ff_hot (the ``startup_afe`` deck with code 26 on
+its TRIM pins, on the design before the 8/8 µm opamp cascodes; the same runs on c2edff9 did
+not end within sign-off's 30 minutes). A run of ``startup_afe`` took up to
+11 minutes of a core at ff_hot and 125 °C.
 
 Sign-off simulates the loop on its capacitance-only netlist. On its rc netlist a start-up
 run took 881 s at tt and 125 °C and did not end in 18 minutes at ff_hot and 125 °C, where
@@ -269,7 +279,8 @@ The ``loop`` bench cuts the loop at the gate line, between the opamp's two outpu
 devices and every gate on VGP, and takes the return ratio T by Tian's method: a series
 voltage injection and a shunt current injection at the cut, in two AC runs about the
 closed loop's operating point. Row own_loop_phase_margin reads the phase margin at the
-first unity crossing of T, at least 45°. On the extracted loop (``signoff run signoff/tsense.toml`` on 59dbc6a):
+first unity crossing of T, at least 45°. On the extracted loop (``signoff run
+signoff/tsense.toml`` on the tree of f06dbe9):
 
 .. list-table:: Phase margin of the loop cut at the gate line (row own_loop_phase_margin: at least 45°)
    :header-rows: 1
@@ -279,17 +290,17 @@ first unity crossing of T, at least 45°. On the extracted loop (``signoff run s
      - 27 °C
      - 125 °C
    * - tt
-     - 73.5°
-     - 73.1°
-     - 73.4°
+     - 73.0°
+     - 72.6°
+     - 72.9°
    * - ss_cold
-     - 74.3°
-     - 74.3°
-     - 74.5°
+     - 73.8°
+     - 73.8°
+     - 74.0°
    * - ff_hot
-     - 72.2°
      - 71.7°
-     - 73.5°
+     - 71.2°
+     - 73.0°
 
 .. list-table:: Unity-gain frequency of T
    :header-rows: 1
@@ -301,24 +312,25 @@ first unity crossing of T, at least 45°. On the extracted loop (``signoff run s
    * - tt
      - 13.7 kHz
      - 14.7 kHz
-     - 15.6 kHz
+     - 15.7 kHz
    * - ss_cold
      - 12.3 kHz
-     - 13.3 kHz
+     - 13.4 kHz
      - 14.5 kHz
    * - ff_hot
      - 15.5 kHz
      - 16.3 kHz
-     - 16.5 kHz
+     - 16.6 kHz
 
-The DC loop gain is 68.6 dB (ff_hot, 125 °C) to 76.0 dB (ss_cold, 27 °C). The least
-margin is 71.7° at ff_hot and 27 °C.
+The DC loop gain is 73.8 dB (ff_hot, 125 °C) to 77.6 dB (ss_cold, 125 °C). The least
+margin is 71.2° at ff_hot and 27 °C.
 
 The loop is an integrator on the gate line, T = gm_pair·k/(s·C). ``loop.hand_unity`` takes
 gm of the pair in weak inversion (5.95 µS), the feedback k = gm_unit·R_bias·β/(β + 1) with
 the mirror units in strong inversion (0.295), and the loop's own share of the gate line
-(14.96 pF), and gives 18.65 kHz at tt and 27 °C. The schematic reads 15.25 kHz (ratio
-1.22) and the extracted loop 14.69 kHz. ``tests/test_loop.py`` holds the schematic's figure
+(14.96 pF), and gives 18.65 kHz at tt and 27 °C. The schematic reads 15.26 kHz (ratio
+1.22, ``signoff sim signoff/tsense.toml loop --schematic`` on the tree of c2edff9) and the
+extracted loop 14.72 kHz. ``tests/test_loop.py`` holds the schematic's figure
 within a factor of 1.5 of the hand figure. The sizing's ``[compensation]`` figure is 118 kHz
 for the whole block's gate line, 7.8 times the simulated one, because it takes the mirror
 units in weak inversion (gm·R_bias = ln m / n = 1.07 against 0.25) and the gate at a
@@ -330,7 +342,7 @@ The same bench sweeps the cut gate line from 0 V to VDD in 10 mV steps, with the
 output loaded by a copy of the current the line draws, and counts where the returned
 voltage crosses the driven one. A crossing counts as a state with current when the drop
 across R_bias beside it is over 1 % of the closed loop's. Row own_loop_crossings allows one.
-Every corner and temperature has exactly one, at the operating point (0.49 to 0.63 V),
+Every corner and temperature has exactly one, at the operating point (0.48 to 0.63 V),
 so the loop has no high-current state and no branch limits one. With the line at 0 V the
 opamp returns it near VDD, and with the line at VDD the pull-down side returns it low.
 
@@ -338,8 +350,11 @@ Opamp gain
 ----------
 
 The opamp bench runs the extracted ``tsense_opamp`` beside the extracted ``tsense_bias``,
-whose operating point it takes. Its DC gain is least at ff_hot and 125 °C, 81.63 dB
-against the 80 dB of row opamp_gain, a margin of 1.63 dB (``signoff run signoff/tsense.toml`` on 59dbc6a).
+whose operating point it takes. Its DC gain is least at ss_cold and −40 °C, 86.83 dB
+against the 80 dB of row opamp_gain (``signoff run signoff/tsense.toml`` on the tree of
+f06dbe9). With the kit card's resistor TC, which sign-off's models drop, it is least at
+ff_hot and 125 °C, 84.66 dB, and 82.57 dB at ss with low resistors and capacitors and
+125 °C (rows own_opamp_gain_tc and own_opamp_gain_cross, the loop opamp datasheet, Figures).
 
 .. list-table:: DC gain of the opamp at the loop's operating point (row opamp_gain: at least 80 dB)
    :header-rows: 1
@@ -349,25 +364,24 @@ against the 80 dB of row opamp_gain, a margin of 1.63 dB (``signoff run signoff/
      - 27 °C
      - 125 °C
    * - tt
-     - 86.41 dB
-     - 87.12 dB
-     - 85.14 dB
+     - 86.99 dB
+     - 88.57 dB
+     - 88.77 dB
    * - ss_cold
-     - 86.50 dB
-     - 87.74 dB
-     - 86.98 dB
+     - 86.83 dB
+     - 88.74 dB
+     - 89.62 dB
    * - ff_hot
-     - 86.06 dB
-     - 85.99 dB
-     - 81.63 dB
+     - 87.05 dB
+     - 88.16 dB
+     - 86.89 dB
 
 Supply
 ------
 
 The ``bias_supply`` bench takes the supply current of ``tsense_bias`` alone from an
 operating point. It has no row. The figures are on the extracted loop, from ``signoff sim
-signoff/tsense.toml bias_supply --at temp=-40,27,125 -j 2`` on the tree of 59dbc6a, and
-agree with the schematic's of 41e200f to four digits.
+signoff/tsense.toml bias_supply --at temp=-40,27,125`` on the tree of f06dbe9.
 
 .. list-table:: Supply current of tsense_bias
    :header-rows: 1
@@ -385,9 +399,9 @@ agree with the schematic's of 41e200f to four digits.
      - 2.119 µA
      - 2.749 µA
    * - ff_hot
-     - 2.392 µA
+     - 2.391 µA
      - 2.937 µA
-     - 3.875 µA
+     - 3.876 µA
 
 The sizing's branch sum (``sizing.loop_supply_current``) is 2.45 µA at 300 K. The 1:m
 sources draw 5·I_bias, the cascode-bias copy and its mirror I_bias, the opamp 6·I_bias (its

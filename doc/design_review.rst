@@ -5,7 +5,7 @@ The PNP array ``tsense_pnp_array`` and the loop opamp ``tsense_opamp`` are drawn
 far. Redrawn at the re-sized design, the opamp passed DRC, LVS (94 devices and 7 ports
 match) and extraction with parasitics rc in the clean-clone CI of 6597b72, and the PNP
 array of 12 units a side passed with 55 devices and 5 ports. The opamp's own offset row
-``own_opamp_offset`` is missed (the loop opamp datasheet, Figures and Offset). The error budget, the kit characterisation at −40, 27 and 125 °C,
+``own_opamp_offset`` is met on the present draw of samples, with little room (the loop opamp datasheet, Offset). The error budget, the kit characterisation at −40, 27 and 125 °C,
 the sizing and the schematics of every cell exist (see the budget document and the
 sizing document), and the schematics have been simulated on the opamp, supply and
 start-up benches (the schematic checks document). The two-pass trim bench uses the
@@ -42,10 +42,10 @@ that the front-end architecture now carries.
        NMOS driven by two inverters from a comparator node, where a fixed 45 to
        58 nA PMOS stack works against a copy of the loop current (the sizing
        document, The circuit). On the extracted ``tsense_bias`` the ``startup``
-       bench (supply ramped in 10 µs, line at VDD) settles in 47.5 to 58.0 µs
-       and the ``startup_high`` bench (line at 0 V) is within 0.005 % at
+       bench (supply ramped in 10 µs, line at VDD) settles in 46.4 to 55.9 µs
+       and the ``startup_high`` bench (line at 0 V) is within 0.004 % at
        200 µs, at tt, ss_cold and ff_hot and −40, 27 and 125 °C (``signoff run``
-       on 59dbc6a). The pull-down's gate stays under 0.26 mV afterwards, which
+       on f06dbe9). The pull-down's gate stays under 0.28 mV afterwards, which
        the row reads in place of its current. No limit on a high-current state
        is built, because the loop has none (S1). ``own_startup_afe`` and
        ``own_startup_high_afe`` hold the whole block, on its schematic until
@@ -195,7 +195,7 @@ that the front-end architecture now carries.
        tries 0.1299 and 0.1301 LSB. The sizing scales the unit by Pelgrom's law
        to the narrowest that keeps the step at 0.9 × 0.13 LSB and fits the trim
        steps, 4/20 µm (0.112 LSB). After the re-size for area ``reify-trim size``
-       gives an area target of 45,852 µm² at 1.6 times the device footprint,
+       gives an area target of 47,568 µm² at 1.6 times the device footprint,
        under the 50,000 µm² row (the sizing document, Area). The dnl bench comes with
        ``unbuilt:cell:tsense_trim`` and ``unbuilt:fault:mis_sized_trim_lsb``.
    * - R11
@@ -215,8 +215,8 @@ that the front-end architecture now carries.
        rows print unmet.
 
 
-Findings T1 to T5 and B1
-------------------------
+Findings T1 to T5, B1 and B2
+----------------------------
 
 T1 to T5 came from the review of the plan's changes for the output trim, the β shift,
 the resistor TC and the area. B1 is the finding of the probe runs on the trim bench
@@ -277,7 +277,7 @@ that led to the re-size for area and the β term of the budget.
        committed design to one unit. The own row ``own_ptat_unit_current`` reads
        201.83 nA at tt and 27 °C against 200.1 nA from the design file, the hand
        figure that ``tests/test_ptat_current.py`` holds the row's limits to
-       (``signoff sim signoff/tsense.toml ptat_current --schematic`` on 1537621). The area target is 45,852 µm²
+       (``signoff sim signoff/tsense.toml ptat_current --schematic`` on 1537621). The area target is 47,568 µm²
        against the 42,000 µm² aimed at, a miss recorded with three attempts in the
        sizing document (Area) and in the pending area row.
    * - T4
@@ -330,6 +330,12 @@ that led to the re-size for area and the β term of the budget.
        +0.398/−0.479, +0.612/−0.341 and +0.533/−0.757 °C at tt, ss_cold and ff_hot
        (``signoff sim signoff/tsense.toml trim --schematic --samples 30`` on
        1537621, all 90 runs ended), inside the ±1.2 °C the re-size aimed at.
+   * - B2
+     - With the resistor TC the opamp had 76.8 dB at ff_hot and 125 °C, its 1/4 µm output
+       cascode short of drain headroom.
+     - serious
+     - NMOS cascodes 8/8 µm in two fingers.
+     - Rows own_opamp_gain_tc and own_opamp_gain_cross.
 
 Second review, S1 to S3
 -----------------------
@@ -384,7 +390,7 @@ disconnects the limiter must break this row.
 
 **Covered by.** The start-up rows ``own_startup`` and ``own_startup_high`` run on
 the extracted ``tsense_bias`` at tt, ss_cold and ff_hot and −40, 27 and 125 °C, from
-the line at VDD and at 0 V, and pass (``signoff run`` on 59dbc6a). ``own_startup_afe``
+the line at VDD and at 0 V, and pass (``signoff run`` on f06dbe9). ``own_startup_afe``
 and ``own_startup_high_afe`` hold the whole block on its schematic, where they pass
 too. The reference op is a free op, as before. It landed on the intended point at
 every corner and temperature (38.84 mV across R_bias at tt and 27 °C, 0.8 % above

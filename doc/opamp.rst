@@ -11,7 +11,10 @@ loop's cascode line VC, so its currents follow the PTAT bias.
 
 The output sits on the INN side, so the gain from INP to OUT is positive. The NMOS cascode
 gate line is lifted above the sink gate line by the fold resistor RF, which keeps about
-0.25 V across the folding sinks.
+0.25 V across the folding sinks at 300 K. That drop is PTAT, 0.33 V at 125 °C, while the
+output stays on the gate line, which falls to 0.52 V at 125 °C with slow transistors, low
+resistors and the resistor TC. The NMOS cascodes are 8/8 µm so that they stay near weak
+inversion there, with about 0.1 V of saturation voltage in the 0.19 V they are left.
 
 Ports
 -----
@@ -87,7 +90,7 @@ for one device of a series stack.
      - 2, 2 and 1
    * - NMOS cascodes MN3, MN4 and the cascode diode MN6
      - ``nfet_01v8``
-     - 1 / 4
+     - 8 / 8, 2 fingers of 4
      - 3
    * - fold resistor RF
      - ``res_xhigh_po``
@@ -95,7 +98,8 @@ for one device of a series stack.
      - 7 in series, 1.25 MΩ
    * - dummies
      - as their neighbours
-     - every pin on VDD, TAIL or VSS; the pair and sink dummies 1 µm wide
+     - every pin on VDD, TAIL or VSS; the pair, sink and cascode dummies 1 µm wide, the
+       cascode dummies as stacks of two
      - 2 mirror, 8 pair, 2 sink, 2 cascode
 
 Layout
@@ -107,12 +111,16 @@ Every device is a column with its channel running up the column and a contact at
 end. A series stack is one column with a gate for each device, and a finger is one
 column of its own. Gates are contacted in a lane beside the diffusion, and two
 neighbouring columns whose gates are all on one net share that lane, one drawn as the
-mirror of the other.
+mirror of the other. The NMOS cascodes are the exception: their two fingers stand one
+above the other in one column, source at both ends and the shared drain contacted between
+the gates, with its pad in a lane on the side away from the gate contacts. So they use the
+height that the sink stacks give the row instead of its width.
 
 There are three blocks, stacked from the bottom and centred on one axis:
 
 * the NMOS row, with the sinks in the order MN2a MN1a MN5 MN1b MN2b, the cascodes as
-  MN3 MN6 MN4, a dummy at both ends of each group, p-tap columns at most 24 µm apart,
+  MN3 MN6 MN4 (each a column of two fingers), a dummy at both ends of each group, p-tap
+  columns at most 24 µm apart,
   and the seven resistor segments side by side in one urpm, at the poly space;
 * the input pair in four rows of ABBA fingers, each row the mirror of the one below, so
   both devices have their centroid at the centre of the array. Each row has a dummy at
@@ -124,8 +132,8 @@ There are three blocks, stacked from the bottom and centred on one axis:
   between the two bias cascodes, with n-tap columns at most 24 µm apart and an n-tap
   ring on VDD around the row.
 
-The dummies beside the pair fingers and the sinks are 1 µm wide with the neighbour's
-length and stack. A dummy is there for the edge that the end finger sees, and that edge
+The dummies beside the pair fingers, the sinks and the cascodes are 1 µm wide with the
+neighbour's length and stack. A dummy is there for the edge that the end finger sees, and that edge
 is the same for a narrow one.
 
 The routing lies over the devices. Each row keeps its nets on met2 tracks inside its own
@@ -157,26 +165,34 @@ of one width.
    * - resistors sharing one urpm, narrow dummies, rows centred
      - 8,741 µm²
      - 1.59
-   * - neighbouring columns sharing a gate lane (as drawn)
+   * - neighbouring columns sharing a gate lane
      - 8,181 µm²
      - 1.59
+   * - 8/8 µm NMOS cascodes, fingers one above the other (as drawn)
+     - 8,308 µm²
+     - 1.53
 
-The footprint is 5,141 µm² for the drawn cell's schematic, and 5,499 µm² before the
-narrow dummies. Each of the first four rows of the table is a bounding box from
-``reify-trim layout`` on the commits before that run, read against 5,499 µm², and the last is
-sign-off's ``tsense_opamp.area_um2`` of the run the Figures name, read against
-5,141 µm². The row own_opamp_area holds the cell to 1.6 times the footprint, 8,226 µm².
+The footprint is 5,427 µm² for the drawn cell's schematic. It was 5,141 µm² with the
+1/4 µm cascodes and 5,499 µm² before the narrow dummies. The first four rows of the table
+are bounding boxes from ``reify-trim layout`` on the commits before those runs, read against
+5,499 µm². The fifth is sign-off's ``tsense_opamp.area_um2`` in the clean-clone CI of
+8285456, read against 5,141 µm², and the last is that figure in the run the Figures name,
+read against 5,427 µm². Drawn as one 8 µm wide column each, the 8/8 µm cascodes
+made the cell 9,797 µm² (``reify-trim layout``), 1.83 times its footprint then. The row own_opamp_area holds the cell to 1.6 times the
+footprint, 8,683 µm².
 
 Figures
 -------
 
-With the loop laid out, the opamp bench runs the extracted tsense_opamp (parasitics rc)
-beside the extracted tsense_bias, which sets its operating point. The figures come from
-``signoff run signoff/tsense.toml`` on 59dbc6a. The op uses the trim bench's recipe (gmin
-stepping first, a gmin factor of 3 and a 1e-14 S shunt on every node), because without it
-the re-sized loop's op diverged at tt and 27 °C and in two of the 30 samples. The gain is:
+The opamp bench runs the extracted ``tsense_opamp`` (parasitics rc) beside the extracted
+``tsense_bias``, which sets its operating point (design review, R9). The inputs sit at the
+loop's common mode, the bias lines are the loop's, and a DC source in series with the
+feedback inductor holds the output at the loop's gate line. The op uses the trim bench's
+recipe (gmin stepping first, a gmin factor of 3 and a 1e-14 S shunt on every node), because
+without it the loop's op diverged at tt and 27 °C and in two of the 30 samples. Every figure
+here comes from ``signoff run signoff/tsense.toml`` on the tree of f06dbe9.
 
-.. list-table:: DC gain of the re-sized opamp, opamp and loop extracted (row opamp_gain: at least 80 dB)
+.. list-table:: DC gain (row opamp_gain: at least 80 dB)
    :header-rows: 1
 
    * - corner
@@ -184,128 +200,115 @@ the re-sized loop's op diverged at tt and 27 °C and in two of the 30 samples. T
      - 27 °C
      - 125 °C
    * - tt
-     - 86.41 dB
-     - 87.12 dB
-     - 85.14 dB
+     - 86.99 dB
+     - 88.57 dB
+     - 88.77 dB
    * - ss_cold
-     - 86.50 dB
-     - 87.74 dB
-     - 86.98 dB
+     - 86.83 dB
+     - 88.74 dB
+     - 89.62 dB
    * - ff_hot
-     - 86.06 dB
-     - 85.99 dB
-     - 81.63 dB
+     - 87.05 dB
+     - 88.16 dB
+     - 86.89 dB
 
-Over the 30 samples at tt and 27 °C the offset has σ 0.920 mV and a 3σ range of −2.98 to
-+2.54 mV, against the row's ±2.267 mV, so ``own_opamp_offset`` is still missed. The sizing
-predicts 0.728 mV for the opamp (ratio 1.26). The figures below are those of the earlier
-sizing.
+Sign-off's models drop the temperature coefficient of ``res_xhigh_po``. The command bench
+``opamp_tc`` (``reify_trim.opamp_tc``) runs the same deck with the kit card's instance
+TC put back on every resistor segment (body tc1 = −1.47e-3 and tc2 = 2.7e-6, heads
+tc1 = −4.3e-4 and tc2 = −1.3e-5). The resistors are then about 12 % lower at 125 °C and
+11 % higher at −40 °C, and so is the loop current the other way. Row own_opamp_gain_tc
+holds it to row 1's 80 dB. ``opamp_cross`` moves ss_cold's resistors and capacitors to low
+at 125 °C, the crossing where the gate line sits lowest, and runs it with the TC
+(own_opamp_gain_cross) and without it (own_opamp_gain_cross_flat).
 
-Every figure comes from the opamp bench, where the opamp sits beside the tsense_bias
-loop at the loop's own operating point (design review, R9). The inputs sit at the loop's
-common mode, the bias lines are the loop's, and a DC source in series with the feedback
-inductor holds the output at the loop's gate line. The extracted figures come from
-``signoff sim signoff/tsense.toml opamp --samples 0`` on the extracted tsense_opamp
-(parasitics rc) beside the tsense_bias schematic, and the schematic figures from the same
-command with ``--schematic``, both run on 2026-12-23 on the tree of commit 6a29132 with
-the supply ammeter added to the bench.
-
-.. list-table:: DC gain (row opamp_gain: at least 80 dB)
+.. list-table:: DC gain with the resistor TC (row own_opamp_gain_tc: at least 80 dB)
    :header-rows: 1
 
    * - corner
-     - -40 °C
-     - 27 °C
-     - 125 °C
-   * - tt, extracted
-     - 87.43 dB
-     - 89.03 dB
-     - 89.54 dB
-   * - ss_cold, extracted
-     - 87.38 dB
-     - 89.31 dB
-     - 90.35 dB
-   * - ff_hot, extracted
-     - 87.36 dB
-     - 88.53 dB
-     - 88.05 dB
-   * - tt, schematic
-     - 87.43 dB
-     - 89.03 dB
-     - 89.55 dB
-   * - ss_cold, schematic
-     - 87.38 dB
-     - 89.31 dB
-     - 90.35 dB
-   * - ff_hot, schematic
-     - 87.36 dB
-     - 88.53 dB
-     - 88.06 dB
-
-The sizing chose the lengths for at least 74 dB, 6 dB under the row, which it keeps as
-margin for the loop. The extracted gain is least at ff_hot and -40 °C, 87.36 dB, 7.36 dB
-over the row. The extraction moves the gain by at most 0.01 dB, because wiring
-resistance and capacitance do not reach the DC gain. The row stays pending, because the
-bench also holds the tsense_bias loop, which has no layout yet.
-
-.. list-table:: Output and gate-line voltage, extracted (own check: within 20 mV)
-   :header-rows: 1
-
-   * - corner
-     - -40 °C
+     - −40 °C
      - 27 °C
      - 125 °C
    * - tt
-     - 597.78 / 597.78 mV
-     - 682.82 / 682.82 mV
-     - 802.40 / 802.40 mV
+     - 87.19 dB
+     - 88.57 dB
+     - 87.45 dB
    * - ss_cold
-     - 596.78 / 596.78 mV
-     - 684.72 / 684.72 mV
-     - 808.50 / 808.51 mV
+     - 87.00 dB
+     - 88.74 dB
+     - 88.74 dB
    * - ff_hot
-     - 596.52 / 596.52 mV
-     - 678.15 / 678.15 mV
-     - 792.82 / 792.83 mV
+     - 87.33 dB
+     - 88.16 dB
+     - 84.66 dB
+
+At ss with low resistors and capacitors and 125 °C the gain is 82.57 dB with the TC, with
+the output at 0.5209 V, and 86.27 dB without it, with the output at 0.5574 V. The TC
+takes the most at that crossing and at ff_hot and 125 °C, where the gate line is lowest.
+
+The lengths of the sinks and loads were chosen for at least 74 dB, 6 dB under the row, as
+margin for the loop. Extraction moves the gain by a few hundredths of a dB, because wiring
+resistance and capacitance do not reach the DC gain.
+
+.. list-table:: Output and gate-line voltage (own check: within 20 mV)
+   :header-rows: 1
+
+   * - corner
+     - −40 °C
+     - 27 °C
+     - 125 °C
+   * - tt
+     - 486.92 / 486.92 mV
+     - 540.39 / 540.39 mV
+     - 612.27 / 612.28 mV
+   * - ss_cold
+     - 490.10 / 490.10 mV
+     - 548.34 / 548.34 mV
+     - 628.35 / 628.35 mV
+   * - ff_hot
+     - 479.43 / 479.44 mV
+     - 527.17 / 527.17 mV
+     - 589.39 / 589.39 mV
 
 The output is the first figure, the loop's gate line the second. They differ by the
 opamp's input offset, a few microvolts without mismatch. The bench's post script
-(``reify_trim.opamp_check``) fails a run where they differ by more than 20 mV.
+(``reify_trim.opamp_check``) fails a run where they differ by more than 20 mV, and the
+TC bench applies the same check.
 
-.. list-table:: Supply current of the opamp, extracted
+.. list-table:: Supply current of the opamp
    :header-rows: 1
 
    * - corner
-     - -40 °C
+     - −40 °C
      - 27 °C
      - 125 °C
    * - tt
-     - 0.967 µA
+     - 0.966 µA
      - 1.202 µA
      - 1.559 µA
    * - ss_cold
      - 0.825 µA
      - 1.032 µA
-     - 1.345 µA
+     - 1.346 µA
    * - ff_hot
      - 1.160 µA
-     - 1.433 µA
+     - 1.432 µA
      - 1.849 µA
 
 Summed from the branch currents of the sizing, the tail takes 2·I_bias, each PMOS load
 I_bias (its sink's 2·I_bias less half the tail) and each bias branch I_bias, so the opamp
-draws 6·I_bias. With I_bias =
-200 nA·T/300 K that is 1.2006 µA at 27 °C, and the bench gives 1.202 µA at tt and 27 °C.
+draws 6·I_bias. With I_bias = 200 nA·T/300 K that is 1.2006 µA at 27 °C, and the bench
+gives 1.202 µA at tt and 27 °C. With the resistor TC it draws 2.095 µA at ff_hot and
+125 °C.
 
 Offset
 ------
 
 The own row ``own_opamp_offset`` takes the input offset (INN − INP with the output on
 the gate line) over 30 Monte Carlo samples at tt and 27 °C, and holds its 3σ band about
-the mean within ±2.257 mV, three times the loop's whole offset sigma in the budget
-(0.7525 mV). A stretch row carries the sigma into report.json, where
+the mean within ±2.267 mV, three times the loop's whole offset sigma in the budget
+(0.7556 mV). A stretch row carries the sigma into report.json, where
 ``reify-trim check-offset-prediction`` holds it within a factor of 1.5 of the sizing's
-prediction for the opamp (the pair, sinks and loads in quadrature, 0.7207 mV).
+prediction for the opamp (the pair, sinks and loads in quadrature, 0.7275 mV).
 
 .. list-table::
    :header-rows: 1
@@ -315,29 +318,18 @@ prediction for the opamp (the pair, sinks and loads in quadrature, 0.7207 mV).
      - sigma
      - 3σ band
      - sigma over prediction
-   * - extracted, 30 samples at tt, 27 °C, CI
-     - 0.07 mV
-     - 0.961 mV
-     - -2.82 to 2.95 mV
-     - 1.33
-   * - extracted, 30 samples at tt, 27 °C, opamp rows alone
-     - -0.19 mV
-     - 0.868 mV
-     - -2.79 to 2.42 mV
-     - 1.20
-   * - schematic, 30 samples at tt, 27 °C
-     - 0.059 mV
-     - 0.861 mV
-     - -2.52 to 2.64 mV
-     - 1.19
+   * - extracted, 30 samples at tt, 27 °C
+     - 0.12 mV
+     - 0.620 mV
+     - −1.74 to +1.98 mV
+     - 0.85
 
-The first extracted run is the clean-clone CI of commit 6041c52 (``signoff run`` of the
-whole configuration, 2026-12-23). The second is ``signoff run --only spec`` of a
-configuration holding only the opamp bench and its rows, on commit 6a29132's tree before
-the supply ammeter. The two extracted runs drew other samples; how sign-off seeds
-them in each case was not looked into. The schematic run is ``signoff sim signoff/tsense.toml opamp --schematic --corner tt
---samples 30`` on the tree before the layout. Every run misses the row. The opamp alone
-takes more than the offset the budget allows the whole loop, because the sizing's
-prediction is 1.2 to 1.33 times low. Meeting the row needs about 1.5 to 2 times the matching
-area of the pair, sinks and loads, and the sizing's area target for the block is
-already 50,379 µm² against the 50,000 µm² row.
+The run is the one the Figures name. The row is met on this draw of 30 samples. Draws on
+the design with 1/4 µm cascodes gave σ of 0.86 to 0.96 mV and missed it. The cascode
+dummies became stacks of two, which adds devices and is expected to move the mismatch
+draw of the devices after them, and how sign-off seeds the samples was not looked into. A
+hand estimate puts the old cascodes' share of the offset at about 15 µV (2.5 mV of
+threshold mismatch times the sinks' output conductance, over gm of the pair), so the lower
+σ is taken as another draw of the same spread, not as a better opamp. Thirty samples give
+σ to about ±13 %, so the row holds with little room, and a draw near the earlier ones
+would miss it.

@@ -56,8 +56,8 @@ needs and 7.4 dB over the row at its worst point (ff_hot, −40 °C).
 With the kit's mismatch at tt and 27 °C (``--samples 30``) the opamp's input offset,
 which the bench reads as the output's distance from the gate line, has σ = 0.861 mV
 (−1.95 to 1.83 mV) and the gain stays between 88.0 and 89.8 dB. That misses the own
-row ``own_opamp_offset``, as the extracted opamp does (the loop opamp datasheet,
-Offset). The sizing predicts 0.721 mV for the opamp (the pair's 0.588 mV with the
+row ``own_opamp_offset``, as the extracted opamp with 1/4 µm cascodes did on its draws
+(the loop opamp datasheet, Offset). The sizing predicts 0.721 mV for the opamp (the pair's 0.588 mV with the
 sinks and loads adding half its variance), so the Monte Carlo is 1.19 times the
 prediction. With the bias PNP pair and the 1:m mirror added the loop offset is then
 0.888 mV rather than 0.752 mV, and the loop term 0.118 °C rather than its 0.1 °C

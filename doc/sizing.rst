@@ -258,37 +258,37 @@ Six pairs hold the row:
      - 0.686
      - 0.217
      - 0.995
-     - 47,121
+     - 48,837
    * - 12
      - ``unit_100_18x3``
      - 0.667
      - 0.231
      - 0.991
-     - 45,852
+     - 47,568
    * - 14
      - ``unit_100_18x3``
      - 0.654
      - 0.245
      - 0.991
-     - 48,611
+     - 50,328
    * - 10
      - ``unit_126_18x3``
      - 0.691
      - 0.217
      - 1.000
-     - 50,925
+     - 52,816
    * - 12
      - ``unit_126_18x3``
      - 0.673
      - 0.231
      - 0.996
-     - 48,271
+     - 50,161
    * - 14
      - ``unit_126_18x3``
      - 0.659
      - 0.245
      - 0.997
-     - 51,030
+     - 52,920
 
 With ``unit_100_18x3`` every cell but the PNP array has the same target at 10, 12 and
 14 units. The drawn array's bounding box is 4,337, 3,183 and 5,692 µm² (as
@@ -320,6 +320,8 @@ With ``unit_100_18x3`` every cell but the PNP array has the same target at 10, 1
      - two 2.67/18 µm in series, cascode 2.67/18 µm
    * - folding sinks
      - two units of two 3.12/15.57 µm ``nfet_01v8`` in series each
+   * - NMOS cascodes
+     - 8/8 µm ``nfet_01v8`` in two fingers, saturated at 125 °C with the gate line at 0.52 V
    * - R_bias, R_bias/m
      - 192.5 kΩ and 48.1 kΩ, ``res_xhigh_po`` 1.41 µm wide
    * - source headroom
@@ -335,7 +337,7 @@ With ``unit_100_18x3`` every cell but the PNP array has the same target at 10, 1
    * - supply current
      - 4.65 µA at 300 K, 7.27 µA at 125 °C with low resistors (sum of branches)
    * - area target
-     - 45,852 µm²
+     - 47,568 µm²
 
 The file's ``trim_temp_reason`` gives a worst predicted total of 0.991 °C at 65 °C, the
 only trim temperature from −40 to 125 °C where every term keeps its allocation. A trim
@@ -464,14 +466,14 @@ adds 10 % for routing between the cells.
      - device footprint, µm²
      - target, µm²
    * - ``tsense_opamp``
-     - 5,499
-     - 8,799
+     - 5,427
+     - 8,683
    * - ``tsense_bias``
-     - 4,521
-     - 7,234
+     - 5,136
+     - 8,217
    * - ``tsense_ptat``
-     - 4,498
-     - 7,198
+     - 4,932
+     - 7,891
    * - ``tsense_trim``
      - 9,544
      - 15,270
@@ -479,14 +481,14 @@ adds 10 % for routing between the cells.
      - (drawn)
      - 3,183
    * - ``tsense_afe``
-     - 41,684 (the cells' targets)
-     - 45,852
+     - 43,244 (the cells' targets)
+     - 47,568
 
 The sizing compares the block with the 50,000 µm² area row, which it meets. The
 front-end architecture asks for a target of at most 42,000 µm² at the 1.6 factor
 ("Temperature-sensing front-end on SKY130", section "Layout", and finding T3 of the
 "Design review of the front-end plan"). That target is not met. The best pair gives
-45,852 µm², and three sizings were recorded on the way.
+47,568 µm², and three sizings were recorded on the way.
 
 .. list-table:: Recorded sizings against the 42,000 µm² target
    :header-rows: 1
@@ -498,8 +500,8 @@ front-end architecture asks for a target of at most 42,000 µm² at the 1.6 fact
    * - I_P 200 nA, random share 0.66 °C
      - 14 units a side, 48,522 µm²
    * - I_P 200 nA, random share 0.70 °C (committed)
-     - 12 units a side, 45,852 µm² (45,763 µm² before the opamp's load cascode took
-       the load's width)
+     - 12 units a side, 47,568 µm² with the drawn dummies and the opamp's 8/8 µm NMOS
+       cascodes (45,852 µm² before both)
 
 The footprint by group of devices comes from ``python3 doc/area_trade.py
 --footprint``. The trim units alone take 6,483 µm², and the r units 3,899 µm².
@@ -552,17 +554,17 @@ The footprint by group of devices comes from ``python3 doc/area_trade.py
      - 24
      - 866
    * - ``tsense_opamp``
-     - sinks, sink diode and dummies, 3.12/15.57 µm
-     - 14
-     - 931
+     - sinks and sink diode, 3.12/15.57 µm
+     - 10
+     - 665
    * - ``tsense_opamp``
      - loads and load cascodes, 2.67/18 µm
      - 6
      - 407
    * - ``tsense_opamp``
-     - input-pair dummies, 8.94/8 µm
-     - 4
-     - 354
+     - NMOS cascodes, 8/8 µm in two fingers
+     - 3
+     - 265
    * - ``tsense_opamp``
      - folding resistor
      - 7
@@ -585,8 +587,9 @@ The footprint by group of devices comes from ``python3 doc/area_trade.py
      - 353
 
 ``python3 doc/area_trade.py`` runs the sizing once for each random share of the binding
-row and writes nothing. It runs the present code, so its 0.66 °C line includes the
-opamp's wider load cascode (48,611 µm² against the 48,522 µm² recorded before).
+row and writes nothing. It runs the present code, so its 0.66 °C line includes the opamp's
+wider load cascode, the drawn dummies and the 8/8 µm NMOS cascodes (50,328 µm² against the
+48,522 µm² recorded before).
 
 .. list-table:: Random share against area (``python3 doc/area_trade.py``)
    :header-rows: 1
@@ -608,34 +611,34 @@ opamp's wider load cascode (48,611 µm² against the 48,522 µm² recorded befor
      - ``unit_100_18x3``
      - 0.991
      - 0.245
-     - 48,611
+     - 50,328
    * - 0.70
      - 12
      - ``unit_100_18x3``
      - 0.991
      - 0.231
-     - 45,852
+     - 47,568
    * - 0.74
      - 12
      - ``unit_100_18x3``
      - 0.991
      - 0.231
-     - 45,852
+     - 47,568
    * - 0.78
      - 12
      - ``unit_100_18x3``
      - 0.991
      - 0.231
-     - 45,852
+     - 47,568
 
 A share past 0.70 °C buys no area. The r unit is fixed at four units by I_P, the trim
 unit is already at its narrowest 4/20 µm for the DNL term, and the opamp follows the
 loop offset, so the share moves only the PNP count, and no other count that holds the
 1.0 °C total gives a smaller target.
 
-The opamp drawn at these sizes by ``reify-trim layout`` on 0006e0b has a bounding box of
-18,329 µm², 2.08 times its 8,799 µm² target (the loop opamp datasheet, Layout), so the
-1.6 factor is not held yet. The other cells are not drawn.
+The drawn opamp and bias loop hold the 1.6 factor, at 1.53 times their footprints
+(the loop opamp datasheet, Layout, and the bias loop datasheet, Area). The other cells are
+not drawn.
 
 Compensation
 ------------
@@ -645,8 +648,9 @@ and ``tsense_trim``, and VB in the opamp), 34.1 pF at the full oxide capacitance
 about a quarter of that in weak inversion. The loop crosses unity near gm of the input
 pair over that capacitance, at 118 kHz with a quarter of the oxide and 29.6 kHz with
 all of it. The next poles (the opamp's mirror node, its folding node and the R_bias
-node) lie at 2.4, 12.2 and 16.1 MHz by the same estimate. That leaves 86° of phase
-margin (89° at the full oxide capacitance), so no capacitor is added. These figures
+node) lie at 2.4, 4.5 and 16.1 MHz by the same estimate, the folding node with the gate
+of the 8/8 µm NMOS cascode at a quarter of the oxide. That leaves 85° of phase margin
+(89° at the full oxide capacitance), so no capacitor is added. These figures
 are the ``[compensation]`` table of the design file. They are an estimate, not a
 simulation of the loop.
 
@@ -658,7 +662,7 @@ No pair can be sized to the stretch row's shares (0.45 °C random, 0.15 °C resi
 it by the stretch row's total of 0.60 °C. None holds it, so
 ``design/tsense_stretch.toml`` holds the pair of least total, which is the binding pair:
 12 units a side with ``unit_100_18x3``, a predicted 0.991 °C at −40 °C, an area target
-of 45,852 µm², and 4.65 µA at 300 K (7.27 µA at 125 °C with low resistors). Its sizes
+of 47,568 µm², and 4.65 µA at 300 K (7.27 µA at 125 °C with low resistors). Its sizes
 are those of the binding file. Its ``[allocation]`` table holds the stretch row's own
 shares, so its budget shows which terms are over, and it carries no reading constants.
 

@@ -368,8 +368,8 @@ With the TC, R_bias falls from 35.6 to 28.3 kΩ a segment over the range, so the
 current is no longer PTAT. The trim moves the code by −3 to take off the error at 65 °C,
 and the rest reads +0.81 °C at −40 °C and −0.72 °C at 125 °C. ``design/tsense.toml``
 therefore keeps two sets. ``[reading]`` is fitted on sign-off's models and is the set the
-signed-off figures use. ``[reading_silicon]`` (α = 12.1888, A = 636.01 K,
-B = −298.58 °C) is fitted the same way on the kit's TC-aware models and is the set for
+signed-off figures use. ``[reading_silicon]`` (α = 11.9301, A = 630.05 K,
+B = −291.09 °C) is fitted the same way on the kit's TC-aware models and is the set for
 silicon, before batch calibration. Each set reads ±0.02 °C on its own models.
 
 The own check of the study (``reify-trim check-tc``, run by ``make test``) holds the

@@ -87,6 +87,7 @@ copies equal to the ones `make` writes.
 | `reify-trim schematic` | writes the xschem schematics and symbols of every cell from `design/tsense.toml` |
 | `reify-trim check-guard-ring GDS CELL` | fails unless a closed p-tap ring with contacts and met1, on VSS, encloses every device of the cell, and every PMOS sits in a closed n-tap ring on VDD |
 | `reify-trim check-offset-prediction REPORT` | fails unless the opamp's Monte Carlo offset sigma in a sign-off report.json lies within a factor of 1.5 of the sizing's prediction |
+| `python3 -m reify_trim.opamp_tc` | sign-off's command benches `opamp_tc` and `opamp_cross`: the opamp gain bench with the kit card's `res_xhigh_po` TC copied into the run's resistor models, and with `--res low` at low resistors and capacitors, rows `own_opamp_gain_tc`, `own_opamp_gain_cross` and `own_opamp_gain_cross_flat` |
 | `reify-trim check-rc-loop RUN_LOG` | fails unless one opamp-bench run on the rc netlist of `tsense_bias` keeps the gain row (80 dB) and the 20 mV output check (`make bias-rc`) |
 | `reify-trim characterise` | measures the kit facts of the budget with ngspice at −40, 27 and 125 °C into `design/kit_sky130.toml` (`make characterise`, about 6 minutes on 6 cores) |
 | `reify-trim budget` | prints the error budget of the binding and stretch rows at −40, 27 and 125 °C from those facts, and with `--thesis` the thesis's results recomputed (`make budget`) |
@@ -105,7 +106,8 @@ keep the TC, and is the set for silicon before batch calibration. On those model
 the block at the default gmin can land in the bias loop's high-current state, so the tool
 solves each point there from two ops at raised gmin extrapolated to the default, and checks
 every point for regulation and for a smooth curve (see `src/reify_trim/reading_sim.py`).
-`signoff/pending` carries the TC as `tool:res_xhigh_po_tc`.
+`signoff/pending` carries the TC as `tool:res_xhigh_po_tc`. The opamp gain, which the TC
+moves most at 125 °C, has rows of our own with it put back (`reify_trim.opamp_tc`).
 
 Process data lives in `src/reify_trim/kit/sky130.py`. No other module names a layer,
 a model file or a device model.
@@ -122,12 +124,15 @@ its device footprint by an own row.
 ## CI time
 
 `.ci/run` prints the time of `make install`, `make` and `make test` together. A clean
-clone of commit 8285456 with an empty HOME, held to 2 cores with taskset, took 2423 s
-for the whole of `.ci/run` on 2026-12-24, with the PNP array, the loop opamp and the bias
-loop drawn and every other cell as a schematic. Its benches are the opamp (the opamp and
+clone of commit c2edff9 with an empty HOME, held to 2 cores with taskset, ran for about
+2,860 s on 2026-12-24 and stopped in its last step, `make bias-rc`, whose failure f06dbe9
+mends (see the bias loop datasheet, Floorplan). Its sign-off spec rows took 2242 s against
+1904 s on 8285456. The PNP array, the loop opamp and the bias loop are drawn and every
+other cell is a schematic. The benches are the opamp (the opamp and
 the loop both extracted), supply, the loop's start-up from the line at VDD and at 0 V, the
 whole block's start-up on its schematic, the loop's phase margin and crossing count, PNP
-pair, PTAT unit current and the two-pass trim, and `make bias-rc` runs the opamp bench once
+pair, PTAT unit current, the two-pass trim and the opamp gain with the resistor TC, and
+`make bias-rc` runs the opamp bench once
 on the loop's rc netlist. The whole-block start-up decks are the slowest per run (up to
 11 minutes of a core at ff_hot and 125 °C), and the loop bench's sweep takes about 2
 minutes of a core a point. The earlier runs are kept for comparison. The first run on the
@@ -135,15 +140,15 @@ re-sized block (0006e0b) was stopped past 60 minutes, because a start-up run at 
 went on for over 20 minutes, and the second (6597b72) failed after about 58 minutes on a
 row not yet in the pending list.
 
-| step | 8285456, time on 2 cores | 72fb8c8 | 8f3e28d | 6041c52 |
-|---|---|---|---|---|
-| pytest | 285 s (748 tests, 1 expected failure) | 302 s (657 tests) | 48 s (587 tests) | 75 s (461 tests) |
-| budget, transform check, corner-shift check and TC study | not timed apart | not timed apart; the TC study's runs took 133 s | not timed apart | under 1 s (budget alone) |
-| sign-off DRC (KLayout deck and Magic) | 9 s | 9 s | 9 s | 13 s |
-| sign-off LVS | 3 s | 3 s | 3 s | 3 s |
-| sign-off extraction | 5 s | 8 s | 7 s | 14 s |
-| sign-off spec rows | 1904 s | 1577 s | 974 s | 1826 s |
-| whole `.ci/run` | 2423 s | 2178 s | 1123 s | 1917 s |
+| step | c2edff9, time on 2 cores | 8285456 | 72fb8c8 | 8f3e28d | 6041c52 |
+|---|---|---|---|---|---|
+| pytest | 325 s (783 tests, 1 expected failure) | 285 s (748 tests, 1 expected failure) | 302 s (657 tests) | 48 s (587 tests) | 75 s (461 tests) |
+| budget, transform check, corner-shift check and TC study | not timed apart | not timed apart | not timed apart; the TC study's runs took 133 s | not timed apart | under 1 s (budget alone) |
+| sign-off DRC (KLayout deck and Magic) | 9 s | 9 s | 9 s | 9 s | 13 s |
+| sign-off LVS | 8 s | 3 s | 3 s | 3 s | 3 s |
+| sign-off extraction | 10 s | 5 s | 8 s | 7 s | 14 s |
+| sign-off spec rows | 2242 s | 1904 s | 1577 s | 974 s | 1826 s |
+| whole `.ci/run` | about 2,860 s, stopped at `make bias-rc` | 2423 s | 2178 s | 1123 s | 1917 s |
 
 Most of pytest's time goes to `tests/test_sizing.py`, which runs the whole sizing of both
 rows and the refused specifications (about 35 s each on one core).
