@@ -14,7 +14,8 @@ gate line is lifted above the sink gate line by the fold resistor RF, which keep
 0.25 V across the folding sinks at 300 K. That drop is PTAT, 0.33 V at 125 °C, while the
 output stays on the gate line, which falls to 0.52 V at 125 °C with slow transistors, low
 resistors and the resistor TC. The NMOS cascodes are 8/8 µm so that they stay near weak
-inversion there, with about 0.1 V of saturation voltage in the 0.19 V they are left.
+inversion there, with about 0.09 V of saturation voltage in the 0.19 V they are left (an
+op of the schematic with the TC bench's resistor models, on the tree of f06dbe9).
 
 Ports
 -----
@@ -246,8 +247,9 @@ the output at 0.5209 V, and 86.27 dB without it, with the output at 0.5574 V. Th
 takes the most at that crossing and at ff_hot and 125 °C, where the gate line is lowest.
 
 The lengths of the sinks and loads were chosen for at least 74 dB, 6 dB under the row, as
-margin for the loop. Extraction moves the gain by a few hundredths of a dB, because wiring
-resistance and capacitance do not reach the DC gain.
+margin for the loop. Extraction lowers the gain by 0.03 to 0.08 dB against the schematics
+(``signoff sim signoff/tsense.toml opamp --schematic`` and ``opamp_tc --schematic`` on the
+same tree), because wiring resistance and capacitance hardly reach the DC gain.
 
 .. list-table:: Output and gate-line voltage (own check: within 20 mV)
    :header-rows: 1
